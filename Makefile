@@ -1,0 +1,48 @@
+CONFIG  := signoff/giga_retain.toml
+CORNER  ?= typical
+CORNERS := typical slow fast
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+RTL        := $(wildcard rtl/*.sv)
+
+.PHONY: all cells cosim loop bench test kat clean check-corner
+
+all: cells cosim
+
+# NETLISTS
+cells: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym cells/xschemrc scripts/netlist.tcl
+	tclsh scripts/netlist.tcl build/cells $<
+
+# CO-SIMULATION
+cosim: build/cosim/logic.vvp
+
+build/cosim/logic.vvp: $(RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s cosim_wrapper $(RTL)
+
+# BENCHES
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2;; esac
+
+loop: check-corner all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: check-corner all
+	@test -n "$(BLOCK)" || { echo "name the bench with BLOCK=..." >&2; exit 2; }
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# TESTS
+kat:
+	tclsh tests/all.tcl
+
+test: all kat
+	signoff run $(CONFIG)
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+package require Tcl 8.6
+
+namespace eval spice {
+    variable wire_cap 0.15f
+}
+
+# BENCH ENVIRONMENT
+proc spice::env_value {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return -code error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc spice::run_dir {} {
+    set dir [spice::env_value SIGNOFF_DIR]
+    file mkdir $dir
+    return $dir
+}
+
+# Model, corner and cell lines that every deck of a bench starts with. The wire
+# load is doubled for the wires2x reruns through GIGA_WIRE_SCALE.
+proc spice::preamble {} {
+    variable wire_cap
+    set scale 1
+    if {[info exists ::env(GIGA_WIRE_SCALE)] && $::env(GIGA_WIRE_SCALE) ne ""} {
+        set scale $::env(GIGA_WIRE_SCALE)
+        if {![string is double -strict $scale] || $scale <= 0} {
+            return -code error "GIGA_WIRE_SCALE must be a positive number, not '$scale'"
+        }
+    }
+    set lines {}
+    lappend lines ".include [spice::env_value SIGNOFF_HEADER]"
+    lappend lines ".param wire_cap=[expr {$scale}]*$wire_cap"
+    lappend lines ".include [spice::env_value SIGNOFF_NETLIST]"
+    return [join $lines \n]
+}
+
+proc spice::corner {} {
+    return [spice::env_value SIGNOFF_CORNER]
+}
+
+proc spice::vdd {} {
+    return [spice::env_value SIGNOFF_VDD]
+}
+
+# RUNNING NGSPICE
+proc spice::write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc spice::read_file {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Runs one deck in batch mode and returns a dict with the log text, the accepted
+# time points, the Newton iterations and the CPU seconds. Any error line fails the
+# run, because an aborted ngspice run can still exit 0.
+proc spice::run {deck {log ""}} {
+    if {$log eq ""} {
+        set log [file rootname $deck].log
+    }
+    set dir [file dirname $deck]
+    set script "cd [list $dir] && TIMEFORMAT='cpu %U %S'; time ngspice -b [list [file tail $deck]] > [list $log] 2>&1"
+    set status [catch {exec bash -c $script 2>@1} timing]
+    set text ""
+    if {[file exists $log]} {
+        set text [spice::read_file $log]
+    }
+    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
+        return -code error "ngspice gave no timing for $deck: $timing"
+    }
+    set cpu [expr {$user + $system}]
+    if {$status} {
+        return -code error "ngspice failed on $deck (see $log)"
+    }
+    foreach pattern {
+        {(?i)\merror\M}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+        {(?i)doanalyses}
+        {(?i)cannot find}
+        {(?i)unknown subckt}
+        {(?i)could not find}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            set found [lindex [regexp -inline -line "^.*$pattern.*\$" $text] 0]
+            return -code error "ngspice reported '$found' in $log"
+        }
+    }
+    set points 0
+    set iterations 0
+    regexp {Transient timepoints\s*=\s*([0-9]+)} $text -> points
+    regexp {Transient iterations\s*=\s*([0-9]+)} $text -> iterations
+    return [dict create log $text points $points iterations $iterations cpu $cpu]
+}
+
+# The control lines that make ngspice print the statistics that spice::run reads.
+proc spice::statistics_lines {} {
+    return "rusage traniter\nrusage tranpoints"
+}
+
+# WAVEFORM TABLES
+# Reads a file written by wrdata with wr_singlescale and wr_vecnames set: one
+# header line of names, then rows of numbers. Returns a dict of name -> list.
+proc spice::read_table {path} {
+    if {![file exists $path]} {
+        return -code error "no table $path"
+    }
+    set f [open $path]
+    set header [gets $f]
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength $names] < 2} {
+        close $f
+        return -code error "$path has no header of vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    while {[gets $f line] >= 0} {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            close $f
+            return -code error "$path line $row has [llength $fields] fields, not [llength $names]"
+        }
+        set index 0
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $f
+                return -code error "$path line $row: '$value' is not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    close $f
+    if {[llength [lindex $columns 0]] == 0} {
+        return -code error "$path holds no rows"
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+proc spice::column {table name} {
+    if {![dict exists $table $name]} {
+        return -code error "the table has no vector '$name' (it has [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
+# FIGURES
+proc spice::figure {name value} {
+    if {![string is double -strict $value]} {
+        return -code error "figure $name is not a number: '$value'"
+    }
+    puts "$name = $value"
+}
