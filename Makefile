@@ -6,15 +6,22 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 RTL        := $(wildcard rtl/*.sv)
 
-.PHONY: all cells cosim loop bench test kat clean check-corner
+KIT_CELLS  := BUFx2_ASAP7_75t_R
 
-all: cells cosim
+.PHONY: all cells kit cosim loop bench test kat clean check-corner
+
+all: cells kit cosim
 
 # NETLISTS
 cells: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym cells/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl build/cells $<
+
+kit: $(KIT_CELLS:%=build/kit/%.spice)
+
+build/kit/%.spice: scripts/kitcells.tcl
+	tclsh scripts/kitcells.tcl build/kit $*
 
 # CO-SIMULATION
 cosim: build/cosim/logic.vvp
@@ -40,9 +47,9 @@ kat:
 	tclsh tests/all.tcl
 
 test: all kat
-	signoff run $(CONFIG)
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

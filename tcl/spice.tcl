@@ -58,16 +58,39 @@ proc spice::read_file {path} {
     return $text
 }
 
-# Runs one deck in batch mode and returns a dict with the log text, the accepted
-# time points, the Newton iterations and the CPU seconds. Any error line fails the
-# run, because an aborted ngspice run can still exit 0.
-proc spice::run {deck {log ""}} {
-    if {$log eq ""} {
+# Runs decks in batch mode, each in its own ngspice process, and returns a dict
+# for each with the log text, the accepted time points, the Newton iterations
+# and the CPU seconds. Any error line fails the run, because an aborted ngspice
+# run can still exit 0.
+proc spice::run_all {decks} {
+    set jobs {}
+    foreach deck $decks {
         set log [file rootname $deck].log
+        set status [file rootname $deck].status
+        set timing [file rootname $deck].time
+        file delete -force $status $timing
+        set script "cd [list [file dirname $deck]] && TIMEFORMAT='cpu %U %S';\
+            { time ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $timing];\
+            echo \$? > [list $status]"
+        exec bash -c $script &
+        lappend jobs $deck $log $status $timing
     }
-    set dir [file dirname $deck]
-    set script "cd [list $dir] && TIMEFORMAT='cpu %U %S'; time ngspice -b [list [file tail $deck]] > [list $log] 2>&1"
-    set status [catch {exec bash -c $script 2>@1} timing]
+    set results {}
+    foreach {deck log status timing} $jobs {
+        while {![file exists $status] || [file size $status] == 0} {
+            after 500
+        }
+        lappend results [spice::result $deck $log [string trim [spice::read_file $status]] \
+                             [spice::read_file $timing]]
+    }
+    return $results
+}
+
+proc spice::run {deck} {
+    return [lindex [spice::run_all [list $deck]] 0]
+}
+
+proc spice::result {deck log status timing} {
     set text ""
     if {[file exists $log]} {
         set text [spice::read_file $log]
@@ -75,29 +98,29 @@ proc spice::run {deck {log ""}} {
     if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
         return -code error "ngspice gave no timing for $deck: $timing"
     }
-    set cpu [expr {$user + $system}]
-    if {$status} {
+    if {$status ne "0"} {
         return -code error "ngspice failed on $deck (see $log)"
     }
     foreach pattern {
-        {(?i)\merror\M}
-        {(?i)timestep too small}
-        {(?i)simulation\(s\) aborted}
-        {(?i)doanalyses}
-        {(?i)cannot find}
-        {(?i)unknown subckt}
-        {(?i)could not find}
+        {\merror\M}
+        {timestep too small}
+        {simulation\(s\) aborted}
+        {doanalyses}
+        {cannot find}
+        {unknown subckt}
+        {could not find}
     } {
-        if {[regexp -line $pattern $text line]} {
-            set found [lindex [regexp -inline -line "^.*$pattern.*\$" $text] 0]
-            return -code error "ngspice reported '$found' in $log"
+        foreach line [split $text \n] {
+            if {[regexp -nocase $pattern $line]} {
+                return -code error "ngspice reported '[string trim $line]' in $log"
+            }
         }
     }
     set points 0
     set iterations 0
     regexp {Transient timepoints\s*=\s*([0-9]+)} $text -> points
     regexp {Transient iterations\s*=\s*([0-9]+)} $text -> iterations
-    return [dict create log $text points $points iterations $iterations cpu $cpu]
+    return [dict create log $text points $points iterations $iterations cpu [expr {$user + $system}]]
 }
 
 # The control lines that make ngspice print the statistics that spice::run reads.
@@ -119,6 +142,16 @@ proc spice::read_table {path} {
         close $f
         return -code error "$path has no header of vector names"
     }
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            close $f
+            return -code error "$path has no header: its first line holds numbers, not vector names"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        close $f
+        return -code error "$path names a vector twice"
+    }
     set columns [lrepeat [llength $names] {}]
     set row 1
     while {[gets $f line] >= 0} {
@@ -133,7 +166,7 @@ proc spice::read_table {path} {
         }
         set index 0
         foreach value $fields {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
                 close $f
                 return -code error "$path line $row: '$value' is not a number"
             }

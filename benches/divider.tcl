@@ -1,0 +1,201 @@
+source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
+set dir [spice::run_dir]
+set vdd [spice::vdd]
+
+set release 0.5e-9
+set modes {12 {0 0 3.0} 14 {0 1 3.5} 16 {1 0 4.0}}
+set range_ghz {2.4 7.0}
+set prescaler_ghz {2.5 5.5 8 10 12 14 16 18 20 22 24 28 32}
+
+# DECK
+# The clock is an ideal pulse with 15 ps edges through one kit buffer, as the
+# CML-to-CMOS buffer drives it. fb carries a copy of the PFD's fb input gates.
+proc run_divider {name ghz sel1 sel0 stop {step ""}} {
+    global dir release
+    set period [expr {1e-9 / $ghz}]
+    if {$step eq ""} {
+        set step [expr {$period / 50}]
+    }
+    set lines [list "divider $name"]
+    lappend lines [spice::preamble]
+    lappend lines ".include spice/divider.spice"
+    lappend lines "Vsupply vdd 0 {vdd}"
+    lappend lines [format "Vclock clock_drive 0 pulse(0 {vdd} 0.1n 15p 15p %.6g %.6g)" \
+                       [expr {$period / 2 - 15e-12}] $period]
+    lappend lines [format "Vrst rst_drive 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" $release [expr {$release + 15e-12}]]
+    lappend lines "Vsel0 sel0_drive 0 [expr {$sel0 ? "{vdd}" : 0}]"
+    lappend lines "Vsel1 sel1_drive 0 [expr {$sel1 ? "{vdd}" : 0}]"
+    foreach pin {clock rst sel0 sel1} {
+        lappend lines "Xdrive_$pin 0 vdd ${pin}_drive $pin BUFx2_ASAP7_75t_R"
+    }
+    lappend lines "Vdivider vdd_divider 0 {vdd}"
+    lappend lines "Xdivider clock rst sel0 sel1 fb vdd_divider 0 divider"
+    lappend lines "Nload_p vdd fb vdd vdd pmos_rvt l=40n nfin=1"
+    lappend lines "Nload_n 0 fb 0 0 nmos_lvt l=20n nfin=2"
+    lappend lines "Cwire_fb fb 0 {wire_cap}"
+    lappend lines [format ".tran %.3g %.6g" $step $stop]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10" "run"
+    lappend lines {*}[split [spice::statistics_lines] \n]
+    lappend lines "wrdata $name.txt v(clock) v(xdivider.half) v(fb) v(rst) i(vdivider)"
+    lappend lines ".endc" ".end"
+
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines \n]\n
+    set result [spice::run $deck]
+    return [list [spice::read_table [file join $dir $name.txt]] $result]
+}
+
+# MEASUREMENTS
+proc rising {times values} {
+    global vdd
+    return [measure::edges $times $values [expr {$vdd / 2}] rise [expr {0.1 * $vdd}]]
+}
+
+# Input edges between consecutive output edges, which holds for any fixed delay
+# through the chain.
+proc counts {clock_edges out_edges} {
+    set result {}
+    foreach a [lrange $out_edges 0 end-1] b [lrange $out_edges 1 end] {
+        set n 0
+        foreach t $clock_edges {
+            if {$t > $a && $t <= $b} {incr n}
+        }
+        lappend result $n
+    }
+    return $result
+}
+
+proc transition_ps {times values direction} {
+    global vdd
+    set hysteresis [expr {0.05 * $vdd}]
+    if {$direction eq "rise"} {
+        set starts [measure::edges $times $values [expr {0.1 * $vdd}] rise $hysteresis]
+        set ends [measure::edges $times $values [expr {0.9 * $vdd}] rise $hysteresis]
+    } else {
+        set starts [measure::edges $times $values [expr {0.9 * $vdd}] fall $hysteresis]
+        set ends [measure::edges $times $values [expr {0.1 * $vdd}] fall $hysteresis]
+    }
+    set worst 0.0
+    foreach start $starts {
+        set index [lsearch -sorted -real -bisect $ends $start]
+        set end [lindex $ends [expr {$index + 1}]]
+        if {$end eq ""} {continue}
+        set worst [expr {max($worst, $end - $start)}]
+    }
+    if {$worst == 0.0} {
+        return -code error "fb shows no complete $direction edge"
+    }
+    return [expr {$worst * 1e12}]
+}
+
+proc mean_ratio {counts what} {
+    if {[llength $counts] < 2} {
+        return -code error "$what: [llength $counts] output periods, fewer than 2"
+    }
+    return [measure::mean $counts]
+}
+
+# Average supply power over whole fb periods
+proc power_uw {times current fb_edges} {
+    global vdd
+    set start [lindex $fb_edges 0]
+    set end [lindex $fb_edges end]
+    set charge 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+        if {$t0 >= $start && $t1 <= $end} {
+            set charge [expr {$charge - 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        }
+    }
+    return [expr {1e6 * $vdd * $charge / ($end - $start)}]
+}
+
+# FIGURES
+if {[catch {
+    set points 0
+    set cpu 0.0
+
+    # Nominal settings, with a 1 ps step so the fb edges are resolved
+    set rise_ps 0.0
+    set fall_ps 0.0
+    foreach {n setting} $modes {
+        lassign $setting sel1 sel0 ghz
+        set stop [expr {$release + (4 + 3 * $n) / ($ghz * 1e9)}]
+        lassign [run_divider nominal_$n $ghz $sel1 $sel0 $stop 1e-12] table result
+        incr points [dict get $result points]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        set times [spice::column $table time]
+        set fb [spice::column $table v(fb)]
+        set rst [spice::column $table v(rst)]
+        set clock_edges [rising $times [spice::column $table v(clock)]]
+        set fb_edges [rising $times $fb]
+        set released [lindex [measure::edges $times $rst [expr {$vdd / 2}] fall] 0]
+        if {$released eq "" || [llength $fb_edges] == 0} {
+            return -code error "N = $n: no reset release or no fb edge"
+        }
+        spice::figure ratio_n$n [format %.3f [mean_ratio [counts $clock_edges $fb_edges] "N = $n"]]
+        set first 0
+        foreach t $clock_edges {
+            if {$t > $released && $t < [lindex $fb_edges 0]} {incr first}
+        }
+        spice::figure first_fb_cycles_n$n $first
+        set reset_fb 0.0
+        foreach t $times value $fb {
+            if {$t > 0.2e-9 && $t < $released} {
+                set reset_fb [expr {max($reset_fb, $value)}]
+            }
+        }
+        spice::figure reset_fb_mv_n$n [format %.2f [expr {$reset_fb * 1e3}]]
+        spice::figure power_uw_n$n [format %.2f [power_uw $times [spice::column $table i(vdivider)] $fb_edges]]
+        set rise_ps [expr {max($rise_ps, [transition_ps $times $fb rise])}]
+        set fall_ps [expr {max($fall_ps, [transition_ps $times $fb fall])}]
+    }
+    spice::figure fb_rise_ps [format %.2f $rise_ps]
+    spice::figure fb_fall_ps [format %.2f $fall_ps]
+
+    # div678 at 1.2 and 3.5 GHz input
+    foreach {n setting} $modes {
+        lassign $setting sel1 sel0
+        foreach ghz $range_ghz {
+            set stop [expr {$release + (6 + 2 * $n) / ($ghz * 1e9)}]
+            set tag [string map {. p} $ghz]
+            lassign [run_divider range_${n}_$tag $ghz $sel1 $sel0 $stop] table result
+            incr points [dict get $result points]
+            set cpu [expr {$cpu + [dict get $result cpu]}]
+            set times [spice::column $table time]
+            set clock_edges [rising $times [spice::column $table v(clock)]]
+            set fb_edges [rising $times [spice::column $table v(fb)]]
+            spice::figure ratio_n${n}_${tag}ghz [format %.3f [mean_ratio [counts $clock_edges $fb_edges] "N = $n at $ghz GHz"]]
+        }
+    }
+
+    # div2 from 2.5 GHz up: the top is the last point of an unbroken run that
+    # divides by exactly 2 with a full output swing.
+    set top 0
+    foreach ghz $prescaler_ghz {
+        set stop [expr {$release + 16 / ($ghz * 1e9)}]
+        set tag [string map {. p} $ghz]
+        lassign [run_divider prescaler_$tag $ghz 1 0 $stop] table result
+        incr points [dict get $result points]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        set times [spice::column $table time]
+        set half [spice::column $table v(xdivider.half)]
+        set clock_edges [rising $times [spice::column $table v(clock)]]
+        set half_edges [rising $times $half]
+        set settled [lmap t $times value $half {expr {$t > $release + 3e-9 / $ghz ? $value : [continue]}}]
+        set low [tcl::mathfunc::min {*}$settled]
+        set high [tcl::mathfunc::max {*}$settled]
+        set steps [lsort -unique [counts $clock_edges $half_edges]]
+        if {$steps ne "2" || [llength $half_edges] < 6 || $low > 0.1 * $vdd || $high < 0.9 * $vdd} {
+            break
+        }
+        set top $ghz
+    }
+    spice::figure div2_max_ghz $top
+    spice::figure tran_points $points
+    spice::figure cpu_s [format %.1f $cpu]
+} message]} {
+    puts stderr "divider: $message"
+    exit 1
+}

@@ -1,0 +1,315 @@
+source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
+set dir [spice::run_dir]
+set vdd [spice::vdd]
+set tau [expr {20e-9 * [spice::env_value SIGNOFF_RES_SCALE] * [spice::env_value SIGNOFF_CAP_SCALE]}]
+
+set frequency 3.5e9
+set period [expr {1.0 / $frequency}]
+set edge 15e-12
+set input_duties {45 50 55}
+set corner_codes {0 16 31}
+set static_cycles 12
+set counted_cycles 8
+set sweep_cycles 5
+set sweep_counted 3
+set parked_cycles 3
+set step_delay [expr {2 * $period}]
+set settle_band 0.01
+
+# The duty moves by 0.35 % for each picosecond of edge shift. Steps capped at
+# 3 ps agree with 0.5 ps steps within 0.04 % of duty, while 5 ps steps are 0.1 % off.
+set max_step 3p
+
+# STIMULUS
+proc pwl {points} {
+    set text {}
+    foreach {time value} $points {
+        lappend text [format "%.6g %.6g" $time $value]
+    }
+    return "PWL([join $text])"
+}
+
+proc clock_source {duty} {
+    global edge period
+    set width [expr {$duty / 100.0 * $period - $edge}]
+    return [format "PULSE(0 {vdd} 0 %g %g %.6g %.6g)" $edge $edge $width $period]
+}
+
+# Each control line gets its own kit buffer, driven by a DC level or by a PWL
+# list of {time level} pairs with 20 ps ramps.
+proc control_line {name levels} {
+    global vdd
+    if {[llength $levels] == 1} {
+        set drive [expr {$levels ? "{vdd}" : "0"}]
+    } else {
+        set points {}
+        set previous [lindex $levels 1]
+        foreach {time level} $levels {
+            lappend points $time [expr {$previous * $vdd}] [expr {$time + 20e-12}] [expr {$level * $vdd}]
+            set previous $level
+        }
+        set drive [pwl [lrange $points 2 end]]
+    }
+    return [list "V${name}_drive ${name}_drive 0 $drive" "X$name 0 vlogic ${name}_drive $name BUFx2_ASAP7_75t_R"]
+}
+
+proc code_levels {code} {
+    return [lmap k {0 1 2 3 4} {expr {($code >> $k) & 1}}]
+}
+
+# DECK
+# The detector outputs carry a copy of the input devices of comparator 2: its
+# slvt pairs and the 10 fF on the minus input.
+proc deck {name duty trim_lines pd_levels stop probes {initial {}}} {
+    global max_step
+    set lines [list "duty corrector, $name"]
+    lappend lines [spice::preamble]
+    lappend lines "Vsupply vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" "Vload vload 0 {vdd}"
+    lappend lines "Vclock_drive clock_drive 0 [clock_source $duty]"
+    lappend lines "Xclock 0 vlogic clock_drive in BUFx2_ASAP7_75t_R"
+    foreach k {0 1 2 3 4} levels $trim_lines {
+        lappend lines {*}[control_line trim$k $levels]
+    }
+    lappend lines {*}[control_line pd $pd_levels]
+    lappend lines "Xdut in trim0 trim1 trim2 trim3 trim4 pd out vdd 0 dcc_trim"
+    lappend lines "Cload out 0 20f"
+    lappend lines "Xdetector out pd detp detn vdd 0 duty_detector"
+    lappend lines "Npair_np vload detp tail_n 0 nmos_slvt l=20n nfin=8" "Npair_nn vload detn tail_n 0 nmos_slvt l=20n nfin=8"
+    lappend lines "Npair_pp 0 detp tail_p vload pmos_slvt l=20n nfin=8" "Npair_pn 0 detn tail_p vload pmos_slvt l=20n nfin=8"
+    lappend lines "Rtail_n tail_n 0 20k" "Rtail_p vload tail_p 20k" "Cinput_minus detn 0 10f"
+    if {[llength $initial] > 0} {
+        lassign $initial plus minus
+        lappend lines [format ".ic v(detp)=%.6f v(detn)=%.6f" $plus $minus]
+    }
+    lappend lines ".tran 1p $stop 0 $max_step"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "run"
+    lappend lines [spice::statistics_lines]
+    lappend lines "wrdata $name.txt [join $probes]"
+    lappend lines ".endc" ".end"
+
+    set path [file join [spice::run_dir] $name.spice]
+    spice::write_file $path [join $lines \n]\n
+    return $path
+}
+
+set cpu 0.0
+set points 0
+proc simulate {name args} {
+    global cpu points dir
+    set result [spice::run [deck $name {*}$args]]
+    set cpu [expr {$cpu + [dict get $result cpu]}]
+    incr points [dict get $result points]
+    return [spice::read_table [file join $dir $name.txt]]
+}
+
+# WAVEFORM MEASURES
+proc index_before {times t} {
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i == [llength $times] - 1 && $t == [lindex $times end]} {
+        incr i -1
+    }
+    if {$i < 0 || $i >= [llength $times] - 1} {
+        return -code error "time $t lies outside the waveform"
+    }
+    return $i
+}
+
+proc value_at {times values t} {
+    set i [index_before $times $t]
+    lassign [lrange $times $i $i+1] t0 t1
+    lassign [lrange $values $i $i+1] v0 v1
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Running integral of the waveform, so that any window average is a difference.
+proc integral {times values} {
+    set sum 0.0
+    set result [list 0.0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend result $sum
+    }
+    return $result
+}
+
+proc average {times values from to} {
+    set running [integral $times $values]
+    return [expr {([value_at $times $running $to] - [value_at $times $running $from]) / ($to - $from)}]
+}
+
+proc duty_between {times values from to} {
+    global vdd
+    set half [expr {$vdd / 2}]
+    set rising [lmap t [measure::edges $times $values $half rise] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    if {[llength $rising] < 2} {
+        return -code error "fewer than two rising edges between $from and $to"
+    }
+    set first [lindex $rising 0]
+    set falling [lmap t [measure::edges $times $values $half fall] {expr {$t > $first && $t <= $to ? $t : [continue]}}]
+    return [measure::duty $rising $falling]
+}
+
+proc static_window {} {
+    global static_cycles counted_cycles period
+    return [list [expr {($static_cycles - $counted_cycles) * $period}] [expr {$static_cycles * $period}]]
+}
+
+# DUTY AT THE CORNER CODES
+set static_stop [expr {$static_cycles * $period}]
+lassign [static_window] from to
+set duty_out [dict create]
+set duty_in [dict create]
+foreach input $input_duties {
+    foreach code $corner_codes {
+        set name static_in${input}_t$code
+        set table [simulate $name $input [code_levels $code] 0 $static_stop {v(in) v(out) i(vsupply)}]
+        set times [spice::column $table time]
+        dict set duty_out $input $code [duty_between $times [spice::column $table v(out)] $from $to]
+        if {$code == 16} {
+            dict set duty_in $input [duty_between $times [spice::column $table v(in)] $from $to]
+            if {$input == 50} {
+                set power [expr {-$vdd * [average $times [spice::column $table i(vsupply)] $from $to]}]
+            }
+        }
+    }
+}
+
+foreach input $input_duties {
+    spice::figure input_duty_pct_in$input [format %.3f [dict get $duty_in $input]]
+    foreach code $corner_codes {
+        spice::figure duty_pct_in${input}_t$code [format %.3f [dict get $duty_out $input $code]]
+    }
+}
+
+set steps {}
+set down {}
+set up {}
+set neutral {}
+foreach input $input_duties {
+    lassign [lmap code $corner_codes {dict get $duty_out $input $code}] low middle high
+    lappend steps [expr {($high - $low) / 31.0}]
+    lappend down [expr {$middle - $low}]
+    lappend up [expr {$high - $middle}]
+    lappend neutral [expr {$middle - [dict get $duty_in $input]}]
+}
+spice::figure trim_step_pct [format %.4f [measure::mean $steps]]
+spice::figure trim_down_pct [format %.3f [tcl::mathfunc::min {*}$down]]
+spice::figure trim_up_pct [format %.3f [tcl::mathfunc::min {*}$up]]
+spice::figure neutral_error_pct [format %.3f [measure::worst_abs $neutral]]
+spice::figure power_uw [format %.1f [expr {1e6 * $power}]]
+
+# FULL CODE SWEEP AND POWER-DOWN
+# Codes 0 to 31 in turn at 50 % input, each held for a few cycles, then pd.
+set slot [expr {$sweep_cycles * $period}]
+set sweep_end [expr {32 * $slot}]
+set trim_lines {}
+foreach k {0 1 2 3 4} {
+    set levels {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend levels [expr {$code * $slot + 0.5 * $period}] [expr {($code >> $k) & 1}]
+    }
+    lappend trim_lines $levels
+}
+set pd_levels [list 0 0 $sweep_end 1]
+set sweep_stop [expr {$sweep_end + $parked_cycles * $period}]
+set table [simulate sweep 50 $trim_lines $pd_levels $sweep_stop {v(out) v(xdetector.direct) v(xdetector.inverse)}]
+set times [spice::column $table time]
+set out [spice::column $table v(out)]
+
+set sweep {}
+for {set code 0} {$code < 32} {incr code} {
+    set to [expr {($code + 1) * $slot}]
+    lappend sweep [duty_between $times $out [expr {$to - $sweep_counted * $period}] $to]
+}
+set increments [lmap low [lrange $sweep 0 end-1] high [lrange $sweep 1 end] {expr {$high - $low}}]
+spice::figure trim_step_min_pct [format %.4f [tcl::mathfunc::min {*}$increments]]
+spice::figure trim_step_max_pct [format %.4f [tcl::mathfunc::max {*}$increments]]
+
+# Parked: out stays low and the detector gates stop once pd has had a cycle.
+set parked_from [expr {$sweep_end + $period}]
+set parked_out 0.0
+set parked_swing 0.0
+foreach name {v(xdetector.direct) v(xdetector.inverse)} {
+    set window [lmap t $times v [spice::column $table $name] {expr {$t >= $parked_from ? $v : [continue]}}]
+    set parked_swing [expr {max($parked_swing, [measure::peak_to_peak $window])}]
+}
+foreach t $times v $out {
+    if {$t >= $parked_from} {
+        set parked_out [expr {max($parked_out, $v)}]
+    }
+}
+spice::figure parked_out_mv [format %.2f [expr {1e3 * $parked_out}]]
+spice::figure parked_detector_swing_mv [format %.2f [expr {1e3 * $parked_swing}]]
+
+# DETECTOR STEADY STATE
+# Settling from rest takes 5 tau, so each code is run for a few cycles from an
+# initial detector voltage, which is then moved by the difference between the
+# mean of the gate that drives it and its own mean. Once they agree within
+# 0.1 mV no net charge reaches the capacitor. The initial voltage and not the
+# mean is carried over, because the ripple sits at a fixed clock phase.
+proc steady_state {code} {
+    global vdd static_stop
+    lassign [static_window] from to
+    set initial [list [expr {$vdd / 2}] [expr {$vdd / 2}]]
+    for {set pass 1} {$pass <= 5} {incr pass} {
+        set table [simulate steady_t${code}_pass$pass 50 [code_levels $code] 0 $static_stop \
+                       {v(out) v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse)} $initial]
+        set times [spice::column $table time]
+        set means [lmap name {v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse)} {
+            average $times [spice::column $table $name] $from $to
+        }]
+        lassign $means plus minus direct inverse
+        if {abs($direct - $plus) < 0.1e-3 && abs($inverse - $minus) < 0.1e-3} {
+            set duty [duty_between $times [spice::column $table v(out)] $from $to]
+            return [list $duty [expr {$plus - $minus}] $initial]
+        }
+        lassign $initial start_plus start_minus
+        set initial [list [expr {$start_plus + $direct - $plus}] [expr {$start_minus + $inverse - $minus}]]
+    }
+    return -code error "detector at code $code did not reach a steady state"
+}
+
+set detector [dict create]
+foreach code $corner_codes {
+    dict set detector $code [steady_state $code]
+}
+lassign [dict get $detector 0] duty_low difference_low initial_low
+lassign [dict get $detector 16] duty_middle difference_middle
+lassign [dict get $detector 31] duty_high difference_high
+set slope [expr {($difference_high - $difference_low) / ($duty_high - $duty_low)}]
+spice::figure detector_mv_per_pct [format %.3f [expr {1e3 * $slope}]]
+spice::figure detector_zero_pct [format %.3f [expr {$duty_middle - $difference_middle / $slope}]]
+
+# DETECTOR SETTLING
+# Trim steps from 0 to 31 with the detector at its code 0 steady state. The
+# difference is averaged over one clock period to remove the ripple, and the
+# settling time ends where it last leaves the band around the code 31 value.
+set step_time [expr {$step_delay + 0.5 * $period}]
+set settle_stop [expr {$step_time + 5.5 * $tau}]
+set trim_lines [lrepeat 5 [list 0 0 $step_time 1]]
+set table [simulate settle 50 $trim_lines 0 $settle_stop {v(detp) v(detn)} $initial_low]
+set times [spice::column $table time]
+set difference [lmap plus [spice::column $table v(detp)] minus [spice::column $table v(detn)] {expr {$plus - $minus}}]
+set running [integral $times $difference]
+
+set band [expr {$settle_band * abs($difference_high - $difference_low)}]
+set last_outside ""
+set end [lindex $times end]
+for {set t [expr {$step_time + $period}]} {$t <= $end} {set t [expr {$t + $period / 8}]} {
+    set mean [expr {([value_at $times $running $t] - [value_at $times $running [expr {$t - $period}]]) / $period}]
+    if {abs($mean - $difference_high) > $band} {
+        set last_outside $t
+    }
+}
+if {$last_outside eq ""} {
+    return -code error "the detector difference never left the settling band after the trim step"
+}
+if {$last_outside > $end - 5 * $period} {
+    return -code error "the detector did not settle within [format %.0f [expr {1e9 * ($settle_stop - $step_time)}]] ns"
+}
+spice::figure detector_settle_ns [format %.2f [expr {1e9 * ($last_outside - $step_time)}]]
+
+spice::figure transient_points $points
+spice::figure cpu_s [format %.1f $cpu]

@@ -1,0 +1,353 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl spice.tcl]
+source [file join $here .. tcl measure.tcl]
+
+# CORNER PLAN
+# Output frequency, divider setting and preset band for each corner's loop run.
+set plan {
+    typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
+    slow    {ghz 4.0 nsel 2 n 16 band 3 icp 1}
+    fast    {ghz 3.0 nsel 0 n 12 band 3 icp 1}
+}
+set corner [spice::corner]
+if {![dict exists $plan $corner]} {
+    puts stderr "loop: no plan for corner '$corner'"
+    exit 1
+}
+set target [dict get $plan $corner]
+set n [dict get $target n]
+set ghz [dict get $target ghz]
+set tref 4e-9
+set tring [expr {1e-9 / $ghz}]
+
+# RUN TIMING
+set reset_release 2.1e-9          ;# clear of every ref edge by the choice of ref delay below
+set prerun_stop 14e-9
+set align_edge 1                  ;# fb edge that the ref is placed against, after the ring has started
+set settle_cycles 60
+set locked_cycles 25
+set sign_cycles 4
+set window 32
+set start_error 40e-12
+set sign_error 10e-12
+
+# Blocks that GIGA_MODELS names run as behavioural stand-ins, for bring-up.
+set swaps {}
+if {[info exists env(GIGA_MODELS)]} {
+    set swaps [regexp -all -inline {\S+} $env(GIGA_MODELS)]
+}
+
+set dir [spice::run_dir]
+set root [file normalize [file join $here ..]]
+set vvp [file join $root build cosim logic.vvp]
+if {![file exists $vvp]} {
+    puts stderr "loop: $vvp is missing: run make cosim"
+    exit 1
+}
+set statistics {}
+
+# DECK
+proc core_netlist {swaps} {
+    global root
+    set text [spice::read_file [file join $root spice pll_core.spice]]
+    set text [regsub -all {\n\+} $text " "]
+    foreach block $swaps {
+        set text [regsub -all -line "^(x\\S+ .* )${block}\$" $text "\\1${block}_model"]
+    }
+    return $text
+}
+
+proc write_deck {name options} {
+    global dir root vvp n tref tring swaps reset_release
+    set code [dict get $options code]
+    set band [dict get $options band]
+    set track [dict get $options track]
+    set start [dict get $options start]
+    set delay [dict get $options ref_delay]
+    set stop [dict get $options stop]
+    set steps [dict get $options steps_per_cycle]
+    set tmax [expr {$tring / $steps}]
+    set nsel [dict get $options nsel]
+    set icp [dict get $options icp]
+
+    set core [file join $dir core_$name.spice]
+    spice::write_file $core [core_netlist $swaps]
+
+    set lines [list "giga-retain closed loop, $name"]
+    lappend lines [spice::preamble]
+    if {[llength $swaps] > 0} {
+        lappend lines ".param div_n=$n"
+        lappend lines ".param dac_v0=0.18 dac_vlsb=0.2346m dac_i0=30u dac_ilsb=39.1n"
+        lappend lines ".param vco_f0=[expr {1.0 / $tring}] vco_i0=50u vco_kf=1.43e13 vco_vcm=0.55 vco_swing=0.3"
+        lappend lines ".include [file join $root benches fixtures behavioural.spice]"
+    }
+    foreach block {dac vco divider} {
+        if {$block ni $swaps} {
+            lappend lines ".include [file join $root spice $block.spice]"
+        }
+    }
+    foreach file {logic.spice giga_retain.spice} {
+        lappend lines ".include [file join $root spice $file]"
+    }
+    lappend lines ".include $core"
+    set arguments [list $vvp +band=$band +code=$code +trim=16 +icp=$icp +nsel=$nsel \
+                       +gear=0 +track=$track +start=$start]
+    set quoted [join [lmap argument $arguments {string cat \" $argument \"}] " "]
+    lappend lines ".model giga_logic d_cosim simulation=\"ivlng\" sim_args=\[$quoted\] delay=1p"
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Iref vdd iref DC 10u"
+    set edge 15e-12
+    set high [expr {$tref / 2 - $edge}]
+    lappend lines "Vref ref_source 0 PULSE(0 {vdd} $delay $edge $edge $high $tref)"
+    lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
+    lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
+    lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
+    lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
+    lappend lines "Cload clk_out 0 20f"
+    # A 10 GOhm shunt on every node lets the operating point converge with the
+    # capacitor-coupled nodes of the comparators and the CML-to-CMOS buffer.
+    lappend lines ".option klu rshunt=1e10"
+    if {[dict exists $options vf]} {
+        lappend lines ".ic v(xpll.xcore.vf)=[dict get $options vf]"
+    }
+    foreach {node value} [dict get $options kick] {
+        lappend lines ".ic v($node)=$value"
+    }
+    set saved {ref xpll.xcore.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
+    foreach line [code_lines] {
+        lappend saved xpll.$line
+    }
+    lappend lines ".save [join [lmap node $saved {string cat v( $node )}] { }]"
+    lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
+    # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
+    # which adds a third more steps; the analog blocks need no such margin.
+    lappend lines ".control" "set xtrtol=7" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend lines "wrdata [file join $dir $name.txt] [join [lmap node $saved {string cat v( $node )}] { }]"
+    lappend lines [spice::statistics_lines] ".endc" ".end"
+    set deck [file join $dir $name.cir]
+    spice::write_file $deck [join $lines \n]
+    return $deck
+}
+
+proc code_lines {} {
+    set names {row0 row1 row2 row3}
+    foreach index {0 1 2 3 4 5 6 7} { lappend names col$index }
+    foreach index {0 1 2 3 4} { lappend names lsb$index }
+    return $names
+}
+
+# Runs the named decks side by side, one ngspice process each, and returns
+# their waveform tables in the same order.
+proc simulate {runs} {
+    global statistics dir
+    set decks [lmap {name options} $runs {write_deck $name $options}]
+    set results [spice::run_all $decks]
+    set tables {}
+    foreach {name options} $runs result $results {
+        lappend statistics $name [dict get $result points] [dict get $result cpu]
+        lappend tables [spice::read_table [file join $dir $name.txt]]
+    }
+    return $tables
+}
+
+# WAVEFORM READING
+proc edges_of {table node {direction rise}} {
+    set times [spice::column $table time]
+    set values [spice::column $table v($node)]
+    return [measure::edges $times $values [expr {[spice::vdd] / 2}] $direction 0.05]
+}
+
+proc codes_at {table times} {
+    set columns {}
+    foreach line [code_lines] {
+        lappend columns [measure::sample_levels [spice::column $table time] \
+                             [spice::column $table v(xpll.$line)] $times [expr {[spice::vdd] / 2}]]
+    }
+    set codes {}
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        lappend codes [measure::code_from_lines [lmap column $columns {lindex $column $index}]]
+    }
+    return $codes
+}
+
+proc average_between {table node from to} {
+    set sum 0.0
+    set count 0
+    foreach time [spice::column $table time] value [spice::column $table v($node)] {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        return -code error "no samples of $node between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+# The ring starts from its balanced DC point unless one stage is pushed off it.
+# One node is enough, and holding a second one can fail the operating point.
+proc ring_kick {} {
+    global swaps
+    if {"vco" in $swaps} {
+        return {}
+    }
+    return [list xpll.xcore.xvco.stage1_n [expr {[spice::vdd] / 2}]]
+}
+
+proc from_time {times start} {
+    set kept {}
+    foreach time $times {
+        if {$time >= $start} {
+            lappend kept $time
+        }
+    }
+    return $kept
+}
+
+proc open_ref_delay {} {
+    return 1e-9
+}
+
+proc open_options {code band stop} {
+    global target
+    return [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
+                steps_per_cycle 50 nsel [dict get $target nsel] icp [dict get $target icp] \
+                kick [ring_kick]]
+}
+
+# Frequency of the ring's CMOS clock over the second half of an open-loop run.
+proc ring_frequency {table} {
+    global prerun_stop
+    return [measure::frequency [from_time [edges_of $table xpll.xcore.clk] [expr {$prerun_stop / 2}]]]
+}
+
+# Ref delay and start count that put ref edge k0 at fb edge j0 minus the wanted
+# error. The ref net lags its source by the driver's delay, read from the open run.
+proc alignment {table error} {
+    global tref align_edge reset_release
+    set fb_edges [edges_of $table xpll.xcore.fb]
+    if {[llength $fb_edges] <= $align_edge} {
+        return -code error "the open-loop run gave [llength $fb_edges] fb edges, not [expr {$align_edge + 1}]"
+    }
+    set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
+    if {$lag < 0 || $lag > 0.2e-9} {
+        return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
+    }
+    set aligned [expr {[lindex $fb_edges $align_edge] - $error - $lag}]
+    set shift [expr {int(floor(($aligned - 0.5e-9) / $tref))}]
+    set delay [expr {$aligned - $shift * $tref}]
+    set aligned [expr {$aligned + $lag}]
+    set first [expr {int(ceil(($reset_release + 0.3e-9 - $delay) / $tref))}]
+    if {$first < 0} { set first 0 }
+    set start [expr {$shift - $first}]
+    if {$start < 1} {
+        return -code error "fb edge $align_edge comes too early to align the ref"
+    }
+    return [dict create ref_delay $delay start $start aligned $aligned]
+}
+
+proc closed_options {code band vf align stop steps} {
+    global target
+    return [dict create code $code band $band track 1 start [dict get $align start] \
+                ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
+                nsel [dict get $target nsel] icp [dict get $target icp] vf $vf kick [ring_kick]]
+}
+
+proc errors_after {table from} {
+    set ref [from_time [edges_of $table ref] [expr {$from - 1e-12}]]
+    return [measure::phase_errors $ref [edges_of $table xpll.xcore.fb]]
+}
+
+# GAIN FIT
+# Two codes at the planned band give the gain and the code of the target; a
+# target beyond the band's middle three quarters moves the fit one band over.
+set band [dict get $target band]
+set fit_low 384
+set fit_high 640
+for {set attempt 0} {$attempt < 3} {incr attempt} {
+    set tables [simulate [list fit_b${band}_$fit_low [open_options $fit_low $band $prerun_stop] \
+                              fit_b${band}_$fit_high [open_options $fit_high $band $prerun_stop]]]
+    set low [ring_frequency [lindex $tables 0]]
+    set high [ring_frequency [lindex $tables 1]]
+    set hz_per_lsb [expr {($high - $low) / ($fit_high - $fit_low)}]
+    if {$hz_per_lsb <= 0} {
+        puts stderr "loop: the ring does not speed up with the code ($hz_per_lsb Hz per LSB)"
+        exit 1
+    }
+    set preset [expr {int(round($fit_low + ($ghz * 1e9 - $low) / $hz_per_lsb))}]
+    if {$preset < 128 && $band > 0} {
+        incr band -1
+    } elseif {$preset > 895 && $band < 7} {
+        incr band
+    } else {
+        break
+    }
+}
+if {$preset < 16 || $preset > 1007} {
+    puts stderr "loop: band $band needs code $preset for $ghz GHz"
+    exit 1
+}
+spice::figure band $band
+spice::figure fit_mhz_per_lsb [format %.4f [expr {$hz_per_lsb / 1e6}]]
+spice::figure preset_code $preset
+
+# SETTLING RUN AND CORRECTION SIGN
+# The runs started at +10 ps and -10 ps only need a state near lock, so they
+# start from the preset and run beside the settling run.
+set table [lindex [simulate [list open_preset [open_options $preset $band $prerun_stop]]] 0]
+set vf [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
+set align [alignment $table $start_error]
+set runs [list settle [closed_options $preset $band $vf $align \
+                           [expr {[dict get $align aligned] + $settle_cycles * $tref}] 50]]
+set sign_starts {}
+foreach {label error} [list plus $sign_error minus [expr {-$sign_error}]] {
+    set sign_align [alignment $table $error]
+    dict set sign_starts $label [dict get $sign_align aligned]
+    lappend runs sign_$label [closed_options $preset $band $vf $sign_align \
+                                  [expr {[dict get $sign_align aligned] + $sign_cycles * $tref}] 50]
+}
+lassign [simulate $runs] table plus_table minus_table
+
+set errors [errors_after $table [dict get $align aligned]]
+set ref_times [lmap pair $errors {lindex $pair 0}]
+set codes [codes_at $table [lmap time $ref_times {expr {$time - 1e-9}}]]
+set values [lmap pair $errors {lindex $pair 1}]
+set locked [measure::locked $errors $codes $window 10e-12 2]
+set recent [lrange $values end-[expr {$window - 1}] end]
+set settled_error [measure::mean $recent]
+set settled_code [lindex [lsort -integer [lrange $codes end-[expr {$window - 1}] end]] [expr {$window / 2}]]
+set settled_vf [average_between $table xpll.xcore.vf [lindex $ref_times end-$window] [lindex $ref_times end]]
+spice::figure locked $locked
+spice::figure settle_error_ps [format %.2f [expr {$settled_error * 1e12}]]
+spice::figure settle_code $settled_code
+spice::figure settle_window_pp_ps [format %.2f [expr {[measure::peak_to_peak $recent] * 1e12}]]
+
+foreach label {plus minus} sign_table [list $plus_table $minus_table] {
+    set times [lmap pair [errors_after $sign_table [dict get $sign_starts $label]] {lindex $pair 0}]
+    set sign_codes [codes_at $sign_table [lmap time $times {expr {$time - 1e-9}}]]
+    spice::figure code_move_$label [expr {[lindex $sign_codes end] - $preset}]
+}
+
+# LOCKED RUN
+set table [lindex [simulate [list open_locked [open_options $settled_code $band $prerun_stop]]] 0]
+set align [alignment $table $settled_error]
+set stop [expr {[dict get $align aligned] + $locked_cycles * $tref}]
+set table [lindex [simulate [list locked [closed_options $settled_code $band $settled_vf $align $stop 200]]] 0]
+set from [dict get $align aligned]
+set errors [errors_after $table $from]
+set outputs [from_time [edges_of $table clk_out] $from]
+set falling [from_time [edges_of $table clk_out fall] $from]
+set ref_times [lmap pair $errors {lindex $pair 0}]
+set ring_edges [from_time [edges_of $table xpll.xcore.clk] [lindex $ref_times 0]]
+set ring_edges [lmap edge $ring_edges {expr {$edge < [lindex $ref_times end] ? $edge : [break]}}]
+spice::figure dj_pp_ps [format %.3f [expr {[measure::dj_pp $outputs [expr {$tref / $n}]] * 1e12}]]
+spice::figure static_phase_error_ps [format %.3f [expr {[measure::static_phase_error $errors] * 1e12}]]
+spice::figure duty_pct [format %.3f [measure::duty $outputs $falling]]
+spice::figure ring_edges_per_ref [format %.4f [expr {double([llength $ring_edges]) / ([llength $ref_times] - 1)}]]
+
+# RUN COST
+foreach {name points cpu} $statistics {
+    spice::figure steps_$name $points
+    spice::figure cpu_s_$name [format %.1f $cpu]
+}

@@ -1,0 +1,156 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -300 0 0 {name=p1 lab=iref}
+C {ipin.sym} -500 -270 0 0 {name=p2 lab=pd}
+C {opin.sym} -500 -240 0 0 {name=p3 lab=ib_cp}
+C {opin.sym} -500 -210 0 0 {name=p4 lab=ib_buf}
+C {opin.sym} -500 -180 0 0 {name=p5 lab=ib_cmp1}
+C {opin.sym} -500 -150 0 0 {name=p6 lab=ib_cmp2}
+C {opin.sym} -500 -120 0 0 {name=p7 lab=ib_dac}
+C {opin.sym} -500 -90 0 0 {name=p8 lab=ib_vco}
+C {opin.sym} -500 -60 0 0 {name=p9 lab=ib_cml}
+C {iopin.sym} -500 -30 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -500 0 0 0 {name=p11 lab=vss}
+T {REFERENCE} -40 -560 0 0 0.3 0.3 {}
+C {devices/nfet.sym} 0 300 0 0 {name=Nreference model=nmos_lvt l=640n nfin=16}
+C {lab_pin.sym} 20 270 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 20 330 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -20 300 0 0 {name=l3 lab=iref}
+C {lab_pin.sym} 20 300 0 1 {name=l4 lab=vss}
+T {long: less mismatch gain} -40 342 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 300 0 0 {name=Nreference_copy model=nmos_lvt l=640n nfin=16}
+C {lab_pin.sym} 320 270 0 1 {name=l5 lab=cascode_gate}
+C {lab_pin.sym} 320 330 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 280 300 0 0 {name=l7 lab=iref}
+C {lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
+T {matches Nreference} 260 342 0 0 0.15 0.15 {}
+C {res.sym} 300 0 0 0 {name=Rcascode value=\{10k*res_scale\}}
+C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=mirror_gate}
+C {lab_pin.sym} 300 30 0 1 {name=l10 lab=cascode_gate}
+T {0.1 V source headroom} 320 40 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 600 -400 0 0 {name=Nsource_reference model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 620 -430 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 620 -370 0 1 {name=l12 lab=reference_drain}
+C {lab_pin.sym} 580 -400 0 0 {name=l13 lab=mirror_gate}
+C {lab_pin.sym} 620 -400 0 1 {name=l14 lab=vdd}
+T {64 fins: matching} 560 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 600 -200 0 0 {name=Ncascode_reference model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 620 -230 0 1 {name=l15 lab=reference_drain}
+C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=mirror_gate}
+C {lab_pin.sym} 580 -200 0 0 {name=l17 lab=cascode_gate}
+C {lab_pin.sym} 620 -200 0 1 {name=l18 lab=vdd}
+T {matches output cascodes} 560 -158 0 0 0.15 0.15 {}
+T {OUTPUTS} 860 -560 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 900 -400 0 0 {name=Nsource_cp model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 920 -370 0 1 {name=l20 lab=drain_cp}
+C {lab_pin.sym} 880 -400 0 0 {name=l21 lab=mirror_gate}
+C {lab_pin.sym} 920 -400 0 1 {name=l22 lab=vdd}
+T {64 fins: matching} 860 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 900 -200 0 0 {name=Ncascode_cp model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 920 -230 0 1 {name=l23 lab=drain_cp}
+C {lab_pin.sym} 920 -170 0 1 {name=l24 lab=ib_cp}
+C {lab_pin.sym} 880 -200 0 0 {name=l25 lab=cascode_gate}
+C {lab_pin.sym} 920 -200 0 1 {name=l26 lab=vdd}
+T {holds source drain} 860 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1200 -400 0 0 {name=Nsource_buf model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1220 -430 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1220 -370 0 1 {name=l28 lab=drain_buf}
+C {lab_pin.sym} 1180 -400 0 0 {name=l29 lab=mirror_gate}
+C {lab_pin.sym} 1220 -400 0 1 {name=l30 lab=vdd}
+T {64 fins: matching} 1160 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1200 -200 0 0 {name=Ncascode_buf model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1220 -230 0 1 {name=l31 lab=drain_buf}
+C {lab_pin.sym} 1220 -170 0 1 {name=l32 lab=ib_buf}
+C {lab_pin.sym} 1180 -200 0 0 {name=l33 lab=cascode_gate}
+C {lab_pin.sym} 1220 -200 0 1 {name=l34 lab=vdd}
+T {holds source drain} 1160 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -400 0 0 {name=Nsource_cmp1 model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1520 -430 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1520 -370 0 1 {name=l36 lab=drain_cmp1}
+C {lab_pin.sym} 1480 -400 0 0 {name=l37 lab=mirror_gate}
+C {lab_pin.sym} 1520 -400 0 1 {name=l38 lab=vdd}
+T {64 fins: matching} 1460 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -200 0 0 {name=Ncascode_cmp1 model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1520 -230 0 1 {name=l39 lab=drain_cmp1}
+C {lab_pin.sym} 1520 -170 0 1 {name=l40 lab=ib_cmp1}
+C {lab_pin.sym} 1480 -200 0 0 {name=l41 lab=cascode_gate}
+C {lab_pin.sym} 1520 -200 0 1 {name=l42 lab=vdd}
+T {holds source drain} 1460 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1800 -400 0 0 {name=Nsource_cmp2 model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1820 -430 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1820 -370 0 1 {name=l44 lab=drain_cmp2}
+C {lab_pin.sym} 1780 -400 0 0 {name=l45 lab=mirror_gate}
+C {lab_pin.sym} 1820 -400 0 1 {name=l46 lab=vdd}
+T {64 fins: matching} 1760 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1800 -200 0 0 {name=Ncascode_cmp2 model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 1820 -230 0 1 {name=l47 lab=drain_cmp2}
+C {lab_pin.sym} 1820 -170 0 1 {name=l48 lab=ib_cmp2}
+C {lab_pin.sym} 1780 -200 0 0 {name=l49 lab=cascode_gate}
+C {lab_pin.sym} 1820 -200 0 1 {name=l50 lab=vdd}
+T {holds source drain} 1760 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2100 -400 0 0 {name=Nsource_dac model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2120 -430 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 2120 -370 0 1 {name=l52 lab=drain_dac}
+C {lab_pin.sym} 2080 -400 0 0 {name=l53 lab=mirror_gate}
+C {lab_pin.sym} 2120 -400 0 1 {name=l54 lab=vdd}
+T {64 fins: matching} 2060 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2100 -200 0 0 {name=Ncascode_dac model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2120 -230 0 1 {name=l55 lab=drain_dac}
+C {lab_pin.sym} 2120 -170 0 1 {name=l56 lab=ib_dac}
+C {lab_pin.sym} 2080 -200 0 0 {name=l57 lab=cascode_gate}
+C {lab_pin.sym} 2120 -200 0 1 {name=l58 lab=vdd}
+T {holds source drain} 2060 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2400 -400 0 0 {name=Nsource_vco model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2420 -430 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2420 -370 0 1 {name=l60 lab=drain_vco}
+C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=mirror_gate}
+C {lab_pin.sym} 2420 -400 0 1 {name=l62 lab=vdd}
+T {64 fins: matching} 2360 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2400 -200 0 0 {name=Ncascode_vco model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2420 -230 0 1 {name=l63 lab=drain_vco}
+C {lab_pin.sym} 2420 -170 0 1 {name=l64 lab=ib_vco}
+C {lab_pin.sym} 2380 -200 0 0 {name=l65 lab=cascode_gate}
+C {lab_pin.sym} 2420 -200 0 1 {name=l66 lab=vdd}
+T {holds source drain} 2360 -158 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2700 -400 0 0 {name=Nsource_cml model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2720 -430 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2720 -370 0 1 {name=l68 lab=drain_cml}
+C {lab_pin.sym} 2680 -400 0 0 {name=l69 lab=mirror_gate}
+C {lab_pin.sym} 2720 -400 0 1 {name=l70 lab=vdd}
+T {64 fins: matching} 2660 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2700 -200 0 0 {name=Ncascode_cml model=pmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 2720 -230 0 1 {name=l71 lab=drain_cml}
+C {lab_pin.sym} 2720 -170 0 1 {name=l72 lab=ib_cml}
+C {lab_pin.sym} 2680 -200 0 0 {name=l73 lab=cascode_gate}
+C {lab_pin.sym} 2720 -200 0 1 {name=l74 lab=vdd}
+T {holds source drain} 2660 -158 0 0 0.15 0.15 {}
+T {POWER DOWN} -40 460 0 0 0.3 0.3 {}
+C {devices/nfet.sym} 0 600 0 0 {name=Nshutoff_reference model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 570 0 1 {name=l75 lab=iref}
+C {lab_pin.sym} 20 630 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l77 lab=pd}
+C {lab_pin.sym} 20 600 0 1 {name=l78 lab=vss}
+T {1 fin: sinks iref} -40 642 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 300 600 0 0 {name=Ninvert_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 570 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 320 630 0 1 {name=l80 lab=enable}
+C {lab_pin.sym} 280 600 0 0 {name=l81 lab=pd}
+C {lab_pin.sym} 320 600 0 1 {name=l82 lab=vdd}
+T {1 fin: static control} 260 642 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 800 0 0 {name=Ninvert_down model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 770 0 1 {name=l83 lab=enable}
+C {lab_pin.sym} 320 830 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 280 800 0 0 {name=l85 lab=pd}
+C {lab_pin.sym} 320 800 0 1 {name=l86 lab=vss}
+T {1 fin: static control} 260 842 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 600 600 0 0 {name=Nshutoff_mirror model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 570 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 620 630 0 1 {name=l88 lab=mirror_gate}
+C {lab_pin.sym} 580 600 0 0 {name=l89 lab=enable}
+C {lab_pin.sym} 620 600 0 1 {name=l90 lab=vdd}
+T {1 fin: lifts every gate} 560 642 0 0 0.15 0.15 {}

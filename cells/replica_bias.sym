@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=idac dir=in}
+L 4 -80 0 -60 0 {}
+T {idac} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=band0 dir=in}
+L 4 -80 20 -60 20 {}
+T {band0} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=band1 dir=in}
+L 4 -80 40 -60 40 {}
+T {band1} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=band2 dir=in}
+L 4 -80 60 -60 60 {}
+T {band2} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
+L 4 -80 80 -60 80 {}
+T {pd} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ib dir=in}
+L 4 -80 100 -60 100 {}
+T {ib} -55 94 0 0 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=tail_bias dir=out}
+L 4 60 0 80 0 {}
+T {tail_bias} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=load_bias dir=out}
+L 4 60 20 80 20 {}
+T {load_bias} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+L 4 60 40 80 40 {}
+T {vdd} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
+L 4 60 60 80 60 {}
+T {vss} 55 54 0 1 0.2 0.2 {}
+T {replica_bias} -50 -40 0 0 0.25 0.25 {}
+T {@name} -50 125 0 0 0.2 0.2 {}

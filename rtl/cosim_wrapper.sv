@@ -1,0 +1,76 @@
+// Co-simulation shell of the logic for ngspice's d_cosim, presets from plusargs.
+`timescale 1ps/1ps
+
+// The ngspice shims pass at most 32 bits a port, so the outputs take two vectors.
+module cosim_wrapper (
+    input  logic [3:0]  din,
+    output logic [16:0] dout0,  // DAC lines
+    output logic [16:0] dout1   // static controls and sequence
+);
+
+    logic [2:0] preset_band  = 3'd3;
+    logic [9:0] preset_code  = 10'd512;
+    logic [4:0] preset_trim  = 5'd16;
+    logic [1:0] preset_icp   = 2'd1;
+    logic [1:0] nsel         = 2'd1;
+    logic [2:0] gear         = 3'd0;
+    logic       track        = 1'b1;
+    logic [7:0] start        = 8'd4;
+
+    // PRESETS
+    initial begin
+        int value;
+        if ($value$plusargs("band=%d", value))  preset_band = value[2:0];
+        if ($value$plusargs("code=%d", value))  preset_code = value[9:0];
+        if ($value$plusargs("trim=%d", value))  preset_trim = value[4:0];
+        if ($value$plusargs("icp=%d", value))   preset_icp  = value[1:0];
+        if ($value$plusargs("nsel=%d", value))  nsel        = value[1:0];
+        if ($value$plusargs("gear=%d", value))  gear        = value[2:0];
+        if ($value$plusargs("track=%d", value)) track       = value[0];
+        if ($value$plusargs("start=%d", value)) start       = value[7:0];
+        $display("cosim_wrapper: band %0d code %0d trim %0d icp %0d nsel %0d gear %0d track %0d start %0d",
+                 preset_band, preset_code, preset_trim, preset_icp, nsel, gear, track, start);
+    end
+
+    // LOGIC
+    logic [3:0] row;
+    logic [7:0] col;
+    logic [4:0] lsb;
+    logic [2:0] band;
+    logic [4:0] trim;
+    logic [1:0] icp;
+    logic [1:0] sel;
+    logic       pd, pfd_en, hold, az_en, div_rst;
+
+    giga_retain_logic logic_top (
+        .ref_clk     (din[0]),
+        .rst_n       (din[1]),
+        .q1          (din[2]),
+        .q2          (din[3]),
+        .preset_band (preset_band),
+        .preset_code (preset_code),
+        .preset_trim (preset_trim),
+        .preset_icp  (preset_icp),
+        .nsel        (nsel),
+        .gear        (gear),
+        .track       (track),
+        .start       (start),
+        .row         (row),
+        .col         (col),
+        .lsb         (lsb),
+        .band        (band),
+        .trim        (trim),
+        .icp         (icp),
+        .sel         (sel),
+        .pd          (pd),
+        .pfd_en      (pfd_en),
+        .hold        (hold),
+        .az_en       (az_en),
+        .div_rst     (div_rst)
+    );
+
+    // OUTPUT VECTORS
+    assign dout0 = {lsb, col, row};
+    assign dout1 = {div_rst, az_en, hold, pfd_en, pd, sel, icp, trim, band};
+
+endmodule

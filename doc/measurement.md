@@ -1,0 +1,33 @@
+# Measurement definitions
+
+The loop bench turns ngspice tables into its figures with the procedures in tcl/measure.tcl. Times are in seconds, and every procedure fails with an error on input it cannot measure (too few values, text, NaN or Inf, time that does not increase, edges out of order). It never returns zero in their place.
+
+| procedure | returns |
+|---|---|
+| `edges times values level direction ?hysteresis?` | crossing times of `level`, `rise` or `fall`, interpolated between samples |
+| `frequency edges` | mean frequency of same-direction edges |
+| `duty rising falling` | mean over cycles of high time over that cycle's period, in percent |
+| `phase_errors ref_edges fb_edges` | pairs {ref time, fb minus ref} for the nearest fb edge |
+| `static_phase_error phase_error_pairs` | mean of the phase errors |
+| `tie edges period` | time interval error of each edge, mean removed |
+| `dj_pp edges period` | peak-to-peak of `tie` |
+| `sample_levels times values at_times threshold` | 0 or 1 for each time, read above the threshold |
+| `code_from_lines levels` | DAC code from row0..row3, col0..col7, lsb0..lsb4 |
+| `locked phase_error_pairs codes window error_limit code_limit` | 1 or 0 |
+| `mean`, `peak_to_peak`, `worst_abs` | helpers, `worst_abs` keeps the sign |
+
+## Phase error and lock
+
+A positive phase error means `fb` is late. Ref edges that lie more than half a ref period before the first `fb` edge or after the last one are skipped. Any other ref edge without an `fb` edge within half a period fails the run as a cycle slip.
+
+`locked` takes the last `window` phase errors and codes. The loop uses a window of 32, a limit of 10 ps and 2 LSB around the median code of the window. The codes are read from the 17 decoder lines with `sample_levels` just before each rising ref edge.
+
+## Jitter
+
+`tie` takes the ideal period as an argument (the ref period over N) and fits neither the period nor a trend. A settling tail therefore counts in full in `dj_pp`, and so does the drift from a wrong period. The phase of the ideal clock is set by the mean. Each edge is given the cycle index round((t - t0) / period), so a missing edge does not shift the rest, and two edges in one ideal cycle fail.
+
+## Tests and cost
+
+`tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and ends with the line `tests: N passed, N failed`. A test listed in tests/misses (name, then a reason of three words or more) is printed as a listed miss and does not fail the run, but a listed miss that passes does.
+
+On a synthetic waveform of one million points (tclsh 8.6.16 on this machine), `edges` took 2.5 s and `sample_levels` 1.7 s, most of it in the input checks. Reading 17 code lines from a long run costs about half a minute, which we accept.

@@ -1,0 +1,68 @@
+# Duty-cycle corrector and duty detector
+
+The corrector (`dcc_trim`) sits between the CML-to-CMOS buffer and `clk_out`. Its input passes an inverter and a NOR gate (`buffered`), then a trim stage whose output node `skewed` drives the output inverter. The trim stage is a base inverter of 9 fins on each side with five binary legs per side. Bit k turns on an nmos pull-down leg of 2^k fins when it is 1 and a pmos pull-up leg of 2^k fins when it is 0, so every code step adds one unit of pull-down and removes one unit of pull-up. As the code rises, `skewed` falls sooner and rises later, so `out` rises earlier, falls later and its duty goes up. No inverted trim lines are needed, because the pmos switches take the same lines as the nmos switches.
+
+The range comes from the edge rate at `skewed`, which we set with a long-channel load inverter (36 fins each side at 200 nm) instead of a capacitor. Its gate capacitance follows the transistors over the corners, while an explicit capacitor would add the passive spread in the same direction as the device spread (see Trim range that spread over the corners). The base inverter is large enough that the step at the ends of the code range is only about twice the step at mid-code. The output inverter (17 nmos and 16 pmos fins) drives 20 fF to within 6 % of the rails at 4.5 GHz at the slow corner, and its ratio puts code 16 within 0.12 % of the input duty.
+
+With `pd` = 1 the NOR holds `buffered` low, `skewed` goes high and `out` is parked low. Only the input inverter still follows `in`.
+
+The detector (`duty_detector`) is two identical NOR gates in a chain. `inverse` is NOR(`in`, `pd`) and `direct` is NOR(`inverse`, `pd`). Each drives 40 kOhm into 500 fF (20 ns at typical, 14.5 to 26.5 ns over the passive spread), so `detp` - `detn` is about vdd (2D - 1), or 14 to 15 mV per percent of duty. Because both filters see the same gate, the drop across the gate's on-resistance is the same on both sides at 50 % and does not move the zero. The pmos of each NOR has 8 fins against 4 for the nmos, a ratio chosen to put the zero at 50 % (see Detector zero read from partial clock periods). With `pd` = 1 both gates are held low and the detector stops toggling.
+
+## Ports
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| dcc_trim | in | in | rail-to-rail clock from the CML-to-CMOS buffer |
+| dcc_trim | trim0 .. trim4 | in | pull trim, binary, higher code gives higher duty, 16 is neutral |
+| dcc_trim | pd | in | 1 parks `out` low |
+| dcc_trim | out | out | `clk_out`, 20 fF plus the detector |
+| duty_detector | in | in | `clk_out` |
+| duty_detector | pd | in | 1 stops both gates |
+| duty_detector | detp, detn | out | RC averages of the clock and its complement, to comparator 2 (`inp`, `inn`) |
+
+Both cells end with `vdd vss`. `dcc_trim` has 32 FinFETs: 2 in the input inverter, 4 in the NOR, 2 in the base inverter, 20 in the legs, 2 in the load inverter and 2 in the driver. `duty_detector` has 8 FinFETs, 2 resistors and 2 capacitors.
+
+## Results
+
+The `duty` bench drives `in` from a 3.5 GHz pulse with 15 ps edges through a kit buffer, every trim line and `pd` from a source through its own kit buffer, and loads `out` with 20 fF and the detector. The detector outputs carry a copy of the input pairs of comparator 2 and its 10 fF on the minus input. The figures below are transistor-level schematic simulations from `signoff sim signoff/giga_retain.toml duty --corner NAME`.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| duty at the dcc input for a 45, 50, 55 % source (%) | 45.31, 50.31, 55.31 | 45.69, 50.69, 55.69 | 45.19, 50.19, 55.19 |
+| output duty, 45 % source, trim 0, 16, 31 (%) | 37.24, 45.36, 53.03 | 35.50, 45.57, 55.49 | 37.86, 45.25, 51.98 |
+| output duty, 50 % source, trim 0, 16, 31 (%) | 42.28, 50.37, 58.08 | 40.69, 50.60, 60.69 | 42.88, 50.25, 57.00 |
+| output duty, 55 % source, trim 0, 16, 31 (%) | 47.30, 55.37, 63.17 | 45.79, 55.64, 66.00 | 47.89, 55.25, 62.05 |
+| trim_step_pct, average | 0.510 | 0.647 | 0.456 |
+| trim_step_min_pct, trim_step_max_pct (all 31 steps) | 0.363, 0.744 | 0.452, 1.006 | 0.327, 0.692 |
+| trim_down_pct, trim_up_pct (from code 16) | 8.07, 7.67 | 9.85, 9.93 | 7.35, 6.74 |
+| neutral_error_pct (code 16 against input) | 0.055 | -0.12 | 0.06 |
+| detector_mv_per_pct | 14.62 | 14.02 | 15.24 |
+| detector_zero_pct | 50.05 | 50.48 | 49.87 |
+| detector_settle_ns (1 % of a trim 0 to 31 step) | 98.1 | 132.9 | 70.1 |
+| power_uw (corrector, detector, 20 fF, 3.5 GHz) | 117 | 97 | 149 |
+| parked_out_mv | 0.05 | 0.06 | 0.05 |
+| cpu_s | 174 | 233 | 146 |
+
+Every step of the full sweep is positive, so the trim is monotonic at all three corners. The steps form a bathtub, largest at the two ends of the code range and smallest near mid-code. Each carry (7 to 8, 15 to 16, 23 to 24) is 0.1 to 0.18 % larger than its neighbours, because a wide leg drives a little more than the narrow legs it replaces. A scratch run of a 4 GHz clock at typical gave 122 uW for the corrector alone, well inside its 2 mW share.
+
+The detector's steady values come from short runs whose initial `detp` and `detn` are corrected until the mean of each capacitor voltage equals the mean of its gate within 0.1 mV, because five time constants from rest would cost about 100 ns a point. The settling run starts from the code 0 steady state and steps all five lines at once.
+
+## Other scratch runs
+
+These used the same netlists in decks outside the bench, with ideal supplies and the kit buffer on every line.
+
+| Case | 45 % source, trim 0 / 16 / 31 | 55 % source, trim 0 / 16 / 31 | detector zero |
+|---|---|---|---|
+| ss, 0.665 V, -20 C, passives +15 % | 36.77 / 45.34 / 53.42 | 46.85 / 55.35 / 63.59 | 50.10 % |
+| ff, 0.665 V, 110 C, passives -15 % | 36.63 / 45.42 / 53.83 | 46.77 / 55.44 / 64.07 | 50.12 % |
+| fast corner at 3.0 GHz | 38.90 / 45.21 / 50.97 | 48.91 / 55.21 / 60.99 | not run |
+| slow corner at 4.5 GHz | 31.27 / 45.50 / 59.25 | 42.68 / 56.03 / 71.28 | not run |
+| fast corner at 2.6 GHz | 39.72 / 45.18 / 50.17 | 49.73 / 55.18 / 60.18 | not run |
+
+## Limits and open points
+
+- The trim shifts an edge by a fixed time, so its range in percent scales with frequency. The average step at 3.5 GHz is 0.46 to 0.65 % over the corners, above the 0.4 % aim, because the fast corner must still cover ±6 %. At the slow corner the end steps reach 1.0 %.
+- At the fast corner and 2.6 GHz the upward range from code 16 is only 5.0 %, so a 45 % input just reaches 50 %. At 3.0 GHz, where the loop runs at fast, it is 5.8 %.
+- The detector zero lies between 49.87 and 50.48 % over the corners. Together with half the largest step this uses about 1 % of the ±2 % after trim, before mismatch and the offset of comparator 2.
+- Mismatch has not been run. The `dcc` bench with mismatch seeds and the trim search through comparator 2 will show it.
+- Comparator 2 connects its plus-side pre-amplifier gate to the minus input during auto-zero. This moves a little charge between `detp` and `detn` every reference cycle, in proportion to their difference, so it lowers the slope and leaves the zero in place. The load copy in this bench does not switch, so the effect is not in these figures.
