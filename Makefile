@@ -45,6 +45,7 @@ bench: check-corner all
 # TESTS
 kat:
 	tclsh tests/all.tcl
+	tclsh tests/logic/run.tcl
 
 test: all kat
 	@echo "PENDING (signoff/pending)"

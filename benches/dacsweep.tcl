@@ -35,12 +35,12 @@ proc levels {code} {
 
 # DEVICE UNDER TEST
 # Every input comes through a kit buffer, as from the logic. The vdac node
-# carries a copy of a rail-to-rail comparator input pair. KLU is selected
-# because the default solver loses the operating point on the ib line at the
-# fast corner with some mismatch seeds.
+# carries a copy of a rail-to-rail comparator input pair. KLU and a nodeset on
+# the ib line are needed because the operating point is otherwise lost on that
+# line at the fast corner with some mismatch seeds.
 proc circuit {sources hold} {
     global controls
-    set lines [list [spice::preamble] ".include spice/dac.spice" ".option klu"]
+    set lines [list [spice::preamble] ".include spice/dac.spice" ".option klu" ".nodeset v(ib)=0.3"]
     lappend lines "Vsupply vdd 0 {vdd}" "Ibias 0 ib 10u"
     foreach name $controls {
         lappend lines [dict get $sources $name]

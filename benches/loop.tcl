@@ -6,8 +6,8 @@ source [file join $here .. tcl measure.tcl]
 # Output frequency, divider setting and preset band for each corner's loop run.
 set plan {
     typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
-    slow    {ghz 4.0 nsel 2 n 16 band 3 icp 1}
-    fast    {ghz 3.0 nsel 0 n 12 band 3 icp 1}
+    slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
+    fast    {ghz 3.0 nsel 0 n 12 band 2 icp 1}
 }
 set corner [spice::corner]
 if {![dict exists $plan $corner]} {
@@ -21,9 +21,8 @@ set tref 4e-9
 set tring [expr {1e-9 / $ghz}]
 
 # RUN TIMING
-set reset_release 2.1e-9          ;# clear of every ref edge by the choice of ref delay below
+set reset_release 2.1e-9          ;# the first ref edge always comes at least 0.3 ns later
 set prerun_stop 14e-9
-set align_edge 1                  ;# fb edge that the ref is placed against, after the ring has started
 set settle_cycles 60
 set locked_cycles 25
 set sign_cycles 4
@@ -102,16 +101,35 @@ proc write_deck {name options} {
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
+    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
     # A 10 GOhm shunt on every node lets the operating point converge with the
     # capacitor-coupled nodes of the comparators and the CML-to-CMOS buffer.
     lappend lines ".option klu rshunt=1e10"
-    if {[dict exists $options vf]} {
-        lappend lines ".ic v(xpll.xcore.vf)=[dict get $options vf]"
+    if {[dict exists $options nodeset]} {
+        lappend lines {*}[dict get $options nodeset]
     }
-    foreach {node value} [dict get $options kick] {
-        lappend lines ".ic v($node)=$value"
+    # C1 is charged to the wanted vf by a 1 S source that acts only before the
+    # reset release. An .ic on vf can make the operating point fail, because the
+    # comparator latch must then flip against the shared nodeset, so the source
+    # is also off at time zero.
+    if {[dict exists $options vf]} {
+        set level [dict get $options vf]
+        set until [expr {$reset_release - 0.3e-9}]
+        foreach node {xpll.xcore.vf xpll.xcore.xfilter.zero} label {vf zero} {
+            lappend lines "Bcharge_$label 0 $node I = (time > 0 && time < $until) ? 1.0 * ($level - V($node)) : 0"
+        }
+    }
+    foreach node [dict get $options kick] {
+        lappend lines "Ikick 0 $node PULSE(0 20u 10p 5p 5p 30p 1)"
+    }
+    if {[dict exists $options operating_point]} {
+        lappend lines ".control" "op" "set width=300" "print all > [dict get $options operating_point]" \
+            ".endc" ".end"
+        set deck [file join $dir $name.cir]
+        spice::write_file $deck [join $lines \n]
+        return $deck
     }
     set saved {ref xpll.xcore.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
     foreach line [code_lines] {
@@ -120,13 +138,35 @@ proc write_deck {name options} {
     lappend lines ".save [join [lmap node $saved {string cat v( $node )}] { }]"
     lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
-    # which adds a third more steps; the analog blocks need no such margin.
-    lappend lines ".control" "set xtrtol=7" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    # which adds a third more steps. The transistor blocks need no such margin,
+    # but the step-like behavioural stand-ins do.
+    lappend lines ".control"
+    if {[llength $swaps] == 0} {
+        lappend lines "set xtrtol=7"
+    }
+    lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     lappend lines "wrdata [file join $dir $name.txt] [join [lmap node $saved {string cat v( $node )}] { }]"
     lappend lines [spice::statistics_lines] ".endc" ".end"
     set deck [file join $dir $name.cir]
     spice::write_file $deck [join $lines \n]
     return $deck
+}
+
+# The comparators regenerate within about 100 ps of the falling ref edge. A
+# step over 2.5 ps there can make a latch fall the wrong way without any error,
+# or stop the run with "timestep too small", so a dummy source puts a breakpoint
+# every 2.5 ps across that window.
+proc strobe_points {delay stop} {
+    global tref
+    set rows {"0 0"}
+    for {set fall [expr {$delay + $tref / 2}]} {$fall < $stop} {set fall [expr {$fall + $tref}]} {
+        set points {}
+        for {set index 0} {$index <= 44} {incr index} {
+            lappend points [format %.6e [expr {$fall + 10e-12 + $index * 2.5e-12}]] [expr {$index % 2}]
+        }
+        lappend rows [join $points " "]
+    }
+    return [join $rows "\n+ "]
 }
 
 proc code_lines {} {
@@ -145,7 +185,9 @@ proc simulate {runs} {
     set tables {}
     foreach {name options} $runs result $results {
         lappend statistics $name [dict get $result points] [dict get $result cpu]
-        lappend tables [spice::read_table [file join $dir $name.txt]]
+        if {![dict exists $options operating_point]} {
+            lappend tables [spice::read_table [file join $dir $name.txt]]
+        }
     }
     return $tables
 }
@@ -185,14 +227,15 @@ proc average_between {table node from to} {
     return [expr {$sum / $count}]
 }
 
-# The ring starts from its balanced DC point unless one stage is pushed off it.
-# One node is enough, and holding a second one can fail the operating point.
+# The ring sits at its balanced DC point until a 20 uA, 30 ps pulse into one
+# stage pushes it off. An .ic on that node would move the operating point away
+# from the shared nodeset, and Newton then fails on some runs.
 proc ring_kick {} {
     global swaps
     if {"vco" in $swaps} {
         return {}
     }
-    return [list xpll.xcore.xvco.stage1_n [expr {[spice::vdd] / 2}]]
+    return xpll.xcore.xvco.stage1_n
 }
 
 proc from_time {times start} {
@@ -205,15 +248,45 @@ proc from_time {times start} {
     return $kept
 }
 
-proc open_ref_delay {} {
-    return 1e-9
+# Every run starts Newton from one operating point, found once at the reset
+# code with the pump disabled. The runs differ from it only in sources that are
+# off at time zero, so Newton starts next to their solution.
+proc operating_point {band} {
+    global dir target
+    set file [file join $dir operating_point.txt]
+    set options [dict create code 512 band $band track 0 start 1 ref_delay [open_ref_delay] stop 1e-9 \
+                     steps_per_cycle 50 nsel [dict get $target nsel] icp [dict get $target icp] kick {} \
+                     operating_point $file]
+    simulate [list operating_point $options]
+    set lines {}
+    foreach line [split [spice::read_file $file] \n] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> node value] && ![string match *#* $node]
+            && ![string match i(* $node]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                return -code error "the operating point gives $node = $value"
+            }
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {[llength $lines] < 100} {
+        return -code error "the operating point printed only [llength $lines] node voltages"
+    }
+    return $lines
 }
 
-proc open_options {code band stop} {
-    global target
+proc open_ref_delay {} {
+    global reset_release
+    return [expr {$reset_release + 0.4e-9}]
+}
+
+# The open runs hold vf at a given level: the pump is off, so C1 keeps its
+# start value. The comparator's auto-zero switches pull vdac a few percent of
+# the way towards vf, so vdac is read with vf near the code's own voltage.
+proc open_options {code band stop vf} {
+    global target nodeset
     return [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
                 steps_per_cycle 50 nsel [dict get $target nsel] icp [dict get $target icp] \
-                kick [ring_kick]]
+                kick [ring_kick] nodeset $nodeset vf $vf]
 }
 
 # Frequency of the ring's CMOS clock over the second half of an open-loop run.
@@ -222,36 +295,42 @@ proc ring_frequency {table} {
     return [measure::frequency [from_time [edges_of $table xpll.xcore.clk] [expr {$prerun_stop / 2}]]]
 }
 
-# Ref delay and start count that put ref edge k0 at fb edge j0 minus the wanted
-# error. The ref net lags its source by the driver's delay, read from the open run.
-proc alignment {table error} {
-    global tref align_edge reset_release
-    set fb_edges [edges_of $table xpll.xcore.fb]
-    if {[llength $fb_edges] <= $align_edge} {
-        return -code error "the open-loop run gave [llength $fb_edges] fb edges, not [expr {$align_edge + 1}]"
-    }
+# Ref delay and start count that put a ref edge at an fb edge of the open run
+# minus the wanted error. The code leaves its reset value of 512 at the first
+# ref edge, which is the pulse's first edge since it comes after the reset
+# release, so the ring runs at the reset code for the ref delay. A closed run
+# with another delay therefore shifts every fb edge by the change in delay
+# times (1 - f512 / f), with f512 and f the ring at the reset code and at the
+# run's code. The ref net lags its source by the driver's delay.
+proc alignment {table error ratio} {
+    global tref reset_release
+    set earliest [expr {$reset_release + 0.3e-9}]
+    set fb_edges [from_time [edges_of $table xpll.xcore.fb] $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
     }
-    set aligned [expr {[lindex $fb_edges $align_edge] - $error - $lag}]
-    set shift [expr {int(floor(($aligned - 0.5e-9) / $tref))}]
-    set delay [expr {$aligned - $shift * $tref}]
-    set aligned [expr {$aligned + $lag}]
-    set first [expr {int(ceil(($reset_release + 0.3e-9 - $delay) / $tref))}]
-    if {$first < 0} { set first 0 }
-    set start [expr {$shift - $first}]
-    if {$start < 1} {
-        return -code error "fb edge $align_edge comes too early to align the ref"
+    foreach fb [lrange $fb_edges 1 end] {
+        set target [expr {$fb - $error - $lag}]
+        set aligned $target
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set start [expr {int(floor(($aligned - $earliest) / $tref))}]
+            set delay [expr {$aligned - $start * $tref}]
+            set aligned [expr {$target + ($delay - [open_ref_delay]) * (1 - $ratio)}]
+        }
+        if {$start >= 1} {
+            return [dict create ref_delay $delay start $start aligned [expr {$aligned + $lag}]]
+        }
     }
-    return [dict create ref_delay $delay start $start aligned $aligned]
+    return -code error "the open-loop run gave no fb edge late enough to align the ref"
 }
 
 proc closed_options {code band vf align stop steps} {
-    global target
+    global target nodeset
     return [dict create code $code band $band track 1 start [dict get $align start] \
                 ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
-                nsel [dict get $target nsel] icp [dict get $target icp] vf $vf kick [ring_kick]]
+                nsel [dict get $target nsel] icp [dict get $target icp] vf $vf kick [ring_kick] \
+                nodeset $nodeset]
 }
 
 proc errors_after {table from} {
@@ -263,13 +342,17 @@ proc errors_after {table from} {
 # Two codes at the planned band give the gain and the code of the target; a
 # target beyond the band's middle three quarters moves the fit one band over.
 set band [dict get $target band]
+set nodeset [operating_point $band]
 set fit_low 384
 set fit_high 640
+set fit_vf 0.3                    ;# near vdac at mid code: the plan's range is 0.2 to 0.43 V
 for {set attempt 0} {$attempt < 3} {incr attempt} {
-    set tables [simulate [list fit_b${band}_$fit_low [open_options $fit_low $band $prerun_stop] \
-                              fit_b${band}_$fit_high [open_options $fit_high $band $prerun_stop]]]
+    set tables [simulate [list fit_b${band}_$fit_low [open_options $fit_low $band $prerun_stop $fit_vf] \
+                              fit_b${band}_$fit_high [open_options $fit_high $band $prerun_stop $fit_vf]]]
     set low [ring_frequency [lindex $tables 0]]
     set high [ring_frequency [lindex $tables 1]]
+    set vdac_low [average_between [lindex $tables 0] xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
+    set vdac_high [average_between [lindex $tables 1] xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
     set hz_per_lsb [expr {($high - $low) / ($fit_high - $fit_low)}]
     if {$hz_per_lsb <= 0} {
         puts stderr "loop: the ring does not speed up with the code ($hz_per_lsb Hz per LSB)"
@@ -295,14 +378,16 @@ spice::figure preset_code $preset
 # SETTLING RUN AND CORRECTION SIGN
 # The runs started at +10 ps and -10 ps only need a state near lock, so they
 # start from the preset and run beside the settling run.
-set table [lindex [simulate [list open_preset [open_options $preset $band $prerun_stop]]] 0]
+set preset_vf [expr {$vdac_low + ($vdac_high - $vdac_low) * ($preset - $fit_low) / double($fit_high - $fit_low)}]
+set table [lindex [simulate [list open_preset [open_options $preset $band $prerun_stop $preset_vf]]] 0]
 set vf [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
-set align [alignment $table $start_error]
+set ratio [expr {1 + $hz_per_lsb * (512 - $preset) / ($ghz * 1e9)}]
+set align [alignment $table $start_error $ratio]
 set runs [list settle [closed_options $preset $band $vf $align \
                            [expr {[dict get $align aligned] + $settle_cycles * $tref}] 50]]
 set sign_starts {}
 foreach {label error} [list plus $sign_error minus [expr {-$sign_error}]] {
-    set sign_align [alignment $table $error]
+    set sign_align [alignment $table $error $ratio]
     dict set sign_starts $label [dict get $sign_align aligned]
     lappend runs sign_$label [closed_options $preset $band $vf $sign_align \
                                   [expr {[dict get $sign_align aligned] + $sign_cycles * $tref}] 50]
@@ -330,8 +415,9 @@ foreach label {plus minus} sign_table [list $plus_table $minus_table] {
 }
 
 # LOCKED RUN
-set table [lindex [simulate [list open_locked [open_options $settled_code $band $prerun_stop]]] 0]
-set align [alignment $table $settled_error]
+set ratio [expr {1 + $hz_per_lsb * (512 - $settled_code) / ($ghz * 1e9)}]
+set table [lindex [simulate [list open_locked [open_options $settled_code $band $prerun_stop $settled_vf]]] 0]
+set align [alignment $table $settled_error $ratio]
 set stop [expr {[dict get $align aligned] + $locked_cycles * $tref}]
 set table [lindex [simulate [list locked [closed_options $settled_code $band $settled_vf $align $stop 200]]] 0]
 set from [dict get $align aligned]
