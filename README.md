@@ -28,26 +28,50 @@ The analog blocks are xschem schematics (`cells/`) with hand-written SPICE above
 
 ## Results
 
-Every figure below is from the transistor schematics (pre-layout, with junction areas and 0.15 fF on every local net). No figure comes from the model yet, and there is no layout.
+Every figure below is from the transistor schematics (pre-layout, with junction areas on our own devices but none on the kit's buffer cells, and 0.15 fF on every local net). No figure comes from the model yet, and there is no layout.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| Output range, band 0 at code 0 to band 7 at code 1023 | 1.650 to 5.987 GHz | typical | `make bench BLOCK=vco CORNER=typical` |
-| | 1.919 to 5.229 GHz | slow | `make bench BLOCK=vco CORNER=slow` |
-| | 1.697 to 6.341 GHz | fast | `make bench BLOCK=vco CORNER=fast` |
-| Least overlap of adjacent bands | 19.26 %, 17.90 %, 21.91 % | typical, slow, fast | the same `vco` runs |
+| Output range, band 0 at code 0 to band 7 at code 1023 | 1.650 to 5.987 GHz | typical | `vco` bench in the CI run of 2026-12-20 (`make test` in a clean clone) |
+| | 1.912 to 5.223 GHz | slow | the same CI run |
+| | 1.697 to 6.341 GHz | fast | the same CI run |
+| Least overlap of adjacent bands | 19.26 %, 17.15 %, 21.91 % | typical, slow, fast | the same `vco` runs |
 | `vdac` at codes 0 and 1023 | 196.2 and 424.7 mV | typical | the same `vco` run |
-| | 234.3 and 480.7 mV | slow | the same `vco` run |
+| | 231.6 and 477.0 mV | slow | the same `vco` run |
 | | 172.2 and 373.2 mV | fast | the same `vco` run |
 | Bands oscillating at codes 0, 512 and 1023 | 24 of 24 | every corner | the same `vco` runs |
 | Ring gain in band 3 | 0.722 MHz per LSB | typical | the same `vco` run |
-| Loop locked (phase error within 10 ps and code within 2 LSB over the last 32 of 80 settling cycles) | 1 | typical | `loop` bench, development run of 2026-12-20 with 80 settling cycles |
-| Mean phase error over those 32 cycles | -5.13 ps (2.02 ps pp) | typical | the same run |
+| Loop locked (phase error within 10 ps and code within 2 LSB of the median over the last 32 of 60 settling cycles) | 1 | typical | `loop` bench in the CI run of 2026-12-20 (`make test` in a clean clone) |
+| Mean phase error over those 32 cycles | -3.94 ps (3.99 ps pp) | typical | the same run |
 | Settled code, from preset 328 in band 3 | 329 | typical | the same run |
 | Code move in 4 cycles started at +10 ps and at -10 ps | +2 and -1 | typical | the same run |
-| Loop locked | 0 (mean phase error -10.39 ps, 2.90 ps pp, over the last 32 cycles) | slow | `loop` bench, development run of 2026-12-20 with 80 settling cycles |
-| Code move in 4 cycles started at +10 ps and at -10 ps | +2 and -1 | slow | the same run |
-| Loop | no operating point, no run | fast | `loop` bench |
+| 25 cycles at 200 steps a cycle: deterministic jitter, phase error, duty, ring edges per reference cycle | 51.5 ps pp, -57.3 ps, 50.55 %, 14.0000 | typical | the same run; the run does not start settled, see below |
+| Loop locked | 0 (mean phase error -9.38 ps, 7.76 ps pp, still drifting) | slow | the same CI run |
+| Code move in 4 cycles started at +10 ps and at -10 ps | +2 and -1 | slow | the same CI run |
+| Loop | no operating point, no run | fast | the same CI run |
+
+The whole loop locks at typical on transistors, every analog block a schematic and the counter in SystemVerilog. The 25-cycle run that follows does not yet start settled. It runs at 200 steps a ring cycle, where the ring is about 0.2 % faster than at the settling run's 50, so its code walks about 9 LSB while the error grows, and its jitter and phase error describe that walk (see the note on the locked run). At slow the loop tracks but its error sits near -10 ps, at the edge of the lock window, and at fast the whole deck has no operating point. These, like every row of the specification not met yet, stand in `signoff/pending`.
+
+## Run cost
+
+The loop bench prints the points and CPU seconds of every ngspice run. In the CI run above, at typical:
+
+| Run | Points | CPU (s) |
+|---|---|---|
+| operating point | | 24.4 |
+| gain fit at code 384 (14 ns) | 3,062 | 139.8 |
+| gain fit at code 640 (14 ns) | 3,062 | 141.7 |
+| open run at the preset code (14 ns) | 3,062 | 120.6 |
+| settling run, 60 cycles at 50 steps a ring cycle | 55,827 | 2,331.2 |
+| sign run from +10 ps, 4 cycles | 5,097 | 202.4 |
+| sign run from -10 ps, 4 cycles | 5,085 | 193.2 |
+| open run at the settled code (14 ns) | 3,062 | 116.5 |
+| locked run, 25 cycles at 200 steps a ring cycle | 79,264 | 2,930.7 |
+| total | | 6,200.5 (103 minutes) |
+
+The sign runs and the two gain fits run beside other runs, so the bench took about 98 minutes of wall time.
+
+The budgets of the giga-retain architecture (section Budgets) allow the loop bench 40 minutes of CPU at a corner. The whole deck needs about 40 ms a point, three times the estimate there, so the bench is over budget (`loop_cpu_budget` in `signoff/pending`). `.ci/run` on a clean clone took 6,334 s (106 minutes) of wall time on 8 cores, against an aim of 60 minutes and a limit of 120.
 
 The specification's rows that are not met yet, and every part not built yet, stand in `signoff/pending` with their reasons. CI prints that list before the sign-off run.
 
