@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set dir [spice::run_dir]
 set vdd [spice::vdd]
@@ -98,56 +99,16 @@ set table [spice::read_table [file join $dir cmp.txt]]
 
 # WAVEFORM SEARCH
 set times [spice::column $table time]
-set samples [llength $times]
-
-proc index_at {time} {
-    global times samples
-    set low 0
-    set high [expr {$samples - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
 
 proc value_at {values time} {
     global times
-    set i [index_at $time]
-    set t0 [lindex $times $i]
-    set t1 [lindex $times [expr {$i + 1}]]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values [expr {$i + 1}]]
-    if {$t1 == $t0} {
-        return $v0
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [measure::value_at $times $values $time]
 }
 
-# First crossing of level in the window, rising for direction 1 and falling for
-# -1. Returns an empty string when there is none.
+# Empty when there is no crossing in the window.
 proc crossing {values level from to direction} {
-    global times samples
-    set i [index_at $from]
-    set previous [lindex $values $i]
-    for {incr i} {$i < $samples} {incr i} {
-        set time [lindex $times $i]
-        if {$time > $to} {
-            break
-        }
-        set value [lindex $values $i]
-        if {($direction > 0 && $previous < $level && $value >= $level) ||
-            ($direction < 0 && $previous > $level && $value <= $level)} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            return [expr {$t0 + ($level - $previous) * ($time - $t0) / ($value - $previous)}]
-        }
-        set previous $value
-    }
-    return ""
+    global times
+    return [measure::first_crossing $times $values $level $direction $from $to]
 }
 
 proc require {value what} {
@@ -155,26 +116,6 @@ proc require {value what} {
         return -code error "no $what"
     }
     return $value
-}
-
-# Peak-to-peak of the charge that flowed into inp within the window.
-proc kick {current from to} {
-    global times samples
-    set i [index_at $from]
-    set charge 0.0
-    set low 0.0
-    set high 0.0
-    for {} {$i < $samples - 1} {incr i} {
-        set t0 [lindex $times $i]
-        set t1 [lindex $times [expr {$i + 1}]]
-        if {$t0 >= $to} {
-            break
-        }
-        set charge [expr {$charge + 0.5 * ([lindex $current $i] + [lindex $current [expr {$i + 1}]]) * ($t1 - $t0)}]
-        set low [expr {min($low, $charge)}]
-        set high [expr {max($high, $charge)}]
-    }
-    return [expr {$high - $low}]
 }
 
 # DECISIONS
@@ -197,14 +138,14 @@ set least_gap ""
 foreach decision $decisions {
     lassign $decision k cm mv kind
     set edge_time [expr {$k * $period}]
-    set fall [require [crossing $clk $half [expr {$edge_time - 0.2e-9}] [expr {$edge_time + 0.3e-9}] -1] "falling clk edge near $edge_time s"]
+    set fall [require [crossing $clk $half [expr {$edge_time - 0.2e-9}] [expr {$edge_time + 0.3e-9}] fall] "falling clk edge near $edge_time s"]
     if {$kind in {powerup warmup}} {
         continue
     }
 
     set want [expr {$mv > 0}]
     set got [expr {[value_at $q [expr {$fall + 1e-9}]] > $half}]
-    set toggle [crossing $q $half $fall [expr {$fall + 1e-9}] [expr {$want ? 1 : -1}]]
+    set toggle [crossing $q $half $fall [expr {$fall + 1e-9}] [expr {$want ? "rise" : "fall"}]]
     if {$got != $want} {
         if {$kind eq "held"} {
             incr hold_errors
@@ -215,7 +156,7 @@ foreach decision $decisions {
     } elseif {$toggle ne ""} {
         set worst_delay [expr {max($worst_delay, $toggle - $fall)}]
     }
-    set worst_kick [expr {max($worst_kick, [kick $current [expr {$fall - $period}] $fall])}]
+    set worst_kick [expr {max($worst_kick, [measure::charge_swing $times $current [expr {$fall - $period}] $fall])}]
     if {$kind ne "zeroed"} {
         continue
     }
@@ -229,12 +170,12 @@ foreach decision $decisions {
     }
 
     # The auto-zero that served this decision started after the previous one.
-    set previous [require [crossing $clk $half [expr {$fall - $period - 0.3e-9}] [expr {$fall - $period + 0.3e-9}] -1] "falling clk edge before $edge_time s"]
-    set rise [require [crossing $clk $half [expr {$fall - 2.3e-9}] [expr {$fall - 1.7e-9}] 1] "rising clk edge before $edge_time s"]
-    set phi2_off [require [crossing $phi2 $half $previous [expr {$previous + 1e-9}] -1] "phi2 falling after $previous s"]
-    set phi1_on [require [crossing $phi1 $half $previous [expr {$previous + 1e-9}] 1] "phi1 rising after $previous s"]
-    set phi1_off [require [crossing $phi1 $half $rise [expr {$rise + 1e-9}] -1] "phi1 falling after $rise s"]
-    set phi2_on [require [crossing $phi2 $half $rise [expr {$rise + 1e-9}] 1] "phi2 rising after $rise s"]
+    set previous [require [crossing $clk $half [expr {$fall - $period - 0.3e-9}] [expr {$fall - $period + 0.3e-9}] fall] "falling clk edge before $edge_time s"]
+    set rise [require [crossing $clk $half [expr {$fall - 2.3e-9}] [expr {$fall - 1.7e-9}] rise] "rising clk edge before $edge_time s"]
+    set phi2_off [require [crossing $phi2 $half $previous [expr {$previous + 1e-9}] fall] "phi2 falling after $previous s"]
+    set phi1_on [require [crossing $phi1 $half $previous [expr {$previous + 1e-9}] rise] "phi1 rising after $previous s"]
+    set phi1_off [require [crossing $phi1 $half $rise [expr {$rise + 1e-9}] fall] "phi1 falling after $rise s"]
+    set phi2_on [require [crossing $phi2 $half $rise [expr {$rise + 1e-9}] rise] "phi2 rising after $rise s"]
     foreach gap [list [expr {$phi2_on - $phi1_off}] [expr {$phi1_on - $phi2_off}]] {
         if {$least_gap eq "" || $gap < $least_gap} {
             set least_gap $gap
@@ -247,21 +188,15 @@ if {$worst_delay == 0} {
 
 # SUPPLY
 proc mean_power {from to} {
-    global times supply vdd samples
-    set i [index_at $from]
-    set energy 0.0
-    for {} {$i < $samples - 1} {incr i} {
-        set t0 [lindex $times $i]
-        set t1 [lindex $times [expr {$i + 1}]]
-        if {$t0 >= $to} {
-            break
-        }
-        set energy [expr {$energy - 0.5 * ([lindex $supply $i] + [lindex $supply [expr {$i + 1}]]) * ($t1 - $t0) * $vdd}]
-    }
-    return [expr {$energy / ($to - $from)}]
+    global times supply vdd
+    return [expr {-$vdd * [measure::average_between $times $supply $from $to]}]
 }
 set active [mean_power $period $hold_start]
-set standby [mean_power [expr {$stop - 2 * $period}] $stop]
+
+# The table prints time to ten digits, so its last sample can fall just short of
+# the stop time. The standby window ends on that sample.
+set last [lindex $times end]
+set standby [mean_power [expr {$last - 2 * $period}] $last]
 
 spice::figure errors $errors
 spice::figure hold_errors $hold_errors

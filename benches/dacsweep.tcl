@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set dir [spice::run_dir]
 set vdd [spice::vdd]
@@ -100,20 +101,10 @@ if {[dict get $result points] == 0} {
 }
 set table [spice::read_table [file join $dir staircase.txt]]
 
-# Trapezoidal mean of a column between two times.
+# Trapezoidal mean over the sample intervals inside the window, which must
+# cover half of it.
 proc mean {times values from to} {
-    set area 0.0
-    set span 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        if {$t0 >= $from && $t1 <= $to} {
-            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-            set span [expr {$span + $t1 - $t0}]
-        }
-    }
-    if {$span < 0.5 * ($to - $from)} {
-        error "too few points between $from and $to"
-    }
-    return [expr {$area / $span}]
+    return [measure::window_mean $times $values $from $to 0.5]
 }
 
 set times [spice::column $table time]
@@ -170,41 +161,17 @@ set deck [file join $dir hold.sp]
 spice::write_file $deck [join $lines \n]\n
 spice::run $deck
 set text [spice::read_file [file join $dir hold.txt]]
-if {![regexp -line {^leak = (\S+)$} $text -> leak] || ![regexp -line {^ron = (\S+)$} $text -> ron]} {
-    error "no hold switch operating point in [file join $dir hold.txt]"
-}
+set leak [measure::printed_value $text leak]
+set ron [measure::printed_value $text ron]
 
 # FIGURES
-proc lsb_and_dnl {values} {
-    set lsb [expr {([dict get $values 1023] - [dict get $values 0]) / 1023.0}]
-    set worst 0.0
-    for {set k 1} {$k < 32} {incr k} {
-        set step [expr {[dict get $values [expr {32 * $k}]] - [dict get $values [expr {32 * $k - 1}]]}]
-        set dnl [expr {$step / $lsb - 1.0}]
-        if {abs($dnl) > abs($worst)} {
-            set worst $dnl
-        }
-    }
-    return [list $lsb $worst]
-}
-
-# Time from the input edge until the trace stays within 0.1 LSB of its last value.
+# Settled within 0.1 LSB of the last value, with the last 50 samples inside.
 proc settling {times values start lsb} {
-    set final [lindex $values end]
-    set last $start
-    foreach t $times v $values {
-        if {$t > $start && abs($v - $final) > 0.1 * abs($lsb)} {
-            set last $t
-        }
-    }
-    if {$last >= [lindex $times end-50]} {
-        error "the step has not settled by the end of the run"
-    }
-    return [expr {$last - $start}]
+    return [measure::settling_time $times $values $start [expr {0.1 * abs($lsb)}] 50]
 }
 
-lassign [lsb_and_dnl $vdac] lsb_v dnl_v
-lassign [lsb_and_dnl $idac] lsb_i dnl_i
+lassign [measure::lsb_and_dnl $vdac 1023 32] lsb_v dnl_v
+lassign [measure::lsb_and_dnl $idac 1023 32] lsb_i dnl_i
 set times [spice::column $table time]
 set start [expr {$step_time + $edge / 2}]
 set settle_v [settling $times [spice::column $table v(vdac)] $start $lsb_v]

@@ -53,62 +53,23 @@ proc rising {times values} {
     return [measure::edges $times $values [expr {$vdd / 2}] rise [expr {0.1 * $vdd}]]
 }
 
-# Input edges between consecutive output edges, which holds for any fixed delay
-# through the chain.
-proc counts {clock_edges out_edges} {
-    set result {}
-    foreach a [lrange $out_edges 0 end-1] b [lrange $out_edges 1 end] {
-        set n 0
-        foreach t $clock_edges {
-            if {$t > $a && $t <= $b} {incr n}
-        }
-        lappend result $n
-    }
-    return $result
-}
-
 proc transition_ps {times values direction} {
     global vdd
-    set hysteresis [expr {0.05 * $vdd}]
-    if {$direction eq "rise"} {
-        set starts [measure::edges $times $values [expr {0.1 * $vdd}] rise $hysteresis]
-        set ends [measure::edges $times $values [expr {0.9 * $vdd}] rise $hysteresis]
-    } else {
-        set starts [measure::edges $times $values [expr {0.9 * $vdd}] fall $hysteresis]
-        set ends [measure::edges $times $values [expr {0.1 * $vdd}] fall $hysteresis]
-    }
-    set worst 0.0
-    foreach start $starts {
-        set index [lsearch -sorted -real -bisect $ends $start]
-        set end [lindex $ends [expr {$index + 1}]]
-        if {$end eq ""} {continue}
-        set worst [expr {max($worst, $end - $start)}]
-    }
-    if {$worst == 0.0} {
-        return -code error "fb shows no complete $direction edge"
-    }
-    return [expr {$worst * 1e12}]
+    return [expr {1e12 * [measure::worst_transition $times $values [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] \
+                             $direction [expr {0.05 * $vdd}]]}]
 }
 
-proc mean_ratio {counts what} {
-    if {[llength $counts] < 2} {
-        return -code error "$what: [llength $counts] output periods, fewer than 2"
+proc mean_ratio {clock_edges out_edges what} {
+    if {[catch {measure::division_ratio $clock_edges $out_edges} ratio]} {
+        return -code error "$what: $ratio"
     }
-    return [measure::mean $counts]
+    return $ratio
 }
 
 # Average supply power over whole fb periods
 proc power_uw {times current fb_edges} {
     global vdd
-    set start [lindex $fb_edges 0]
-    set end [lindex $fb_edges end]
-    set charge 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
-        if {$t0 >= $start && $t1 <= $end} {
-            set charge [expr {$charge - 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-        }
-    }
-    return [expr {1e6 * $vdd * $charge / ($end - $start)}]
+    return [expr {-1e6 * $vdd * [measure::average_between $times $current [lindex $fb_edges 0] [lindex $fb_edges end]]}]
 }
 
 # FIGURES
@@ -134,18 +95,10 @@ if {[catch {
         if {$released eq "" || [llength $fb_edges] == 0} {
             return -code error "N = $n: no reset release or no fb edge"
         }
-        spice::figure ratio_n$n [format %.3f [mean_ratio [counts $clock_edges $fb_edges] "N = $n"]]
-        set first 0
-        foreach t $clock_edges {
-            if {$t > $released && $t < [lindex $fb_edges 0]} {incr first}
-        }
-        spice::figure first_fb_cycles_n$n $first
-        set reset_fb 0.0
-        foreach t $times value $fb {
-            if {$t > 0.2e-9 && $t < $released} {
-                set reset_fb [expr {max($reset_fb, $value)}]
-            }
-        }
+        spice::figure ratio_n$n [format %.3f [mean_ratio $clock_edges $fb_edges "N = $n"]]
+        spice::figure first_fb_cycles_n$n [measure::count_between $clock_edges $released [lindex $fb_edges 0]]
+        lassign [measure::window $times $fb 0.2e-9 $released] -> reset_window
+        set reset_fb [expr {max(0.0, [tcl::mathfunc::max {*}$reset_window])}]
         spice::figure reset_fb_mv_n$n [format %.2f [expr {$reset_fb * 1e3}]]
         spice::figure power_uw_n$n [format %.2f [power_uw $times [spice::column $table i(vdivider)] $fb_edges]]
         set rise_ps [expr {max($rise_ps, [transition_ps $times $fb rise])}]
@@ -166,7 +119,7 @@ if {[catch {
             set times [spice::column $table time]
             set clock_edges [rising $times [spice::column $table v(clock)]]
             set fb_edges [rising $times [spice::column $table v(fb)]]
-            spice::figure ratio_n${n}_${tag}ghz [format %.3f [mean_ratio [counts $clock_edges $fb_edges] "N = $n at $ghz GHz"]]
+            spice::figure ratio_n${n}_${tag}ghz [format %.3f [mean_ratio $clock_edges $fb_edges "N = $n at $ghz GHz"]]
         }
     }
 
@@ -183,11 +136,10 @@ if {[catch {
         set half [spice::column $table v(xdivider.half)]
         set clock_edges [rising $times [spice::column $table v(clock)]]
         set half_edges [rising $times $half]
-        set settled [lmap t $times value $half {expr {$t > $release + 3e-9 / $ghz ? $value : [continue]}}]
-        set low [tcl::mathfunc::min {*}$settled]
-        set high [tcl::mathfunc::max {*}$settled]
-        set steps [lsort -unique [counts $clock_edges $half_edges]]
-        if {$steps ne "2" || [llength $half_edges] < 6 || $low > 0.1 * $vdd || $high < 0.9 * $vdd} {
+        if {[llength $half_edges] < 6} {break}
+        lassign [measure::window $times $half [expr {$release + 3e-9 / $ghz}] [lindex $times end]] -> settled
+        set steps [lsort -unique [measure::edge_counts $clock_edges $half_edges]]
+        if {$steps ne "2" || ![measure::full_swing $settled [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]} {
             break
         }
         set top $ghz

@@ -105,50 +105,9 @@ proc simulate {name args} {
 }
 
 # WAVEFORM MEASURES
-proc index_before {times t} {
-    set i [lsearch -sorted -real -bisect $times $t]
-    if {$i == [llength $times] - 1 && $t == [lindex $times end]} {
-        incr i -1
-    }
-    if {$i < 0 || $i >= [llength $times] - 1} {
-        return -code error "time $t lies outside the waveform"
-    }
-    return $i
-}
-
-proc value_at {times values t} {
-    set i [index_before $times $t]
-    lassign [lrange $times $i $i+1] t0 t1
-    lassign [lrange $values $i $i+1] v0 v1
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
-# Running integral of the waveform, so that any window average is a difference.
-proc integral {times values} {
-    set sum 0.0
-    set result [list 0.0]
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        lappend result $sum
-    }
-    return $result
-}
-
-proc average {times values from to} {
-    set running [integral $times $values]
-    return [expr {([value_at $times $running $to] - [value_at $times $running $from]) / ($to - $from)}]
-}
-
 proc duty_between {times values from to} {
     global vdd
-    set half [expr {$vdd / 2}]
-    set rising [lmap t [measure::edges $times $values $half rise] {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
-    if {[llength $rising] < 2} {
-        return -code error "fewer than two rising edges between $from and $to"
-    }
-    set first [lindex $rising 0]
-    set falling [lmap t [measure::edges $times $values $half fall] {expr {$t > $first && $t <= $to ? $t : [continue]}}]
-    return [measure::duty $rising $falling]
+    return [measure::duty_between $times $values [expr {$vdd / 2}] $from $to]
 }
 
 proc static_window {} {
@@ -170,7 +129,7 @@ foreach input $input_duties {
         if {$code == 16} {
             dict set duty_in $input [duty_between $times [spice::column $table v(in)] $from $to]
             if {$input == 50} {
-                set power [expr {-$vdd * [average $times [spice::column $table i(vsupply)] $from $to]}]
+                set power [expr {-$vdd * [measure::average_between $times [spice::column $table i(vsupply)] $from $to]}]
             }
         }
     }
@@ -183,21 +142,12 @@ foreach input $input_duties {
     }
 }
 
-set steps {}
-set down {}
-set up {}
-set neutral {}
-foreach input $input_duties {
-    lassign [lmap code $corner_codes {dict get $duty_out $input $code}] low middle high
-    lappend steps [expr {($high - $low) / 31.0}]
-    lappend down [expr {$middle - $low}]
-    lappend up [expr {$high - $middle}]
-    lappend neutral [expr {$middle - [dict get $duty_in $input]}]
-}
-spice::figure trim_step_pct [format %.4f [measure::mean $steps]]
-spice::figure trim_down_pct [format %.3f [tcl::mathfunc::min {*}$down]]
-spice::figure trim_up_pct [format %.3f [tcl::mathfunc::min {*}$up]]
-spice::figure neutral_error_pct [format %.3f [measure::worst_abs $neutral]]
+set trim [measure::trim_figures [lmap input $input_duties {dict get $duty_in $input}] \
+              {*}[lmap code $corner_codes {lmap input $input_duties {dict get $duty_out $input $code}}] 31]
+spice::figure trim_step_pct [format %.4f [dict get $trim step]]
+spice::figure trim_down_pct [format %.3f [dict get $trim down]]
+spice::figure trim_up_pct [format %.3f [dict get $trim up]]
+spice::figure neutral_error_pct [format %.3f [dict get $trim neutral]]
 spice::figure power_uw [format %.1f [expr {1e6 * $power}]]
 
 # FULL CODE SWEEP AND POWER-DOWN
@@ -223,7 +173,7 @@ for {set code 0} {$code < 32} {incr code} {
     set to [expr {($code + 1) * $slot}]
     lappend sweep [duty_between $times $out [expr {$to - $sweep_counted * $period}] $to]
 }
-set increments [lmap low [lrange $sweep 0 end-1] high [lrange $sweep 1 end] {expr {$high - $low}}]
+set increments [measure::differences $sweep]
 spice::figure trim_step_min_pct [format %.4f [tcl::mathfunc::min {*}$increments]]
 spice::figure trim_step_max_pct [format %.4f [tcl::mathfunc::max {*}$increments]]
 
@@ -231,15 +181,13 @@ spice::figure trim_step_max_pct [format %.4f [tcl::mathfunc::max {*}$increments]
 set parked_from [expr {$sweep_end + $period}]
 set parked_out 0.0
 set parked_swing 0.0
+set sweep_last [lindex $times end]
 foreach name {v(xdetector.direct) v(xdetector.inverse)} {
-    set window [lmap t $times v [spice::column $table $name] {expr {$t >= $parked_from ? $v : [continue]}}]
+    lassign [measure::window $times [spice::column $table $name] $parked_from $sweep_last] -> window
     set parked_swing [expr {max($parked_swing, [measure::peak_to_peak $window])}]
 }
-foreach t $times v $out {
-    if {$t >= $parked_from} {
-        set parked_out [expr {max($parked_out, $v)}]
-    }
-}
+lassign [measure::window $times $out $parked_from $sweep_last] -> window
+set parked_out [expr {max($parked_out, [tcl::mathfunc::max {*}$window])}]
 spice::figure parked_out_mv [format %.2f [expr {1e3 * $parked_out}]]
 spice::figure parked_detector_swing_mv [format %.2f [expr {1e3 * $parked_swing}]]
 
@@ -258,7 +206,7 @@ proc steady_state {code} {
                        {v(out) v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse)} $initial]
         set times [spice::column $table time]
         set means [lmap name {v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse)} {
-            average $times [spice::column $table $name] $from $to
+            measure::average_between $times [spice::column $table $name] $from $to
         }]
         lassign $means plus minus direct inverse
         if {abs($direct - $plus) < 0.1e-3 && abs($inverse - $minus) < 0.1e-3} {
@@ -278,9 +226,9 @@ foreach code $corner_codes {
 lassign [dict get $detector 0] duty_low difference_low initial_low
 lassign [dict get $detector 16] duty_middle difference_middle
 lassign [dict get $detector 31] duty_high difference_high
-set slope [expr {($difference_high - $difference_low) / ($duty_high - $duty_low)}]
+set slope [measure::slope $duty_low $difference_low $duty_high $difference_high]
 spice::figure detector_mv_per_pct [format %.3f [expr {1e3 * $slope}]]
-spice::figure detector_zero_pct [format %.3f [expr {$duty_middle - $difference_middle / $slope}]]
+spice::figure detector_zero_pct [format %.3f [measure::line_zero $duty_middle $difference_middle $slope]]
 
 # DETECTOR SETTLING
 # Trim steps from 0 to 31 with the detector at its code 0 steady state. The
@@ -292,24 +240,9 @@ set trim_lines [lrepeat 5 [list 0 0 $step_time 1]]
 set table [simulate settle 50 $trim_lines 0 $settle_stop {v(detp) v(detn)} $initial_low]
 set times [spice::column $table time]
 set difference [lmap plus [spice::column $table v(detp)] minus [spice::column $table v(detn)] {expr {$plus - $minus}}]
-set running [integral $times $difference]
-
 set band [expr {$settle_band * abs($difference_high - $difference_low)}]
-set last_outside ""
-set end [lindex $times end]
-for {set t [expr {$step_time + $period}]} {$t <= $end} {set t [expr {$t + $period / 8}]} {
-    set mean [expr {([value_at $times $running $t] - [value_at $times $running [expr {$t - $period}]]) / $period}]
-    if {abs($mean - $difference_high) > $band} {
-        set last_outside $t
-    }
-}
-if {$last_outside eq ""} {
-    return -code error "the detector difference never left the settling band after the trim step"
-}
-if {$last_outside > $end - 5 * $period} {
-    return -code error "the detector did not settle within [format %.0f [expr {1e9 * ($settle_stop - $step_time)}]] ns"
-}
-spice::figure detector_settle_ns [format %.2f [expr {1e9 * ($last_outside - $step_time)}]]
+set settle [measure::mean_settling $times $difference $step_time $period $difference_high $band 5]
+spice::figure detector_settle_ns [format %.2f [expr {1e9 * $settle}]]
 
 spice::figure transient_points $points
 spice::figure cpu_s [format %.1f $cpu]

@@ -125,6 +125,14 @@ proc write_deck {name options} {
         lappend lines "Ikick 0 $node PULSE(0 20u 10p 5p 5p 30p 1)"
     }
     if {[dict exists $options operating_point]} {
+        # Both comparators' output latches balance at their metastable point in
+        # the operating point, and a later resolution can stop a run with
+        # "timestep too small" at the bridge into the logic. A pull-up on qb in
+        # this run alone settles each latch with q low, and every run then starts
+        # Newton from that state.
+        foreach comparator {xtrack xduty} {
+            lappend lines "Rsettle_$comparator vdd xpll.xcore.$comparator.qb 1meg"
+        }
         lappend lines ".control" "op" "set width=300" "print all > [dict get $options operating_point]" \
             ".endc" ".end"
         set deck [file join $dir $name.cir]
@@ -176,20 +184,34 @@ proc code_lines {} {
     return $names
 }
 
-# Runs the named decks side by side, one ngspice process each, and returns
-# their waveform tables in the same order.
-proc simulate {runs} {
+# Starts the named decks, one ngspice process each, and returns a job for
+# each in the same order. The bench goes on while they run.
+proc launch {runs} {
+    set jobs {}
+    foreach {name options} $runs {
+        lappend jobs [dict create name $name options $options \
+                          job [spice::launch [write_deck $name $options]]]
+    }
+    return $jobs
+}
+
+# Waits for jobs of launch and returns their waveform tables in the same order.
+proc collect {jobs} {
     global statistics dir
-    set decks [lmap {name options} $runs {write_deck $name $options}]
-    set results [spice::run_all $decks]
     set tables {}
-    foreach {name options} $runs result $results {
+    foreach job $jobs {
+        set name [dict get $job name]
+        set result [spice::finish [dict get $job job]]
         lappend statistics $name [dict get $result points] [dict get $result cpu]
-        if {![dict exists $options operating_point]} {
+        if {![dict exists [dict get $job options] operating_point]} {
             lappend tables [spice::read_table [file join $dir $name.txt]]
         }
     }
     return $tables
+}
+
+proc simulate {runs} {
+    return [collect [launch $runs]]
 }
 
 # WAVEFORM READING
@@ -213,18 +235,7 @@ proc codes_at {table times} {
 }
 
 proc average_between {table node from to} {
-    set sum 0.0
-    set count 0
-    foreach time [spice::column $table time] value [spice::column $table v($node)] {
-        if {$time >= $from && $time <= $to} {
-            set sum [expr {$sum + $value}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        return -code error "no samples of $node between $from and $to"
-    }
-    return [expr {$sum / $count}]
+    return [measure::average_between [spice::column $table time] [spice::column $table v($node)] $from $to]
 }
 
 # The ring sits at its balanced DC point until a 20 uA, 30 ps pulse into one
@@ -248,9 +259,11 @@ proc from_time {times start} {
     return $kept
 }
 
-# Every run starts Newton from one operating point, found once at the reset
-# code with the pump disabled. The runs differ from it only in sources that are
-# off at time zero, so Newton starts next to their solution.
+# Every run starts Newton from one operating point, found once with the ref at
+# rest and the pump disabled. The bridges drive every logic line low until the
+# logic's first event, so this point has code 0 and the divider out of reset.
+# The runs differ from it only in sources that are off at time zero, so Newton
+# starts next to their solution.
 proc operating_point {band} {
     global dir target
     set file [file join $dir operating_point.txt]
@@ -282,10 +295,10 @@ proc open_ref_delay {} {
 # The open runs hold vf at a given level: the pump is off, so C1 keeps its
 # start value. The comparator's auto-zero switches pull vdac a few percent of
 # the way towards vf, so vdac is read with vf near the code's own voltage.
-proc open_options {code band stop vf} {
+proc open_options {code band stop vf {steps 50}} {
     global target nodeset
     return [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
-                steps_per_cycle 50 nsel [dict get $target nsel] icp [dict get $target icp] \
+                steps_per_cycle $steps nsel [dict get $target nsel] icp [dict get $target icp] \
                 kick [ring_kick] nodeset $nodeset vf $vf]
 }
 
@@ -295,34 +308,17 @@ proc ring_frequency {table} {
     return [measure::frequency [from_time [edges_of $table xpll.xcore.clk] [expr {$prerun_stop / 2}]]]
 }
 
-# Ref delay and start count that put a ref edge at an fb edge of the open run
-# minus the wanted error. The code leaves its reset value of 512 at the first
-# ref edge, which is the pulse's first edge since it comes after the reset
-# release, so the ring runs at the reset code for the ref delay. A closed run
-# with another delay therefore shifts every fb edge by the change in delay
-# times (1 - f512 / f), with f512 and f the ring at the reset code and at the
-# run's code. The ref net lags its source by the driver's delay.
+# The ref is aligned to an fb edge of the open run, whose code leaves the reset
+# value of 512 at the first ref edge (see measure::ref_alignment).
 proc alignment {table error ratio} {
     global tref reset_release
-    set earliest [expr {$reset_release + 0.3e-9}]
     set fb_edges [from_time [edges_of $table xpll.xcore.fb] $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
     }
-    foreach fb [lrange $fb_edges 1 end] {
-        set target [expr {$fb - $error - $lag}]
-        set aligned $target
-        for {set pass 0} {$pass < 4} {incr pass} {
-            set start [expr {int(floor(($aligned - $earliest) / $tref))}]
-            set delay [expr {$aligned - $start * $tref}]
-            set aligned [expr {$target + ($delay - [open_ref_delay]) * (1 - $ratio)}]
-        }
-        if {$start >= 1} {
-            return [dict create ref_delay $delay start $start aligned [expr {$aligned + $lag}]]
-        }
-    }
-    return -code error "the open-loop run gave no fb edge late enough to align the ref"
+    return [measure::ref_alignment $fb_edges $error $lag [expr {$reset_release + 0.3e-9}] $tref \
+                [open_ref_delay] $ratio]
 }
 
 proc closed_options {code band vf align stop steps} {
@@ -375,11 +371,26 @@ spice::figure band $band
 spice::figure fit_mhz_per_lsb [format %.4f [expr {$hz_per_lsb / 1e6}]]
 spice::figure preset_code $preset
 
-# SETTLING RUN AND CORRECTION SIGN
-# The runs started at +10 ps and -10 ps only need a state near lock, so they
-# start from the preset and run beside the settling run.
+# SETTLING RUN, CORRECTION SIGN AND LOCKED RUN
+# Two chains of runs go side by side. The settling chain opens the loop at the
+# preset code at 50 steps a ring cycle, then closes it 40 ps off and runs it
+# until settled; the runs started at +10 ps and -10 ps only need a state near
+# lock, so they start from the preset and run beside it. The locked chain works
+# at 200 steps a cycle throughout, because the trapezoidal rule's frequency
+# warping makes the ring about 0.2 % slower at 50 steps than at 200, which is
+# about 9 LSB at typical: an open run at the preset code gives the ring's
+# frequency at the fine step, the code of the target follows from it and the
+# fitted gain, and a second open run at that code gives vdac and the fb edges
+# that the ref is aligned to. The locked run starts there with no phase error.
 set preset_vf [expr {$vdac_low + ($vdac_high - $vdac_low) * ($preset - $fit_low) / double($fit_high - $fit_low)}]
-set table [lindex [simulate [list open_preset [open_options $preset $band $prerun_stop $preset_vf]]] 0]
+set vdac_per_lsb [expr {($vdac_high - $vdac_low) / double($fit_high - $fit_low)}]
+set fine_steps 200
+lassign [launch [list open_preset [open_options $preset $band $prerun_stop $preset_vf] \
+                     fine_preset [open_options $preset $band $prerun_stop $preset_vf $fine_steps]]] \
+    open_job fine_job
+
+set table [lindex [collect [list $open_job]] 0]
+set coarse_hz [ring_frequency $table]
 set vf [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
 set ratio [expr {1 + $hz_per_lsb * (512 - $preset) / ($ghz * 1e9)}]
 set align [alignment $table $start_error $ratio]
@@ -392,8 +403,29 @@ foreach {label error} [list plus $sign_error minus [expr {-$sign_error}]] {
     lappend runs sign_$label [closed_options $preset $band $vf $sign_align \
                                   [expr {[dict get $sign_align aligned] + $sign_cycles * $tref}] 50]
 }
-lassign [simulate $runs] table plus_table minus_table
+set settle_jobs [launch $runs]
 
+set table [lindex [collect [list $fine_job]] 0]
+set fine_hz [ring_frequency $table]
+set fine_vdac [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
+set locked_code [expr {int(round($preset + ($ghz * 1e9 - $fine_hz) / $hz_per_lsb))}]
+if {$locked_code < 16 || $locked_code > 1007} {
+    puts stderr "loop: at $fine_steps steps a cycle band $band needs code $locked_code for $ghz GHz"
+    exit 1
+}
+spice::figure step_warp_pct [format %.4f [expr {100 * ($coarse_hz - $fine_hz) / $fine_hz}]]
+spice::figure locked_start_code $locked_code
+set locked_vf [expr {$fine_vdac + $vdac_per_lsb * ($locked_code - $preset)}]
+set table [lindex [simulate [list open_locked [open_options $locked_code $band $prerun_stop $locked_vf \
+                                                 $fine_steps]]] 0]
+set locked_vf [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
+set ratio [expr {1 + $hz_per_lsb * (512 - $locked_code) / ($ghz * 1e9)}]
+set locked_align [alignment $table 0.0 $ratio]
+set stop [expr {[dict get $locked_align aligned] + $locked_cycles * $tref}]
+set locked_jobs [launch [list locked [closed_options $locked_code $band $locked_vf $locked_align $stop \
+                                          $fine_steps]]]
+
+lassign [collect $settle_jobs] table plus_table minus_table
 set errors [errors_after $table [dict get $align aligned]]
 set ref_times [lmap pair $errors {lindex $pair 0}]
 set codes [codes_at $table [lmap time $ref_times {expr {$time - 1e-9}}]]
@@ -402,7 +434,6 @@ set locked [measure::locked $errors $codes $window 10e-12 2]
 set recent [lrange $values end-[expr {$window - 1}] end]
 set settled_error [measure::mean $recent]
 set settled_code [lindex [lsort -integer [lrange $codes end-[expr {$window - 1}] end]] [expr {$window / 2}]]
-set settled_vf [average_between $table xpll.xcore.vf [lindex $ref_times end-$window] [lindex $ref_times end]]
 spice::figure locked $locked
 spice::figure settle_error_ps [format %.2f [expr {$settled_error * 1e12}]]
 spice::figure settle_code $settled_code
@@ -414,23 +445,22 @@ foreach label {plus minus} sign_table [list $plus_table $minus_table] {
     spice::figure code_move_$label [expr {[lindex $sign_codes end] - $preset}]
 }
 
-# LOCKED RUN
-set ratio [expr {1 + $hz_per_lsb * (512 - $settled_code) / ($ghz * 1e9)}]
-set table [lindex [simulate [list open_locked [open_options $settled_code $band $prerun_stop $settled_vf]]] 0]
-set align [alignment $table $settled_error $ratio]
-set stop [expr {[dict get $align aligned] + $locked_cycles * $tref}]
-set table [lindex [simulate [list locked [closed_options $settled_code $band $settled_vf $align $stop 200]]] 0]
-set from [dict get $align aligned]
+# LOCKED RUN FIGURES
+set table [lindex [collect $locked_jobs] 0]
+set from [dict get $locked_align aligned]
 set errors [errors_after $table $from]
 set outputs [from_time [edges_of $table clk_out] $from]
 set falling [from_time [edges_of $table clk_out fall] $from]
 set ref_times [lmap pair $errors {lindex $pair 0}]
+set locked_codes [codes_at $table [lmap time $ref_times {expr {$time - 1e-9}}]]
 set ring_edges [from_time [edges_of $table xpll.xcore.clk] [lindex $ref_times 0]]
 set ring_edges [lmap edge $ring_edges {expr {$edge < [lindex $ref_times end] ? $edge : [break]}}]
 spice::figure dj_pp_ps [format %.3f [expr {[measure::dj_pp $outputs [expr {$tref / $n}]] * 1e12}]]
 spice::figure static_phase_error_ps [format %.3f [expr {[measure::static_phase_error $errors] * 1e12}]]
 spice::figure duty_pct [format %.3f [measure::duty $outputs $falling]]
 spice::figure ring_edges_per_ref [format %.4f [expr {double([llength $ring_edges]) / ([llength $ref_times] - 1)}]]
+spice::figure locked_code_min [tcl::mathfunc::min {*}$locked_codes]
+spice::figure locked_code_max [tcl::mathfunc::max {*}$locked_codes]
 
 # RUN COST
 foreach {name points cpu} $statistics {

@@ -49,12 +49,16 @@ foreach name {ref fb en} {
 lappend lines "Vpfd vdd_pfd 0 {vdd}"
 lappend lines "Xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd"
 
-# Each output carries the gates of one pump switch pair, 3 fins of nmos and 3
-# of pmos lvt, with source and drain held at the middle of the vf range.
+# Each output carries the pump switch gate that it drives in the core, with
+# source and drain held at the middle of the vf range.
 lappend lines "Vswitch switch 0 0.35"
+foreach name {up upb} {
+    lappend lines "Nload_$name switch $name switch vdd pmos_lvt l=20n nfin=32"
+}
+foreach name {dn dnb} {
+    lappend lines "Nload_$name switch $name switch 0 nmos_lvt l=20n nfin=16"
+}
 foreach name {up upb dn dnb} {
-    lappend lines "Nload_n_$name switch $name switch 0 nmos_lvt l=20n nfin=3"
-    lappend lines "Nload_p_$name switch $name switch vdd pmos_lvt l=20n nfin=3"
     lappend lines "Cwire_$name $name 0 {wire_cap}"
 }
 

@@ -122,21 +122,6 @@ proc deck {band guesses} {
     return [join $lines \n]
 }
 
-# Mean of a waveform over a window, weighted by the time steps.
-proc window_mean {times values from to} {
-    set sum 0.0
-    set span 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
-        if {$t0 < $from || $t1 > $to} {continue}
-        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        set span [expr {$span + $t1 - $t0}]
-    }
-    if {$span <= 0} {
-        return -code error "no samples between $from and $to"
-    }
-    return [expr {$sum / $span}]
-}
-
 # RUNS
 # Runs one band and returns, for each code, the rising and falling edges of the
 # buffer output in the window, whether it swung rail to rail, the mean of vdac
@@ -156,20 +141,12 @@ proc run_band {band guesses} {
         set clock [spice::column $table v(clock)]
         set from $start
         set to [stop_time [dict get $guesses $code]]
-        set window_times {}
-        set window_clock {}
-        foreach t $times v $clock {
-            if {$t >= $from && $t <= $to} {
-                lappend window_times $t
-                lappend window_clock $v
-            }
-        }
+        lassign [measure::window $times $clock $from $to] window_times window_clock
         set rising [measure::edges $window_times $window_clock [expr {$vdd / 2}] rise [expr {0.3 * $vdd}]]
         set falling [measure::edges $window_times $window_clock [expr {$vdd / 2}] fall [expr {0.3 * $vdd}]]
-        set swing [expr {[tcl::mathfunc::min {*}$window_clock] < 0.1 * $vdd
-                         && [tcl::mathfunc::max {*}$window_clock] > 0.9 * $vdd}]
-        set vdac [window_mean $times [spice::column $table v(vdac)] $from $to]
-        set ring [window_mean $times [spice::column $table ring_current] $from $to]
+        set swing [measure::full_swing $window_clock [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
+        set vdac [measure::window_mean $times [spice::column $table v(vdac)] $from $to]
+        set ring [measure::window_mean $times [spice::column $table ring_current] $from $to]
         dict set points $code [dict create rising $rising falling $falling swing $swing \
             vdac $vdac ring_mw [expr {1e3 * $vdd * $ring}]]
     }
@@ -266,22 +243,17 @@ if {$fewest_steps < 50} {
 set top [lindex $codes end]
 set bottom [lindex $codes 0]
 foreach band $bands {
-    set span [expr {[dict get $frequency $band $top] - [dict get $frequency $band $bottom]}]
-    spice::figure k_mhz_per_lsb_b$band [format %.4f [expr {1e3 * $span / ($top - $bottom)}]]
+    set slope [measure::slope $bottom [dict get $frequency $band $bottom] $top [dict get $frequency $band $top]]
+    spice::figure k_mhz_per_lsb_b$band [format %.4f [expr {1e3 * $slope}]]
 }
 
 # Overlap of band b with band b+1, as a share of band b's span.
-set overlaps {}
-foreach band [lrange $bands 0 end-1] next [lrange $bands 1 end] {
-    set band_top [dict get $frequency $band $top]
-    set band_bottom [dict get $frequency $band $bottom]
-    set next_bottom [dict get $frequency $next $bottom]
-    if {$band_top <= $band_bottom} {
-        puts stderr "vco: band $band does not rise with the code"
-        exit 1
-    }
-    lappend overlaps [expr {100.0 * ($band_top - $next_bottom) / ($band_top - $band_bottom)}]
+set bottoms [lmap band $bands {dict get $frequency $band $bottom}]
+set tops [lmap band $bands {dict get $frequency $band $top}]
+if {[catch {measure::band_overlap_pct $bottoms $tops} overlap]} {
+    puts stderr "vco: $overlap"
+    exit 1
 }
 spice::figure f_low_ghz [format %.4f [dict get $frequency [lindex $bands 0] $bottom]]
 spice::figure f_high_ghz [format %.4f [dict get $frequency [lindex $bands end] $top]]
-spice::figure overlap_pct [format %.2f [tcl::mathfunc::min {*}$overlaps]]
+spice::figure overlap_pct [format %.2f $overlap]

@@ -97,30 +97,6 @@ C {lab_pin.sym} 1420 200 0 1 {name=l50 lab=up_pass}
 C {lab_pin.sym} 1420 140 0 1 {name=l51 lab=up_latch}
 C {lab_pin.sym} 1420 170 0 1 {name=l52 lab=vdd}
 T {1 fin: matches inverter delay} 1360 212 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1680 170 0 0 {name=N14 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1660 170 0 0 {name=l53 lab=up_pass}
-C {lab_pin.sym} 1700 200 0 1 {name=l54 lab=up}
-C {lab_pin.sym} 1700 140 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1700 170 0 1 {name=l56 lab=vdd}
-T {3 fins: pump switch gates} 1640 212 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1680 340 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1660 340 0 0 {name=l57 lab=up_pass}
-C {lab_pin.sym} 1700 310 0 1 {name=l58 lab=up}
-C {lab_pin.sym} 1700 370 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1700 340 0 1 {name=l60 lab=vss}
-T {2 fins: pump switch gates} 1640 382 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1960 170 0 0 {name=N16 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1940 170 0 0 {name=l61 lab=up_keep}
-C {lab_pin.sym} 1980 200 0 1 {name=l62 lab=upb}
-C {lab_pin.sym} 1980 140 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1980 170 0 1 {name=l64 lab=vdd}
-T {3 fins: pump switch gates} 1920 212 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1960 340 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1940 340 0 0 {name=l65 lab=up_keep}
-C {lab_pin.sym} 1980 310 0 1 {name=l66 lab=upb}
-C {lab_pin.sym} 1980 370 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1980 340 0 1 {name=l68 lab=vss}
-T {4 fins: aligns complement edges} 1920 382 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 0 850 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -20 850 0 0 {name=l69 lab=reset}
 C {lab_pin.sym} 20 880 0 1 {name=l70 lab=dn_stack1}
@@ -199,30 +175,102 @@ C {lab_pin.sym} 1420 1050 0 1 {name=l118 lab=dn_pass}
 C {lab_pin.sym} 1420 990 0 1 {name=l119 lab=dn_latch}
 C {lab_pin.sym} 1420 1020 0 1 {name=l120 lab=vdd}
 T {1 fin: matches inverter delay} 1360 1062 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1680 1020 0 0 {name=N31 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1660 1020 0 0 {name=l121 lab=dn_pass}
-C {lab_pin.sym} 1700 1050 0 1 {name=l122 lab=dn}
-C {lab_pin.sym} 1700 990 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1700 1020 0 1 {name=l124 lab=vdd}
-T {3 fins: pump switch gates} 1640 1062 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1680 1190 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1660 1190 0 0 {name=l125 lab=dn_pass}
-C {lab_pin.sym} 1700 1160 0 1 {name=l126 lab=dn}
-C {lab_pin.sym} 1700 1220 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1700 1190 0 1 {name=l128 lab=vss}
-T {2 fins: pump switch gates} 1640 1232 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1960 1020 0 0 {name=N33 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1940 1020 0 0 {name=l129 lab=dn_keep}
-C {lab_pin.sym} 1980 1050 0 1 {name=l130 lab=dnb}
-C {lab_pin.sym} 1980 990 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 1980 1020 0 1 {name=l132 lab=vdd}
-T {3 fins: pump switch gates} 1920 1062 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1960 1190 0 0 {name=N34 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1940 1190 0 0 {name=l133 lab=dn_keep}
-C {lab_pin.sym} 1980 1160 0 1 {name=l134 lab=dnb}
-C {lab_pin.sym} 1980 1220 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1980 1190 0 1 {name=l136 lab=vss}
-T {4 fins: aligns complement edges} 1920 1232 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1680 170 0 0 {name=N45 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 170 0 0 {name=l177 lab=up_keep}
+C {lab_pin.sym} 1700 200 0 1 {name=l178 lab=up_drive}
+C {lab_pin.sym} 1700 140 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1700 170 0 1 {name=l180 lab=vdd}
+T {2 fins: light load on up_keep} 1640 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1680 340 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 340 0 0 {name=l181 lab=up_keep}
+C {lab_pin.sym} 1700 310 0 1 {name=l182 lab=up_drive}
+C {lab_pin.sym} 1700 370 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 1700 340 0 1 {name=l184 lab=vss}
+T {2 fins: light load on up_keep} 1640 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1960 170 0 0 {name=N47 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 170 0 0 {name=l185 lab=up_pass}
+C {lab_pin.sym} 1980 200 0 1 {name=l186 lab=upb_drive}
+C {lab_pin.sym} 1980 140 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1980 170 0 1 {name=l188 lab=vdd}
+T {2 fins: same as up_drive} 1920 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1960 340 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 340 0 0 {name=l189 lab=up_pass}
+C {lab_pin.sym} 1980 310 0 1 {name=l190 lab=upb_drive}
+C {lab_pin.sym} 1980 370 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1980 340 0 1 {name=l192 lab=vss}
+T {2 fins: same as up_drive} 1920 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2240 170 0 0 {name=N14 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2220 170 0 0 {name=l193 lab=up_drive}
+C {lab_pin.sym} 2260 200 0 1 {name=l194 lab=up}
+C {lab_pin.sym} 2260 140 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 2260 170 0 1 {name=l196 lab=vdd}
+T {8 fins: 32-fin switch gate} 2200 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2240 340 0 0 {name=N15 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2220 340 0 0 {name=l197 lab=up_drive}
+C {lab_pin.sym} 2260 310 0 1 {name=l198 lab=up}
+C {lab_pin.sym} 2260 370 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 2260 340 0 1 {name=l200 lab=vss}
+T {6 fins: 32-fin switch gate} 2200 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2520 170 0 0 {name=N16 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2500 170 0 0 {name=l201 lab=upb_drive}
+C {lab_pin.sym} 2540 200 0 1 {name=l202 lab=upb}
+C {lab_pin.sym} 2540 140 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 2540 170 0 1 {name=l204 lab=vdd}
+T {8 fins: same edge as up} 2480 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2520 340 0 0 {name=N17 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 2500 340 0 0 {name=l205 lab=upb_drive}
+C {lab_pin.sym} 2540 310 0 1 {name=l206 lab=upb}
+C {lab_pin.sym} 2540 370 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2540 340 0 1 {name=l208 lab=vss}
+T {6 fins: same edge as up} 2480 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1680 1020 0 0 {name=N49 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1020 0 0 {name=l209 lab=dn_keep}
+C {lab_pin.sym} 1700 1050 0 1 {name=l210 lab=dn_drive}
+C {lab_pin.sym} 1700 990 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1700 1020 0 1 {name=l212 lab=vdd}
+T {2 fins: light load on dn_keep} 1640 1062 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1680 1190 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1190 0 0 {name=l213 lab=dn_keep}
+C {lab_pin.sym} 1700 1160 0 1 {name=l214 lab=dn_drive}
+C {lab_pin.sym} 1700 1220 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1700 1190 0 1 {name=l216 lab=vss}
+T {2 fins: light load on dn_keep} 1640 1232 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1960 1020 0 0 {name=N51 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 1020 0 0 {name=l217 lab=dn_pass}
+C {lab_pin.sym} 1980 1050 0 1 {name=l218 lab=dnb_drive}
+C {lab_pin.sym} 1980 990 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1980 1020 0 1 {name=l220 lab=vdd}
+T {2 fins: same as dn_drive} 1920 1062 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1960 1190 0 0 {name=N52 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1940 1190 0 0 {name=l221 lab=dn_pass}
+C {lab_pin.sym} 1980 1160 0 1 {name=l222 lab=dnb_drive}
+C {lab_pin.sym} 1980 1220 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 1980 1190 0 1 {name=l224 lab=vss}
+T {2 fins: same as dn_drive} 1920 1232 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1680 1360 0 0 {name=N31 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1660 1360 0 0 {name=l225 lab=dn_drive}
+C {lab_pin.sym} 1700 1390 0 1 {name=l226 lab=dn}
+C {lab_pin.sym} 1700 1330 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1700 1360 0 1 {name=l228 lab=vdd}
+T {6 fins: 16-fin switch gate} 1640 1402 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1680 1530 0 0 {name=N32 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1660 1530 0 0 {name=l229 lab=dn_drive}
+C {lab_pin.sym} 1700 1500 0 1 {name=l230 lab=dn}
+C {lab_pin.sym} 1700 1560 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1700 1530 0 1 {name=l232 lab=vss}
+T {6 fins: 16-fin switch gate} 1640 1572 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1960 1360 0 0 {name=N33 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1940 1360 0 0 {name=l233 lab=dnb_drive}
+C {lab_pin.sym} 1980 1390 0 1 {name=l234 lab=dnb}
+C {lab_pin.sym} 1980 1330 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1980 1360 0 1 {name=l236 lab=vdd}
+T {6 fins: same edge as dn} 1920 1402 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1960 1530 0 0 {name=N34 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1940 1530 0 0 {name=l237 lab=dnb_drive}
+C {lab_pin.sym} 1980 1500 0 1 {name=l238 lab=dnb}
+C {lab_pin.sym} 1980 1560 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1980 1530 0 1 {name=l240 lab=vss}
+T {6 fins: same edge as dn} 1920 1572 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2520 510 0 0 {name=N35 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 2500 510 0 0 {name=l137 lab=up_latch}
 C {lab_pin.sym} 2540 540 0 1 {name=l138 lab=request_stack}

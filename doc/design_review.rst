@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A 500 ns loop run could not show lock, and its jitter window held the settling tail.
      - serious
      - ``locked`` is measured from the phase error and code over the last 32 cycles of a settling run. Jitter, count and correction sign come from a second transistor run started settled.
-     - ``loop`` bench (``locked``, ``dj_pp_ps``). Known-answer test: a decaying exponential reads its full amplitude in ``measure::dj_pp``. The locked run does not yet start settled, because the settling run's coarser step shifts the ring's frequency (pending, with the fix). The model's residue at the window start waits for the model (pending).
+     - ``loop`` bench (``locked``, ``dj_pp_ps``). Known-answer test: a decaying exponential reads its full amplitude in ``measure::dj_pp``. The locked run starts from open runs at its own step of 200 a cycle, because the settling run's coarser step makes the ring about 0.2 % slower. The model's residue at the window start waits for the model (pending).
    * - R5
      - The logic sampled the ``fb`` count and the comparator output on the edges where they change.
      - serious

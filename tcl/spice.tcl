@@ -58,32 +58,36 @@ proc spice::read_file {path} {
     return $text
 }
 
-# Runs decks in batch mode, each in its own ngspice process, and returns a dict
-# for each with the log text, the accepted time points, the Newton iterations
-# and the CPU seconds. Any error line fails the run, because an aborted ngspice
-# run can still exit 0.
+# Starts a deck in batch mode in its own ngspice process and returns a job
+# for spice::finish. The process runs while the caller goes on.
+proc spice::launch {deck} {
+    set log [file rootname $deck].log
+    set status [file rootname $deck].status
+    set timing [file rootname $deck].time
+    file delete -force $status $timing
+    set script "cd [list [file dirname $deck]] && TIMEFORMAT='cpu %U %S';\
+        { time ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $timing];\
+        echo \$? > [list $status]"
+    exec bash -c $script &
+    return [dict create deck $deck log $log status $status timing $timing]
+}
+
+# Waits for a job of spice::launch and returns a dict with the log text, the
+# accepted time points, the Newton iterations and the CPU seconds. Any error
+# line fails the run, because an aborted ngspice run can still exit 0.
+proc spice::finish {job} {
+    set status [dict get $job status]
+    while {![file exists $status] || [file size $status] == 0} {
+        after 500
+    }
+    return [spice::result [dict get $job deck] [dict get $job log] \
+                [string trim [spice::read_file $status]] [spice::read_file [dict get $job timing]]]
+}
+
+# Runs decks side by side and returns their results in the same order.
 proc spice::run_all {decks} {
-    set jobs {}
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        set status [file rootname $deck].status
-        set timing [file rootname $deck].time
-        file delete -force $status $timing
-        set script "cd [list [file dirname $deck]] && TIMEFORMAT='cpu %U %S';\
-            { time ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $timing];\
-            echo \$? > [list $status]"
-        exec bash -c $script &
-        lappend jobs $deck $log $status $timing
-    }
-    set results {}
-    foreach {deck log status timing} $jobs {
-        while {![file exists $status] || [file size $status] == 0} {
-            after 500
-        }
-        lappend results [spice::result $deck $log [string trim [spice::read_file $status]] \
-                             [spice::read_file $timing]]
-    }
-    return $results
+    set jobs [lmap deck $decks {spice::launch $deck}]
+    return [lmap job $jobs {spice::finish $job}]
 }
 
 proc spice::run {deck} {

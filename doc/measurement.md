@@ -1,6 +1,6 @@
 # Measurement definitions
 
-The loop bench turns ngspice tables into its figures with the procedures in tcl/measure.tcl. Times are in seconds, and every procedure fails with an error on input it cannot measure (too few values, text, NaN or Inf, time that does not increase, edges out of order). It never returns zero in their place.
+The benches turn ngspice tables into their figures with the procedures in tcl/measure.tcl. Times are in seconds, and every procedure fails with an error on input it cannot measure (too few values, text, NaN or Inf, time that does not increase, edges out of order). It never returns zero in their place.
 
 | procedure | returns |
 |---|---|
@@ -21,6 +21,14 @@ The loop bench turns ngspice tables into its figures with the procedures in tcl/
 A positive phase error means `fb` is late. Ref edges that lie more than half a ref period before the first `fb` edge or after the last one are skipped. Any other ref edge without an `fb` edge within half a period fails the run as a cycle slip.
 
 `locked` takes the last `window` phase errors and codes. The loop uses a window of 32, a limit of 10 ps and 2 LSB around the median code of the window. The codes are read from the 17 decoder lines with `sample_levels` just before each rising ref edge.
+
+## Reference alignment
+
+`ref_alignment fb_edges error lag earliest period base_delay ratio` returns the ref delay, the start count and the time of the aligned ref edge that put a closed run's ref edge at an open run's `fb` edge minus `error`. The logic leaves the reset code at the first ref edge, so a closed run whose ref delay differs from the open run's by d sees every later `fb` edge moved by d (1 - ratio), where ratio is the ring's frequency at the reset code over that at the run's code. The procedure solves for that shift by fixed-point passes and takes the first `fb` edge at least one reference period after `earliest`.
+
+## Block bench procedures
+
+The block benches use further procedures from the same file: window means and time-weighted averages, crossings and edge counts, settling times, band overlap, DNL at the unary carries, the duty trim figures and values printed by ngspice. Their known-answer tests are in tests/bench_measure.test. The pfd bench still measures its pulse widths and skew inline.
 
 ## Jitter
 
