@@ -41,16 +41,18 @@ Every figure below is from the transistor schematics (pre-layout, with junction 
 | | 172.2 and 373.2 mV | fast | the same `vco` run |
 | Bands oscillating at codes 0, 512 and 1023 | 24 of 24 | every corner | the same `vco` runs |
 | Ring gain in band 3 | 0.722 MHz per LSB | typical | the same `vco` run |
-| Loop locked (phase error within 10 ps and code within 2 LSB of the median over the last 32 of 60 settling cycles) | 1 | typical | `loop` bench in the CI run of 2026-12-20 (`make test` in a clean clone) |
-| Mean phase error over those 32 cycles | -3.94 ps (3.99 ps pp) | typical | the same run |
+| Loop locked (phase error within 10 ps and code within 2 LSB of the median over the last 32 of 60 settling cycles) | 1 | typical | `loop` bench in `.ci/run` on a clean clone of commit f53e11b, 2026-12-21 |
+| Mean phase error over those 32 cycles | -0.98 ps (2.47 ps pp) | typical | the same run |
 | Settled code, from preset 328 in band 3 | 329 | typical | the same run |
 | Code move in 4 cycles started at +10 ps and at -10 ps | +2 and -1 | typical | the same run |
-| 25 cycles at 200 steps a cycle: deterministic jitter, phase error, duty, ring edges per reference cycle | 51.5 ps pp, -57.3 ps, 50.55 %, 14.0000 | typical | the same run; the run does not start settled, see below |
-| Loop locked | 0 (mean phase error -9.38 ps, 7.76 ps pp, still drifting) | slow | the same CI run |
+| Ring frequency at 50 steps a cycle against 200 | -0.192 % | typical | the same run |
+| 25 cycles at 200 steps a cycle, from code 320: deterministic jitter, mean phase error, duty, code range | 1.96 ps pp, +0.45 ps, 50.55 %, 319 to 321 | typical | the same run |
+| Loop locked | 1 (mean phase error -3.32 ps, 6.23 ps pp, code 373 from preset 373 in band 4) | slow | the same CI run |
 | Code move in 4 cycles started at +10 ps and at -10 ps | +2 and -1 | slow | the same CI run |
+| 25 cycles at 200 steps a cycle, from code 362: deterministic jitter, mean phase error, duty, code range | 2.99 ps pp, +1.22 ps, 50.74 %, 362 to 363 | slow | the same CI run |
 | Loop | no operating point, no run | fast | the same CI run |
 
-The whole loop locks at typical on transistors, every analog block a schematic and the counter in SystemVerilog. The 25-cycle run that follows does not yet start settled. It runs at 200 steps a ring cycle, where the ring is about 0.2 % faster than at the settling run's 50, so its code walks about 9 LSB while the error grows, and its jitter and phase error describe that walk (see the note on the locked run). At slow the loop tracks but its error sits near -10 ps, at the edge of the lock window, and at fast the whole deck has no operating point. These, like every row of the specification not met yet, stand in `signoff/pending`.
+The whole loop locks at typical and slow on transistors, every analog block a schematic and the counter in SystemVerilog, and the 25-cycle run at each meets the specification's deterministic jitter. The locked run starts from open runs at its own step of 200 a ring cycle, because at 50 steps the ring runs about 0.2 % slower, which is 9 LSB at typical (see the note on the locked run). The slow corner locks since the PFD's output stage was rebuilt for the pump's switch gates. At fast the whole deck still has no operating point. That, like every row of the specification not met yet, stands in `signoff/pending`.
 
 ## Run cost
 
@@ -58,20 +60,21 @@ The loop bench prints the points and CPU seconds of every ngspice run. In the CI
 
 | Run | Points | CPU (s) |
 |---|---|---|
-| operating point | | 24.4 |
-| gain fit at code 384 (14 ns) | 3,062 | 139.8 |
-| gain fit at code 640 (14 ns) | 3,062 | 141.7 |
-| open run at the preset code (14 ns) | 3,062 | 120.6 |
-| settling run, 60 cycles at 50 steps a ring cycle | 55,827 | 2,331.2 |
-| sign run from +10 ps, 4 cycles | 5,097 | 202.4 |
-| sign run from -10 ps, 4 cycles | 5,085 | 193.2 |
-| open run at the settled code (14 ns) | 3,062 | 116.5 |
-| locked run, 25 cycles at 200 steps a ring cycle | 79,264 | 2,930.7 |
-| total | | 6,200.5 (103 minutes) |
+| operating point | | 27.0 |
+| gain fit at code 384 (14 ns, 50 steps a ring cycle) | 3,062 | 148.8 |
+| gain fit at code 640 (14 ns, 50 steps) | 3,062 | 151.0 |
+| open run at the preset code (14 ns, 50 steps) | 3,062 | 135.4 |
+| open run at the preset code (14 ns, 200 steps) | 10,299 | 381.3 |
+| open run at the locked run's start code (14 ns, 200 steps) | 10,299 | 371.2 |
+| settling run, 60 cycles at 50 steps | 55,768 | 2,551.5 |
+| sign run from +10 ps, 4 cycles at 50 steps | 5,101 | 214.7 |
+| sign run from -10 ps, 4 cycles at 50 steps | 5,080 | 216.8 |
+| locked run, 25 cycles at 200 steps | 79,280 | 3,058.1 |
+| total | | 7,255.8 (121 minutes) |
 
-The sign runs and the two gain fits run beside other runs, so the bench took about 98 minutes of wall time.
+The settling chain (gain fits, open run, settling and sign runs) and the locked chain (the two open runs at 200 steps and the locked run) run side by side, so the bench took 72 minutes of wall time at typical. The slow corner's runs are longer, because the ring runs at 4.0 GHz.
 
-The budgets of the giga-retain architecture (section Budgets) allow the loop bench 40 minutes of CPU at a corner. The whole deck needs about 40 ms a point, three times the estimate there, so the bench is over budget (`loop_cpu_budget` in `signoff/pending`). `.ci/run` on a clean clone took 6,334 s (106 minutes) of wall time on 8 cores, against an aim of 60 minutes and a limit of 120.
+The budgets of the giga-retain architecture (section Budgets) allow the loop bench 40 minutes of CPU at a corner. The whole deck needs about 40 ms a point, three times the estimate there, and 91 % of that is the evaluation of its 992 BSIM-CMG FinFETs (ngspice rusage over 8 ns of the settling deck), so the bench is over budget (`loop_cpu_budget` in `signoff/pending`). `.ci/run` on a clean clone of commit f53e11b took 4,861 s (81 minutes) of wall time on 8 cores, against an aim of 60 minutes and a limit of 120. In that run the `vco` bench, which shares the cores with the loop's runs, ran into its wall-clock time-out of 10 minutes at all three corners, so its time-out is now 30 minutes; its CPU, about 8.5 minutes a corner, stays within the plan's 10.
 
 The specification's rows that are not met yet, and every part not built yet, stand in `signoff/pending` with their reasons. CI prints that list before the sign-off run.
 
