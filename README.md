@@ -74,7 +74,7 @@ The loop bench prints the points and CPU seconds of every ngspice run. In the CI
 
 The settling chain (gain fits, open run, settling and sign runs) and the locked chain (the two open runs at 200 steps and the locked run) run side by side, so the bench took 72 minutes of wall time at typical. The slow corner's runs are longer, because the ring runs at 4.0 GHz.
 
-The budgets of the giga-retain architecture (section Budgets) allow the loop bench 40 minutes of CPU at a corner. The whole deck needs about 40 ms a point, three times the estimate there, and 91 % of that is the evaluation of its 992 BSIM-CMG FinFETs (ngspice rusage over 8 ns of the settling deck), so the bench is over budget (`loop_cpu_budget` in `signoff/pending`). `.ci/run` on a clean clone of commit f53e11b took 4,861 s (81 minutes) of wall time on 8 cores, against an aim of 60 minutes and a limit of 120. In that run the `vco` bench, which shares the cores with the loop's runs, ran into its wall-clock time-out of 10 minutes at all three corners, so its time-out is now 30 minutes; its CPU, about 8.5 minutes a corner, stays within the plan's 10.
+The budgets of the giga-retain architecture (section Budgets) allow the loop bench 40 minutes of CPU at a corner. The whole deck needs about 40 ms a point, three times the estimate there, and 91 % of that is the evaluation of its 992 BSIM-CMG FinFETs (ngspice rusage over 8 ns of the settling deck), so the bench is over budget (`loop_cpu_budget` in `signoff/pending`). `.ci/run` on a clean clone of commit f53e11b took 4,861 s (81 minutes) of wall time on 8 cores, against an aim of 60 minutes and a limit of 120. In that run the `vco` bench, which shares the cores with the loop's runs, ran into its wall-clock time-out of 10 minutes at all three corners, so its time-out is now 30 minutes; its CPU, about 8.5 minutes a corner, stays within the plan's 10. With that time-out, `.ci/run` on a clean clone of commit 7d0a296 took 4,567 s (76 minutes), the slowest `vco` corner 10.4 minutes of wall time, and the sign-off ended SIGNOFF OPEN with 4 of 20 specification items passed (`range_low`, `range_high`, `band_overlap`, `lock_typical`) and every other row open in `signoff/pending`. That run printed the same loop figures as the one above.
 
 The specification's rows that are not met yet, and every part not built yet, stand in `signoff/pending` with their reasons. CI prints that list before the sign-off run.
 
