@@ -8,9 +8,14 @@ RTL        := $(wildcard rtl/*.sv)
 
 KIT_CELLS  := BUFx2_ASAP7_75t_R
 
-.PHONY: all cells kit cosim loop bench test kat clean check-corner
+# The model and the logic bench run in their own Python environment.
+PYTHON_BASE ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 
-all: cells kit cosim
+.PHONY: all cells kit cosim venv loop bench test kat clean check-corner
+
+all: cells kit cosim venv
 
 # NETLISTS
 cells: $(NETLISTS)
@@ -29,6 +34,14 @@ cosim: build/cosim/logic.vvp
 build/cosim/logic.vvp: $(RTL)
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ -s cosim_wrapper $(RTL)
+
+# PYTHON
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # BENCHES
 check-corner:

@@ -25,7 +25,7 @@ foreach name $controls {
     lappend lines "V$name ${name}_drive 0 0"
     lappend lines "Xdrive_$name 0 vdd ${name}_drive $name BUFx2_ASAP7_75t_R"
 }
-lappend lines "Xbias iref bias_pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd 0 bias"
+lappend lines "Xbias iref bias_pd bias_pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd 0 bias"
 foreach name {cmp1 cmp2 dac vco cml} {
     lappend lines "Vload_$name ib_$name 0 0.35"
 }

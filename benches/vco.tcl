@@ -63,7 +63,7 @@ proc deck {band guesses} {
 
     # bias from the reference
     lappend lines "Ireference 0 iref 10u"
-    lappend lines "Xbias iref pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd 0 bias"
+    lappend lines "Xbias iref pd pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd 0 bias"
     foreach name {ib_cp ib_buf ib_cmp1 ib_cmp2} {
         lappend lines "Nload_$name $name $name 0 0 nmos_lvt l=40n nfin=2"
     }

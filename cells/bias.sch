@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=iref}
+C {ipin.sym} -500 -285 0 0 {name=p12 lab=sleep}
 C {ipin.sym} -500 -270 0 0 {name=p2 lab=pd}
 C {opin.sym} -500 -240 0 0 {name=p3 lab=ib_cp}
 C {opin.sym} -500 -210 0 0 {name=p4 lab=ib_buf}
@@ -48,7 +49,7 @@ T {OUTPUTS} 860 -560 0 0 0.3 0.3 {}
 C {devices/pfet.sym} 900 -400 0 0 {name=Nsource_cp model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l20 lab=drain_cp}
-C {lab_pin.sym} 880 -400 0 0 {name=l21 lab=mirror_gate}
+C {lab_pin.sym} 880 -400 0 0 {name=l21 lab=sleep_gate}
 C {lab_pin.sym} 920 -400 0 1 {name=l22 lab=vdd}
 T {64 fins: matching} 860 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 900 -200 0 0 {name=Ncascode_cp model=pmos_lvt l=40n nfin=64}
@@ -60,7 +61,7 @@ T {holds source drain} 860 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1200 -400 0 0 {name=Nsource_buf model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1220 -430 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1220 -370 0 1 {name=l28 lab=drain_buf}
-C {lab_pin.sym} 1180 -400 0 0 {name=l29 lab=mirror_gate}
+C {lab_pin.sym} 1180 -400 0 0 {name=l29 lab=sleep_gate}
 C {lab_pin.sym} 1220 -400 0 1 {name=l30 lab=vdd}
 T {64 fins: matching} 1160 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1200 -200 0 0 {name=Ncascode_buf model=pmos_lvt l=40n nfin=64}
@@ -72,7 +73,7 @@ T {holds source drain} 1160 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1500 -400 0 0 {name=Nsource_cmp1 model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1520 -430 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1520 -370 0 1 {name=l36 lab=drain_cmp1}
-C {lab_pin.sym} 1480 -400 0 0 {name=l37 lab=mirror_gate}
+C {lab_pin.sym} 1480 -400 0 0 {name=l37 lab=sleep_gate}
 C {lab_pin.sym} 1520 -400 0 1 {name=l38 lab=vdd}
 T {64 fins: matching} 1460 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1500 -200 0 0 {name=Ncascode_cmp1 model=pmos_lvt l=40n nfin=64}
@@ -84,7 +85,7 @@ T {holds source drain} 1460 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1800 -400 0 0 {name=Nsource_cmp2 model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1820 -430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 -370 0 1 {name=l44 lab=drain_cmp2}
-C {lab_pin.sym} 1780 -400 0 0 {name=l45 lab=mirror_gate}
+C {lab_pin.sym} 1780 -400 0 0 {name=l45 lab=sleep_gate}
 C {lab_pin.sym} 1820 -400 0 1 {name=l46 lab=vdd}
 T {64 fins: matching} 1760 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1800 -200 0 0 {name=Ncascode_cmp2 model=pmos_lvt l=40n nfin=64}
@@ -108,7 +109,7 @@ T {holds source drain} 2060 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2400 -400 0 0 {name=Nsource_vco model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 2420 -430 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 2420 -370 0 1 {name=l60 lab=drain_vco}
-C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=mirror_gate}
+C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=sleep_gate}
 C {lab_pin.sym} 2420 -400 0 1 {name=l62 lab=vdd}
 T {64 fins: matching} 2360 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2400 -200 0 0 {name=Ncascode_vco model=pmos_lvt l=40n nfin=64}
@@ -120,7 +121,7 @@ T {holds source drain} 2360 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2700 -400 0 0 {name=Nsource_cml model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 2720 -430 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2720 -370 0 1 {name=l68 lab=drain_cml}
-C {lab_pin.sym} 2680 -400 0 0 {name=l69 lab=mirror_gate}
+C {lab_pin.sym} 2680 -400 0 0 {name=l69 lab=sleep_gate}
 C {lab_pin.sym} 2720 -400 0 1 {name=l70 lab=vdd}
 T {64 fins: matching} 2660 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2700 -200 0 0 {name=Ncascode_cml model=pmos_lvt l=40n nfin=64}
@@ -154,3 +155,34 @@ C {lab_pin.sym} 620 630 0 1 {name=l88 lab=mirror_gate}
 C {lab_pin.sym} 580 600 0 0 {name=l89 lab=enable}
 C {lab_pin.sym} 620 600 0 1 {name=l90 lab=vdd}
 T {1 fin: lifts every gate} 560 642 0 0 0.15 0.15 {}
+T {SLEEP} 860 460 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 900 600 0 0 {name=Nawake_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 570 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 920 630 0 1 {name=l92 lab=awake}
+C {lab_pin.sym} 880 600 0 0 {name=l93 lab=sleep}
+C {lab_pin.sym} 920 600 0 1 {name=l94 lab=vdd}
+T {1 fin: static control} 860 642 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 900 800 0 0 {name=Nawake_down model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 920 770 0 1 {name=l95 lab=awake}
+C {lab_pin.sym} 920 830 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 880 800 0 0 {name=l97 lab=sleep}
+C {lab_pin.sym} 920 800 0 1 {name=l98 lab=vss}
+T {1 fin: static control} 860 842 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1200 600 0 0 {name=Nsleep_pass_p model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 570 0 1 {name=l99 lab=mirror_gate}
+C {lab_pin.sym} 1220 630 0 1 {name=l100 lab=sleep_gate}
+C {lab_pin.sym} 1180 600 0 0 {name=l101 lab=sleep}
+C {lab_pin.sym} 1220 600 0 1 {name=l102 lab=vdd}
+T {2 fins: passes the gate near vdd} 1160 642 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1200 800 0 0 {name=Nsleep_pass_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 770 0 1 {name=l103 lab=mirror_gate}
+C {lab_pin.sym} 1220 830 0 1 {name=l104 lab=sleep_gate}
+C {lab_pin.sym} 1180 800 0 0 {name=l105 lab=awake}
+C {lab_pin.sym} 1220 800 0 1 {name=l106 lab=vss}
+T {1 fin: static, no current} 1160 842 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 600 0 0 {name=Nsleep_lift model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1520 570 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 1520 630 0 1 {name=l108 lab=sleep_gate}
+C {lab_pin.sym} 1480 600 0 0 {name=l109 lab=awake}
+C {lab_pin.sym} 1520 600 0 1 {name=l110 lab=vdd}
+T {1 fin: lifts the sleeping gates, not the DAC's} 1460 642 0 0 0.15 0.15 {}

@@ -14,6 +14,9 @@ L 4 -80 200 -80 -20 {}
 B 5 97.5 -2.5 102.5 2.5 {name=iref dir=inout}
 L 4 80 0 100 0 {}
 T {iref} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=sleep dir=in}
+L 4 -100 -20 -80 -20 {}
+T {sleep} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 L 4 -100 0 -80 0 {}
 T {pd} -75 -6 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@
 module cosim_wrapper (
     input  logic [3:0]  din,
     output logic [16:0] dout0,  // DAC lines
-    output logic [16:0] dout1   // static controls and sequence
+    output logic [17:0] dout1   // static controls and sequence
 );
 
     logic [2:0] preset_band  = 3'd3;
@@ -40,7 +40,7 @@ module cosim_wrapper (
     logic [4:0] trim;
     logic [1:0] icp;
     logic [1:0] sel;
-    logic       pd, pfd_en, hold, az_en, div_rst;
+    logic       sleep, pd, pfd_en, hold, az_en, div_rst;
 
     giga_retain_logic logic_top (
         .ref_clk     (din[0]),
@@ -62,6 +62,7 @@ module cosim_wrapper (
         .trim        (trim),
         .icp         (icp),
         .sel         (sel),
+        .sleep       (sleep),
         .pd          (pd),
         .pfd_en      (pfd_en),
         .hold        (hold),
@@ -71,6 +72,6 @@ module cosim_wrapper (
 
     // OUTPUT VECTORS
     assign dout0 = {lsb, col, row};
-    assign dout1 = {div_rst, az_en, hold, pfd_en, pd, sel, icp, trim, band};
+    assign dout1 = {div_rst, az_en, hold, pfd_en, pd, sleep, sel, icp, trim, band};
 
 endmodule

@@ -19,6 +19,7 @@ module giga_retain_logic (
     output logic [4:0] trim,
     output logic [1:0] icp,
     output logic [1:0] sel,
+    output logic       sleep,
     output logic       pd,
     output logic       pfd_en,
     output logic       hold,
@@ -78,6 +79,7 @@ module giga_retain_logic (
     assign trim  = preset_trim;
     assign icp   = preset_icp;
     assign sel   = (nsel == 2'd3) ? 2'd2 : nsel;  // the divider has no fourth ratio
+    assign sleep = 1'b0;
     assign pd    = 1'b0;
     assign hold  = 1'b0;
     assign az_en = 1'b1;

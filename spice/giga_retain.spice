@@ -1,9 +1,9 @@
 .subckt giga_retain ref iref rst_n clk_out vdd vss
 xlogic ref rst_n q1 q2 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2
-+ lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 pd pfd_en hold az_en
++ lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 sleep pd pfd_en hold az_en
 + div_rst vdd vss logic
 xcore ref iref row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4
-+ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 pd pfd_en hold az_en div_rst
++ band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 sleep pd pfd_en hold az_en div_rst
 + q1 q2 clk_out vdd vss pll_core
 
 * WIRE LOADS
@@ -36,6 +36,7 @@ Cw_icp0 icp0 vss {wire_cap}
 Cw_icp1 icp1 vss {wire_cap}
 Cw_sel0 sel0 vss {wire_cap}
 Cw_sel1 sel1 vss {wire_cap}
+Cw_sleep sleep vss {wire_cap}
 Cw_pd pd vss {wire_cap}
 Cw_pfd_en pfd_en vss {wire_cap}
 Cw_hold hold vss {wire_cap}

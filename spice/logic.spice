@@ -1,6 +1,6 @@
 .subckt logic ref rst_n q1 q2 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7
 + lsb0 lsb1 lsb2 lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1
-+ sel0 sel1 pd pfd_en hold az_en div_rst vdd vss
++ sel0 sel1 sleep pd pfd_en hold az_en div_rst vdd vss
 
 * INPUT BUFFERS
 Xin_ref vss vdd ref ref_buffered BUFx2_ASAP7_75t_R
@@ -26,7 +26,7 @@ Alogic [q2_digital q1_digital rst_n_digital ref_digital]
 + [lsb4_digital lsb3_digital lsb2_digital lsb1_digital lsb0_digital
 + col7_digital col6_digital col5_digital col4_digital col3_digital col2_digital col1_digital col0_digital
 + row3_digital row2_digital row1_digital row0_digital
-+ div_rst_digital az_en_digital hold_digital pfd_en_digital pd_digital
++ div_rst_digital az_en_digital hold_digital pfd_en_digital pd_digital sleep_digital
 + sel1_digital sel0_digital icp1_digital icp0_digital
 + trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital
 + band2_digital band1_digital band0_digital] giga_logic
@@ -39,14 +39,14 @@ Aout [row0_digital row1_digital row2_digital row3_digital
 + band0_digital band1_digital band2_digital
 + trim0_digital trim1_digital trim2_digital trim3_digital trim4_digital
 + icp0_digital icp1_digital sel0_digital sel1_digital
-+ pd_digital pfd_en_digital hold_digital az_en_digital div_rst_digital]
++ sleep_digital pd_digital pfd_en_digital hold_digital az_en_digital div_rst_digital]
 + [row0_bridge row1_bridge row2_bridge row3_bridge
 + col0_bridge col1_bridge col2_bridge col3_bridge col4_bridge col5_bridge col6_bridge col7_bridge
 + lsb0_bridge lsb1_bridge lsb2_bridge lsb3_bridge lsb4_bridge
 + band0_bridge band1_bridge band2_bridge
 + trim0_bridge trim1_bridge trim2_bridge trim3_bridge trim4_bridge
 + icp0_bridge icp1_bridge sel0_bridge sel1_bridge
-+ pd_bridge pfd_en_bridge hold_bridge az_en_bridge div_rst_bridge] logic_dac
++ sleep_bridge pd_bridge pfd_en_bridge hold_bridge az_en_bridge div_rst_bridge] logic_dac
 
 * OUTPUT BUFFERS
 Xout_row0 vss vdd row0_bridge row0 BUFx2_ASAP7_75t_R
@@ -78,6 +78,7 @@ Xout_icp0 vss vdd icp0_bridge icp0 BUFx2_ASAP7_75t_R
 Xout_icp1 vss vdd icp1_bridge icp1 BUFx2_ASAP7_75t_R
 Xout_sel0 vss vdd sel0_bridge sel0 BUFx2_ASAP7_75t_R
 Xout_sel1 vss vdd sel1_bridge sel1 BUFx2_ASAP7_75t_R
+Xout_sleep vss vdd sleep_bridge sleep BUFx2_ASAP7_75t_R
 Xout_pd vss vdd pd_bridge pd BUFx2_ASAP7_75t_R
 Xout_pfd_en vss vdd pfd_en_bridge pfd_en BUFx2_ASAP7_75t_R
 Xout_hold vss vdd hold_bridge hold BUFx2_ASAP7_75t_R

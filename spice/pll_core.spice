@@ -1,30 +1,31 @@
 .subckt pll_core ref iref row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7
 + lsb0 lsb1 lsb2 lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1
-+ pd pfd_en hold az_en div_rst q1 q2 clk_out vdd vss
++ sleep pd pfd_en hold az_en div_rst q1 q2 clk_out vdd vss
 
 * BIAS
-xbias iref pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd vss bias
+* sleep turns off every branch but the DAC's, so vf is held in standby. pd turns off all.
+xbias iref sleep pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd vss bias
 
 * PHASE PATH
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp0 icp1 pd ib_cp vf dump vdd vss cp
-xbuffer vf dump pd ib_buf vdd vss cp_buffer
+xcp up upb dn dnb icp0 icp1 sleep ib_cp vf dump vdd vss cp
+xbuffer vf dump sleep ib_buf vdd vss cp_buffer
 xfilter vf vss loop_filter
 
 * TRACKING ADC
-xtrack vf vdac ref az_en pd ib_cmp1 q1 vdd vss comparator
+xtrack vf vdac ref az_en sleep ib_cmp1 q1 vdd vss comparator
 xdac row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4
 + hold ib_dac vf vdac idac vdd vss dac
 
 * OSCILLATOR AND DIVIDER
-xvco idac band0 band1 band2 pd ib_vco ring_p ring_n vdd vss vco
-xcml ring_p ring_n pd ib_cml clk vdd vss cml2cmos
+xvco idac band0 band1 band2 sleep ib_vco ring_p ring_n vdd vss vco
+xcml ring_p ring_n sleep ib_cml clk vdd vss cml2cmos
 xdivider clk div_rst sel0 sel1 fb vdd vss divider
 
 * DUTY CORRECTION
-xdcc clk trim0 trim1 trim2 trim3 trim4 pd clk_out vdd vss dcc_trim
-xdetector clk_out pd detp detn vdd vss duty_detector
-xduty detp detn ref az_en pd ib_cmp2 q2 vdd vss comparator
+xdcc clk trim0 trim1 trim2 trim3 trim4 sleep clk_out vdd vss dcc_trim
+xdetector clk_out sleep detp detn vdd vss duty_detector
+xduty detp detn ref az_en sleep ib_cmp2 q2 vdd vss comparator
 
 * WIRE LOADS
 Cw_ib_cp ib_cp vss {wire_cap}

@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 namespace eval spice {
     variable wire_cap 0.15f
+    variable mismatch_sigma 0.02    ;# threshold offset of one fin, V
 }
 
 # BENCH ENVIRONMENT
@@ -20,8 +21,7 @@ proc spice::run_dir {} {
 
 # Model, corner and cell lines that every deck of a bench starts with. The wire
 # load is doubled for the wires2x reruns through GIGA_WIRE_SCALE.
-proc spice::preamble {} {
-    variable wire_cap
+proc spice::wire_scale {} {
     set scale 1
     if {[info exists ::env(GIGA_WIRE_SCALE)] && $::env(GIGA_WIRE_SCALE) ne ""} {
         set scale $::env(GIGA_WIRE_SCALE)
@@ -29,10 +29,81 @@ proc spice::preamble {} {
             return -code error "GIGA_WIRE_SCALE must be a positive number, not '$scale'"
         }
     }
+    return $scale
+}
+
+proc spice::preamble {} {
+    variable wire_cap
     set lines {}
     lappend lines ".include [spice::env_value SIGNOFF_HEADER]"
-    lappend lines ".param wire_cap=[expr {$scale}]*$wire_cap"
+    lappend lines ".param wire_cap=[spice::wire_scale]*$wire_cap"
     lappend lines ".include [spice::env_value SIGNOFF_NETLIST]"
+    return [join $lines \n]
+}
+
+# MISMATCH
+# The kit's models carry no mismatch, so a seeded bench writes its own copy of
+# the header and the cell netlist: the header with its seed line replaced, and
+# a delvtrand of 20 mV/sqrt(nfin) drawn by agauss on every FinFET. ngspice keeps
+# the first seed option of a deck, so the header's own line must go, not be
+# followed by a second one.
+proc spice::mismatch_header {text seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        return -code error "a mismatch seed must be a positive integer, not '$seed'"
+    }
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.options?\s+seed\s*=} $line]} {
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        return -code error "the header holds $found seed lines, not one"
+    }
+    lappend lines ".option seed=$seed"
+    return [join $lines \n]
+}
+
+proc spice::mismatch_netlist {text} {
+    variable mismatch_sigma
+    set lines {}
+    set devices 0
+    foreach line [split [regsub -all {\n\+\s*} $text " "] \n] {
+        if {[regexp -nocase {^\s*n\S*\s} $line]} {
+            if {[regexp -nocase {\mdelvtrand\s*=} $line]} {
+                return -code error "a device already carries delvtrand: $line"
+            }
+            if {![regexp -nocase {\mnfin\s*=\s*([0-9]+)\M} $line -> fins] || $fins < 1} {
+                return -code error "a FinFET without a fin count: $line"
+            }
+            set sigma [format %.6g [expr {$mismatch_sigma / sqrt($fins)}]]
+            append line " delvtrand=\{agauss(0,$sigma,1)\}"
+            incr devices
+        }
+        lappend lines $line
+    }
+    if {$devices == 0} {
+        return -code error "the netlist holds no FinFET"
+    }
+    return [join $lines \n]
+}
+
+# Preamble of a seeded run: the same lines as spice::preamble, with the header
+# and netlist copies of spice::mismatch_* written into the run's folder.
+proc spice::seeded_preamble {seed folder} {
+    variable wire_cap
+    file mkdir $folder
+    set header [file join $folder header_seed$seed.spice]
+    set netlist [file join $folder cells_seed$seed.spice]
+    spice::write_file $header [spice::mismatch_header [spice::read_file [spice::env_value SIGNOFF_HEADER]] $seed]
+    spice::write_file $netlist [spice::mismatch_netlist [spice::read_file [spice::env_value SIGNOFF_NETLIST]]]
+    set lines {}
+    lappend lines ".include $header"
+    lappend lines ".param wire_cap=[spice::wire_scale]*$wire_cap"
+    lappend lines ".include $netlist"
     return [join $lines \n]
 }
 
@@ -84,10 +155,29 @@ proc spice::finish {job} {
                 [string trim [spice::read_file $status]] [spice::read_file [dict get $job timing]]]
 }
 
-# Runs decks side by side and returns their results in the same order.
+# At most GIGA_JOBS ngspice processes of one bench run at once (default 8),
+# so a designer can run a seeded bench beside other work.
+proc spice::job_limit {} {
+    set limit 8
+    if {[info exists ::env(GIGA_JOBS)] && $::env(GIGA_JOBS) ne ""} {
+        set limit $::env(GIGA_JOBS)
+        if {![string is integer -strict $limit] || $limit < 1} {
+            return -code error "GIGA_JOBS must be a positive integer, not '$limit'"
+        }
+    }
+    return $limit
+}
+
+# Runs decks side by side, at most spice::job_limit at once, and returns their
+# results in the same order.
 proc spice::run_all {decks} {
-    set jobs [lmap deck $decks {spice::launch $deck}]
-    return [lmap job $jobs {spice::finish $job}]
+    set limit [spice::job_limit]
+    set results {}
+    for {set first 0} {$first < [llength $decks]} {incr first $limit} {
+        set jobs [lmap deck [lrange $decks $first [expr {$first + $limit - 1}]] {spice::launch $deck}]
+        lappend results {*}[lmap job $jobs {spice::finish $job}]
+    }
+    return $results
 }
 
 proc spice::run {deck} {

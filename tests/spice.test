@@ -40,4 +40,48 @@ test figure-not-number {a figure that is not a number fails} -body {
     spice::figure dj_pp_ps {}
 } -returnCodes error -match glob -result {*not a number*}
 
+# MISMATCH
+test mismatch-sigma {each FinFET gets 20 mV over the root of its fins} -body {
+    spice::mismatch_netlist ".subckt a d g s\nN1 d g s s nmos_lvt l=20n nfin=4\nN2 d g s s pmos_lvt l=40n nfin=16\nR1 d s 1k\n.ends a"
+} -result ".subckt a d g s\nN1 d g s s nmos_lvt l=20n nfin=4 delvtrand=\{agauss(0,0.01,1)\}\nN2 d g s s pmos_lvt l=40n nfin=16 delvtrand=\{agauss(0,0.005,1)\}\nR1 d s 1k\n.ends a"
+
+test mismatch-continuation {a continued device line is joined before its fins are read} -body {
+    spice::mismatch_netlist "N1 d g s s nmos_lvt\n+ l=20n nfin=1"
+} -result "N1 d g s s nmos_lvt l=20n nfin=1 delvtrand=\{agauss(0,0.02,1)\}"
+
+test mismatch-no-fins {a FinFET without nfin fails} -body {
+    spice::mismatch_netlist "N1 d g s s nmos_lvt l=20n"
+} -returnCodes error -match glob -result {*without a fin count*}
+
+test mismatch-twice {a device that already carries delvtrand fails} -body {
+    spice::mismatch_netlist "N1 d g s s nmos_lvt l=20n nfin=2 delvtrand=0.01"
+} -returnCodes error -match glob -result {*already carries delvtrand*}
+
+test mismatch-no-devices {a netlist without FinFETs fails} -body {
+    spice::mismatch_netlist "R1 a b 1k"
+} -returnCodes error -match glob -result {*no FinFET*}
+
+test mismatch-header {the header's seed line is replaced, not followed} -body {
+    spice::mismatch_header "* typical\n.option seed=1 \n.temp 25" 7
+} -result "* typical\n.temp 25\n.option seed=7"
+
+test mismatch-header-no-seed {a header without a seed line fails} -body {
+    spice::mismatch_header "* typical\n.temp 25" 7
+} -returnCodes error -match glob -result {*0 seed lines*}
+
+test mismatch-header-bad-seed {a seed of zero fails} -body {
+    spice::mismatch_header "* typical\n.option seed=1" 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+# JOB LIMIT
+test job-limit-default {eight processes by default} -body {
+    unset -nocomplain ::env(GIGA_JOBS)
+    spice::job_limit
+} -result 8
+
+test job-limit-garbled {a job limit that is not a positive integer fails} -body {
+    set ::env(GIGA_JOBS) two
+    spice::job_limit
+} -cleanup {unset -nocomplain ::env(GIGA_JOBS)} -returnCodes error -match glob -result {*positive integer*}
+
 cleanupTests
