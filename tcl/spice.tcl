@@ -129,6 +129,19 @@ proc spice::read_file {path} {
     return $text
 }
 
+# CI runs every bench at once on eight cores. The loop bench's two chains are
+# its critical path, so the block benches set GIGA_NICE to give way to them.
+proc spice::nice_level {} {
+    set level 0
+    if {[info exists ::env(GIGA_NICE)] && $::env(GIGA_NICE) ne ""} {
+        set level $::env(GIGA_NICE)
+        if {![string is integer -strict $level] || $level < 0 || $level > 19} {
+            return -code error "GIGA_NICE must be an integer from 0 to 19, not '$level'"
+        }
+    }
+    return $level
+}
+
 # Starts a deck in batch mode in its own ngspice process and returns a job
 # for spice::finish. The process runs while the caller goes on.
 proc spice::launch {deck} {
@@ -137,7 +150,7 @@ proc spice::launch {deck} {
     set timing [file rootname $deck].time
     file delete -force $status $timing
     set script "cd [list [file dirname $deck]] && TIMEFORMAT='cpu %U %S';\
-        { time ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $timing];\
+        { time nice -n [spice::nice_level] ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $timing];\
         echo \$? > [list $status]"
     exec bash -c $script &
     return [dict create deck $deck log $log status $status timing $timing]

@@ -84,4 +84,15 @@ test job-limit-garbled {a job limit that is not a positive integer fails} -body 
     spice::job_limit
 } -cleanup {unset -nocomplain ::env(GIGA_JOBS)} -returnCodes error -match glob -result {*positive integer*}
 
+# PRIORITY
+test nice-default {benches run at normal priority unless told} -body {
+    unset -nocomplain ::env(GIGA_NICE)
+    spice::nice_level
+} -result 0
+
+test nice-garbled {a priority outside 0 to 19 fails} -body {
+    set ::env(GIGA_NICE) 25
+    spice::nice_level
+} -cleanup {unset -nocomplain ::env(GIGA_NICE)} -returnCodes error -match glob -result {*0 to 19*}
+
 cleanupTests
