@@ -67,3 +67,14 @@ test: all kat
 
 clean:
 	rm -rf build
+
+# MODEL
+.PHONY: model-kat model-table
+
+model-kat: venv
+	$(PYTHON) -m unittest discover -s tests/model
+
+MODEL_CASES := $(foreach corner,$(CORNERS),tests/cases/model_parameters_$(corner).json)
+
+model-table: venv
+	$(PYTHON) -m model pump-table --parameters $(MODEL_CASES) --output rtl/pump_table.svh

@@ -1,0 +1,172 @@
+import math
+import time
+
+from . import duty as duty_loop
+from . import jitter
+from . import loop as linear
+from . import parameters as parameter_file
+from . import pump_table
+from . import relock
+from . import settle
+
+STEP_ERRORS_PS = (20, -20, 40, -40, 60, -60, 100, -100)
+CODE_ERRORS_LSB = (6, -6)
+SETTLE_CYCLES = 750
+
+# Loop bench plan: mode, preset band and pump setting at each corner
+LOOP_PLAN = {"typical": (14, 3, 1), "slow": (16, 4, 1), "fast": (12, 2, 1)}
+LOOP_START_PS = 40.0
+LOOP_CYCLES = 60
+LOOP_WINDOW = 32
+
+
+class Report:
+    def __init__(self, out):
+        self.out = out
+
+    def figure(self, name, value, digits=3):
+        if isinstance(value, int):
+            text = str(value)
+        else:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} came out as {value}")
+            text = f"{value:.{digits}f}"
+        print(f"{name} = {text}", file=self.out)
+
+    def note(self, text):
+        print(f"# {text}", file=self.out)
+
+
+def label(value, unit):
+    sign = "p" if value > 0 else "m"
+    return f"{sign}{abs(value)}{unit}"
+
+
+def operating_points(p, table):
+    points = {}
+    for N in linear.MODES:
+        found = linear.mode_operating_point(p, N)
+        if found is None:
+            raise ValueError(f"no band reaches N = {N} at {N / p['tref_s'] / 1e9:.3f} GHz")
+        band, code = found
+        points[N] = (band, code, pump_table.setting_for(table, N, band))
+    return points
+
+
+def worst_bandwidth(figures):
+    def inside(item):
+        return min(math.log(item.bandwidth_hz / pump_table.BANDWIDTH_MIN_HZ),
+                   math.log(pump_table.BANDWIDTH_MAX_HZ / item.bandwidth_hz))
+    return min(figures, key=inside).bandwidth_hz
+
+
+def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
+    started = time.process_time()
+    r = Report(out)
+    table = pump_table.read(table_path)
+    points = operating_points(p, table)
+    r.note(f"model figures for the {p['corner']} corner from {p['generated_by']}")
+
+    # LINEAR LOOP
+    figures = []
+    for N, (band, code, icp) in points.items():
+        item = linear.analyse(p, N, band, code, icp)
+        if item.bandwidth_hz is None or item.phase_margin_deg is None:
+            raise ValueError(f"N = {N}: the linear loop has no crossover or no -3 dB point")
+        figures.append(item)
+    r.figure("bandwidth_mhz", worst_bandwidth(figures) / 1e6)
+    r.figure("phase_margin_deg", min(item.phase_margin_deg for item in figures), 2)
+    for item in figures:
+        n = f"n{item.N}"
+        r.figure(f"bandwidth_mhz_{n}", item.bandwidth_hz / 1e6)
+        r.figure(f"phase_margin_deg_{n}", item.phase_margin_deg, 2)
+        r.figure(f"crossover_mhz_{n}", item.crossover_hz / 1e6)
+        r.figure(f"band_{n}", item.band)
+        r.figure(f"code_{n}", item.code, 1)
+        r.figure(f"icp_{n}", item.icp)
+        r.figure(f"k_mhz_per_lsb_{n}", item.K_hz_per_lsb / 1e6, 4)
+
+    # RANDOM JITTER
+    r.note("random jitter is an estimate from simulated sensitivities and device noise")
+    worst = None
+    for N, (band, code, icp) in points.items():
+        total, shares = jitter.random_jitter(p, N, band, code, icp)
+        r.figure(f"random_jitter_ps_n{N}", total * 1e12)
+        if worst is None or total > worst[0]:
+            worst = (total, shares, N)
+    total, shares, N = worst
+    r.figure("random_jitter_ps", total * 1e12)
+    r.figure("random_jitter_mode_n", N)
+    for name in ("ring", "dac", "pump", "reference", "comparator"):
+        r.figure(f"rj_{name}_ps", shares[name] * 1e12)
+
+    # RELOCK
+    worst = None
+    for N, (band, code, icp) in points.items():
+        found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp)
+        value = found if found is not None else math.inf
+        r.figure(f"relock_us_n{N}", (value if found is not None else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
+        if worst is None or value > worst[0]:
+            worst = (value, N, seed, phase)
+    value, N, seed, phase = worst
+    settled = math.isfinite(value)
+    r.figure("relock_us", (value if settled else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
+    r.figure("relock_settled", int(settled))
+    r.figure("relock_mode_n", N)
+    r.figure("relock_seed", seed)
+    r.figure("relock_restart_phase", phase, 4)
+
+    # SETTLING FROM STEPS
+    unsettled = 0
+    for gear, prefix in ((0, "settle_ns"), (settle.START_GEAR, "settle_geared_ns")):
+        cases = [(error * 1e-12, 0, label(error, "ps")) for error in STEP_ERRORS_PS]
+        cases += [(0.0, lsb, label(lsb, "lsb")) for lsb in CODE_ERRORS_LSB]
+        for start_error, code_error, name in cases:
+            longest = 0.0
+            for N, (band, code, icp) in points.items():
+                errors, _ = settle.step_response(p, N, band, code, icp, start_error, code_error, gear,
+                                                 SETTLE_CYCLES)
+                found = settle.settle_time_s(p, errors)
+                if found is None:
+                    unsettled += 1
+                    found = SETTLE_CYCLES * p["tref_s"]
+                longest = max(longest, found)
+            r.figure(f"{prefix}_{name}", longest * 1e9, 1)
+    r.figure("settle_unsettled", unsettled)
+
+    # LOOP RUN RESIDUE
+    plan = LOOP_PLAN.get(p["corner"])
+    if plan is None:
+        r.note(f"no loop run is planned at the {p['corner']} corner, so no residue is given")
+    else:
+        N, band, icp = plan
+        code = parameter_file.code_for_frequency(p, band, N / p["tref_s"])
+        if code is None:
+            r.note(f"band {band} does not reach N = {N} here, so no residue is given")
+        else:
+            errors, _ = settle.step_response(p, N, band, code, icp, LOOP_START_PS * 1e-12, 0, 0, LOOP_CYCLES)
+            window = errors[LOOP_CYCLES - LOOP_WINDOW:]
+            r.figure("residue_ps", window[0] * 1e12, 2)
+            r.figure("residue_max_ps", max(abs(error) for error in window) * 1e12, 2)
+
+    # DUTY LOOP
+    results = duty_loop.duty_loop(p)
+    after = max(results, key=lambda item: abs(item["duty_pct"] - 50.0))
+    before = max(results, key=lambda item: abs(item["pretrim_pct"] - 50.0))
+    r.figure("duty_pct", after["duty_pct"], 2)
+    r.figure("duty_error_pct", after["duty_pct"] - 50.0, 2)
+    r.figure("pretrim_error_pct", before["pretrim_pct"] - 50.0, 2)
+    r.figure("trim_code_error_lsb", max(abs(item["trim"] - item["best"]) for item in results))
+    r.figure("trim_search_us", max(item["search_s"] for item in results) * 1e6, 3)
+    for item in results:
+        r.figure(f"trim_seed{item['seed']}", item["trim"])
+
+    # PHASE STEP AGAINST TRANSISTORS
+    if trace is not None:
+        icp = trace["icp"]
+        if icp is None:
+            icp = pump_table.setting_for(table, trace["n"], trace["band"])
+        step_error, _ = settle.compare_trace(p, trace, icp)
+        r.figure("step_error_pct", step_error, 2)
+
+    r.figure("cpu_s", time.process_time() - started, 1)

@@ -1,0 +1,6 @@
+// Pump table with a row of seven entries, which the reader must refuse.
+localparam logic [1:0] PUMP_TABLE [0:2][0:7] = '{
+    '{2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1},
+    '{2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1},
+    '{2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1}
+};
