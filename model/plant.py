@@ -21,11 +21,14 @@ def check_controls(controls):
         if name not in controls:
             raise ValueError(f"control {name} is missing")
         value = controls[name]
-        if isinstance(value, bool):
-            value = int(value)
-        if not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        if type(value) is not int:
+            if isinstance(value, (bool, np.integer)):
+                value = int(value)
+            else:
+                raise ValueError(f"control {name} = {value!r} is not a whole number")
+        if not low <= value <= high:
             raise ValueError(f"control {name} = {value!r} lies outside {low} to {high}")
-        values[name] = int(value)
+        values[name] = value
     return values
 
 

@@ -117,18 +117,23 @@ def setting_for(table, N, band):
     return table[MODES.index(N)][band]
 
 
+def summary(figure):
+    if figure.bandwidth_hz is None or figure.phase_margin_deg is None:
+        return "no crossover"
+    return f"{figure.bandwidth_hz / 1e6:.2f} MHz {figure.phase_margin_deg:.1f} deg"
+
+
 def describe(corners, table, notes, out=sys.stdout):
     for N, row in zip(MODES, table):
         for band, setting in enumerate(row):
             _, held, served, figures = choose(corners, N, band)
             cells = []
             for name, figure in figures[setting]:
-                cells.append(f"{name} {figure.bandwidth_hz / 1e6:.2f} MHz {figure.phase_margin_deg:.1f} deg")
+                cells.append(f"{name} {summary(figure)}")
             state = "not reached, set at code 512" if not served else "holds" if held else "MISSES"
             print(f"N = {N} band {band} icp {setting} {state}: {'; '.join(cells)}", file=out)
     for N, band, setting, figures in notes:
         print(f"no pump setting holds N = {N}, band {band} at every corner:", file=out)
         for value in SETTINGS:
-            cells = [f"{name} {figure.bandwidth_hz / 1e6:.2f} MHz {figure.phase_margin_deg:.1f} deg"
-                     for name, figure in figures[value]]
+            cells = [f"{name} {summary(figure)}" for name, figure in figures[value]]
             print(f"    icp {value}: {'; '.join(cells)}", file=out)
