@@ -101,20 +101,23 @@ def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
         r.figure(f"rj_{name}_ps", shares[name] * 1e12)
 
     # RELOCK
-    worst = None
-    for N, (band, code, icp) in points.items():
-        found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp)
-        value = found if found is not None else math.inf
-        r.figure(f"relock_us_n{N}", (value if found is not None else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
-        if worst is None or value > worst[0]:
-            worst = (value, N, seed, phase)
-    value, N, seed, phase = worst
-    settled = math.isfinite(value)
-    r.figure("relock_us", (value if settled else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
-    r.figure("relock_settled", int(settled))
-    r.figure("relock_mode_n", N)
-    r.figure("relock_seed", seed)
-    r.figure("relock_restart_phase", phase, 4)
+    # The same sweep without the gears shows why the acquisition needs them.
+    for gear, suffix in ((settle.START_GEAR, ""), (0, "_ungeared")):
+        worst = None
+        for N, (band, code, icp) in points.items():
+            found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp, gear)
+            value = found if found is not None else math.inf
+            if not suffix:
+                r.figure(f"relock_us_n{N}", (value if found is not None else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
+            if worst is None or value > worst[0]:
+                worst = (value, N, seed, phase)
+        value, N, seed, phase = worst
+        settled = math.isfinite(value)
+        r.figure(f"relock_us{suffix}", (value if settled else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
+        r.figure(f"relock{suffix}_settled", int(settled))
+        r.figure(f"relock{suffix}_mode_n", N)
+        r.figure(f"relock{suffix}_seed", seed)
+        r.figure(f"relock{suffix}_restart_phase", phase, 4)
 
     # SETTLING FROM STEPS
     unsettled = 0
