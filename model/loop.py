@@ -8,7 +8,7 @@ from . import parameters as parameter_file
 from .plant import DIVIDE
 
 MODES = (12, 14, 16)
-FREF_LOW = 1e3
+GRID_LOW_HZ = 1e3
 
 
 @dataclass
@@ -98,7 +98,7 @@ def z_of(f, tref):
 
 
 # MARGINS
-def crossover_hz(response, tref, low=FREF_LOW):
+def crossover_hz(response, tref, low=GRID_LOW_HZ):
     """Lowest frequency where |L| falls through one, for an L(z) callable."""
     high = 0.5 / tref * 0.999
     grid = np.geomspace(low, high, 2000)
@@ -110,7 +110,7 @@ def crossover_hz(response, tref, low=FREF_LOW):
     return optimize.brentq(lambda f: abs(response(z_of(f, tref))) - 1.0, grid[index - 1], grid[index])
 
 
-def phase_margin_deg(response, tref, low=FREF_LOW):
+def phase_margin_deg(response, tref, low=GRID_LOW_HZ):
     fc = crossover_hz(response, tref, low)
     if fc is None:
         return None, None
@@ -127,7 +127,7 @@ def phase_margin_deg(response, tref, low=FREF_LOW):
     return fc, margin
 
 
-def bandwidth_hz(closed, tref, low=FREF_LOW):
+def bandwidth_hz(closed, tref, low=GRID_LOW_HZ):
     """Highest -3 dB crossing of a closed-loop T(z) below tref's Nyquist frequency."""
     high = 0.5 / tref * 0.999
     grid = np.geomspace(low, high, 4000)

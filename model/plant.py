@@ -142,7 +142,6 @@ class Plant:
         self.carried_fb = []            # fb edges that fall in the next cycle, seconds after its start
         self.last_fb = None             # latest fb edge, seconds relative to the present cycle start
         self.start_at = None
-        self.time = 0.0
         self.previous = None
 
     # NOISE
@@ -297,7 +296,6 @@ class Plant:
         self.previous = c
         self.pfd_enabled = enabled
         self.first = False
-        self.time += tref
         return {
             "q1": self.q1,
             "q2": self.q2,
