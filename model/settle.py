@@ -1,3 +1,4 @@
+import copy
 import math
 
 from . import parameters as parameter_file
@@ -64,9 +65,31 @@ def settle_time_s(parameters, errors):
 
 
 # TRANSISTOR TRACE COMPARISON
+def fitted_band(parameters, trace):
+    """Parameters whose trace band follows the loop run's own open-loop fit, when the trace gives one.
+
+    The tail of a phase step depends on where the start code sits against the
+    lock code, and half an LSB (0.01 % of the frequency) moves it by about 5 ps,
+    so the ring is taken from runs of the same deck at the same time step.
+    """
+    if trace["f_start_hz"] is None:
+        return parameters
+    p = copy.deepcopy(parameters)
+    row = p["ring"]["bands"][trace["band"]]
+    slope = trace["k_hz_per_lsb"]
+    if slope is None:
+        slope = parameter_file.ring_gain(parameters, trace["band"], trace["start_code"])
+    start = trace["start_code"]
+    row.update(f_code0_hz=trace["f_start_hz"] - slope * start,
+               f_code512_hz=trace["f_start_hz"] + slope * (512 - start),
+               f_code1023_hz=trace["f_start_hz"] + slope * (1023 - start))
+    return parameter_file.validate(p)
+
+
 def compare_trace(parameters, trace, icp):
     """Largest model-minus-transistor phase error over the trace, as a share of the start step."""
     N, band = trace["n"], trace["band"]
+    parameters = fitted_band(parameters, trace)
     loop = ClosedLoop(parameters, N, band, icp, trace["start_code"], gear=trace["gear"],
                       start_error=trace["start_error_ps"] * 1e-12, vf=trace["start_vf_v"],
                       noise=False, offset=0.0)
@@ -110,6 +133,10 @@ def read_trace(path):
     trace["gear"] = _parse(path, "gear", header.get("gear", "0"), int)
     trace["start_vf_v"] = _parse(path, "start_vf_v", header["start_vf_v"], float) if "start_vf_v" in header else None
     trace["icp"] = _parse(path, "icp", header["icp"], int) if "icp" in header else None
+    for name in ("f_start_hz", "k_hz_per_lsb"):
+        trace[name] = _parse(path, name, header[name], float) if name in header else None
+        if trace[name] is not None and trace[name] <= 0:
+            raise ValueError(f"{path}: {name} must be above zero")
     if trace["start_error_ps"] == 0:
         raise ValueError(f"{path}: a start error of zero gives no step to compare")
     if trace["n"] not in (12, 14, 16) or not 0 <= trace["band"] <= 7 or not 0 <= trace["start_code"] <= 1023:

@@ -69,5 +69,25 @@ class TraceTest(unittest.TestCase):
             self.assertAlmostEqual(settle.compare_trace(p, trace, 1)[0], 10.0, delta=1e-3)
 
 
+class FittedBandTest(unittest.TestCase):
+    def test_open_loop_fit_replaces_the_band(self):
+        p = parameter_file.validate(quiet())
+        # the transistor deck runs its ring 0.2 % slower than the band table says
+        slow = parameter_file.validate(quiet(frequency=3.5e9 * 0.998))
+        model, _ = settle.step_response(slow, 14, 3, 520, 1, start_error=40e-12, cycles=60)
+        errors = [value * 1e12 for value in model]
+        f_start = parameter_file.ring_frequency(slow, 3, 520)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "trace.txt"
+            lines = ["start_error_ps = 40", "start_code = 520", "band = 3", "n = 14", "icp = 1"]
+            path.write_text("\n".join(lines + [f"{value:.6f}" for value in errors]) + "\n", encoding="utf-8")
+            unfitted = settle.compare_trace(p, settle.read_trace(path), 1)[0]
+            path.write_text("\n".join(lines + [f"f_start_hz = {f_start!r}"] + [f"{value:.6f}" for value in errors])
+                            + "\n", encoding="utf-8")
+            fitted = settle.compare_trace(p, settle.read_trace(path), 1)[0]
+        self.assertGreater(unfitted, 50.0)
+        self.assertAlmostEqual(fitted, 0.0, delta=1e-3)
+
+
 if __name__ == "__main__":
     unittest.main()

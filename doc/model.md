@@ -131,7 +131,9 @@ A run that does not settle prints the length of its window (4 µs for relock, 3 
 
 ### Transistor trace
 
-The trace is plain text. Lines starting with `#` are comments (the first says which run and commit made it). Header lines `name = value` give `start_error_ps`, `start_code`, `band` and `n`, and may give `icp` (default: the pump table), `gear` (default 0) and `start_vf_v` (default: `vdac` of the start code). Every other line is one phase error in ps, one per reference cycle, starting with the first rising edge that the enabled PFD sees. The model starts from the same code, `vf` and error, with no noise and no offset, and at least 8 values are needed.
+The trace is plain text. Lines starting with `#` are comments (the first says which run and commit made it). Header lines `name = value` give `start_error_ps`, `start_code`, `band` and `n`, and may give `icp` (default: the pump table), `gear` (default 0), `start_vf_v` (default: `vdac` of the start code), and `f_start_hz` and `k_hz_per_lsb`, the ring's frequency at the start code and its gain from the loop run's own open runs at the settling run's time step. When `f_start_hz` is given, the model's band is replaced by that straight line for the comparison. Every other line is one phase error in ps, one per reference cycle, starting with the first rising edge that the enabled PFD sees. The model starts from the same code, `vf` and error, with no noise and no offset, and at least 8 values are needed.
+
+The comparison is sensitive to where the start code lies against the lock code. After a phase step the integral of the error must return C1 to the charge that holds the lock code, so a type-II loop undershoots unless the start code was off. Half an LSB of frequency error at the start code (0.01 % of 3.5 GHz) moves the tail by about 5 ps, 13 % of a 40 ps step, and the settling run's time step of 50 points a ring cycle alone slows the ring by 0.19 % (note on the locked run's start). The ring in the comparison must therefore come from the same deck at the same step.
 
 ## Results
 
@@ -193,4 +195,4 @@ From the hand-entered files, setting 0 (12.5 µA) holds every mode in every band
 
 ## Tests
 
-`make model-kat` runs `tests/model/` with Python's unittest in build/venv (80 tests, about 36 s). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and release, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, the trace comparison against a shifted copy (exactly 10 %), and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
+`make model-kat` runs `tests/model/` with Python's unittest in build/venv (81 tests, about 36 s). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and release, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, the trace comparison against a shifted copy (exactly 10 %), and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
