@@ -100,7 +100,7 @@ Optional keys, with the value used when they are left out:
 
 | Key | Default | Meaning |
 |---|---|---|
-| delays.ring_start_s | 4 ns | wake edge to a running ring (oscillator design note) |
+| delays.ring_start_s | 4 ns | wake edge to a running ring (note 'Ring oscillator') |
 | delays.first_fb_cycles | 1 | ring edges from the divider release to the first `fb` edge |
 | duty.detector_zero_pct | 50 | duty at which the detector reads zero |
 | duty.offset_pct | none | duty shift of each seed |
@@ -133,7 +133,7 @@ A run that does not settle prints the length of its window (4 µs for relock, 3 
 
 The trace is plain text. Lines starting with `#` are comments (the first says which run and commit made it). Header lines `name = value` give `start_error_ps`, `start_code`, `band` and `n`, and may give `icp` (default: the pump table), `gear` (default 0), `start_vf_v` (default: `vdac` of the start code), and `f_start_hz` and `k_hz_per_lsb`, the ring's frequency at the start code and its gain from the loop run's own open runs at the settling run's time step. When `f_start_hz` is given, the model's band is replaced by that straight line for the comparison. Every other line is one phase error in ps, one per reference cycle, starting with the first rising edge that the enabled PFD sees. The model starts from the same code, `vf` and error, with no noise and no offset, and at least 8 values are needed.
 
-The comparison is sensitive to where the start code lies against the lock code. After a phase step the integral of the error must return C1 to the charge that holds the lock code, so a type-II loop undershoots unless the start code was off. Half an LSB of frequency error at the start code (0.01 % of 3.5 GHz) moves the tail by about 5 ps, 13 % of a 40 ps step, and the settling run's time step of 50 points a ring cycle alone slows the ring by 0.19 % (note on the locked run's start). The ring in the comparison must therefore come from the same deck at the same step.
+The comparison is sensitive to where the start code lies against the lock code. After a phase step the integral of the error must return C1 to the charge that holds the lock code, so a type-II loop undershoots unless the start code was off. Half an LSB of frequency error at the start code (0.01 % of 3.5 GHz) moves the tail by about 5 ps, 13 % of a 40 ps step, and the settling run's time step of 50 points a ring cycle alone slows the ring by 0.19 % (note 'Locked run started 9 LSB away from its own lock'). The ring in the comparison must therefore come from the same deck at the same step.
 
 ## Results
 
@@ -189,7 +189,7 @@ From the hand-entered files, setting 0 (12.5 µA) holds every mode in every band
 - Random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless run. The ring and DAC shares are integrated through |E|², the pump and reference shares through |T|², from 10 kHz to 100 MHz. Each pump branch conducts for the reset pulse in lock, so white current noise counts with reset/tref and flicker noise with (reset/tref)². The reference jitter is taken as white up to 125 MHz, and the PFD has no share of its own.
 - The comparator share is simulated, not derived: the plant and tracker run 32,768 cycles in lock with and without the comparator's noise, and the noiseless run's spectrum (its dither, which is deterministic jitter) is taken off the noisy one. Spectra use Welch's method with 16,384-cycle segments.
 - Relock and the settling times are noiseless, with each seed's offset, because the random jitter row covers the noise.
-- The standby exit follows the order of `standby_ctrl`: the ring restarts and the comparators auto-zero with hold closed for 4 cycles, the divider is released on the next edge, hold opens and the PFD is enabled one cycle later, and the gears start with the first count. The retimed release is modelled as putting the first `fb` edge on the first ring edge after the release (`first_fb_cycles` = 1), so restarts land between 0 and one ring period plus the latency after `ref`. The divider alone needs three ring edges after its release (divider bench), so the logic and the divider must place the release that far ahead.
+- The standby exit follows the order of `standby_ctrl`: the ring restarts and the comparators auto-zero with hold closed for 4 cycles, the divider is released on the next edge, hold opens and the PFD is enabled one cycle later, and the gears start with the first count. The retimed release is modelled as putting the first `fb` edge on the first ring edge after the release (`first_fb_cycles` = 1), so restarts land between 0 and one ring period plus the latency after `ref`. The divider alone needs three ring edges after its release (divider bench, note 'Feedback divider'), so the logic and the divider must place the release that far ahead.
 - The plant's ring noise holds only the white term. Flicker enters the jitter estimate but not the cycle-by-cycle runs.
 - Duty tables from the duty bench are taken at 3.5 GHz with a 50 % source. The trim moves an edge by a fixed time, so at other frequencies its range in percent scales with frequency, which the plant leaves out.
 
