@@ -42,7 +42,7 @@ Each cycle is a list of events: the rising edge, the `fb` edges, the `vdac` step
 - Divider: `fb` rises every N ring edges, `delays.divider_s` after the ring edge. While `div_rst` is set there is no `fb`. At release the first `fb` edge follows the `first_fb_cycles`-th ring edge after the release, which is `ref_to_dac` after the rising edge.
 - Sleep: the ring stops `ref_to_dac` after the edge and restarts `delays.ring_start_s` after the wake edge, at `restart_phase`. The pump and PFD are off and both comparators hold their outputs. With `pd` also `vdac` is 0 V, so a closed hold switch drains `vf`.
 - Ring noise (source `ring`): the white part of the free-running phase noise, as a random walk of a_w tref / 2 ring cycles squared per reference cycle, with a_w scaled to the ring's frequency as f².
-- Duty: duty = `duty_pct_by_trim[trim]` plus the seed's `duty.offset_pct`. The detector follows `detector_v_per_pct` (duty - `detector_zero_pct`) with `detector_tau_s`, and q2 = 1 when that voltage plus `comparator2_offset_v` and noise is above zero, that is when the duty is above 50 %.
+- Duty: duty = `duty_pct_by_trim[trim]` plus the seed's `duty.offset_pct`. The detector follows `detector_v_per_pct` (duty - `detector_zero_pct`) with `detector_tau_s`, and q2 = 1 when that voltage plus `comparator2_offset_v` and noise is above zero, that is when the duty lies above the detector's zero of about 50 %.
 
 Every value that varies by mismatch seed (`comparator.offset_v`, and `duty.comparator2_offset_v` and `duty.offset_pct` when given as lists) is taken for the plant's seed, and a seed with no entry is refused.
 
@@ -56,7 +56,7 @@ With z = exp(j 2π f tref), the functions of `model/loop.py` use the architectur
 | `sampled_filter` | H(z) = 1 / ((C1 + C2)(1 - z⁻¹)) + C1 / (C2 (C1 + C2)) · e^(-ts/τ) / (1 - e^(-tref/τ) z⁻¹) |
 | `tracker` | 1, the code follows the sampled `vf` one LSB a cycle |
 | `oscillator` | -K tref² / N · ((1 - δ) + δ z⁻¹) / (z (z - 1)), with δ = (ref_to_dac + settle/2 + dac_to_ring) / tref |
-| `open_loop` | L = -Icp H D |
+| `open_loop` | L = -pump · sampled_filter · tracker · oscillator |
 | `closed_loop` | T = L / (1 + L), reference to output |
 | `error_transfer` | E = 1 / (1 + L), ring noise to output |
 
