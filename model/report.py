@@ -101,21 +101,28 @@ def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
         r.figure(f"rj_{name}_ps", shares[name] * 1e12)
 
     # RELOCK
-    # The same sweep without the gears shows why the acquisition needs them.
-    for gear, suffix in ((settle.START_GEAR, ""), (0, "_ungeared")):
+    # Every pump setting is swept, not only the table's, because a register
+    # write can select any of them. The sweep without the gears, at the table's
+    # settings, shows why the acquisition needs them.
+    window = relock.RUN_CYCLES * p["tref_s"]
+    for gear, suffix, settings in ((settle.START_GEAR, "", pump_table.SETTINGS), (0, "_ungeared", None)):
         worst = None
-        for N, (band, code, icp) in points.items():
-            found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp, gear)
-            value = found if found is not None else math.inf
+        for N, (band, code, table_icp) in points.items():
+            mode_worst = None
+            for icp in settings if settings is not None else (table_icp,):
+                found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp, gear)
+                value = found if found is not None else math.inf
+                if mode_worst is None or value > mode_worst[0]:
+                    mode_worst = (value, N, icp, seed, phase)
             if not suffix:
-                r.figure(f"relock_us_n{N}", (value if found is not None else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
-            if worst is None or value > worst[0]:
-                worst = (value, N, seed, phase)
-        value, N, seed, phase = worst
-        settled = math.isfinite(value)
-        r.figure(f"relock_us{suffix}", (value if settled else relock.RUN_CYCLES * p["tref_s"]) * 1e6)
-        r.figure(f"relock{suffix}_settled", int(settled))
+                r.figure(f"relock_us_n{N}", min(mode_worst[0], window) * 1e6)
+            if worst is None or mode_worst[0] > worst[0]:
+                worst = mode_worst
+        value, N, icp, seed, phase = worst
+        r.figure(f"relock_us{suffix}", min(value, window) * 1e6)
+        r.figure(f"relock{suffix}_settled", int(math.isfinite(value)))
         r.figure(f"relock{suffix}_mode_n", N)
+        r.figure(f"relock{suffix}_icp", icp)
         r.figure(f"relock{suffix}_seed", seed)
         r.figure(f"relock{suffix}_restart_phase", phase, 4)
 

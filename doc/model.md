@@ -109,7 +109,7 @@ The loader refuses a missing key, text or NaN where a number belongs, a wrong li
 
 ## Report
 
-`build/venv/bin/python -m model report --parameters FILE [--trace FILE] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 30 to 37 s of CPU on one core at each corner with the hand-entered files.
+`build/venv/bin/python -m model report --parameters FILE [--trace FILE] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 58 to 70 s of CPU on one core at each corner with the hand-entered files.
 
 | Figure | Meaning |
 |---|---|
@@ -118,8 +118,8 @@ The loader refuses a missing key, text or NaN where a number belongs, a wrong li
 | bandwidth_mhz_nN, phase_margin_deg_nN, crossover_mhz_nN, band_nN, code_nN, icp_nN, k_mhz_per_lsb_nN | each mode |
 | random_jitter_ps, random_jitter_ps_nN | rss of the shares for the worst mode, and each mode |
 | rj_ring_ps, rj_dac_ps, rj_pump_ps, rj_reference_ps, rj_comparator_ps | shares of the worst mode |
-| relock_us, relock_us_nN | worst relock over restart phases, comparator seeds and modes, with `relock_settled`, `relock_mode_n`, `relock_seed` and `relock_restart_phase` |
-| relock_us_ungeared | the same with the 1 LSB tracker only |
+| relock_us, relock_us_nN | worst relock over restart phases, comparator seeds, the four pump settings and the modes, with `relock_settled`, `relock_mode_n`, `relock_icp`, `relock_seed` and `relock_restart_phase` |
+| relock_us_ungeared | the same with the 1 LSB tracker only, at the pump table's settings |
 | settle_ns_X, settle_geared_ns_X | time to stay within 10 ps after a start error X (p20ps to m100ps) or a code error (p6lsb, m6lsb), worst mode, without and with the gears. `settle_unsettled` counts cases that did not settle in 3 µs |
 | residue_ps, residue_max_ps | the loop bench's settling run modelled (40 ps start, preset band, setting 1): error at the start of its last 32 of 60 cycles, and the largest error in them |
 | duty_pct, duty_error_pct, pretrim_error_pct | duty after the trim search and the error before it (trim 16), worst seed |
@@ -145,7 +145,7 @@ These figures come from the model run as `python -m model report` on the three h
 | phase margin (°), N = 12, 14, 16 | 61.8, 60.6, 58.8 | 66.3, 64.6, 62.3 | 50.4, 49.2, 47.9 |
 | random jitter, worst mode (ps rms) | 5.30 | 4.60 | 6.04 |
 | shares: ring, DAC, pump, reference, comparator (ps) | 2.70, 1.10, 0.90, 0.90, 4.24 | 2.74, 1.12, 0.95, 0.84, 3.29 | 3.03, 1.23, 0.77, 0.90, 4.94 |
-| relock, worst (µs) | 1.48 (N = 12, seed 3) | 0.94 (N = 14, seed 4) | 1.11 (N = 16, seed 3) |
+| relock, worst (µs) | 1.48 (N = 12, setting 0, seed 3) | 0.98 (N = 14, setting 1, seed 3) | 1.11 (N = 16, setting 0, seed 3) |
 | relock with the 1 LSB tracker only | none within 4 µs | 1.44 µs | none within 4 µs |
 | loop run residue at cycle 28, largest in the window (ps) | -8.73, 8.73 | -5.01, 8.49 | -11.37, 11.37 |
 | duty after trim, worst seed (%) | 49.86 | 49.98 | 49.79 |
@@ -188,7 +188,7 @@ From the hand-entered files, setting 0 (12.5 µA) holds every mode in every band
 
 - Random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless run. The ring and DAC shares are integrated through |E|², the pump and reference shares through |T|², from 10 kHz to 100 MHz. Each pump branch conducts for the reset pulse in lock, so white current noise counts with reset/tref and flicker noise with (reset/tref)². The reference jitter is taken as white up to 125 MHz, and the PFD has no share of its own.
 - The comparator share is simulated, not derived: the plant and tracker run 32,768 cycles in lock with and without the comparator's noise, and the noiseless run's spectrum (its dither, which is deterministic jitter) is taken off the noisy one. Spectra use Welch's method with 16,384-cycle segments.
-- Relock and the settling times are noiseless, with each seed's offset, because the random jitter row covers the noise.
+- Relock runs without noise and with each seed's offset, and the settling table without noise or offset, because the random jitter row covers the noise.
 - The standby exit follows the order of `standby_ctrl`: the ring restarts and the comparators auto-zero with hold closed for 4 cycles, the divider is released on the next edge, hold opens and the PFD is enabled one cycle later, and the gears start with the first count. The retimed release is modelled as putting the first `fb` edge on the first ring edge after the release (`first_fb_cycles` = 1), so restarts land between 0 and one ring period plus the latency after `ref`. The divider alone needs three ring edges after its release (divider bench, note 'Feedback divider'), so the logic and the divider must place the release that far ahead.
 - The plant's ring noise holds only the white term. Flicker enters the jitter estimate but not the cycle-by-cycle runs.
 - Duty tables from the duty bench are taken at 3.5 GHz with a 50 % source. The trim moves an edge by a fixed time, so at other frequencies its range in percent scales with frequency, which the plant leaves out.
