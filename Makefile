@@ -13,7 +13,7 @@ PYTHON_BASE ?= python3
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 
-.PHONY: all cells kit cosim venv loop bench test kat clean check-corner
+.PHONY: all cells kit cosim venv loop bench logic test kat clean check-corner
 
 all: cells kit cosim venv
 
@@ -31,9 +31,13 @@ build/kit/%.spice: scripts/kitcells.tcl
 # CO-SIMULATION
 cosim: build/cosim/logic.vvp
 
-build/cosim/logic.vvp: $(RTL)
+build/cosim/logic.vvp: $(RTL) build/rtl/pump_table_flat.svh
 	mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s cosim_wrapper $(RTL)
+	iverilog -g2012 -I rtl -I build/rtl -o $@ -s cosim_wrapper $(RTL)
+
+# Icarus has no unpacked array parameters, so its builds read a flat copy of the pump table.
+build/rtl/pump_table_flat.svh: rtl/pump_table.svh scripts/pump_table.tcl
+	tclsh scripts/pump_table.tcl $< $@
 
 # PYTHON
 venv: $(VENV)/.installed
@@ -54,6 +58,9 @@ loop: check-corner all
 bench: check-corner all
 	@test -n "$(BLOCK)" || { echo "name the bench with BLOCK=..." >&2; exit 2; }
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+logic: all
+	signoff sim $(CONFIG) logic
 
 # TESTS
 kat:

@@ -1,10 +1,10 @@
 .subckt giga_retain ref iref rst_n clk_out vdd vss
-xlogic ref rst_n q1 q2 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2
+xlogic ref rst_n q1 q2 fb row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2
 + lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 sleep pd pfd_en hold az_en
 + div_rst vdd vss logic
 xcore ref iref row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4
 + band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 sleep pd pfd_en hold az_en div_rst
-+ q1 q2 clk_out vdd vss pll_core
++ q1 q2 fb clk_out vdd vss pll_core
 
 * WIRE LOADS
 Cw_row0 row0 vss {wire_cap}

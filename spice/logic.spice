@@ -1,4 +1,4 @@
-.subckt logic ref rst_n q1 q2 row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7
+.subckt logic ref rst_n q1 q2 fb row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7
 + lsb0 lsb1 lsb2 lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1
 + sel0 sel1 sleep pd pfd_en hold az_en div_rst vdd vss
 
@@ -7,26 +7,28 @@ Xin_ref vss vdd ref ref_buffered BUFx2_ASAP7_75t_R
 Xin_rst_n vss vdd rst_n rst_n_buffered BUFx2_ASAP7_75t_R
 Xin_q1 vss vdd q1 q1_buffered BUFx2_ASAP7_75t_R
 Xin_q2 vss vdd q2 q2_buffered BUFx2_ASAP7_75t_R
+Xin_fb vss vdd fb fb_buffered BUFx2_ASAP7_75t_R
 Cref_buffered ref_buffered vss {wire_cap}
 Crst_n_buffered rst_n_buffered vss {wire_cap}
 Cq1_buffered q1_buffered vss {wire_cap}
 Cq2_buffered q2_buffered vss {wire_cap}
+Cfb_buffered fb_buffered vss {wire_cap}
 
 * BRIDGES IN
 .model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-Ain [ref_buffered rst_n_buffered q1_buffered q2_buffered]
-+ [ref_digital rst_n_digital q1_digital q2_digital] logic_adc
+Ain [ref_buffered rst_n_buffered q1_buffered q2_buffered fb_buffered]
++ [ref_digital rst_n_digital q1_digital q2_digital fb_digital] logic_adc
 
 * LOGIC
 * d_cosim hands vector element 0 to the most significant bit of the first port,
-* so the inputs run from din[3] down and the outputs from dout0[16] and then
-* dout1[16] down. The deck defines giga_logic because its sim_args carry the
+* so the inputs run from din[4] down and the outputs from dout0[16] and then
+* dout1[18] down. The deck defines giga_logic because its sim_args carry the
 * presets of each run.
-Alogic [q2_digital q1_digital rst_n_digital ref_digital]
+Alogic [fb_digital q2_digital q1_digital rst_n_digital ref_digital]
 + [lsb4_digital lsb3_digital lsb2_digital lsb1_digital lsb0_digital
 + col7_digital col6_digital col5_digital col4_digital col3_digital col2_digital col1_digital col0_digital
 + row3_digital row2_digital row1_digital row0_digital
-+ div_rst_digital az_en_digital hold_digital pfd_en_digital pd_digital sleep_digital
++ lock_digital div_rst_digital az_en_digital hold_digital pfd_en_digital pd_digital sleep_digital
 + sel1_digital sel0_digital icp1_digital icp0_digital
 + trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital
 + band2_digital band1_digital band0_digital] giga_logic
@@ -39,14 +41,14 @@ Aout [row0_digital row1_digital row2_digital row3_digital
 + band0_digital band1_digital band2_digital
 + trim0_digital trim1_digital trim2_digital trim3_digital trim4_digital
 + icp0_digital icp1_digital sel0_digital sel1_digital
-+ sleep_digital pd_digital pfd_en_digital hold_digital az_en_digital div_rst_digital]
++ sleep_digital pd_digital pfd_en_digital hold_digital az_en_digital div_rst_digital lock_digital]
 + [row0_bridge row1_bridge row2_bridge row3_bridge
 + col0_bridge col1_bridge col2_bridge col3_bridge col4_bridge col5_bridge col6_bridge col7_bridge
 + lsb0_bridge lsb1_bridge lsb2_bridge lsb3_bridge lsb4_bridge
 + band0_bridge band1_bridge band2_bridge
 + trim0_bridge trim1_bridge trim2_bridge trim3_bridge trim4_bridge
 + icp0_bridge icp1_bridge sel0_bridge sel1_bridge
-+ sleep_bridge pd_bridge pfd_en_bridge hold_bridge az_en_bridge div_rst_bridge] logic_dac
++ sleep_bridge pd_bridge pfd_en_bridge hold_bridge az_en_bridge div_rst_bridge lock] logic_dac
 
 * OUTPUT BUFFERS
 Xout_row0 vss vdd row0_bridge row0 BUFx2_ASAP7_75t_R
@@ -84,4 +86,7 @@ Xout_pfd_en vss vdd pfd_en_bridge pfd_en BUFx2_ASAP7_75t_R
 Xout_hold vss vdd hold_bridge hold BUFx2_ASAP7_75t_R
 Xout_az_en vss vdd az_en_bridge az_en BUFx2_ASAP7_75t_R
 Xout_div_rst vss vdd div_rst_bridge div_rst BUFx2_ASAP7_75t_R
+
+* The lock flag drives no block. It is a node for benches to probe (xlogic.lock).
+Clock lock vss {wire_cap}
 .ends logic

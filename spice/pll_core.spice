@@ -1,6 +1,6 @@
 .subckt pll_core ref iref row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7
 + lsb0 lsb1 lsb2 lsb3 lsb4 band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1
-+ sleep pd pfd_en hold az_en div_rst q1 q2 clk_out vdd vss
++ sleep pd pfd_en hold az_en div_rst q1 q2 fb clk_out vdd vss
 
 * BIAS
 * sleep turns off every branch but the DAC's, so vf is held in standby. pd turns off all.

@@ -21,18 +21,22 @@ module logic_tb;
     logic [4:0] trim;
     logic [1:0] icp;
     logic [1:0] sel;
-    logic       pd, pfd_en, hold, az_en, div_rst;
+    logic       sleep, pd, pfd_en, hold, az_en, div_rst, lock;
+    logic [15:0] read_data;
 
     giga_retain_logic dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .q1(q1), .q2(1'b0),
+        .ref_clk(ref_clk), .rst_n(rst_n), .q1(q1), .q2(1'b0), .fb(1'b0), .bypass(1'b1),
         .preset_band(preset_band), .preset_code(preset_code), .preset_trim(preset_trim),
         .preset_icp(preset_icp), .nsel(nsel), .gear(gear), .track(track), .start(start),
+        .reg_address(4'h0), .reg_write_data(16'h0000), .reg_write(1'b0), .reg_read_data(read_data),
         .row(row), .col(col), .lsb(lsb), .band(band), .trim(trim), .icp(icp), .sel(sel),
-        .pd(pd), .pfd_en(pfd_en), .hold(hold), .az_en(az_en), .div_rst(div_rst)
+        .sleep(sleep), .pd(pd), .pfd_en(pfd_en), .hold(hold), .az_en(az_en), .div_rst(div_rst),
+        .lock(lock)
     );
 
     wire [9:0]  code = dut.counter.code;
-    wire [33:0] outputs = {div_rst, az_en, hold, pfd_en, pd, sel, icp, trim, band, lsb, col, row};
+    wire [52:0] outputs = {read_data, lock, sleep, div_rst, az_en, hold, pfd_en, pd, sel, icp, trim,
+                           band, lsb, col, row};
 
     always #2000 ref_clk = !ref_clk;
 
@@ -56,7 +60,7 @@ module logic_tb;
     endfunction
 
     task automatic count_unknown(input string when);
-        for (int i = 0; i < 34; i++)
+        for (int i = 0; i < 53; i++)
             if ($isunknown(outputs[i])) begin
                 unknown_outputs++;
                 $display("UNKNOWN at %0t ps: output bit %0d %s", $time, i, when);
@@ -73,8 +77,8 @@ module logic_tb;
         start = new_start;
         track = new_track;
         #1000;
-        check(div_rst === 1'b1 && pfd_en === 1'b0 && pd === 1'b0 && hold === 1'b0
-              && az_en === 1'b1, "controls in reset");
+        check(div_rst === 1'b1 && pfd_en === 1'b0 && pd === 1'b0 && sleep === 1'b0
+              && hold === 1'b0 && az_en === 1'b1 && lock === 1'b0, "controls in reset");
         check({lsb, col, row} === decoded(512) && code === 10'd512, "code in reset");
         @(posedge ref_clk);
         #1000 rst_n = 1'b1;

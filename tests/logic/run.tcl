@@ -1,40 +1,29 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] steps.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set build [file join $root build tests logic]
-file mkdir $build
-cd $root
-
-# COMPILE
-# The testbench goes first so that the RTL inherits its timescale.
-set sources [list tests/logic/logic_tb.sv]
-foreach file [lsort [glob rtl/*.sv]] {
-    if {[file tail $file] ne "cosim_wrapper.sv"} {
-        lappend sources $file
-    }
-}
-set image [file join $build logic_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $image -s logic_tb {*}$sources 2>@1} message]} {
-    puts stderr "iverilog failed: $message"
-    exit 1
-}
-
-# RUN
-if {[catch {exec vvp -n $image 2>@1} output]} {
-    puts $output
-    puts stderr "vvp failed"
-    exit 1
-}
-puts $output
-
-# VERDICT
+set dir [file join $logic::root build tests logic]
+file mkdir $dir
 set status 0
-foreach name {failures unknown_outputs} {
-    if {![regexp -line "^$name = (\[0-9\]+)\$" $output -> count]} {
-        puts stderr "the testbench printed no $name"
+
+foreach {testbench top names} {
+    logic_tb.sv logic_tb {failures unknown_outputs}
+    reset_tb.sv reset_tb {unknown_outputs}
+} {
+    if {[catch {logic::icarus $dir $testbench $top} result]} {
+        puts stderr $result
         set status 1
-    } elseif {$count != 0} {
-        set status 1
+        continue
+    }
+    set output [dict get $result output]
+    foreach name $names {
+        if {[catch {logic::figure $output $name} count]} {
+            puts stderr "$testbench: $count"
+            set status 1
+        } elseif {$count != 0} {
+            puts [string trim $output]
+            set status 1
+        }
+        puts "$testbench: $name = $count"
     }
 }
 exit $status

@@ -1,0 +1,677 @@
+import copy
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from harness import (BAND, CAL_START, CLEAR, CODE, CODE_STATUS, CONTROL, DIVIDE, DUTY_STEP, GEAR,
+                     LOCK_COUNT, LOCK_WINDOW, MODE, POWER_DOWN, PUMP_N12, PUMP_N14, PUMP_N16, SETTLE,
+                     STANDBY, STATUS, TRIM, BenchError, Harness)
+from model import parameters as parameter_file
+
+HERE = Path(__file__).resolve().parent
+PARAMETER_DIR = Path(os.environ.get("LOGIC_PARAMETER_DIR", HERE.parent / "cases"))
+
+RAIL_MARGIN = 32            # a locked code this far from either rail counts as clear of it
+CALIBRATION_LIMIT = 8000    # cycles from calibration start to lock
+RELOCK_LIMIT = 2000         # cycles from standby exit to lock
+
+
+# PARAMETERS
+def load(corner="typical"):
+    path = PARAMETER_DIR / f"model_parameters_{corner}.json"
+    return parameter_file.load(path)
+
+
+def target_hz(parameters, mode):
+    return DIVIDE[mode] / parameters["tref_s"]
+
+
+def scaled(parameters, factor):
+    """Copy with every band's frequencies multiplied by factor."""
+    result = copy.deepcopy(parameters)
+    for row in result["ring"]["bands"]:
+        for key in ("f_code0_hz", "f_code512_hz", "f_code1023_hz"):
+            row[key] *= factor
+    return result
+
+
+def centred(parameters, mode, band, ratio):
+    """Copy whose band table puts the mode's target at ratio times the band's centre."""
+    centre = parameters["ring"]["bands"][band]["f_code512_hz"]
+    return scaled(parameters, target_hz(parameters, mode) / (ratio * centre))
+
+
+def band_near(parameters, mode):
+    """Band whose centre lies nearest the mode's target."""
+    target = target_hz(parameters, mode)
+    return min(range(8), key=lambda band: abs(parameters["ring"]["bands"][band]["f_code512_hz"] - target))
+
+
+# CHECKS
+def check(condition, message):
+    if not condition:
+        raise BenchError(message)
+
+
+def check_locked(h, mode, what):
+    """Lock flag, code clear of the rails and the plant's phase error over the last 64 cycles."""
+    record = h.last()
+    check(record.lock == 1, f"{what}: lock is not asserted")
+    check(RAIL_MARGIN <= record.code <= 1023 - RAIL_MARGIN,
+          f"{what}: locked at code {record.code}, within {RAIL_MARGIN} of a rail")
+    errors = h.phase_errors_ps(64)
+    check(all(error is not None for error in errors), f"{what}: fb missing near the ref edge")
+    worst = max(abs(error) for error in errors)
+    check(worst < 50, f"{what}: phase error up to {worst:.1f} ps over the last 64 cycles")
+    ring = record.outcome["ring_hz"]
+    wanted = target_hz(h.parameters, mode)
+    check(abs(ring / wanted - 1) < 2e-3, f"{what}: ring at {ring / 1e9:.4f} GHz for {wanted / 1e9:.3f} GHz")
+
+
+async def calibrate(h, mode, limit=CALIBRATION_LIMIT):
+    """Cold start: mode, calibration start, and the cycles to lock."""
+    await h.write(MODE, mode)
+    await h.write(CONTROL, CAL_START)
+    return await h.run_until(lambda harness: harness.last().lock == 1, limit, "lock after calibration")
+
+
+def report(h, text):
+    h.dut._log.warning(text)
+
+
+async def start_at(h, mode, band, code, settle=None):
+    """Start with the band and code given by the override registers, no counting."""
+    await h.write(BAND, 0x8 | band)
+    await h.write(CODE, 0x400 | code)
+    if settle is not None:
+        await h.write(SETTLE, settle)
+    await h.write(MODE, mode)
+    await h.write(CONTROL, CAL_START)
+    return await h.run_until(lambda harness: harness.last().lock == 1, CALIBRATION_LIMIT, "lock")
+
+
+def lock_point(parameters, mode):
+    """Band and code at which the plant runs at the mode's target."""
+    found = parameter_file.band_for_target(parameters, target_hz(parameters, mode))
+    check(found is not None, "no band of the parameter file reaches the target")
+    return found[0], round(found[1])
+
+
+def first(records, condition, what):
+    for record in records:
+        if condition(record):
+            return record.cycle
+    raise BenchError(f"{what} never happened")
+
+
+def check_gears(records, what):
+    """32 steps each of 32, 16, 8, 4 and 2 LSB, then 1 LSB, from the records of an acquisition."""
+    counted = {gear: 0 for gear in range(6)}
+    for now, following in zip(records, records[1:]):
+        step = following.code - now.code
+        if step == 0 and following.gear == now.gear:
+            continue
+        size = 1 << now.gear
+        saturated = following.code in (0, 1023)
+        check(abs(step) == size or (saturated and abs(step) < size),
+              f"{what}: cycle {now.cycle} stepped {step} in gear {now.gear}")
+        counted[now.gear] += 1
+    for gear in range(5, 0, -1):
+        check(counted[gear] == 32, f"{what}: {counted[gear]} steps of {1 << gear} LSB, not 32")
+    check(counted[0] > 0, f"{what}: no 1-LSB tracking after the gears")
+
+
+# COLD START
+@cocotb.test()
+async def cold_start(dut):
+    """Calibration and lock from vf at 0 V at 3.5 GHz."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    cycles = await calibrate(h, 1)
+    await h.run(256)
+    check_locked(h, 1, "cold start")
+    status = await h.status()
+    check(status["cal_fail"] == 0 and status["lost"] == 0, f"cold start: status {status}")
+
+    # The counter stays frozen with hold closed and the pump off until vf settles.
+    settle = [r for r in h.history if r.controls["hold"] and r.controls["div_rst"] and not r.controls["pfd_en"]]
+    check(len(settle) >= 1024, f"cold start: {len(settle)} settling cycles, not 1024")
+    check(len({r.code for r in settle[-1024:]}) == 1, "cold start: the code moved while vf settled")
+    vf_error = abs(settle[-1].outcome["vf_v"] - settle[-1].outcome["vdac_v"]) / parameter_file.lsb_v(parameters)
+    report(h, f"cold start: lock after {cycles} cycles, band {h.last().controls['band']} "
+              f"code {h.last().code}, vf {vf_error:.1f} LSB from vdac when hold opened")
+
+
+@cocotb.test()
+@cocotb.parametrize(mode=[0, 1, 2], ratio=[1.00, 1.03, 1.06, 1.09, 1.11])
+async def target_in_band(dut, mode, ratio):
+    """Each mode's target at a ratio of a band centre must lock clear of the rails (R3)."""
+    base = load()
+    parameters = centred(base, mode, band_near(base, mode), ratio)
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    cycles = await calibrate(h, mode)
+    await h.run(256)
+    check_locked(h, mode, f"N = {DIVIDE[mode]} at {ratio:.2f} of a band centre")
+    report(h, f"N = {DIVIDE[mode]} at {ratio:.2f}: lock after {cycles} cycles, "
+              f"band {h.last().controls['band']} code {h.last().code}")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["slow", "fast"])
+async def cold_start_corner(dut, corner):
+    """Cold start with the slow and fast corners' parameters, 4.0 and 3.0 GHz."""
+    mode = 2 if corner == "slow" else 0
+    h = Harness(dut, load(corner), vf=0.0)
+    await h.start()
+    cycles = await calibrate(h, mode)
+    await h.run(256)
+    check_locked(h, mode, f"cold start at {corner}")
+    report(h, f"cold start at {corner}: lock after {cycles} cycles, band {h.last().controls['band']} "
+              f"code {h.last().code}")
+
+
+# CALIBRATION FAILURE AND BAND ORDER
+@cocotb.test()
+async def band_gap(dut):
+    """A target in a gap between two bands gives cal_fail and no lock (R3)."""
+    parameters = load()
+    band = band_near(parameters, 1)
+    target = target_hz(parameters, 1)
+    bands = parameters["ring"]["bands"]
+    below = 0.99 * target / bands[band]["f_code1023_hz"]
+    above = 1.01 * target / bands[band + 1]["f_code0_hz"]
+    for index, row in enumerate(bands):
+        for key in ("f_code0_hz", "f_code512_hz", "f_code1023_hz"):
+            row[key] *= below if index <= band else above
+    check(parameter_file.band_for_target(parameters, target) is None, "band gap: a band reaches the target")
+
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await h.write(MODE, 1)
+    await h.write(CONTROL, CAL_START)
+    await h.run_until(lambda harness: harness.dut.search_fail.value == 1, 8000, "cal_fail")
+    await h.run(1000)
+    status = await h.status()
+    check(status["cal_fail"] == 1 and status["busy"] == 0, f"band gap: status {status}")
+    check(all(r.lock == 0 and r.controls["pfd_en"] == 0 for r in h.history), "band gap: lock or pump on")
+    report(h, f"band gap: cal_fail after {h.cycle} cycles")
+
+
+@cocotb.test()
+async def bands_out_of_order(dut):
+    """Band 4 slower than band 3 on a die, target inside band 3 alone (R13)."""
+    base = load()
+    parameters = centred(base, 1, 3, 1.06)
+    bands = parameters["ring"]["bands"]
+    for key in ("f_code0_hz", "f_code512_hz", "f_code1023_hz"):
+        bands[4][key] = bands[3][key] * 0.93
+    target = target_hz(parameters, 1)
+    reaching = [band for band in range(8) if parameter_file.code_for_frequency(parameters, band, target) is not None]
+    check(reaching == [3], f"out of order: bands {reaching} reach the target, not band 3 alone")
+
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    cycles = await calibrate(h, 1, limit=12000)
+    await h.run(256)
+    check_locked(h, 1, "out-of-order bands")
+    check(h.last().controls["band"] == 3, f"out-of-order bands: locked in band {h.last().controls['band']}")
+    report(h, f"out-of-order bands: lock after {cycles} cycles in band 3 code {h.last().code}")
+
+
+@cocotb.test()
+async def bands_nearly_equal(dut):
+    """Band 4 a little slower than band 3 at mid code, target between them (R13)."""
+    base = load()
+    parameters = centred(base, 1, 3, 1.02)
+    bands = parameters["ring"]["bands"]
+    for key in ("f_code0_hz", "f_code512_hz", "f_code1023_hz"):
+        bands[4][key] = bands[3][key] * 0.99
+
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    cycles = await calibrate(h, 1)
+    await h.run(256)
+    check_locked(h, 1, "nearly equal bands")
+    report(h, f"nearly equal bands: lock after {cycles} cycles in band {h.last().controls['band']} "
+              f"code {h.last().code}")
+
+
+# RAIL IN LOCK
+@cocotb.test()
+async def rail_band_step(dut):
+    """The ring slows in lock until the code reaches 1023, and the band steps up (case 11)."""
+    base = load()
+    band = band_near(base, 1)
+    parameters = centred(base, 1, band, 1.07)
+    code = round(parameter_file.code_for_frequency(parameters, band, target_hz(parameters, 1)))
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await start_at(h, 1, band, code)
+    await h.write(BAND, band)
+    await h.write(CODE, code)
+    await h.run(256)
+    check_locked(h, 1, "before the drift")
+
+    # drift down by 0.002 % a cycle until the code reaches the rail
+    step = 1 - 2e-5
+    rows = h.plant.p["ring"]["bands"]
+
+    def drift():
+        for row in rows:
+            for key in ("f_code0_hz", "f_code512_hz", "f_code1023_hz"):
+                row[key] *= step
+
+    for _ in range(4000):
+        drift()
+        await h.run(1)
+        if h.last().code == 1023 or h.last().controls["band"] != band:
+            break
+    check(h.last().code == 1023, f"rail: the code stopped at {h.last().code}")
+    rail_cycle = h.cycle
+    await h.run_until(lambda harness: harness.last().lock == 1, CALIBRATION_LIMIT, "lock after the band step")
+    await h.run(256)
+    check_locked(h, 1, "after the band step")
+    check(h.last().controls["band"] == band + 1, f"rail: band {h.last().controls['band']}, not {band + 1}")
+
+    after = [r for r in h.history if r.cycle > rail_cycle]
+    off = first(after, lambda r: r.controls["pfd_en"] == 0, "pump off after the rail")
+    closed = first(after, lambda r: r.controls["hold"] == 1, "hold closed after the rail")
+    check(off <= rail_cycle + 3 and closed <= rail_cycle + 3, "rail: the loop was not opened at once")
+    settle = [r for r in after if r.controls["hold"] and r.controls["div_rst"]]
+    check(len(settle) >= 1024 and len({(r.code, r.controls["band"]) for r in settle}) == 1,
+          "rail: band and code did not stay put while vf settled")
+    report(h, f"rail: band {band} to {band + 1}, relocked at code {h.last().code} "
+              f"{h.cycle - rail_cycle} cycles after the rail")
+
+
+# STANDBY
+async def standby_cycle(h, mode, cycles_asleep=1250):
+    """Lock, standby for some cycles, exit, relock. Returns the records from the exit on."""
+    band, code = lock_point(h.parameters, mode)
+    await start_at(h, mode, band, code)
+    await h.run(256)
+    check_locked(h, mode, "before standby")
+    entry = h.cycle
+    entry_code = h.last().code
+    await h.write(CONTROL, STANDBY)
+    await h.run(cycles_asleep)
+
+    records = [r for r in h.history if r.cycle > entry]
+    stop = first(records, lambda r: r.controls["pfd_en"] == 0, "pump off")
+    closed = first(records, lambda r: r.controls["hold"] == 1, "hold closed")
+    asleep = first(records, lambda r: r.controls["sleep"] == 1, "sleep")
+    gated = first(records, lambda r: r.gate == 0, "clock gated")
+    check(stop <= closed < asleep < gated, f"standby entry order: pump {stop}, hold {closed}, "
+                                           f"sleep {asleep}, gate {gated}")
+    frozen = [r.code for r in records if r.cycle > stop]
+    check(set(frozen) == {frozen[0]}, "standby: the code moved after the pump stopped")
+    last = h.last()
+    check(last.controls["az_en"] == 0 and last.controls["pd"] == 0 and last.lock == 0
+          and last.controls["div_rst"] == 1, f"standby: controls {last.controls}, lock {last.lock}")
+    status = await h.status()
+    check(status["asleep"] == 1, "standby: status does not show asleep")
+    lsb = parameter_file.lsb_v(h.parameters)
+    held = abs(last.outcome["vf_v"] - last.outcome["vdac_v"]) / lsb
+    check(held < 1, f"standby: vf {held:.2f} LSB from vdac")
+
+    exit_cycle = h.cycle
+    await h.write(CONTROL, 0)
+    relock = await h.run_until(lambda harness: harness.last().lock == 1, RELOCK_LIMIT, "relock")
+    await h.run(256)
+    check_locked(h, mode, "after standby")
+
+    records = [r for r in h.history if r.cycle >= exit_cycle]
+    awake = first(records, lambda r: r.controls["sleep"] == 0, "wake")
+    opened = first(records, lambda r: r.controls["hold"] == 0, "hold open")
+    released = first(records, lambda r: r.controls["div_rst"] == 0, "divider release")
+    pumping = first(records, lambda r: r.controls["pfd_en"] == 1, "pump on")
+    zeroed = [r for r in records if awake <= r.cycle < opened and r.controls["az_en"] == 1]
+    check(awake < opened and released == opened and pumping >= opened and len(zeroed) >= 2,
+          f"standby exit order: wake {awake}, auto-zero {len(zeroed)} cycles, hold open {opened}, "
+          f"divider {released}, pump {pumping}")
+    report(h, f"standby N = {DIVIDE[mode]}: code {entry_code} kept, relock {relock * h.tref_ps / 1e6:.2f} us "
+              f"after the exit write")
+    return [r for r in records if r.cycle >= pumping]
+
+
+@cocotb.test()
+@cocotb.parametrize(mode=[0, 1, 2])
+async def standby(dut, mode):
+    """Standby entry and exit in each mode, with relock (R10, R11, case 12)."""
+    h = Harness(dut, load(), vf=0.0)
+    await h.start()
+    await standby_cycle(h, mode)
+
+
+@cocotb.test()
+async def gears_after_standby(dut):
+    """The geared acquisition after standby exit: 32 cycles each of 32 to 2 LSB (R7)."""
+    h = Harness(dut, load(), vf=0.0)
+    await h.start()
+    records = await standby_cycle(h, 1)
+    counting = [r for r in records if r.controls["pfd_en"] == 1]
+    locked = first(counting, lambda r: r.lock == 1, "lock")
+    check_gears([r for r in counting if r.cycle <= locked], "gears after standby")
+
+
+@cocotb.test()
+async def power_down(dut):
+    """pd comes with sleep, and the exit settles vf again before the gears."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    band, code = lock_point(parameters, 1)
+    await start_at(h, 1, band, code)
+    await h.run(256)
+    entry = h.cycle
+    await h.write(CONTROL, POWER_DOWN)
+    await h.run(500)
+    check(h.last().controls["pd"] == 1 and h.last().controls["sleep"] == 1, "power down: pd or sleep low")
+    exit_cycle = h.cycle
+    await h.write(CONTROL, 0)
+    await h.run_until(lambda harness: harness.last().lock == 1, 4000, "lock after power down")
+    await h.run(256)
+    check_locked(h, 1, "after power down")
+    records = [r for r in h.history if r.cycle >= exit_cycle]
+    held = [r for r in records if r.controls["sleep"] == 0 and r.controls["hold"] == 1]
+    check(len(held) >= 1024, f"power down: hold closed for {len(held)} cycles after wake, not 1024")
+    report(h, f"power down: {h.cycle - exit_cycle} cycles from exit to lock, entry at cycle {entry}")
+
+
+# LOSS OF REFERENCE AND OF LOCK
+@cocotb.test()
+async def reference_lost(dut):
+    """The reference stops for 1 us while fb runs on: loss of lock, then relock."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    band, code = lock_point(parameters, 1)
+    await start_at(h, 1, band, code)
+    await h.run(256)
+    check_locked(h, 1, "before the reference loss")
+    await h.lose_reference(250)
+    resumed = h.cycle
+
+    await h.run_until(lambda harness: harness.last().lock == 0, 400, "loss of lock after the reference returns")
+    await h.run(2)
+    status = await h.status()
+    check(status["lost"] == 1, "reference lost: no loss-of-lock flag")
+    await h.run_until(lambda harness: harness.last().lock == 1, RELOCK_LIMIT, "relock")
+    await h.run(256)
+    check_locked(h, 1, "after the reference returned")
+    report(h, f"reference lost: relock {h.cycle - resumed - 256} cycles after it returned")
+
+
+def steady_fb(period_ps, delays=(0,)):
+    """fb source with an edge every period_ps from the next rising ref edge on, edge k moved by
+    delays[k mod n]."""
+    state = {"index": 0, "edge": None}
+
+    def source(cycle, t0):
+        if state["edge"] is None:
+            state["edge"] = t0 + 4000
+        edges = []
+        while state["edge"] < t0 + 8000:
+            edges.append(round(state["edge"]) + delays[state["index"] % len(delays)])
+            state["edge"] += period_ps
+            state["index"] += 1
+        return edges
+    return source
+
+
+def alternating(cycle):
+    return cycle % 2
+
+
+async def synthetic_lock(h):
+    """Presets path with the comparator alternating and fb on the reference, until lock."""
+    await h.start(bypass=True, presets={"preset_code": 600, "gear": 0, "start": 4})
+    h.q1_source = alternating
+    h.q2_source = alternating
+    return await h.run_until(lambda harness: harness.last().lock == 1, 600, "lock")
+
+
+@cocotb.test()
+async def frequency_error(dut):
+    """fb 1 % fast with the code held must raise loss of lock (R5)."""
+    h = Harness(dut, load())
+    h.fb_source = steady_fb(4000)
+    await synthetic_lock(h)
+    await h.run(256)
+    check(all(r.lock for r in h.history[-256:]), "frequency error: lock did not hold on a clean fb")
+    h.fb_source = steady_fb(4000 / 1.01)
+    changed = h.cycle
+    await h.run_until(lambda harness: harness.last().lock == 0, 1024, "loss of lock at a 1 % error")
+    await h.run(2)
+    status = await h.status()
+    check(status["lost"] == 1, "frequency error: no loss-of-lock flag")
+    report(h, f"frequency error: lock lost {h.cycle - changed} cycles after fb went 1 % fast")
+
+
+@cocotb.test()
+async def gray_count(dut):
+    """fb = ref + delta, delta alternating -2, 0 and +2 ps over 10,000 cycles: lock holds (R5)."""
+    h = Harness(dut, load())
+    h.keep_history = True
+    h.fb_source = steady_fb(4000, delays=(-2, 0, 2))
+    await synthetic_lock(h)
+    locked_at = h.cycle
+    h.keep_history = False
+    dropped = 0
+    for _ in range(10000):
+        await h.run(1)
+        if h.dut.lock.value != 1:
+            dropped += 1
+    check(dropped == 0, f"gray count: lock low in {dropped} of 10,000 cycles")
+    status = await h.status()
+    check(status["lost"] == 0, "gray count: loss of lock flagged")
+    report(h, f"gray count: lock from cycle {locked_at}, held over 10,000 cycles")
+
+
+@cocotb.test()
+async def comparator_noise(dut):
+    """Comparator offset and noise of the parameter file, lock asserted and held (R14)."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0, noise=True)
+    await h.start()
+    band, code = lock_point(parameters, 1)
+    await start_at(h, 1, band, code)
+    locked_at = h.cycle
+    await h.run(10000)
+    records = h.history[locked_at:]
+    dropped = sum(1 for r in records if r.lock == 0)
+    codes = [r.code for r in records]
+    check(dropped == 0, f"comparator noise: lock low in {dropped} of {len(records)} cycles")
+    status = await h.status()
+    check(status["lost"] == 0, "comparator noise: loss of lock flagged")
+    noise = parameters["comparator"]["noise_v_rms"] / parameter_file.lsb_v(parameters)
+    report(h, f"comparator noise {noise:.2f} LSB rms: lock held over {len(records)} cycles, "
+              f"code {min(codes)} to {max(codes)}")
+
+
+# DUTY TRIM
+async def duty_search(dut, offset_pct):
+    """Lock, let the duty search run, and return its trial codes and result."""
+    parameters = load()
+    if offset_pct is not None:
+        parameters["duty"]["offset_pct"] = [offset_pct]
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    band, code = lock_point(parameters, 1)
+    await start_at(h, 1, band, code)
+    began = h.cycle
+    await h.run_until(lambda harness: harness.dut.duty_busy.value == 1, 100, "duty search start")
+    await h.run_until(lambda harness: harness.dut.duty_busy.value == 0, 400, "duty search end")
+    await h.run(4)
+    records = [r for r in h.history if r.cycle >= began]
+
+    # Each trial holds auto-zero off for the step time, then auto-zeroes twice
+    # before its decision.
+    runs = []
+    for record in records:
+        key = (record.controls["az_en"], record.controls["trim"])
+        if runs and runs[-1][0] == key:
+            runs[-1][1] += 1
+        else:
+            runs.append([key, 1])
+    while runs and runs[0][0][0] == 1:
+        runs.pop(0)
+    trials = []
+    for index, ((az_en, trim), length) in enumerate(runs):
+        if az_en == 0:
+            zeroing = runs[index + 1][1] if index + 1 < len(runs) and runs[index + 1][0] == (1, trim) else 0
+            check(length >= 36 and zeroing >= 2,
+                  f"duty trial {trim}: {length} cycles without auto-zero, then {zeroing} with")
+            trials.append(trim)
+    final = h.last().controls["trim"]
+    duty = [value + (offset_pct or 0.0) for value in parameters["duty"]["duty_pct_by_trim"]]
+    return h, trials, final, duty
+
+
+@cocotb.test()
+async def duty_trim_low_end(dut):
+    """Duty above 50 % at every code: the search ends at trim 0."""
+    h, codes, final, duty = await duty_search(dut, 15.0)
+    check(codes == [16, 8, 4, 2, 1] and final == 0, f"duty low end: trials {codes}, result {final}")
+    report(h, f"duty low end: trials {codes}")
+
+
+@cocotb.test()
+async def duty_trim_high_end(dut):
+    """Duty below 50 % at every code: the search ends at trim 31."""
+    h, codes, final, duty = await duty_search(dut, -15.0)
+    check(codes == [16, 24, 28, 30, 31] and final == 31, f"duty high end: trials {codes}, result {final}")
+    report(h, f"duty high end: trials {codes}")
+
+
+@cocotb.test()
+async def duty_trim_middle(dut):
+    """Duty of the parameter file: the result straddles 50 % with its upper neighbour."""
+    h, codes, final, duty = await duty_search(dut, None)
+    steps = max(abs(b - a) for a, b in zip(duty, duty[1:]))
+    check(abs(duty[final] - 50) <= steps, f"duty middle: trim {final} gives {duty[final]:.2f} %")
+    report(h, f"duty middle: trials {codes}, trim {final} at {duty[final]:.2f} %")
+
+
+# REGISTERS
+RESETS = {MODE: 1, BAND: 3, CODE: 512, TRIM: 16, GEAR: 5, LOCK_COUNT: 128, LOCK_WINDOW: 2,
+          DUTY_STEP: 36, SETTLE: 1024, CONTROL: 0}
+
+
+@cocotb.test()
+async def bad_writes(dut):
+    """Writes out of range, to unused or read-only addresses, or while busy are refused whole."""
+    h = Harness(dut, load(), vf=0.0)
+    await h.start()
+    for address, value in RESETS.items():
+        read = await h.read(address)
+        check(read == value, f"register {address:#x} resets to {read}, not {value}")
+
+    refused = [(MODE, 3), (MODE, 0x11), (BAND, 0x13), (CODE, 0x800), (TRIM, 0x40), (GEAR, 6),
+               (GEAR, 0x8), (LOCK_COUNT, 15), (LOCK_COUNT, 0x400), (LOCK_WINDOW, 0),
+               (LOCK_WINDOW, 9), (DUTY_STEP, 7), (DUTY_STEP, 0x100), (SETTLE, 15),
+               (SETTLE, 0x1000), (CONTROL, 0x10), (STATUS, 0), (CODE_STATUS, 0), (0xF, 1)]
+    for address, value in refused:
+        before = [await h.read(a) for a in range(0xF)]
+        await h.write(address, value)
+        after = [await h.read(a) for a in range(0xF) if a not in (STATUS, CODE_STATUS)]
+        check(after == [v for a, v in enumerate(before) if a not in (STATUS, CODE_STATUS)],
+              f"write of {value:#x} to {address:#x} changed a register")
+        status = await h.status()
+        check(status["refused"] == 1, f"write of {value:#x} to {address:#x} was not flagged")
+        await h.write(CONTROL, CLEAR)
+        check((await h.status())["refused"] == 0, "the refused flag did not clear")
+
+    accepted = [(MODE, 2), (GEAR, 4), (LOCK_COUNT, 16), (LOCK_WINDOW, 7), (DUTY_STEP, 8),
+                (SETTLE, 4095), (PUMP_N12, 0xFFFF), (PUMP_N16, 0x1234), (TRIM, 0x3F)]
+    for address, value in accepted:
+        await h.write(address, value)
+        read = await h.read(address)
+        check(read == value and (await h.status())["refused"] == 0,
+              f"write of {value:#x} to {address:#x} reads {read:#x}")
+
+    # A start while calibrating is refused, and the standby bit beside it stays clear.
+    await h.write(PUMP_N12, 0x5555)
+    await h.write(PUMP_N16, 0x5555)
+    await h.write(TRIM, 0x10)
+    await h.write(CONTROL, CAL_START)
+    await h.run(10)
+    await h.write(CONTROL, CAL_START | STANDBY)
+    control = await h.read(CONTROL)
+    status = await h.status()
+    check(status["refused"] == 1 and control == 0 and status["busy"] == 1,
+          f"start while calibrating: control {control:#x}, status {status}")
+    report(h, f"bad writes: {len(refused) + 1} refused, {len(accepted)} taken")
+
+
+@cocotb.test()
+async def pump_table(dut):
+    """icp follows the pump registers for the calibrated mode and band."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    band, code = lock_point(parameters, 2)
+    await h.write(PUMP_N16, 3 << (2 * band))
+    await h.write(BAND, 0x8 | band)
+    await h.write(CODE, 0x400 | code)
+    await h.write(MODE, 2)
+    await h.write(CONTROL, CAL_START)
+    await h.run(4)
+    check(h.last().controls["icp"] == 3 and h.last().controls["sel"] == 2,
+          f"pump table: icp {h.last().controls['icp']} sel {h.last().controls['sel']}")
+    await h.write(PUMP_N16, 2 << (2 * band))
+    await h.run(1)
+    check(h.last().controls["icp"] == 2, "pump table: icp did not follow the register")
+    await h.write(MODE, 0)
+    await h.run(1)
+    check(h.last().controls["sel"] == 2, "pump table: a mode write moved sel before a calibration start")
+
+
+# RESET AND COUNTING
+@cocotb.test()
+async def reset_in_acquisition(dut):
+    """A reset during the gears returns every output to its reset value, then calibration locks."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await h.write(MODE, 0)
+    await h.write(CONTROL, CAL_START)
+    await h.run_until(lambda harness: harness.last().gear == 3, CALIBRATION_LIMIT, "gear 3")
+    await h.reset(2)
+    await h.run(1)
+    r = h.history[-2]
+    check(r.code == 512 and r.controls["band"] == 3 and r.controls["pfd_en"] == 0 and r.controls["hold"] == 0
+          and r.controls["sleep"] == 0 and r.controls["div_rst"] == 1 and r.controls["az_en"] == 1
+          and r.lock == 0, f"reset: controls {r.controls}, code {r.code}")
+    check(await h.read(MODE) == 1, "reset: mode register not at its reset value")
+    await calibrate(h, 1)
+    await h.run(256)
+    check_locked(h, 1, "after the reset")
+
+
+@cocotb.test()
+async def count_up_ten(dut):
+    """q = 1 for 10 cycles raises the code by 10, q = 0 for 10 lowers it by 10 (R2)."""
+    h = Harness(dut, load())
+    h.fb_source = steady_fb(4000)
+    h.q1_source = lambda cycle: 0
+    await h.start(bypass=True, presets={"preset_code": 600, "gear": 0, "start": 4})
+    await h.run_until(lambda harness: harness.last().controls["pfd_en"] == 1, 20, "pfd_en")
+    await h.run(3)
+    h.q1_source = lambda cycle: 1
+    await h.run(1)
+    before = h.last().code
+    await h.run(9)
+    h.q1_source = lambda cycle: 0
+    await h.run(1)
+    after = h.last().code
+    check(after - before == 10, f"ten cycles of q = 1 moved the code from {before} to {after}")
+    await h.run(9)
+    h.q1_source = lambda cycle: 1
+    await h.run(1)
+    check(h.last().code == before, f"ten cycles of q = 0 left the code at {h.last().code}, not {before}")
+    report(h, f"count: {before} to {after} and back")
