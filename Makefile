@@ -33,7 +33,7 @@ cosim: build/cosim/logic.vvp
 
 build/cosim/logic.vvp: $(RTL) build/rtl/pump_table_flat.svh
 	mkdir -p build/cosim
-	iverilog -g2012 -I rtl -I build/rtl -o $@ -s cosim_wrapper $(RTL)
+	iverilog -g2012 -I rtl -I build/rtl -o $@ -s cosim_wrapper rtl/cosim_wrapper.sv $(filter-out rtl/cosim_wrapper.sv,$(RTL))
 
 # Icarus has no unpacked array parameters, so its builds read a flat copy of the pump table.
 build/rtl/pump_table_flat.svh: rtl/pump_table.svh scripts/pump_table.tcl

@@ -1,0 +1,6 @@
+// Pump setting for each mode and band.
+localparam logic [1:0] PUMP_TABLE [0:2][0:7] = '{
+    '{2'd0, 2'd1, 2'd2, 2'd3, 2'd3, 2'd2, 2'd1, 2'd0},   // N = 12, bands 0 to 7
+    '{2'd3, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd0, 2'd1},   // N = 14
+    '{2'd2, 2'd2, 2'd2, 2'd2, 2'd2, 2'd2, 2'd2, 2'd1}    // N = 16
+};
