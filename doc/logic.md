@@ -1,26 +1,112 @@
 # Logic and its co-simulation
 
-The first-cut logic holds the tracking counter and a short start sequence. `giga_retain_logic` counts `start` rising edges of the reference after reset, enables the PFD on the next falling edge and lets `tracking_counter` follow the comparator from the second rising edge after that. The counter steps the 10-bit code by 1 << gear, saturates at 0 and 1023, and registers the row, column and binary lines of the DAC from the next code, so every line switches on the same edge as the code. Band, trim, pump current and divider select follow the presets. Band search, duty trim, standby and lock detection are not built yet.
+The logic closes the digital half of the tracking loop and sequences the analog blocks. It is synthesisable SystemVerilog in `rtl/`, one module a file, under the top `giga_retain_logic`. Everything runs on the reference (`ref_clk` in the RTL, because `ref` is a SystemVerilog keyword) except the fb counter, which counts in its own domain. `standby_ctrl` and `regs` run on the free reference, and every other module runs on a clock gated by the kit's ICGx1 cell, so that the logic draws almost nothing in standby.
 
-The reference port is called `ref_clk` in the RTL because `ref` is a SystemVerilog keyword.
+## Modules
 
-## Sequence
+| Module | Clock | Function |
+|---|---|---|
+| `giga_retain_logic` | | top: muxes between the presets and the calibrated path, pump setting lookup |
+| `regs` | ref | register port, configuration, sticky flags, status |
+| `standby_ctrl` | ref | sequencer: calibration start, settling, divider release, tracking, standby and power-down, rail step |
+| `clock_gate` | ref | the kit's ICGx1_ASAP7_75t_R in synthesis (`SYNTHESIS` defined), a latch and an AND gate in simulation |
+| `tracking_counter` | gated | 10-bit saturating up/down counter on q1 with the 32, 16, 8, 4, 2, 1 LSB gears, presets and the DAC decoder |
+| `band_search` | gated | band calibration on fb counts, start code by interpolation, band step from a rail, `cal_fail` |
+| `fb_counter` | fb, gated | 12-bit count of fb rising edges, handed over in Gray code on the falling edge of ref |
+| `lock_detect` | gated | lock, loss of lock and the rail flag from the code window and the fb count |
+| `autozero_schedule` | gated | `az_en` for both comparators, and a flag for a decision that follows two auto-zero phases |
+| `duty_trim` | gated | 5-bit successive approximation of the duty trim on q2 |
 
-| Phase | Code | pfd_en | div_rst | Other outputs |
-|---|---|---|---|---|
-| rst_n = 0 | 512, lines decoded from it | 0 | 1 | pd 0, hold 0, az_en 1 |
-| release to start count | preset, loaded on every rising edge | 0 | 0 | as in reset |
-| pfd_en raised | preset | 1 from the falling edge after `start` rising edges | 0 | |
-| first rising edge after pfd_en | preset | 1 | 0 | gear holds its preset |
-| second rising edge onward | ±(1 << gear), saturating | 1 | 0 | gear steps down every 32 cycles |
+The flops all reset asynchronously on `rst_n`. The only latch is the one in the clock gate's simulation model.
 
-The code flops reset to 512 and not to the preset, because a preset-valued asynchronous reset would need set-and-reset flops and recovery checks on the preset paths. The preset reaches the DAC on the first rising edge after release, at least one cycle before the pump is enabled. With track = 0 the PFD stays disabled and the code keeps the preset.
+## Registers
 
-div_rst is the inverse of rst_n without retiming, because the loop bench times the divider release itself. An nsel of 3 selects N = 16, since the divider has no fourth ratio.
+The register port is synchronous to ref. A write presents `reg_address[3:0]`, `reg_write_data[15:0]` and `reg_write` before a rising edge, and `reg_read_data[15:0]` shows the addressed register combinationally. A write is taken whole or not at all. It is refused, and the `refused` flag is set, when it goes to an unused or read-only address, sets a bit outside the register's fields, or carries a value outside a field's range. A calibration start is also refused while the sequencer is busy and in the presets path.
+
+| Address | Register | Bits | Field | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | cal_start | 0 | 1 starts a calibration (reads 0) |
+| | | 1 | standby | 0 | 1 requests standby, 0 wakes |
+| | | 2 | clear | 0 | 1 clears the `refused` and `lost` flags (reads 0) |
+| | | 3 | power_down | 0 | 1 requests standby with `pd`, 0 wakes |
+| 0x1 | MODE | 1:0 | mode | 1 | 0, 1, 2 for N = 12, 14, 16, taken at the next calibration start |
+| 0x2 | BAND | 2:0 | band | 3 | band used when the override is set |
+| | | 3 | band_override | 0 | 1 skips the band search |
+| 0x3 | CODE | 9:0 | code | 512 | start code used when the override is set |
+| | | 10 | code_override | 0 | 1 replaces the interpolated start code |
+| 0x4 | TRIM | 4:0 | trim | 16 | duty trim used when the override is set |
+| | | 5 | trim_override | 0 | 1 skips the duty search |
+| 0x5 | GEAR | 2:0 | start_gear | 5 | first gear of every acquisition, 0 to 5 (1, 2 to 32 LSB) |
+| 0x6 | LOCK_COUNT | 9:0 | lock_count | 128 | reference cycles in a lock window, 16 to 1023 |
+| 0x7 | LOCK_WINDOW | 2:0 | lock_window | 2 | allowed code excursion in a window, ±1 to ±7 LSB |
+| 0x8 | DUTY_STEP | 7:0 | duty_step | 36 | detector settling time of a trim step in reference cycles, 8 to 255 |
+| 0x9 | SETTLE | 11:0 | settle | 1024 | cycles for `vf` to settle through `hold` before the gears, 16 to 4095 |
+| 0xA | PUMP_N12 | 15:0 | icp by band | from the pump table | pump setting of band b at bits 2b+1:2b, N = 12 |
+| 0xB | PUMP_N14 | 15:0 | icp by band | from the pump table | the same for N = 14 |
+| 0xC | PUMP_N16 | 15:0 | icp by band | from the pump table | the same for N = 16 |
+| 0xD | STATUS | 0 | lock | 0 | lock flag |
+| | | 1 | cal_fail | 0 | the target lies outside every band counted |
+| | | 2 | refused | 0 | a write was refused since the last clear |
+| | | 3 | lost | 0 | loss of lock since the last clear |
+| | | 4 | asleep | 0 | standby or power-down reached |
+| | | 5 | busy | 0 | calibration, settling, wake or duty search running |
+| | | 8:6 | band | 3 | band in use |
+| | | 13:9 | trim | 16 | trim in use |
+| 0xE | CODE_STATUS | 9:0 | code | 512 | DAC code |
+| | | 12:10 | gear | 0 | gear of the tracking counter |
+
+`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16. The model's generator writes it from its fit, and until then every setting is 1 (25 µA). The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle.
+
+## Sequences
+
+### Calibration
+
+A calibration start takes the mode, closes `hold` so that `vf` follows `vdac`, keeps the pump off and releases the divider. Each count sets a band and a code, waits 4 cycles and counts fb edges over 256 reference cycles. At the target the count is 256 in every mode.
+
+1. A binary search over the three band bits at code 512 keeps a bit when the count is at most 256.
+2. The chosen band is counted again at code 512 with its neighbour on the target's side, and the one whose count lies nearer 256 is kept.
+3. The kept band is counted at codes 0 and 1023. If 256 lies between the two counts, the start code is 1024 (256 - count at 0) / (count at 1023 - count at 0), clamped to 1023.
+4. Otherwise the other band of step 2 is counted in the same way, and then every band not yet counted, lowest first. Bands that are out of order on a die can hide the target from the binary search, and this finds it. `cal_fail` is set only when no band reaches the target, and the sequencer then returns to idle with the pump off.
+
+A band override skips steps 1, 2 and 4, and a code override replaces the interpolated code. With both set nothing is counted.
+
+### Cold start
+
+After the calibration the start code is loaded with `hold` closed, the pump off, the divider held in reset and the counter frozen, for the SETTLE register's 1024 cycles. `vf` starts near 0 V at power-up, and raising C1 to about 0.3 V with the pump alone takes about 200 cycles, longer than the gears last, so the tracker would fall behind. Through `hold` the filter settles with a time constant near 1 µs (the design review's R11 estimate), so 1024 cycles leave a few LSB, which the first gear absorbs.
+
+The acquisition then starts on one edge (ALIGN): `div_rst` and `hold` are released together, the tracking counter takes the GEAR register's first gear, the PFD is enabled on the following falling edge and the counter counts from the second rising edge after that. The divider's first fb edge comes about one reference period after its release, near the next rising ref edge. The analog divider retimes the release to its own ÷2 output. The gears run 32 cycles each and end in 1-LSB tracking. The duty search starts once lock is first asserted, unless the trim override is set.
+
+### Lock detection
+
+`lock_detect` works in windows of LOCK_COUNT cycles, while the counter tracks at 1 LSB. A window is good when the code spans at most twice LOCK_WINDOW and the fb count differs from LOCK_COUNT by at most 1. One good window asserts lock. In lock, a count error of 2 or more, or two windows in a row with too wide a code span, drop lock, set `lost` and restart the gears from the present code. One wide window is forgiven, because comparator noise can push a single window over.
+
+fb is counted in its own domain by a binary counter with a registered Gray copy. The Gray count is sampled on the falling edge of ref, which in lock is half a period away from every fb edge, and decoded on the next rising edge. A sample taken during an fb edge is off by at most one count.
+
+### Rail band step
+
+A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag says. The pump stops, `hold` closes and the neighbouring band (up from the top rail, down from the bottom) is counted at codes 0 and 1023. The start code of equal frequency follows from those counts as in a calibration, and the sequence continues as a cold start: settling through `hold` with the counter frozen, then the gears. If the neighbour does not reach the target, a full calibration runs. A step is needed because a warming die can push a locked code to the rail, and stepping the band with the code left at the rail would move the output by about half a band, far beyond what a 1-LSB tracker follows. The band override does not stop a rail step.
+
+### Standby and power-down
+
+A standby request is taken in tracking, once any duty search has ended. The counter freezes on the edge that takes it and the PFD is disabled on the falling edge after. `hold` closes two rising edges later, `sleep` and `div_rst` rise on the next edge and the clock gate closes on the one after, by which time `az_en` has fallen. The code, band and trim stay in their flops.
+
+Exit opens the clock gate and releases `sleep` on one edge, with `hold` closed and the divider held. After 16 cycles, and at least two auto-zero phases, the acquisition starts on one edge as at cold start, so standby exit always runs the full gear sequence.
+
+POWER_DOWN asserts `pd` with `sleep` in the same state, and `pd` is never asserted without `sleep`. It also turns the DAC off, so `vf` is lost, and the exit settles `vf` through `hold` for the SETTLE register's cycles before the acquisition.
+
+### Duty trim
+
+The search is MSB first from code 0. For each bit k from 4 down to 0 it sets bit k on the result, holds `az_en` low for DUTY_STEP cycles while the detector settles, lets both comparators auto-zero for two low phases and reads q2 on the next rising edge, which holds comparator 2's decision from the falling edge before. Bit k is cleared again if q2 = 1 (duty above 50 %). The DUTY_STEP reset value, 36 cycles or 144 ns, covers five detector time constants at the slow corner (133 ns to 1 % in the `duty` bench). Holding `az_en` low during the wait keeps comparator 2 from pulling `detp` and `detn` toward each other every cycle, and the tracking comparator keeps its stored offset meanwhile.
+
+### Presets path
+
+With the `bypass` input high the logic starts from its preset inputs, as the loop bench needs. The code flops reset to 512 and take the preset on every rising edge after release, the PFD is enabled on the falling edge after `start` rising edges (never with `track` = 0), and the counter counts from the second rising edge after that in the preset gear. Band, trim, pump setting and divider select follow the presets, and an `nsel` of 3 selects N = 16, since the divider has no fourth ratio. `div_rst` follows `rst_n` without retiming, because the loop bench times the divider release itself. Lock detection, loss of lock and standby work as in the calibrated path, with the GEAR register's first gear after a standby exit or a loss of lock. A rail only drops lock, and calibration starts are refused.
+
+The code flops reset to 512 and not to the preset, because a preset-valued asynchronous reset would need set-and-reset flops and recovery checks on the preset paths.
 
 ## Co-simulation
 
-`cosim_wrapper` is the top for Icarus (`make cosim` builds `build/cosim/logic.vvp`). It reads the presets from plusargs and has one input vector and two output vectors.
+`cosim_wrapper` is the top for Icarus (`make cosim` builds `build/cosim/logic.vvp`). It ties `bypass` high, reads the presets from plusargs, and issues the standby writes itself. The plusargs reach `$value$plusargs` unchanged as the elements of the deck's `sim_args` after the image.
 
 | Plusarg | Default | Meaning |
 |---|---|---|
@@ -32,6 +118,8 @@ div_rst is the inverse of rst_n without retiming, because the loop bench times t
 | +gear= | 0 | start gear, 5 for 32 LSB, 0 for plain 1-LSB tracking |
 | +track= | 1 | 0 keeps the PFD disabled |
 | +start= | 4 | rising reference edges from release to the PFD enable |
+| +standby= | 0 | rising edge after the reset release on which standby is requested, 0 for never |
+| +wake= | 0 | rising edge after the reset release on which standby is released, 0 for never |
 
 A deck defines the model `giga_logic` and includes `spice/logic.spice`:
 
@@ -40,57 +128,32 @@ A deck defines the model `giga_logic` and includes `spice/logic.spice`:
 + sim_args=["/absolute/path/build/cosim/logic.vvp" "+code=600" "+gear=5"]
 ```
 
-The first element of `sim_args` is the compiled image and the rest reach `$value$plusargs` unchanged, which we verified with a probe module. The path must be absolute because ngspice runs in the bench's own folder. d_cosim's delay defaults to 1 ns and must be set.
+The path must be absolute because ngspice runs in the bench's own folder, and d_cosim's delay defaults to 1 ns.
 
 | Vector | Bits |
 |---|---|
-| din[3:0] | q2, q1, rst_n, ref |
+| din[4:0] | fb, q2, q1, rst_n, ref |
 | dout0[16:0] | lsb[4:0], col[7:0], row[3:0] |
-| dout1[16:0] | div_rst, az_en, hold, pfd_en, pd, sel[1:0], icp[1:0], trim[4:0], band[2:0] |
+| dout1[18:0] | lock, div_rst, az_en, hold, pfd_en, pd, sleep, sel[1:0], icp[1:0], trim[4:0], band[2:0] |
 
-d_cosim hands vector element 0 to the most significant bit of the first port, so the instance in `spice/logic.spice` lists its nodes from din[3] and from dout0[16] downward. Every port of the wrapper must stay within 32 bits (see the note on the port width).
+d_cosim hands vector element 0 to the most significant bit of the first port, so the instance in `spice/logic.spice` lists its nodes from din[4] and from dout0[16] downward. Every port of the wrapper must stay within 32 bits (see the note on the port width). `spice/logic.spice` passes each of the five inputs through a kit BUFx2 and an adc_bridge at vdd/2, and each output through a dac_bridge (10 ps edges) and a kit BUFx2, so the analog blocks see only kit buffers. The lock flag drives no block and ends on a node of its own, `xlogic.lock`, for benches to probe. `spice/pll_core.spice` brings the divider output out as its port `fb`, and `spice/giga_retain.spice` wires it to the logic, so inside `giga_retain` the node is `fb` (for example `xpll.fb` in the loop deck) and no longer `xcore.fb`.
 
-`spice/logic.spice` passes each of the four inputs through a kit BUFx2 and an adc_bridge at vdd/2, and each of the 34 outputs through a dac_bridge (10 ps edges) and a kit BUFx2, so the analog blocks see only kit buffers. The bridges and d_cosim are set to 1 ps delays.
+Two scratch decks checked the co-simulation path at typical (TT, 0.7 V, 25 °C) with the kit's transistor view of the buffer, every input driven from a source through 200 Ω with 20 ps edges, fb from a 250 MHz pulse 300 ps after each reference edge, 1 fF on every output and a 10 ps maximum step. Both used the plusargs +code=600 +gear=0 +start=4.
 
-## Results
-
-The figures come from a scratch deck run outside the benches. The kit buffers are transistors from the kit's extracted BUFx2 netlist, and the deck carries `.option klu rshunt=1e9` (see the note on the kit buffer). The stimulus was:
-
-- a 250 MHz reference with 20 ps edges through 200 Ω, and rst_n released at 2 ns
-- the plusargs +code=600 +gear=0 +start=4
-- q1 = 1 until 59 ns and 0 after
-- 1 fF on each DAC line and on pfd_en
-
-The typical run lasts 100 ns and the slow and fast runs 40 ns, all with a 10 ps maximum step.
-
-| Check (typical) | Result |
+| Run | Result |
 |---|---|
-| code in reset | 512 |
-| preset loaded | 600 on the first rising edge after release (5 ns) |
-| pfd_en | rises 51 ps after the falling reference edge at 19 ns, after 4 rising edges |
-| first count | 601 on the second rising edge after pfd_en (25 ns) |
-| q1 = 1, 9 edges | 600 to 609 |
-| q1 = 0, 10 edges | 609 to 599 |
-| band, trim, icp, sel, pd, hold, az_en | 3, 16, 1, 1, 0, 0, 1 |
-| ngspice effort | 11,582 points, 61,354 iterations, 233 s CPU |
+| q1 = 1 until 59 ns, +standby=20 +wake=30, 240 ns | preset 600 on the first edge, counting from the sixth, 600 to 610 and back to 604. The PFD went off on the falling edge after the request was taken, `hold` closed two rising edges later, `sleep` and `div_rst` rose on the next edge and `az_en` fell on the one after. After the wake write `sleep` fell on the next edge, 18 edges later `hold` and `div_rst` fell together, and the gears then stepped 32 LSB. 25,746 points, 91 s of CPU |
+| q1 alternating, 640 ns | code alternating 600 and 601, lock asserted on the 135th rising edge after the reset release, so the fb count through its buffer and bridge matched the window. 70,078 points, 238 s of CPU |
 
-The delays are measured at vdd/2 from the reference at the port of `logic` to the buffered outputs.
-
-| Corner | Reference rise to DAC line | Reference fall to pfd_en | rst_n rise to div_rst fall |
-|---|---|---|---|
-| typical (TT, 0.7 V, 25 °C), 44 transitions | 42.1 to 44.2 ps | 51 ps | 42 ps |
-| slow (SS, 0.665 V, 110 °C), 11 transitions | 56.1 to 59.3 ps | 57 ps | 53 ps |
-| fast (FF, 0.735 V, -20 °C), 11 transitions | 38.0 to 39.4 ps | 39 ps | 35 ps |
-
-The slow and fast runs gave the same sequence and counts as the typical run over their 40 ns. The DAC lines of one edge switch within 3.2 ps of each other at every corner.
+The same decks with kit BUFx2 drivers on the inputs stopped with "timestep too small" within 20 ns, with the first-cut logic as well (see the note on the scratch deck drivers).
 
 ## Tests
 
-`tclsh tests/logic/run.tcl` compiles the RTL with `tests/logic/logic_tb.sv` in Icarus and exits non-zero on any failure. The testbench checks the reset values and unknown outputs, the start count and the falling-edge enable, the first count on the second rising edge, ten cycles of q = 1 raising the code by exactly 10, saturation at both rails, the gear sequence 32, 16, 8, 4, 2, 1 over 32 cycles each, and the decoder against its definition at every code. It prints `failures` and `unknown_outputs`, both 0 at present.
+`tclsh tests/logic/run.tcl` (part of `make kat`) compiles and runs two Icarus testbenches and exits non-zero on any failure.
 
-## Sequencer rules for the modules still to come
+- `tests/logic/logic_tb.sv` drives the presets path: reset values and unknown outputs, the start count and the falling-edge enable, the first count on the second rising edge, ten cycles of q = 1 raising the code by exactly 10, saturation at both rails, the gear sequence 32, 16, 8, 4, 2, 1 over 32 cycles each, and the decoder against its definition at every code.
+- `tests/logic/reset_tb.sv` is the reset test. It applies `rst_n` with no clock and every input unknown, then runs the clock in reset, releases it and runs 2,000 cycles with a calibration start, in the presets path and the calibrated path. Every output bit is checked at every clock edge and counted in `unknown_outputs`.
 
-Band search, lock detection, duty trim and standby control are not built yet. Two rules bind them, because the plan left both cases open and each one loses lock.
+The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs both testbenches and the cocotb bench, and prints `failures` (the directed testbench's failures and the cocotb cases that fail and are not listed misses), `unknown_outputs` (the reset test's and the directed testbench's) and `cpu_s`. It fails when any part cannot run.
 
-- A code at a rail steps the band whatever the lock flag says. The new band's code of equal frequency is loaded, `hold` stays closed and the counter frozen until `vf` has settled to that code's `vdac`, and then the geared acquisition runs. Bands overlap by only about 10 %, so a warming die can push a locked code to 1023, and stepping the band with the code left at the rail moves the output by about half a band, far beyond what a 1-LSB tracker can follow.
-- At cold start C1 sits at 0 V. After band search the starting code is loaded and `hold` is closed, with the pump off and the counter frozen, until `vf` has settled. Only then do the gears start. Raising C1 to 0.3 V takes about 200 reference cycles of pump current, longer than the gears last, so without this the tracker falls behind and the loop diverges with no lock ever seen. The logic bench starts its cold-start case with `vf` at 0 V.
+The cocotb bench (`tests/logic/test_logic.py`, cocotb 2.1 under Icarus) closes the loop around the model's plant (`model/plant.py`) through `tests/logic/harness.py`. Each reference cycle the harness reads the logic's outputs 1 ps after the rising edge, runs one plant cycle, and drives q1 and q2 at the falling edge and fb at the plant's edge times. An fb edge within the first picosecond of a cycle is moved to 1 ps. The parameters are the model's `tests/cases/model_parameters_typical.json` (and the slow and fast files for their own cases), with the comparator's offset and noise from the file. Cases that fail and are listed with a reason in `tests/logic/misses` are printed as listed misses and counted in `listed_misses`.
