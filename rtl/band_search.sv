@@ -69,7 +69,10 @@ module band_search (
     end
 
     function automatic logic [11:0] distance(input logic [11:0] count);
-        return (count > TARGET) ? count - TARGET : TARGET - count;
+        if (count > TARGET)
+            distance = count - TARGET;
+        else
+            distance = TARGET - count;
     endfunction
 
     // SEQUENCE

@@ -6,7 +6,7 @@ module clock_gate (
 );
 
 `ifdef SYNTHESIS
-    ICGx1_ASAP7_75t_R cell (.CLK(clk), .ENA(enable), .SE(1'b0), .GCLK(gated));
+    ICGx1_ASAP7_75t_R icg (.CLK(clk), .ENA(enable), .SE(1'b0), .GCLK(gated));
 `else
     logic enable_latched;
 

@@ -11,15 +11,13 @@ module fb_counter (
     logic [11:0] gray_sampled;
 
     function automatic logic [11:0] to_gray(input logic [11:0] value);
-        return value ^ (value >> 1);
+        to_gray = value ^ (value >> 1);
     endfunction
 
     function automatic logic [11:0] from_gray(input logic [11:0] value);
-        logic [11:0] result;
-        result[11] = value[11];
+        from_gray[11] = value[11];
         for (int i = 10; i >= 0; i--)
-            result[i] = result[i + 1] ^ value[i];
-        return result;
+            from_gray[i] = from_gray[i + 1] ^ value[i];
     endfunction
 
     // FB DOMAIN

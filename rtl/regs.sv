@@ -61,15 +61,13 @@ module regs (
 
     // RESET VALUES
     function automatic logic [47:0] pump_reset();
-        logic [47:0] settings;
         for (int m = 0; m < 3; m++)
             for (int b = 0; b < 8; b++)
 `ifdef __ICARUS__
-                settings[m * 16 + b * 2 +: 2] = PUMP_TABLE_FLAT[m * 16 + b * 2 +: 2];
+                pump_reset[m * 16 + b * 2 +: 2] = PUMP_TABLE_FLAT[m * 16 + b * 2 +: 2];
 `else
-                settings[m * 16 + b * 2 +: 2] = PUMP_TABLE[m][b];
+                pump_reset[m * 16 + b * 2 +: 2] = PUMP_TABLE[m][b];
 `endif
-        return settings;
     endfunction
 
     logic        refused;
@@ -87,18 +85,18 @@ module regs (
     function automatic logic acceptable(input logic [3:0] target, input logic [15:0] value,
                                         input logic start_allowed);
         case (target)
-            CONTROL:     return value[15:4] == '0 && (!value[0] || start_allowed);
-            MODE:        return value[15:2] == '0 && value[1:0] != 2'd3;
-            BAND:        return value[15:4] == '0;
-            CODE:        return value[15:11] == '0;
-            TRIM:        return value[15:6] == '0;
-            GEAR:        return value[15:3] == '0 && value[2:0] <= 3'd5;
-            LOCK_COUNT:  return value[15:10] == '0 && value[9:0] >= 10'd16;
-            LOCK_WINDOW: return value[15:3] == '0 && value[2:0] != 3'd0;
-            DUTY_STEP:   return value[15:8] == '0 && value[7:0] >= 8'd8;
-            SETTLE:      return value[15:12] == '0 && value[11:0] >= 12'd16;
-            PUMP_N12, PUMP_N14, PUMP_N16: return 1'b1;
-            default:     return 1'b0;
+            CONTROL:     acceptable = value[15:4] == '0 && (!value[0] || start_allowed);
+            MODE:        acceptable = value[15:2] == '0 && value[1:0] != 2'd3;
+            BAND:        acceptable = value[15:4] == '0;
+            CODE:        acceptable = value[15:11] == '0;
+            TRIM:        acceptable = value[15:6] == '0;
+            GEAR:        acceptable = value[15:3] == '0 && value[2:0] <= 3'd5;
+            LOCK_COUNT:  acceptable = value[15:10] == '0 && value[9:0] >= 10'd16;
+            LOCK_WINDOW: acceptable = value[15:3] == '0 && value[2:0] != 3'd0;
+            DUTY_STEP:   acceptable = value[15:8] == '0 && value[7:0] >= 8'd8;
+            SETTLE:      acceptable = value[15:12] == '0 && value[11:0] >= 12'd16;
+            PUMP_N12, PUMP_N14, PUMP_N16: acceptable = 1'b1;
+            default:     acceptable = 1'b0;
         endcase
     endfunction
 
