@@ -48,7 +48,10 @@ def main():
 
     build = Path(arguments.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
-    os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(HERE)])
+    # The runner hands its own sys.path to the simulator's Python as PYTHONPATH.
+    for path in (str(HERE), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
     os.environ.setdefault("COCOTB_LOG_LEVEL", "WARNING")
     os.environ.setdefault("GPI_LOG_LEVEL", "WARNING")
     misses = read_misses(HERE / "misses")

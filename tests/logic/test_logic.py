@@ -1,5 +1,5 @@
 import copy
-import json
+import math
 import os
 from pathlib import Path
 
@@ -43,6 +43,12 @@ def centred(parameters, mode, band, ratio):
     return scaled(parameters, target_hz(parameters, mode) / (ratio * centre))
 
 
+def noise_window(parameters):
+    """Lock window from the comparator's measured noise: three times its rms in LSB, at least 2."""
+    sigma = parameters["comparator"]["noise_v_rms"] / parameter_file.lsb_v(parameters)
+    return min(7, max(2, math.ceil(3 * sigma)))
+
+
 def band_near(parameters, mode):
     """Band whose centre lies nearest the mode's target."""
     target = target_hz(parameters, mode)
@@ -72,6 +78,7 @@ def check_locked(h, mode, what):
 
 async def calibrate(h, mode, limit=CALIBRATION_LIMIT):
     """Cold start: mode, calibration start, and the cycles to lock."""
+    await h.write(LOCK_WINDOW, noise_window(h.parameters))
     await h.write(MODE, mode)
     await h.write(CONTROL, CAL_START)
     return await h.run_until(lambda harness: harness.last().lock == 1, limit, "lock after calibration")
@@ -83,6 +90,7 @@ def report(h, text):
 
 async def start_at(h, mode, band, code, settle=None):
     """Start with the band and code given by the override registers, no counting."""
+    await h.write(LOCK_WINDOW, noise_window(h.parameters))
     await h.write(BAND, 0x8 | band)
     await h.write(CODE, 0x400 | code)
     if settle is not None:
@@ -333,8 +341,14 @@ async def standby_cycle(h, mode, cycles_asleep=1250):
     check(awake < opened and released == opened and pumping >= opened and len(zeroed) >= 2,
           f"standby exit order: wake {awake}, auto-zero {len(zeroed)} cycles, hold open {opened}, "
           f"divider {released}, pump {pumping}")
-    report(h, f"standby N = {DIVIDE[mode]}: code {entry_code} kept, relock {relock * h.tref_ps / 1e6:.2f} us "
-              f"after the exit write")
+    settled = len(records)
+    for record in reversed(records):
+        error = record.outcome["phase_error_s"]
+        if error is None or abs(error) > 10e-12:
+            break
+        settled -= 1
+    report(h, f"standby N = {DIVIDE[mode]}: code {entry_code} kept, lock flag {relock * h.tref_ps / 1e6:.2f} us "
+              f"and phase error within 10 ps {settled * h.tref_ps / 1e6:.2f} us after the exit write")
     return [r for r in records if r.cycle >= pumping]
 
 
@@ -473,24 +487,26 @@ async def gray_count(dut):
 
 
 @cocotb.test()
-async def comparator_noise(dut):
+@cocotb.parametrize(seed=[1, 2, 3, 4])
+async def comparator_noise(dut, seed):
     """Comparator offset and noise of the parameter file, lock asserted and held (R14)."""
     parameters = load()
-    h = Harness(dut, parameters, vf=0.0, noise=True)
+    h = Harness(dut, parameters, seed=seed, vf=0.0, noise=True)
     await h.start()
     band, code = lock_point(parameters, 1)
     await start_at(h, 1, band, code)
     locked_at = h.cycle
-    await h.run(10000)
+    await h.run(5000)
     records = h.history[locked_at:]
     dropped = sum(1 for r in records if r.lock == 0)
     codes = [r.code for r in records]
-    check(dropped == 0, f"comparator noise: lock low in {dropped} of {len(records)} cycles")
+    check(dropped == 0, f"comparator noise, seed {seed}: lock low in {dropped} of {len(records)} cycles")
     status = await h.status()
-    check(status["lost"] == 0, "comparator noise: loss of lock flagged")
-    noise = parameters["comparator"]["noise_v_rms"] / parameter_file.lsb_v(parameters)
-    report(h, f"comparator noise {noise:.2f} LSB rms: lock held over {len(records)} cycles, "
-              f"code {min(codes)} to {max(codes)}")
+    check(status["lost"] == 0, f"comparator noise, seed {seed}: loss of lock flagged")
+    lsb = parameter_file.lsb_v(parameters)
+    report(h, f"comparator noise {parameters['comparator']['noise_v_rms'] / lsb:.2f} LSB rms, offset "
+              f"{parameters['comparator']['offset_v'][seed - 1] / lsb:.1f} LSB (seed {seed}), window "
+              f"±{noise_window(parameters)}: lock held over {len(records)} cycles, code {min(codes)} to {max(codes)}")
 
 
 # DUTY TRIM
