@@ -55,7 +55,7 @@ The register port is synchronous to ref. A write presents `reg_address[3:0]`, `r
 | 0xE | CODE_STATUS | 9:0 | code | 512 | DAC code |
 | | | 12:10 | gear | 0 | gear of the tracking counter |
 
-`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16. The model's generator writes it from its fit, and until then every setting is 1 (25 µA). The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle.
+`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16, and the model's generator writes it from its fit. The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle. The table's unpacked array parameter needs a SystemVerilog front end that takes one (`read_slang` in yosys). Icarus 13 and yosys's own `read_verilog` do not, so Icarus builds read a flat copy (see the note on the pump table). The RTL also went through `read_slang` and a generic `synth` in yosys once, outside any flow, with no error and no latch: 441 flops and the one ICG cell.
 
 ## Sequences
 
@@ -80,11 +80,13 @@ The acquisition then starts on one edge (ALIGN): `div_rst` and `hold` are releas
 
 `lock_detect` works in windows of LOCK_COUNT cycles, while the counter tracks at 1 LSB. A window is good when the code spans at most twice LOCK_WINDOW and the fb count differs from LOCK_COUNT by at most 1. One good window asserts lock. In lock, a count error of 2 or more, or two windows in a row with too wide a code span, drop lock, set `lost` and restart the gears from the present code. One wide window is forgiven, because comparator noise can push a single window over.
 
+The window must be set from the comparator's measured noise (design review R14). With the 1.03 LSB rms of the model's typical parameter file, a scratch run of the logic bench's harness (four mismatch seeds, 12,800 cycles each, window ±7, model plant) saw the code span 3 to 6 LSB over a 128-cycle window, 5 in most windows, so the reset value of ±2 drops lock within a few windows. We set LOCK_WINDOW to three times the noise in LSB, rounded up and at least 2, which gives ±4 at typical.
+
 fb is counted in its own domain by a binary counter with a registered Gray copy. The Gray count is sampled on the falling edge of ref, which in lock is half a period away from every fb edge, and decoded on the next rising edge. A sample taken during an fb edge is off by at most one count.
 
 ### Rail band step
 
-A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag says. The pump stops, `hold` closes and the neighbouring band (up from the top rail, down from the bottom) is counted at codes 0 and 1023. The start code of equal frequency follows from those counts as in a calibration, and the sequence continues as a cold start: settling through `hold` with the counter frozen, then the gears. If the neighbour does not reach the target, a full calibration runs. A step is needed because a warming die can push a locked code to the rail, and stepping the band with the code left at the rail would move the output by about half a band, far beyond what a 1-LSB tracker follows. The band override does not stop a rail step.
+A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag says. The pump stops, `hold` closes and the neighbouring band (up from the top rail, down from the bottom) is counted at codes 0 and 1023. The start code of equal frequency follows from those counts as in a calibration, and the sequence continues as a cold start: settling through `hold` with the counter frozen, then the gears. If the neighbour does not reach the target, a full calibration runs. A step is needed because a warming die can push a locked code to the rail, and stepping the band with the code left at the rail would move the output by about half a band, far beyond what a 1-LSB tracker follows. Adjacent bands overlap by 19.26, 17.15 and 21.91 % of a band's span at typical, slow and fast (`vco` bench, schematic, CI run of 2026-12-21 on a clean clone of commit 7d0a296), so the step lands well inside the next band. The band override does not stop a rail step.
 
 ### Standby and power-down
 
@@ -157,3 +159,32 @@ The same decks with kit BUFx2 drivers on the inputs stopped with "timestep too s
 The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs both testbenches and the cocotb bench, and prints `failures` (the directed testbench's failures and the cocotb cases that fail and are not listed misses), `unknown_outputs` (the reset test's and the directed testbench's) and `cpu_s`. It fails when any part cannot run.
 
 The cocotb bench (`tests/logic/test_logic.py`, cocotb 2.1 under Icarus) closes the loop around the model's plant (`model/plant.py`) through `tests/logic/harness.py`. Each reference cycle the harness reads the logic's outputs 1 ps after the rising edge, runs one plant cycle, and drives q1 and q2 at the falling edge and fb at the plant's edge times. An fb edge within the first picosecond of a cycle is moved to 1 ps. The parameters are the model's `tests/cases/model_parameters_typical.json` (and the slow and fast files for their own cases), with the comparator's offset and noise from the file. Cases that fail and are listed with a reason in `tests/logic/misses` are printed as listed misses and counted in `listed_misses`.
+
+Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise first, as described under lock detection, and the harness fails a case outright if `pd` is ever high without `sleep`, or `sleep` high with `hold` open or the PFD enabled. The cases and their results, from `signoff sim signoff/giga_retain.toml logic` on commit 5e93d81 (RTL against the model's plant, typical parameters unless named):
+
+| Case | What must hold | Result |
+|---|---|---|
+| cold_start | calibration from `vf` = 0 V at 3.5 GHz, 1024 settling cycles with the code frozen, lock clear of the rails, phase error under 50 ps and ring within 0.2 % over the last 64 cycles | lock 3,151 cycles after the start, band 3 code 313, `vf` 0.2 LSB from `vdac` when `hold` opened |
+| target_in_band (15 cases) | each mode's target at 1.00, 1.03, 1.06, 1.09 and 1.11 of the nearest band's centre (band table scaled), lock at least 32 LSB from either rail (R3) | all lock, codes 166 to 897 |
+| cold_start_corner (slow, fast) | cold start at 4.0 GHz with the slow file and 3.0 GHz with the fast file | band 4 code 348, band 2 code 607 |
+| band_gap | target in a gap between bands 3 and 4, `cal_fail` and no lock (R3) | `cal_fail` after 6,467 cycles, pump never on |
+| bands_out_of_order | band 4 at 0.93 of band 3, target in band 3 alone (R13) | lock in band 3 after the sweep, 5,751 cycles |
+| bands_nearly_equal | band 4 at 0.99 of band 3 (R13) | lock in band 4 code 668 |
+| rail_band_step | ring slowed 0.002 % a cycle in lock until the code reaches 1023, band step with the loop opened at once and band and code still while `vf` settles (case 11) | band 3 to 4, relock at code 216, 2,108 cycles after the rail |
+| standby (N = 12, 14, 16) | entry order, code kept, `vf` within 1 LSB of `vdac` in standby, exit order with two auto-zero phases before `hold` opens, relock (R10, R11, case 12) | codes kept, lock flag 1.24 µs after the exit write, phase error within 10 ps for good from 1.75 to 2.26 µs |
+| gears_after_standby | 32 steps each of 32, 16, 8, 4 and 2 LSB after the exit, then 1 LSB (R7) | as required |
+| power_down | `pd` with `sleep`, 1024 cycles of `hold` closed after the wake, relock | lock 1,591 cycles after the exit write |
+| reference_lost | ref stopped for 1 µs while fb runs on: loss of lock, relock | lock lost on the first window, relock 419 cycles after ref returned |
+| frequency_error | fb 1 % fast with the code held must drop lock and set `lost` (R5) | lock lost 258 cycles after the change |
+| gray_count | fb = ref + δ, δ alternating -2, 0 and +2 ps, lock held over 10,000 cycles (R5) | held |
+| comparator_noise (seeds 1 to 4) | comparator offset and noise of the file, lock held over 5,000 cycles (R14) | held on every seed, code within 309 to 316 |
+| duty_trim_low_end, duty_trim_high_end | duty 15 % above or below 50 % at every code: trials 16, 8, 4, 2, 1 to 0, and 16, 24, 28, 30, 31 | as required, each trial with at least 36 cycles of `az_en` low and two high |
+| duty_trim_middle | duty of the file: the result within one step of 50 % | trim 15 at 49.86 % |
+| bad_writes | reset value of every register, 19 out-of-range, reserved-bit, read-only and unused writes refused whole and flagged, 9 writes at the range ends taken, a start while calibrating refused with its standby bit | as required |
+| pump_table | `icp` and `sel` follow the pump register of the calibrated mode and band, a mode write waits for the next start | as required |
+| reset_in_acquisition | a reset in gear 3 returns every output to its reset value, then calibration locks | as required |
+| count_up_ten | q = 1 for 10 cycles raises the code by 10, q = 0 for 10 lowers it by 10 (R2) | 596 to 606 and back |
+
+In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0`, with 8,100 output checks in the reset test, and took 102 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
+
+`tests/faults/logic_count_tolerance.patch` is a deliberate bug for the logic bench: `lock_detect` takes a count error of 2 as good. Applied to a copy of the project, it made `frequency_error` fail ("loss of lock at a 1 % error did not happen within 1024 cycles") and left every other case passing.
