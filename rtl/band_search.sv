@@ -4,7 +4,7 @@ module band_search (
     input  logic        rst_n,
     input  logic        start,           // full calibration
     input  logic        step,            // band step from a rail
-    input  logic        step_up,         // the code is at 1023
+    input  logic        step_up,         // the rail is the top one
     input  logic        band_override,
     input  logic [2:0]  override_band,
     input  logic        code_override,

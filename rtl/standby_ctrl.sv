@@ -59,6 +59,7 @@ module standby_ctrl (
     logic [7:0]  elapsed;
     logic        counting;
     logic        divider_hold;
+    logic        divider_idle;    // holds the divider from reset to the first calibration
     logic        relock;
     logic        vf_lost;
     logic        trim_pending;
@@ -105,6 +106,7 @@ module standby_ctrl (
             pd           <= 1'b0;
             hold         <= 1'b0;
             divider_hold <= 1'b0;
+            divider_idle <= 1'b1;
             gate_enable  <= 1'b1;
             relock       <= 1'b0;
             vf_lost      <= 1'b0;
@@ -125,11 +127,11 @@ module standby_ctrl (
 
             case (state)
                 IDLE: begin
-                    hold         <= 1'b0;
-                    divider_hold <= !bypass;
+                    hold <= 1'b0;
                     if (bypass && counting) begin
                         state <= TRACK;
                     end else if (!bypass && cal_start) begin
+                        divider_idle <= 1'b0;
                         search_start <= 1'b1;
                         active_mode  <= mode;
                         trim_pending <= !trim_override;
@@ -142,7 +144,8 @@ module standby_ctrl (
                     hold         <= 1'b1;
                     divider_hold <= 1'b0;
                     if (search_done && search_fail) begin
-                        state <= IDLE;
+                        divider_hold <= 1'b1;
+                        state        <= IDLE;
                     end else if (search_done) begin
                         divider_hold <= 1'b1;
                         timer        <= '0;
@@ -235,7 +238,9 @@ module standby_ctrl (
         end
     end
 
-    assign div_rst = !rst_n || divider_hold;
+    // Only one of the two hold flops changes on any edge, and bypass is a strap,
+    // so div_rst cannot glitch. In the presets path it follows rst_n as before.
+    assign div_rst = !rst_n || divider_hold || (divider_idle && !bypass);
 
     // COUNTER CONTROL
     always_comb begin

@@ -61,7 +61,7 @@ The register port is synchronous to ref. A write presents `reg_address[3:0]`, `r
 
 ### Calibration
 
-A calibration start takes the mode, closes `hold` so that `vf` follows `vdac`, keeps the pump off and releases the divider. Each count sets a band and a code, waits 4 cycles and counts fb edges over 256 reference cycles. At the target the count is 256 in every mode.
+After reset the calibrated path waits with the divider held, the pump off and the code at 512 until CONTROL.cal_start is written. A calibration start takes the mode, closes `hold` so that `vf` follows `vdac`, keeps the pump off and releases the divider. Each count sets a band and a code, waits 4 cycles and counts fb edges over 256 reference cycles. At the target the count is 256 in every mode.
 
 1. A binary search over the three band bits at code 512 keeps a bit when the count is at most 256.
 2. The chosen band is counted again at code 512 with its neighbour on the target's side, and the one whose count lies nearer 256 is kept.
@@ -72,7 +72,7 @@ A band override skips steps 1, 2 and 4, and a code override replaces the interpo
 
 ### Cold start
 
-After the calibration the start code is loaded with `hold` closed, the pump off, the divider held in reset and the counter frozen, for the SETTLE register's 1024 cycles. `vf` starts near 0 V at power-up, and raising C1 to about 0.3 V with the pump alone takes about 200 cycles, longer than the gears last, so the tracker would fall behind. Through `hold` the filter settles with a time constant near 1 µs (the design review's R11 estimate), so 1024 cycles leave a few LSB, which the first gear absorbs.
+After the calibration the start code is loaded with `hold` closed, the pump off, the divider held in reset and the counter frozen, for the SETTLE register's 1024 cycles. `vf` starts near 0 V at power-up, and raising C1 to about 0.3 V with the pump alone takes about 200 cycles, longer than the gears last, so the tracker would fall behind. Through `hold` the filter settles with a time constant of at most about 1 µs (the design review's R11 estimate), so 1024 cycles leave a few LSB at most, which the first gear absorbs.
 
 The acquisition then starts on one edge (ALIGN): `div_rst` and `hold` are released together, the tracking counter takes the GEAR register's first gear, the PFD is enabled on the following falling edge and the counter counts from the second rising edge after that. The divider's first fb edge comes about one reference period after its release, near the next rising ref edge. The analog divider retimes the release to its own ÷2 output. The gears run 32 cycles each and end in 1-LSB tracking. The duty search starts once lock is first asserted, unless the trim override is set.
 
