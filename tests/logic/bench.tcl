@@ -15,22 +15,30 @@ proc fail {message} {
     exit 1
 }
 
-# DIRECTED TESTBENCH AND RESET TEST
+# DIRECTED TESTBENCHES AND RESET TEST
 if {[catch {logic::icarus $dir logic_tb.sv logic_tb} directed]} {
     fail $directed
+}
+if {[catch {logic::icarus $dir wrapper_tb.sv wrapper_tb \
+                {+band=5 +trim=9 +icp=2 +nsel=2 +code=600 +standby=200 +wake=210} 1} wrapper]} {
+    fail $wrapper
 }
 if {[catch {logic::icarus $dir reset_tb.sv reset_tb} reset]} {
     fail $reset
 }
 foreach {result name variable} [list $directed failures directed_failures \
                                     $directed unknown_outputs directed_unknown \
+                                    $wrapper failures wrapper_failures \
+                                    $wrapper unknown_outputs wrapper_unknown \
                                     $reset unknown_outputs reset_unknown \
                                     $reset checks reset_checks] {
     if {[catch {logic::figure [dict get $result output] $name} $variable]} {
         fail "[set $variable]"
     }
 }
-set cpu [expr {$cpu + [dict get $directed cpu] + [dict get $reset cpu]}]
+set directed_failures [expr {$directed_failures + $wrapper_failures}]
+set directed_unknown [expr {$directed_unknown + $wrapper_unknown}]
+set cpu [expr {$cpu + [dict get $directed cpu] + [dict get $wrapper cpu] + [dict get $reset cpu]}]
 
 # COCOTB BENCH AROUND THE PLANT
 set python [file join $logic::root build venv bin python]

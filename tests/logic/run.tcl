@@ -5,11 +5,13 @@ set dir [file join $logic::root build tests logic]
 file mkdir $dir
 set status 0
 
-foreach {testbench top names} {
-    logic_tb.sv logic_tb {failures unknown_outputs}
-    reset_tb.sv reset_tb {unknown_outputs}
+foreach {testbench top names plusargs wrapper} {
+    logic_tb.sv   logic_tb   {failures unknown_outputs} {} 0
+    reset_tb.sv   reset_tb   {unknown_outputs} {} 0
+    wrapper_tb.sv wrapper_tb {failures unknown_outputs}
+        {+band=5 +trim=9 +icp=2 +nsel=2 +code=600 +standby=200 +wake=210} 1
 } {
-    if {[catch {logic::icarus $dir $testbench $top} result]} {
+    if {[catch {logic::icarus $dir $testbench $top $plusargs $wrapper} result]} {
         puts stderr $result
         set status 1
         continue

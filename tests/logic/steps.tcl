@@ -41,28 +41,28 @@ proc logic::flat_table {dir} {
     return $dir
 }
 
-proc logic::rtl_sources {} {
+proc logic::rtl_sources {{wrapper 0}} {
     variable root
     return [lsort [lmap file [glob -directory [file join $root rtl] *.sv] {
-        if {[file tail $file] eq "cosim_wrapper.sv"} continue
+        if {!$wrapper && [file tail $file] eq "cosim_wrapper.sv"} continue
         set file
     }]]
 }
 
-# Compiles a testbench with the RTL and runs it. Returns the run's result, or
-# raises an error when either step fails.
-proc logic::icarus {dir testbench top} {
+# Compiles a testbench with the RTL and runs it with its plusargs. Returns the
+# run's result, or raises an error when either step fails.
+proc logic::icarus {dir testbench top {plusargs {}} {wrapper 0}} {
     variable root
     set include [logic::flat_table [file join $dir rtl]]
     set image [file join $dir $top.vvp]
     # The testbench goes first so that the RTL inherits its timescale.
-    set sources [concat [list [file join $root tests logic $testbench]] [logic::rtl_sources]]
+    set sources [concat [list [file join $root tests logic $testbench]] [logic::rtl_sources $wrapper]]
     set compile [logic::timed $dir $top.compile \
                      "iverilog -g2012 -I [list [file join $root rtl]] -I [list $include] -o [list $image] -s $top [join [lmap s $sources {list $s}]]"]
     if {[dict get $compile status] != 0} {
         return -code error "iverilog failed on $testbench:\n[dict get $compile output]"
     }
-    set run [logic::timed $dir $top "vvp -n [list $image]"]
+    set run [logic::timed $dir $top "vvp -n [list $image] [join $plusargs]"]
     if {[dict get $run status] != 0} {
         return -code error "vvp failed on $testbench:\n[dict get $run output]"
     }

@@ -151,12 +151,13 @@ The same decks with kit BUFx2 drivers on the inputs stopped with "timestep too s
 
 ## Tests
 
-`tclsh tests/logic/run.tcl` (part of `make kat`) compiles and runs two Icarus testbenches and exits non-zero on any failure.
+`tclsh tests/logic/run.tcl` (part of `make kat`) compiles and runs three Icarus testbenches and exits non-zero on any failure.
 
 - `tests/logic/logic_tb.sv` drives the presets path: reset values and unknown outputs, the start count and the falling-edge enable, the first count on the second rising edge, ten cycles of q = 1 raising the code by exactly 10, saturation at both rails, the gear sequence 32, 16, 8, 4, 2, 1 over 32 cycles each, and the decoder against its definition at every code.
+- `tests/logic/wrapper_tb.sv` drives `cosim_wrapper` through its input vector, as d_cosim does, with fb at the reference rate and the plusargs +band=5 +trim=9 +icp=2 +nsel=2 +code=600 +standby=200 +wake=210. It checks the presets on the output vector, lock from the fb count, `sleep` on the fourth edge after the standby write and its release on the edge after the wake write, and tracking again after the exit.
 - `tests/logic/reset_tb.sv` is the reset test. It applies `rst_n` with no clock and every input unknown, then runs the clock in reset, releases it and runs 2,000 cycles with a calibration start, in the presets path and the calibrated path. Every output bit is checked at every clock edge and counted in `unknown_outputs`.
 
-The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs both testbenches and the cocotb bench, and prints `failures` (the directed testbench's failures and the cocotb cases that fail and are not listed misses), `unknown_outputs` (the reset test's and the directed testbench's) and `cpu_s`. It fails when any part cannot run.
+The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs the three testbenches and the cocotb bench, and prints `failures` (the directed testbenches' failures and the cocotb cases that fail and are not listed misses), `unknown_outputs` (the reset test's and the directed testbenches') and `cpu_s`. It fails when any part cannot run.
 
 The cocotb bench (`tests/logic/test_logic.py`, cocotb 2.1 under Icarus) closes the loop around the model's plant (`model/plant.py`) through `tests/logic/harness.py`. Each reference cycle the harness reads the logic's outputs 1 ps after the rising edge, runs one plant cycle, and drives q1 and q2 at the falling edge and fb at the plant's edge times. An fb edge within the first picosecond of a cycle is moved to 1 ps. The parameters are the model's `tests/cases/model_parameters_typical.json` (and the slow and fast files for their own cases), with the comparator's offset and noise from the file. Cases that fail and are listed with a reason in `tests/logic/misses` are printed as listed misses and counted in `listed_misses`.
 
