@@ -21,11 +21,14 @@ def check_controls(controls):
         if name not in controls:
             raise ValueError(f"control {name} is missing")
         value = controls[name]
-        if isinstance(value, bool):
-            value = int(value)
-        if not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        if type(value) is not int:
+            if isinstance(value, (bool, np.integer)):
+                value = int(value)
+            else:
+                raise ValueError(f"control {name} = {value!r} is not a whole number")
+        if not low <= value <= high:
             raise ValueError(f"control {name} = {value!r} lies outside {low} to {high}")
-        values[name] = int(value)
+        values[name] = value
     return values
 
 
@@ -139,7 +142,6 @@ class Plant:
         self.carried_fb = []            # fb edges that fall in the next cycle, seconds after its start
         self.last_fb = None             # latest fb edge, seconds relative to the present cycle start
         self.start_at = None
-        self.time = 0.0
         self.previous = None
 
     # NOISE
@@ -294,7 +296,6 @@ class Plant:
         self.previous = c
         self.pfd_enabled = enabled
         self.first = False
-        self.time += tref
         return {
             "q1": self.q1,
             "q2": self.q2,
