@@ -161,13 +161,13 @@ The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs the three testben
 
 The cocotb bench (`tests/logic/test_logic.py`, cocotb 2.1 under Icarus) closes the loop around the model's plant (`model/plant.py`) through `tests/logic/harness.py`. Each reference cycle the harness reads the logic's outputs 1 ps after the rising edge, runs one plant cycle, and drives q1 and q2 at the falling edge and fb at the plant's edge times. An fb edge within the first picosecond of a cycle is moved to 1 ps. The parameters are the model's `tests/cases/model_parameters_typical.json` (and the slow and fast files for their own cases), with the comparator's offset and noise from the file. Cases that fail and are listed with a reason in `tests/logic/misses` are printed as listed misses and counted in `listed_misses`.
 
-Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise first, as described under lock detection, and the harness fails a case outright if `pd` is ever high without `sleep`, or `sleep` high with `hold` open or the PFD enabled. The cases and their results, from `signoff sim signoff/giga_retain.toml logic` on commit 5e93d81 (RTL against the model's plant, typical parameters unless named):
+Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise first, as described under lock detection, and the harness fails a case outright if `pd` is ever high without `sleep`, or `sleep` high with `hold` open or the PFD enabled. The cases and their results, from `signoff sim signoff/giga_retain.toml logic` on commit b5c8460 (RTL against the model's plant, typical parameters unless named):
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | calibration from `vf` = 0 V at 3.5 GHz, 1024 settling cycles with the code frozen, lock clear of the rails, phase error under 50 ps and ring within 0.2 % over the last 64 cycles | lock 3,151 cycles after the start, band 3 code 313, `vf` 0.2 LSB from `vdac` when `hold` opened |
+| cold_start | calibration from `vf` = 0 V at 3.5 GHz, 1024 settling cycles with the code frozen, lock clear of the rails, phase error under 50 ps and ring within 0.2 % over the last 64 cycles | lock 3,151 cycles after the start, band 3 code 312, `vf` 0.2 LSB from `vdac` when `hold` opened |
 | target_in_band (15 cases) | each mode's target at 1.00, 1.03, 1.06, 1.09 and 1.11 of the nearest band's centre (band table scaled), lock at least 32 LSB from either rail (R3) | all lock, codes 166 to 897 |
-| cold_start_corner (slow, fast) | cold start at 4.0 GHz with the slow file and 3.0 GHz with the fast file | band 4 code 348, band 2 code 607 |
+| cold_start_corner (slow, fast) | cold start at 4.0 GHz with the slow file and 3.0 GHz with the fast file | band 4 code 348, band 2 code 608 |
 | band_gap | target in a gap between bands 3 and 4, `cal_fail` and no lock (R3) | `cal_fail` after 6,467 cycles, pump never on |
 | bands_out_of_order | band 4 at 0.93 of band 3, target in band 3 alone (R13) | lock in band 3 after the sweep, 5,751 cycles |
 | bands_nearly_equal | band 4 at 0.99 of band 3 (R13) | lock in band 4 code 668 |
@@ -186,6 +186,6 @@ Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise f
 | reset_in_acquisition | a reset in gear 3 returns every output to its reset value, then calibration locks | as required |
 | count_up_ten | q = 1 for 10 cycles raises the code by 10, q = 0 for 10 lowers it by 10 (R2) | 596 to 606 and back |
 
-In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0`, with 8,100 output checks in the reset test, and took 102 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
+In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0`, with 8,100 output checks in the reset test, and took 96 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
 
 `tests/faults/logic_count_tolerance.patch` is a deliberate bug for the logic bench: `lock_detect` takes a count error of 2 as good. Applied to a copy of the project, it made `frequency_error` fail ("loss of lock at a 1 % error did not happen within 1024 cycles") and left every other case passing.
