@@ -140,12 +140,12 @@ The path must be absolute because ngspice runs in the bench's own folder, and d_
 
 d_cosim hands vector element 0 to the most significant bit of the first port, so the instance in `spice/logic.spice` lists its nodes from din[4] and from dout0[16] downward. Every port of the wrapper must stay within 32 bits (see the note on the port width). `spice/logic.spice` passes each of the five inputs through a kit BUFx2 and an adc_bridge at vdd/2, and each output through a dac_bridge (10 ps edges) and a kit BUFx2, so the analog blocks see only kit buffers. The lock flag drives no block and ends on a node of its own, `xlogic.lock`, for benches to probe. `spice/pll_core.spice` brings the divider output out as its port `fb`, and `spice/giga_retain.spice` wires it to the logic, so inside `giga_retain` the node is `fb` (for example `xpll.fb` in the loop deck) and no longer `xcore.fb`.
 
-Two scratch decks checked the co-simulation path at typical (TT, 0.7 V, 25 °C) with the kit's transistor view of the buffer, every input driven from a source through 200 Ω with 20 ps edges, fb from a 250 MHz pulse 300 ps after each reference edge, 1 fF on every output and a 10 ps maximum step. Both used the plusargs +code=600 +gear=0 +start=4.
+Two scratch decks checked the co-simulation path of commit 4041eb9 at typical (TT, 0.7 V, 25 °C) with the kit's transistor view of the buffer, every input driven from a source through 200 Ω with 20 ps edges, fb from a 250 MHz pulse 300 ps after each reference edge, 1 fF on every output and a 10 ps maximum step. Both used the plusargs +code=600 +gear=0 +start=4.
 
 | Run | Result |
 |---|---|
-| q1 = 1 until 59 ns, +standby=20 +wake=30, 240 ns | preset 600 on the first edge, counting from the sixth, 600 to 610 and back to 604. The PFD went off on the falling edge after the request was taken, `hold` closed two rising edges later, `sleep` and `div_rst` rose on the next edge and `az_en` fell on the one after. After the wake write `sleep` fell on the next edge, 18 edges later `hold` and `div_rst` fell together, and the gears then stepped 32 LSB. 25,746 points, 91 s of CPU |
-| q1 alternating, 640 ns | code alternating 600 and 601, lock asserted on the 135th rising edge after the reset release, so the fb count through its buffer and bridge matched the window. 70,078 points, 238 s of CPU |
+| q1 = 1 until 59 ns, +standby=20 +wake=30, 240 ns | preset 600 on the first edge, counting from the sixth, 600 to 610 and back to 604. The PFD went off on the falling edge after the request was taken, `hold` closed two rising edges later, `sleep` and `div_rst` rose on the next edge and `az_en` fell on the one after. After the wake write `sleep` fell on the next edge, 18 edges later `hold` and `div_rst` fell together, and the gears then stepped 32 LSB. 25,746 points, 84 s of CPU |
+| q1 alternating, 640 ns | code alternating 600 and 601, lock asserted on the 135th rising edge after the reset release, so the fb count through its buffer and bridge matched the window. 70,078 points, 235 s of CPU |
 
 The same decks with kit BUFx2 drivers on the inputs stopped with "timestep too small" within 20 ns, with the first-cut logic as well (see the note on the scratch deck drivers).
 
