@@ -85,3 +85,9 @@ MODEL_CASES := $(foreach corner,$(CORNERS),tests/cases/model_parameters_$(corner
 
 model-table: venv
 	$(PYTHON) -m model pump-table --parameters $(MODEL_CASES) --output rtl/pump_table.svh
+
+# The logic's standby exit around the plant, against the model's exit run
+.PHONY: model-exit-check
+
+model-exit-check: venv build/rtl/pump_table_flat.svh
+	$(PYTHON) tests/model/logic_exit_run.py --build build/tests/model_exit --include build/rtl

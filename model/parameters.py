@@ -39,11 +39,13 @@ SCHEMA = {
     },
 }
 
-# The ring restarts within 4 ns of wake (oscillator design note), and the retimed
-# divider release puts the first fb edge on the first ring edge after it.
+# The ring restarts within 4 ns of wake (oscillator design note). The divider
+# resets to a state three ring edges before its first fb edge at every corner
+# (divider design note), and a release setup of zero counts every later edge.
 OPTIONAL = {
     ("delays", "ring_start_s"): 4e-9,
-    ("delays", "first_fb_cycles"): 1,
+    ("delays", "first_fb_cycles"): 3,
+    ("delays", "divider_release_s"): 0.0,
     ("duty", "detector_zero_pct"): 50.0,
     ("duty", "offset_pct"): None,
 }
@@ -155,6 +157,7 @@ def validate(parameters):
             result[group][key] = default
     delays = result["delays"]
     delays["ring_start_s"] = _number(delays["ring_start_s"], "delays.ring_start_s", NONNEGATIVE)
+    delays["divider_release_s"] = _number(delays["divider_release_s"], "delays.divider_release_s", NONNEGATIVE)
     cycles = delays["first_fb_cycles"]
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise ParameterError(f"delays.first_fb_cycles: expected a whole number of 1 or more, found {cycles!r}")

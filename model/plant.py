@@ -187,7 +187,8 @@ class Plant:
             self.carried_fb = []
         elif self.divider_held:
             self.divider_held = False
-            t_release = delays["ref_to_dac_s"]
+            # a ring edge closer than the release's setup time after it is not counted
+            t_release = delays["ref_to_dac_s"] + delays["divider_release_s"]
             phase = self._phase_at(segments, t_release)
             self.next_edge = math.floor(phase) + delays["first_fb_cycles"]
         fb_edges = self._fb_edges(segments, N)

@@ -1,54 +1,50 @@
 from . import parameters as parameter_file
 from .loop import select_of
 from .plant import Plant
-from .settle import LOCK_ERROR_S, START_GEAR, settle_cycle
-from .tracker import Tracker
+from .settle import LOCK_ERROR_S, settle_cycle
+from .standby import START_GEAR, StandbyExit
 
-# STANDBY EXIT
-# Reference cycles from the exit request, as standby_ctrl orders them. The ring
-# restarts and the comparator auto-zeroes with hold closed, the divider is
-# released, then hold opens and the PFD is enabled on the falling edge, and the
-# counter starts on the second rising edge after that.
-SLEEP_CYCLES = 8
-WAKE_CYCLES = 4
-RELEASE_CYCLE = WAKE_CYCLES
-PUMP_CYCLE = RELEASE_CYCLE + 1
+# STANDBY EXIT RUN
+# Cycle 0 is the rising edge that takes the register write ending standby, so
+# every time below counts from there.
+ASLEEP_CYCLES = 8
 RUN_CYCLES = 1000
 TAIL_CYCLES = 128
-PHASES = 16
+PHASES = 24
+UNGEARED_PHASES = 8
+TRIM = 16
 
 
-def standby_controls(cycle, code, band, icp, sel):
-    """Logic outputs at a rising edge, counted from the standby exit (negative while asleep)."""
-    controls = {"code": code, "band": band, "icp": icp, "sel": sel, "hold": 1, "sleep": 0, "pd": 0,
-                "pfd_en": 0, "div_rst": 1, "az_en": 1, "trim": 16}
-    if cycle < 0:
-        controls.update(sleep=1, az_en=0)
-    if cycle >= RELEASE_CYCLE:
-        controls["div_rst"] = 0
-    if cycle >= PUMP_CYCLE:
-        controls.update(hold=0, pfd_en=1)
-    return controls
+def held_vf(parameters, code):
+    """vf that the closed hold switch keeps against the leak, as at the end of standby."""
+    return parameter_file.vdac(parameters, code) + parameters["pump"]["vf_leak_a"] * parameters["hold"]["r_ohm"]
+
+
+def exit_cycles(parameters, N, band, code, icp, seed, restart_phase, gear=START_GEAR, cycles=RUN_CYCLES):
+    """(cycle, controls, outcome) for each reference cycle around the standby exit.
+
+    The code is retained, vf sits where hold keeps it, and the logic's own
+    exit sequence drives the plant from a few cycles before the exit write.
+    """
+    sel = select_of(N)
+    plant = Plant(parameters, seed=seed, vf=held_vf(parameters, code), noise=False,
+                  restart_phase=restart_phase)
+    logic = StandbyExit(code, start_gear=gear)
+    q1 = 0
+    for cycle in range(-ASLEEP_CYCLES, cycles):
+        logic.rising(standby=cycle <= 0, power_down=False, q1=q1)
+        controls = logic.controls(band, icp, sel, TRIM)
+        outcome = plant.cycle(controls)
+        logic.falling()
+        q1 = outcome["q1"]
+        yield cycle, controls, outcome
 
 
 def relock_run(parameters, N, band, code, icp, seed, restart_phase, gear=START_GEAR, cycles=RUN_CYCLES):
-    """Phase errors from the standby exit, with the code retained and vf held at its vdac."""
-    sel = select_of(N)
-    plant = Plant(parameters, seed=seed, vf=parameter_file.vdac(parameters, code), noise=False,
-                  restart_phase=restart_phase)
-    tracker = Tracker(code, 0)
-    errors = []
-    for cycle in range(-SLEEP_CYCLES, cycles):
-        controls = standby_controls(cycle, tracker.code, band, icp, sel)
-        outcome = plant.cycle(controls)
-        if cycle < 0:
-            continue
-        errors.append(outcome["phase_error_s"])
-        if cycle == PUMP_CYCLE:
-            tracker.load(tracker.code, gear)
-        if cycle >= PUMP_CYCLE:
-            tracker.step(outcome["q1"])
-    return errors
+    """Phase errors from the exit write on, None where fb is stopped."""
+    return [outcome["phase_error_s"]
+            for cycle, _, outcome in exit_cycles(parameters, N, band, code, icp, seed, restart_phase, gear, cycles)
+            if cycle >= 0]
 
 
 def relock_time_s(parameters, errors):

@@ -103,14 +103,16 @@ def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
     # RELOCK
     # Every pump setting is swept, not only the table's, because a register
     # write can select any of them. The sweep without the gears, at the table's
-    # settings, shows why the acquisition needs them.
+    # settings and on fewer phases, shows why the acquisition needs them.
     window = relock.RUN_CYCLES * p["tref_s"]
-    for gear, suffix, settings in ((settle.START_GEAR, "", pump_table.SETTINGS), (0, "_ungeared", None)):
+    sweeps = ((relock.START_GEAR, "", pump_table.SETTINGS, relock.PHASES),
+              (0, "_ungeared", None, relock.UNGEARED_PHASES))
+    for gear, suffix, settings, phases in sweeps:
         worst = None
         for N, (band, code, table_icp) in points.items():
             mode_worst = None
             for icp in settings if settings is not None else (table_icp,):
-                found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp, gear)
+                found, seed, phase = relock.worst_relock(p, N, band, int(round(code)), icp, gear, phases)
                 value = found if found is not None else math.inf
                 if mode_worst is None or value > mode_worst[0]:
                     mode_worst = (value, N, icp, seed, phase)

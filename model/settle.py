@@ -4,10 +4,10 @@ import math
 from . import parameters as parameter_file
 from .loop import select_of
 from .plant import Plant
+from .standby import START_GEAR
 from .tracker import Tracker
 
 LOCK_ERROR_S = 10e-12
-START_GEAR = 5
 
 
 class ClosedLoop:

@@ -64,9 +64,18 @@ class ValidateTest(unittest.TestCase):
 
     def test_optional_keys_are_filled(self):
         p = case()
-        p["delays"].pop("ring_start_s", None)
+        for key in ("ring_start_s", "first_fb_cycles", "divider_release_s"):
+            p["delays"].pop(key, None)
         checked = parameter_file.validate(p)
         self.assertEqual(checked["delays"]["ring_start_s"], 4e-9)
+        self.assertEqual(checked["delays"]["first_fb_cycles"], 3)
+        self.assertEqual(checked["delays"]["divider_release_s"], 0.0)
+
+    def test_divider_release_keys(self):
+        self.broken(lambda p: p["delays"].update(divider_release_s=-1e-12))
+        self.broken(lambda p: p["delays"].update(divider_release_s="12p"))
+        self.broken(lambda p: p["delays"].update(first_fb_cycles=0))
+        self.broken(lambda p: p["delays"].update(first_fb_cycles=2.5))
 
 
 class DerivedTest(unittest.TestCase):

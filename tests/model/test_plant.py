@@ -105,20 +105,41 @@ class ComparatorTest(unittest.TestCase):
 
 
 class DividerTest(unittest.TestCase):
-    def test_reset_holds_fb_and_release_restarts_it(self):
+    RING_PERIOD = 1 / 3.5e9
+
+    def first_edges(self, release_s, setup_s, cycles=3):
+        """fb edges in the cycle that releases the divider, with the ring's phase at zero on that edge."""
         p = quiet()
+        p["delays"].update(ref_to_dac_s=release_s, divider_release_s=setup_s, first_fb_cycles=cycles)
         plant = Plant(p, noise=False, vf=0.3)
+        # 3 reference cycles are 42 ring cycles
         for _ in range(3):
             outcome = plant.cycle(controls(div_rst=1))
             self.assertEqual(outcome["fb_edges_s"], [])
             self.assertIsNone(outcome["phase_error_s"])
-        outcome = plant.cycle(controls())
-        edge = outcome["fb_edges_s"][0]
-        start = p["delays"]["ref_to_dac_s"] + p["delays"]["divider_s"]
-        self.assertGreaterEqual(edge, start)
-        self.assertLessEqual(edge, start + 1 / 3.5e9)
-        following = plant.cycle(controls())["fb_edges_s"][0]
-        self.assertAlmostEqual(following + TREF - edge, 14 / 3.5e9, delta=1e-15)
+        edges = plant.cycle(controls())["fb_edges_s"]
+        following = plant.cycle(controls())["fb_edges_s"]
+        return p, edges, following
+
+    def test_first_fb_edge_on_the_third_ring_edge_after_the_release(self):
+        release = self.RING_PERIOD - 5e-12
+        p, edges, following = self.first_edges(release, 0.0)
+        divider = p["delays"]["divider_s"]
+        self.assertEqual(len(edges), 1)
+        self.assertAlmostEqual(edges[0], 3 * self.RING_PERIOD + divider, delta=1e-15)
+        self.assertAlmostEqual(following[0] + TREF - edges[0], 14 * self.RING_PERIOD, delta=1e-15)
+
+    def test_a_ring_edge_inside_the_setup_time_is_not_counted(self):
+        release = self.RING_PERIOD - 5e-12
+        p, edges, _ = self.first_edges(release, 10e-12)
+        self.assertAlmostEqual(edges[0], 4 * self.RING_PERIOD + p["delays"]["divider_s"], delta=1e-15)
+        p, edges, _ = self.first_edges(release, 4e-12)
+        self.assertAlmostEqual(edges[0], 3 * self.RING_PERIOD + p["delays"]["divider_s"], delta=1e-15)
+
+    def test_first_fb_cycles_counts_ring_edges(self):
+        release = self.RING_PERIOD - 5e-12
+        p, edges, _ = self.first_edges(release, 0.0, cycles=1)
+        self.assertAlmostEqual(edges[0], self.RING_PERIOD + p["delays"]["divider_s"], delta=1e-15)
 
     def test_sleep_stops_the_ring_and_fb(self):
         plant = Plant(quiet(), noise=False, vf=0.3)
