@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model follows the loop one reference cycle at a time. The analog side (`model/plant.py`) integrates the pump, filter, comparator, DAC, ring, divider, hold switch and duty corrector exactly between the events of a cycle, and `model/tracker.py` mirrors the logic's `tracking_counter`. A linear model of the same loop (`model/loop.py`) gives bandwidth and phase margin, and the report (`python -m model report`) adds random jitter, relock, settling, the duty loop and the comparison with a transistor settling run. Everything is Python with NumPy and SciPy, and every run uses fixed seeds, so the report prints the same figures each time.
+The model follows the loop one reference cycle at a time. The analog side (`model/plant.py`) integrates the pump, filter, comparator, DAC, ring, divider, hold switch and duty corrector exactly between the events of a cycle, `model/tracker.py` mirrors the logic's `tracking_counter`, and `model/standby.py` mirrors the standby exit of `standby_ctrl`. A linear model of the same loop (`model/loop.py`) gives bandwidth and phase margin, and the report (`python -m model report`) adds random jitter, relock, settling, the duty loop and the comparison with a transistor settling run. Everything is Python with NumPy and SciPy, and every run uses fixed seeds, so the report prints the same figures each time.
 
 Phase is the `fb` edge time minus the `ref` edge time, in seconds, so a positive error means `fb` is late. The sign chain is the architecture's: `fb` late, UP, `vf` rises, q = 1, the code counts up and the ring speeds up.
 
@@ -39,7 +39,7 @@ Each cycle is a list of events: the rising edge, the `fb` edges, the `vdac` step
 - Filter: with Q = C1 v1 + C2 vf and d = vf - v1, Q(t) = Q0 + I t and d(t) = d0 e^(-t/τ) + (I τ / C2)(1 - e^(-t/τ)), where τ = R C1 C2 / (C1 + C2). With `hold` closed the two-state system with `hold.r_ohm` to `vdac` is solved through its eigenvectors.
 - Comparator: q1 = 1 when vf(ts) - vdac + offset + n > 0, where n is drawn from numpy's `default_rng(seed)` with `comparator.noise_v_rms`. While `az_en` is set, the sampling capacitor moves `sample_f (vdac - vf)` onto `vf` at each rising edge (design review, case R12).
 - DAC and ring: the code registered on the rising edge moves `vdac` at t_v = ref_to_dac + settle/2 and the ring at t_v + dac_to_ring. The ring frequency is linear in code between the measured codes 0, 512 and 1023 of the band.
-- Divider: `fb` rises every N ring edges, `delays.divider_s` after the ring edge. While `div_rst` is set there is no `fb`. At release the first `fb` edge follows the `first_fb_cycles`-th ring edge after the release, which is `ref_to_dac` after the rising edge.
+- Divider: `fb` rises every N ring edges, `delays.divider_s` after the ring edge. While `div_rst` is set there is no `fb`. The release reaches the divider `ref_to_dac` after the rising edge, and the first `fb` edge follows the `first_fb_cycles`-th ring edge after it. A ring edge that comes less than `divider_release_s` after the release is not counted.
 - Sleep: the ring stops `ref_to_dac` after the edge and restarts `delays.ring_start_s` after the wake edge, at `restart_phase`. The pump and PFD are off and both comparators hold their outputs. With `pd` also `vdac` is 0 V, so a closed hold switch drains `vf`.
 - Ring noise (source `ring`): the white part of the free-running phase noise, as a random walk of a_w tref / 2 ring cycles squared per reference cycle, with a_w scaled to the ring's frequency as f².
 - Duty: duty = `duty_pct_by_trim[trim]` plus the seed's `duty.offset_pct`. The detector follows `detector_v_per_pct` (duty - `detector_zero_pct`) with `detector_tau_s`, and q2 = 1 when that voltage plus `comparator2_offset_v` and noise is above zero, that is when the duty lies above the detector's zero of about 50 %.
@@ -63,6 +63,51 @@ With z = exp(j 2π f tref), the functions of `model/loop.py` use the architectur
 K is the ring's gain per LSB at the operating code divided by the LSB of `vdac`, in Hz per volt. The charge of a pulse lands on C2 and leaks into C1. The ring sees only what is left on C2 at ts, and a little of it at ts + tref and later, which is the second term of H. At typical the tail (e^(-tref/τ) = 0.13) adds 15 % to the proportional gain, which the plan's estimate of R tref / (e ts) leaves out. The crossover is the first frequency where |L| falls through one, the phase margin is 180° plus the phase of L there, and the bandwidth is the highest -3 dB point of T below half the reference rate.
 
 Each mode runs in the band whose code at N · 250 MHz lies nearest to 512, as band search ends, at that code and with the setting from `rtl/pump_table.svh`.
+
+## Standby exit and relock
+
+The relock figure comes from the logic's own exit sequence driving the plant. `model/standby.py` mirrors `standby_ctrl` from its ASLEEP state, with `autozero_schedule` and the tracking counter on the gated clock, which passes an edge only when `gate_enable` was high through the low phase before. Each flop takes its next value from the values before the edge, and the plant receives the controls as they stand just after each rising edge, as in the logic bench. Edge 0 is the rising edge that takes the CONTROL write clearing `standby`, and every relock time counts from it.
+
+| Edge | Logic |
+|---|---|
+| 0 | the write is taken, the sequencer still sees `standby` |
+| 1 | `sleep` falls and the clock gate opens (WAKE, timer cleared) |
+| 2 | first gated edge, `az_en` rises |
+| 18 | timer at WAKE_CYCLES (16) with two auto-zero phases done (ALIGN) |
+| 19 | `hold` and `div_rst` fall, the counter takes the retained code and the GEAR register's gear (5, 32 LSB) |
+| 19, falling | `pfd_en` rises |
+| 20 | first pump pulse |
+| 21 | first count, on the decision latched in cycle 20 |
+| 181 | gears end after 32 cycles each of 32, 16, 8, 4 and 2 LSB |
+| 309 | lock flag, one LOCK_COUNT window (128 cycles) later |
+
+WAKE_CYCLES is a localparam of `standby_ctrl`, not a register. The ring restarts `delays.ring_start_s` after edge 1. A power-down exit goes through SETTLE for the SETTLE register's cycles first, and the mirror follows that path too, but relock is run from standby only.
+
+The divider is released on edge 19 without retiming. Its reset state puts the first `fb` edge on the third clock edge after the release (`first_fb_cycles` = 3), and a clock edge less than `divider_release_s` after the release is missed. We swept the release against a 4 GHz clock at typical in a scratch deck of the divider cells driven through kit buffers: a release 12.3 ps ahead of an edge counts it, one 11.3 ps ahead does not. The slow and fast values (17 and 9 ps) are from the sweep in the divider's note. Because the ring is already on frequency, the first pumped `fb` edge is late by ref_to_dac + divider_release_s + two to three ring periods + divider_s. With the typical file that is 0.68 to 0.96 ns at 3.5 GHz and 0.77 to 1.11 ns at 3.0 GHz, and the gears pull it in. The earlier assumption of an `fb` edge on the first ring edge after the release gave 0.1 to 0.4 ns.
+
+The run starts with `vf` where the closed hold switch keeps it against the leak (vdac plus leak times `hold.r_ohm`), with no noise and with the seed's comparator offset. The offset matters because `hold` pulls `vf` onto `vdac` in standby, while in lock `vf` sits one offset away (10 mV at seed 3), so the integral path must move C1 back by that much after the exit. The relock time is the first cycle after which the phase error stays within 10 ps to the end of the 1,000-cycle run, with at least 128 cycles of that tail. The report takes the worst over 24 restart phases within one ring period, the four comparator seeds, the four pump settings and the three modes. The ring runs for 18 cycles before the release, so the restart phase moves the release across a whole ring period.
+
+The relock time is an irregular function of the phase. In a scratch sweep at setting 0 with 64 phases, the worst relock was 1.544, 1.092 and 1.196 µs at typical, slow and fast, against 1.440, 1.092 and 1.196 µs with 16 phases. The report's 24 phases give 1.544, 1.088 and 1.196 µs, within one reference cycle of the finer sweep, and keep its run under 2 minutes of CPU.
+
+### Check against the logic
+
+`make model-exit-check` runs the logic bench's standby case (`standby_cycle` in `tests/logic/test_logic.py`) in Icarus around the noiseless plant with the typical file, for the three modes, seeds 1 to 4 and restart phases 0 and 0.5. Each cycle from the exit write is compared with the model's exit run from the same band, code, pump setting, seed and phase, and the check fails on any control that differs or any phase error more than 1 fs apart. Standby lasts 5,000 cycles there instead of the case's 1,250, so that `vf` is within a nanovolt of its held value at the exit.
+
+On commit 828642b every one of the 24 cases agreed on every control and phase error over all 566 recorded cycles (101 s of CPU).
+
+| N | relock over seeds 1 to 4 and phases 0 and 0.5 (µs) |
+|---|---|
+| 12 | 0.62 to 1.49 |
+| 14 | 0.71 to 0.83 |
+| 16 | 0.74 to 1.23 |
+
+To see the check fail, we set the mirror's WAKE_CYCLES to 15 once. The case stopped at edge 18 with `hold` at 1 in the logic and 0 in the model.
+
+The logic bench's own standby cases (seed 1, restart phase 0, typical file) print the lock flag at 1.24 µs and the phase error within 10 ps from 2.26, 1.75 and 2.26 µs for N = 12, 14 and 16, where the model gives 0.87, 0.71 and 0.90 µs for the same seed and phase. The differences have these causes:
+
+- The case runs the plant with noise. In lock its phase error is 4.7 to 5.0 ps rms and exceeds 10 ps in 3 to 7 % of the last 256 cycles, so its time is that of the last noise excursion. At N = 12 and 16 that is the last cycle of the run, so 2.26 µs is the length of the run. With the noise off the case gives 0.87, 0.71 and 0.90 µs, as the model does. We judge relock without noise because the random jitter row covers it.
+- After the case's 1,250 cycles of standby `vf` is still up to 1.1 µV from its held value (seed 3). In a scratch sweep of the noiseless case over 4 seeds and 8 phases, this flipped a marginal decision in 9 of 96 runs and moved their relock by 2 to 31 cycles. The other 87 agreed to the cycle.
+- The lock flag at 1.24 µs (edge 309) is fixed by the gears and one lock window and does not depend on the phase error.
 
 ## Parameter file
 
@@ -101,7 +146,8 @@ Optional keys, with the value used when they are left out:
 | Key | Default | Meaning |
 |---|---|---|
 | delays.ring_start_s | 4 ns | wake edge to a running ring (note 'Ring oscillator') |
-| delays.first_fb_cycles | 1 | ring edges from the divider release to the first `fb` edge |
+| delays.first_fb_cycles | 3 | ring edges from the divider release to the first `fb` edge, set by the divider's reset state (divider bench, note 'Feedback divider') |
+| delays.divider_release_s | 0 | setup time of the release before a ring edge, below which that edge is not counted |
 | duty.detector_zero_pct | 50 | duty at which the detector reads zero |
 | duty.offset_pct | none | duty shift of each seed |
 
@@ -109,7 +155,7 @@ The loader refuses a missing key, text or NaN where a number belongs, a wrong li
 
 ## Report
 
-`build/venv/bin/python -m model report --parameters FILE [--trace FILE] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 58 to 70 s of CPU on one core at each corner with the hand-entered files.
+`build/venv/bin/python -m model report --parameters FILE [--trace FILE] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 79 to 93 s of CPU on one core at each corner with the hand-entered files, on a machine shared with seven other jobs.
 
 | Figure | Meaning |
 |---|---|
@@ -118,8 +164,8 @@ The loader refuses a missing key, text or NaN where a number belongs, a wrong li
 | bandwidth_mhz_nN, phase_margin_deg_nN, crossover_mhz_nN, band_nN, code_nN, icp_nN, k_mhz_per_lsb_nN | each mode |
 | random_jitter_ps, random_jitter_ps_nN | rss of the shares for the worst mode, and each mode |
 | rj_ring_ps, rj_dac_ps, rj_pump_ps, rj_reference_ps, rj_comparator_ps | shares of the worst mode |
-| relock_us, relock_us_nN | worst relock over restart phases, comparator seeds, the four pump settings and the modes, with `relock_settled`, `relock_mode_n`, `relock_icp`, `relock_seed` and `relock_restart_phase` |
-| relock_us_ungeared | the same with the 1 LSB tracker only, at the pump table's settings |
+| relock_us, relock_us_nN | worst relock from the exit write over 24 restart phases, the comparator seeds, the four pump settings and the modes, with `relock_settled`, `relock_mode_n`, `relock_icp`, `relock_seed` and `relock_restart_phase` |
+| relock_us_ungeared | the same with the GEAR register at 0 (1 LSB tracking only), at the pump table's settings and on 8 restart phases |
 | settle_ns_X, settle_geared_ns_X | time to stay within 10 ps after a start error X (p20ps to m100ps) or a code error (p6lsb, m6lsb), worst mode, without and with the gears. `settle_unsettled` counts cases that did not settle in 3 µs |
 | residue_ps, residue_max_ps | the loop bench's settling run modelled (40 ps start, preset band, setting 1): error at the start of its last 32 of 60 cycles, and the largest error in them |
 | duty_pct, duty_error_pct, pretrim_error_pct | duty after the trim search and the error before it (trim 16), worst seed |
@@ -137,7 +183,7 @@ The comparison is sensitive to where the start code lies against the lock code. 
 
 ## Results
 
-These figures come from the model run as `python -m model report` on the three hand-entered parameter files, with the pump table below. Ring bands, DAC, pump, PFD, duty and delays in those files are schematic figures. Comparator offsets come from a four-seed scratch run at typical, and the noise terms are placeholders from the plan (see the files' notes), so the jitter and relock figures will move once the model bench measures them.
+These figures come from the model run as `python -m model report` on the three hand-entered parameter files of commit 828642b, with the pump table below. Ring bands, DAC, pump, PFD, duty and delays in those files are schematic figures. Comparator offsets come from a four-seed scratch run at typical, and the noise terms are placeholders from the plan (see the files' notes), so the jitter and relock figures will move once the model bench measures them.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -145,8 +191,8 @@ These figures come from the model run as `python -m model report` on the three h
 | phase margin (°), N = 12, 14, 16 | 61.8, 60.6, 58.8 | 66.3, 64.6, 62.3 | 50.4, 49.2, 47.9 |
 | random jitter, worst mode (ps rms) | 5.30 | 4.60 | 6.04 |
 | shares: ring, DAC, pump, reference, comparator (ps) | 2.70, 1.10, 0.90, 0.90, 4.24 | 2.74, 1.12, 0.95, 0.84, 3.29 | 3.03, 1.23, 0.77, 0.90, 4.94 |
-| relock, worst (µs) | 1.48 (N = 12, setting 0, seed 3) | 0.98 (N = 14, setting 1, seed 3) | 1.11 (N = 16, setting 0, seed 3) |
-| relock with the 1 LSB tracker only | none within 4 µs | 1.44 µs | none within 4 µs |
+| relock, worst (µs) | 1.54 (N = 12, setting 0, seed 3) | 1.09 (N = 16, setting 0, seed 3) | 1.20 (N = 16, setting 0, seed 3) |
+| relock with the 1 LSB tracker only | none within 4 µs | none within 4 µs | none within 4 µs |
 | loop run residue at cycle 28, largest in the window (ps) | -8.73, 8.73 | -5.01, 8.49 | -11.37, 11.37 |
 | duty after trim, worst seed (%) | 49.86 | 49.98 | 49.79 |
 | duty error before trim (%) | 0.37 | 0.60 | 0.25 |
@@ -174,9 +220,9 @@ Settling times within 10 ps, worst of the three modes, from the same runs. Each 
 
 We keep the plan's rule: the gears run on every start and relock, and the tracker steps one LSB a cycle in lock and never gears up again on its own.
 
-- Without the gears the loop does not relock from some restart phases at typical and fast, as case R7 of the design review found, while with them the worst relock is 1.5 µs against the specification's 3 µs.
+- Without the gears the loop does not relock from some restart phases at any corner, as case R7 of the design review found, while with them the worst relock is 1.5 µs against the specification's 3 µs.
 - In lock the 1 LSB tracker settles a 6 LSB code error within 0.1 µs and steps of up to 100 ps within 0.6 µs. Starting the gears on such a disturbance would take 0.7 to 0.9 µs for the code error, because the first 32 LSB steps throw the phase far off.
-- We also ran the relock sweep and the ±100 ps steps with gears from 16 LSB and from 8 LSB, 16 cycles each (a scratch script around the same functions, with 8 restart phases). Relock stayed between 0.84 and 1.17 µs, no better than the plan's gears, and the slow corner's step settling got worse (up to 0.57 µs), so the plan's schedule stays.
+- We also ran the relock sweep and the ±100 ps steps with gears from 16 LSB and from 8 LSB, 16 cycles each (a scratch script around the same functions, with 8 restart phases and every pump setting). With the logic's exit sequence neither schedule relocked from every restart phase within 4 µs at any corner, while the plan's gears relocked within 1.08 to 1.44 µs on the same phases. The slow corner's step settling also got worse with them (up to 0.57 µs), so the plan's schedule stays.
 
 ## Pump table
 
@@ -189,10 +235,12 @@ From the hand-entered files, setting 0 (12.5 µA) holds every mode in every band
 - Random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless run. The ring and DAC shares are integrated through |E|², the pump and reference shares through |T|², from 10 kHz to 100 MHz. Each pump branch conducts for the reset pulse in lock, so white current noise counts with reset/tref and flicker noise with (reset/tref)². The reference jitter is taken as white up to 125 MHz, and the PFD has no share of its own.
 - The comparator share is simulated, not derived: the plant and tracker run 32,768 cycles in lock with and without the comparator's noise, and the noiseless run's spectrum (its dither, which is deterministic jitter) is taken off the noisy one. Spectra use Welch's method with 16,384-cycle segments.
 - Relock runs without noise and with each seed's offset, and the settling table without noise or offset, because the random jitter row covers the noise.
-- The standby exit follows the order of `standby_ctrl`: the ring restarts and the comparators auto-zero with hold closed for 4 cycles, the divider is released on the next edge, hold opens and the PFD is enabled one cycle later, and the gears start with the first count. The retimed release is modelled as putting the first `fb` edge on the first ring edge after the release (`first_fb_cycles` = 1), so restarts land between 0 and one ring period plus the latency after `ref`. The divider alone needs three ring edges after its release (divider bench, note 'Feedback divider'), so the logic and the divider must place the release that far ahead.
+- The exit mirror covers the calibrated path from ASLEEP to tracking. It has no lock detector, so a loss of lock after the first lock window, which would reload the gears, is not modelled. In the runs against the logic below, lock held from its first window to the end of every run.
 - The plant's ring noise holds only the white term. Flicker enters the jitter estimate but not the cycle-by-cycle runs.
 - Duty tables from the duty bench are taken at 3.5 GHz with a 50 % source. The trim moves an edge by a fixed time, so at other frequencies its range in percent scales with frequency, which the plant leaves out.
 
 ## Tests
 
-`make model-kat` runs `tests/model/` with Python's unittest in build/venv (81 tests, about 36 s). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and release, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, the trace comparison against a shifted copy (exactly 10 %), and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
+`make model-kat` runs `tests/model/` with Python's unittest in build/venv (95 tests, 83 s of CPU on the shared machine). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and the first `fb` edge on the third ring edge after the release with and without a missed edge inside the setup time, the exit sequence's edges from the table above with the gears, the GEAR register, a shorter wake and the power-down path, the worst relock picked in both orders, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, the trace comparison against a shifted copy (exactly 10 %), and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
+
+`make model-exit-check` is the check against the logic described under the standby exit. It needs Icarus and cocotb, and fails when either is missing or when no case runs.
