@@ -83,7 +83,7 @@ The relock figure comes from the logic's own exit sequence driving the plant. `m
 
 WAKE_CYCLES is a localparam of `standby_ctrl`, not a register. The ring restarts `delays.ring_start_s` after edge 1. A power-down exit goes through SETTLE for the SETTLE register's cycles first, and the mirror follows that path too, but relock is run from standby only.
 
-The divider is released on edge 19 without retiming. Its reset state puts the first `fb` edge on the third clock edge after the release (`first_fb_cycles` = 3), and a clock edge less than `divider_release_s` after the release is missed. We swept the release against a 4 GHz clock at typical in a scratch deck of the divider cells driven through kit buffers: a release 12.3 ps ahead of an edge counts it, one 11.3 ps ahead does not. The slow and fast values (17 and 9 ps) are from the sweep in the divider's note. Because the ring is already on frequency, the first pumped `fb` edge is late by ref_to_dac + divider_release_s + two to three ring periods + divider_s. With the typical file that is 0.68 to 0.96 ns at 3.5 GHz and 0.77 to 1.11 ns at 3.0 GHz, and the gears pull it in. The earlier assumption of an `fb` edge on the first ring edge after the release gave 0.1 to 0.4 ns.
+The divider is released on edge 19 without retiming. Its reset state puts the first `fb` edge on the third clock edge after the release (`first_fb_cycles` = 3), and a clock edge less than `divider_release_s` after the release is missed. We swept the release against a 4 GHz clock at typical in a scratch deck of the divider cells driven through kit buffers. A release 12.3 ps ahead of an edge counts it, and one 11.3 ps ahead does not. The slow and fast values (17 and 9 ps) are from the sweep in the divider's note. Because the ring is already on frequency, the first pumped `fb` edge is late by ref_to_dac + divider_release_s + two to three ring periods + divider_s. With the typical file that is 0.68 to 0.96 ns at 3.5 GHz and 0.77 to 1.11 ns at 3.0 GHz, and the gears pull it in. The earlier assumption of an `fb` edge on the first ring edge after the release gave 0.1 to 0.4 ns.
 
 The run starts with `vf` where the closed hold switch keeps it against the leak (vdac plus leak times `hold.r_ohm`), with no noise and with the seed's comparator offset. The offset matters because `hold` pulls `vf` onto `vdac` in standby, while in lock `vf` sits one offset away (10 mV at seed 3), so the integral path must move C1 back by that much after the exit. The relock time is the first cycle after which the phase error stays within 10 ps to the end of the 1,000-cycle run, with at least 128 cycles of that tail. The report takes the worst over 24 restart phases within one ring period, the four comparator seeds, the four pump settings and the three modes. The ring runs for 18 cycles before the release, so the restart phase moves the release across a whole ring period.
 
