@@ -12,7 +12,9 @@ set prescaler_ghz {2.5 5.5 8 10 12 14 16 18 20 22 24 28 32}
 # DECK
 # The clock is an ideal pulse with 15 ps edges through one kit buffer, as the
 # CML-to-CMOS buffer drives it. fb carries a copy of the PFD's fb input gates.
-proc run_divider {name ghz sel1 sel0 stop {step ""}} {
+# rst falls at release and, where a second pair of times is given, rises
+# again at the first and falls at the second.
+proc run_divider {name ghz sel1 sel0 stop {step ""} {again {}}} {
     global dir release
     set period [expr {1e-9 / $ghz}]
     if {$step eq ""} {
@@ -24,7 +26,11 @@ proc run_divider {name ghz sel1 sel0 stop {step ""}} {
     lappend lines "Vsupply vdd 0 {vdd}"
     lappend lines [format "Vclock clock_drive 0 pulse(0 {vdd} 0.1n 15p 15p %.6g %.6g)" \
                        [expr {$period / 2 - 15e-12}] $period]
-    lappend lines [format "Vrst rst_drive 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" $release [expr {$release + 15e-12}]]
+    set reset [list 0 {{vdd}} $release {{vdd}} [expr {$release + 15e-12}] 0]
+    foreach {rise fall} $again {
+        lappend reset $rise 0 [expr {$rise + 15e-12}] {{vdd}} $fall {{vdd}} [expr {$fall + 15e-12}] 0
+    }
+    lappend lines "Vrst rst_drive 0 pwl([join [lmap value $reset {expr {[string is double $value] ? [format %.6g $value] : $value}}]])"
     lappend lines "Vsel0 sel0_drive 0 [expr {$sel0 ? "{vdd}" : 0}]"
     lappend lines "Vsel1 sel1_drive 0 [expr {$sel1 ? "{vdd}" : 0}]"
     foreach pin {clock rst sel0 sel1} {
@@ -77,13 +83,18 @@ if {[catch {
     set points 0
     set cpu 0.0
 
-    # Nominal settings, with a 1 ps step so the fb edges are resolved
+    # Nominal settings, with a 1 ps step so the fb edges are resolved. Each run
+    # releases the reset, counts two fb periods, asserts the reset again and
+    # releases it once more, as standby entry and exit do.
     set rise_ps 0.0
     set fall_ps 0.0
     foreach {n setting} $modes {
         lassign $setting sel1 sel0 ghz
-        set stop [expr {$release + (4 + 3 * $n) / ($ghz * 1e9)}]
-        lassign [run_divider nominal_$n $ghz $sel1 $sel0 $stop 1e-12] table result
+        set cycle [expr {1e-9 / $ghz}]
+        set assert [expr {$release + (5 + 2 * $n + 0.3) * $cycle}]
+        set again [expr {$assert + 1e-9}]
+        set stop [expr {$again + (7 + 2 * $n) * $cycle}]
+        lassign [run_divider nominal_$n $ghz $sel1 $sel0 $stop 1e-12 [list $assert $again]] table result
         incr points [dict get $result points]
         set cpu [expr {$cpu + [dict get $result cpu]}]
         set times [spice::column $table time]
@@ -91,16 +102,36 @@ if {[catch {
         set rst [spice::column $table v(rst)]
         set clock_edges [rising $times [spice::column $table v(clock)]]
         set fb_edges [rising $times $fb]
-        set released [lindex [measure::edges $times $rst [expr {$vdd / 2}] fall] 0]
-        if {$released eq "" || [llength $fb_edges] == 0} {
-            return -code error "N = $n: no reset release or no fb edge"
+        set releases [measure::edges $times $rst [expr {$vdd / 2}] fall]
+        set asserts [measure::edges $times $rst [expr {$vdd / 2}] rise]
+        if {[llength $releases] != 2 || [llength $asserts] != 1} {
+            return -code error "N = $n: the reset falls [llength $releases] times and rises [llength $asserts] times"
         }
-        spice::figure ratio_n$n [format %.3f [mean_ratio $clock_edges $fb_edges "N = $n"]]
-        spice::figure first_fb_cycles_n$n [measure::count_between $clock_edges $released [lindex $fb_edges 0]]
-        lassign [measure::window $times $fb 0.2e-9 $released] -> reset_window
-        set reset_fb [expr {max(0.0, [tcl::mathfunc::max {*}$reset_window])}]
+        lassign $releases first_release second_release
+        set before [lmap t $fb_edges {expr {$t < [lindex $asserts 0] ? $t : [continue]}}]
+        set after [lmap t $fb_edges {expr {$t > $second_release ? $t : [continue]}}]
+        if {[llength $before] < 2 || [llength $after] < 2 || [llength $before] + [llength $after] != [llength $fb_edges]} {
+            return -code error "N = $n: fb edges [llength $before] before the reset and [llength $after] after it, of [llength $fb_edges]"
+        }
+        set counts [concat [measure::edge_counts $clock_edges $before] [measure::edge_counts $clock_edges $after]]
+        if {[llength [lsort -unique $counts]] != 1} {
+            return -code error "N = $n: the fb periods hold [join $counts {, }] clock edges"
+        }
+        spice::figure ratio_n$n [lindex $counts 0]
+        set first [measure::count_between $clock_edges $first_release [lindex $before 0]]
+        set second [measure::count_between $clock_edges $second_release [lindex $after 0]]
+        if {$first != $second} {
+            return -code error "N = $n: $first clock edges to the first fb edge after one release and $second after the other"
+        }
+        spice::figure first_fb_cycles_n$n $first
+        spice::figure first_fb_ps_n$n [format %.1f [expr {1e12 * ([lindex $before 0] - $first_release)}]]
+
+        # fb stays low while the reset is held, both at the start and after the second assertion
+        lassign [measure::window $times $fb 0.2e-9 $first_release] -> reset_window
+        lassign [measure::window $times $fb [expr {[lindex $asserts 0] + 0.2e-9}] $second_release] -> held_window
+        set reset_fb [expr {max(0.0, [tcl::mathfunc::max {*}$reset_window], [tcl::mathfunc::max {*}$held_window])}]
         spice::figure reset_fb_mv_n$n [format %.2f [expr {$reset_fb * 1e3}]]
-        spice::figure power_uw_n$n [format %.2f [power_uw $times [spice::column $table i(vdivider)] $fb_edges]]
+        spice::figure power_uw_n$n [format %.2f [power_uw $times [spice::column $table i(vdivider)] $after]]
         set rise_ps [expr {max($rise_ps, [transition_ps $times $fb rise])}]
         set fall_ps [expr {max($fall_ps, [transition_ps $times $fb fall])}]
     }

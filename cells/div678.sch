@@ -109,11 +109,11 @@ C {lab_pin.sym} 860 540 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 860 510 0 1 {name=l60 lab=vss}
 T {1 fin: pull-down} 800 552 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1120 680 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1100 680 0 0 {name=l61 lab=rst}
+C {lab_pin.sym} 1100 680 0 0 {name=l61 lab=counter_rst}
 C {lab_pin.sym} 1140 650 0 1 {name=l62 lab=count1}
 C {lab_pin.sym} 1140 710 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1140 680 0 1 {name=l64 lab=vss}
-T {1 fin: clear, clk held low} 1080 722 0 0 0.15 0.15 {}
+T {1 fin: clear, clk low at release} 1080 722 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1400 170 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1380 170 0 0 {name=l65 lab=count1}
 C {lab_pin.sym} 1420 200 0 1 {name=l66 lab=stack2a}
@@ -169,11 +169,11 @@ C {lab_pin.sym} 1980 540 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1980 510 0 1 {name=l100 lab=vss}
 T {1 fin: pull-down} 1920 552 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1960 680 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 680 0 0 {name=l101 lab=rst}
+C {lab_pin.sym} 1940 680 0 0 {name=l101 lab=counter_rst}
 C {lab_pin.sym} 1980 650 0 1 {name=l102 lab=count2}
 C {lab_pin.sym} 1980 710 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1980 680 0 1 {name=l104 lab=vss}
-T {1 fin: clear, clk held low} 1920 722 0 0 0.15 0.15 {}
+T {1 fin: clear, clk low at release} 1920 722 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2240 170 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2220 170 0 0 {name=l105 lab=count2}
 C {lab_pin.sym} 2260 200 0 1 {name=l106 lab=stack3a}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 2780 0 0 0 {name=l141 lab=rstb}
 C {lab_pin.sym} 2820 30 0 1 {name=l142 lab=count3}
 C {lab_pin.sym} 2820 -30 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 2820 0 0 1 {name=l144 lab=vdd}
-T {1 fin: set, clk held low} 2760 42 0 0 0.15 0.15 {}
+T {1 fin: set, clk low at release} 2760 42 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 3080 170 0 0 {name=N37 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 3060 170 0 0 {name=l145 lab=count3}
 C {lab_pin.sym} 3100 200 0 1 {name=l146 lab=out}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 3900 0 0 0 {name=l189 lab=rstb}
 C {lab_pin.sym} 3940 30 0 1 {name=l190 lab=count4}
 C {lab_pin.sym} 3940 -30 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 3940 0 0 1 {name=l192 lab=vdd}
-T {1 fin: set, clk held low} 3880 42 0 0 0.15 0.15 {}
+T {1 fin: set, clk low at release} 3880 42 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 4200 170 0 0 {name=N49 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4180 170 0 0 {name=l193 lab=sel0}
 C {lab_pin.sym} 4220 200 0 1 {name=l194 lab=selstack}
@@ -331,14 +331,111 @@ C {lab_pin.sym} 4500 540 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 4500 510 0 1 {name=l208 lab=vss}
 T {1 fin: static select} 4440 552 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 4760 170 0 0 {name=N53 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 4740 170 0 0 {name=l209 lab=rst}
+C {lab_pin.sym} 4740 170 0 0 {name=l209 lab=counter_rst}
 C {lab_pin.sym} 4780 200 0 1 {name=l210 lab=rstb}
 C {lab_pin.sym} 4780 140 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 4780 170 0 1 {name=l212 lab=vdd}
 T {1 fin: static reset} 4720 212 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 4760 340 0 0 {name=N54 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 4740 340 0 0 {name=l213 lab=rst}
+C {lab_pin.sym} 4740 340 0 0 {name=l213 lab=counter_rst}
 C {lab_pin.sym} 4780 310 0 1 {name=l214 lab=rstb}
 C {lab_pin.sym} 4780 370 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 4780 340 0 1 {name=l216 lab=vss}
 T {1 fin: static reset} 4720 382 0 0 0.15 0.15 {}
+T {RETIMED RELEASE} 5040 80 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 5080 170 0 0 {name=Nclock_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5060 170 0 0 {name=l300 lab=clk}
+C {lab_pin.sym} 5100 200 0 1 {name=l301 lab=clkb}
+C {lab_pin.sym} 5100 140 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 5100 170 0 1 {name=l303 lab=vdd}
+T {1 fin: inverts clk} 5040 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5080 340 0 0 {name=Nclock_down model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5060 340 0 0 {name=l304 lab=clk}
+C {lab_pin.sym} 5100 310 0 1 {name=l305 lab=clkb}
+C {lab_pin.sym} 5100 370 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 5100 340 0 1 {name=l307 lab=vss}
+T {1 fin: inverts clk} 5040 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5080 510 0 0 {name=Nrequest_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5060 510 0 0 {name=l308 lab=rst}
+C {lab_pin.sym} 5100 540 0 1 {name=l309 lab=rst_inverse}
+C {lab_pin.sym} 5100 480 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 5100 510 0 1 {name=l311 lab=vdd}
+T {1 fin: static} 5040 552 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5360 170 0 0 {name=Nrequest_down model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5340 170 0 0 {name=l312 lab=rst}
+C {lab_pin.sym} 5380 140 0 1 {name=l313 lab=rst_inverse}
+C {lab_pin.sym} 5380 200 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 5380 170 0 1 {name=l315 lab=vss}
+T {1 fin: static} 5320 212 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5360 340 0 0 {name=Nrelease_input model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5340 340 0 0 {name=l316 lab=rst}
+C {lab_pin.sym} 5380 370 0 1 {name=l317 lab=release_stack1}
+C {lab_pin.sym} 5380 310 0 1 {name=l318 lab=vdd}
+C {lab_pin.sym} 5380 340 0 1 {name=l319 lab=vdd}
+T {1 fin: input pull-up} 5320 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5360 510 0 0 {name=Nrelease_open model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5340 510 0 0 {name=l320 lab=clkb}
+C {lab_pin.sym} 5380 540 0 1 {name=l321 lab=release_sample}
+C {lab_pin.sym} 5380 480 0 1 {name=l322 lab=release_stack1}
+C {lab_pin.sym} 5380 510 0 1 {name=l323 lab=vdd}
+T {1 fin: open while clk high} 5320 552 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5640 170 0 0 {name=Nrelease_clear model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5620 170 0 0 {name=l324 lab=rst}
+C {lab_pin.sym} 5660 140 0 1 {name=l325 lab=release_sample}
+C {lab_pin.sym} 5660 200 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 5660 170 0 1 {name=l327 lab=vss}
+T {1 fin: rst clears at once} 5600 212 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5640 340 0 0 {name=Nrelease_precharge model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5620 340 0 0 {name=l328 lab=clkb}
+C {lab_pin.sym} 5660 370 0 1 {name=l329 lab=release_precharge}
+C {lab_pin.sym} 5660 310 0 1 {name=l330 lab=vdd}
+C {lab_pin.sym} 5660 340 0 1 {name=l331 lab=vdd}
+T {1 fin: precharge} 5600 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5640 510 0 0 {name=Nrelease_set model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5620 510 0 0 {name=l332 lab=rst_inverse}
+C {lab_pin.sym} 5660 540 0 1 {name=l333 lab=release_precharge}
+C {lab_pin.sym} 5660 480 0 1 {name=l334 lab=vdd}
+C {lab_pin.sym} 5660 510 0 1 {name=l335 lab=vdd}
+T {1 fin: asserts with clk stopped} 5600 552 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5920 170 0 0 {name=Nrelease_evaluate model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5900 170 0 0 {name=l336 lab=release_sample}
+C {lab_pin.sym} 5940 140 0 1 {name=l337 lab=release_precharge}
+C {lab_pin.sym} 5940 200 0 1 {name=l338 lab=release_stack2}
+C {lab_pin.sym} 5940 170 0 1 {name=l339 lab=vss}
+T {2 fins: evaluate} 5880 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5920 340 0 0 {name=Nrelease_foot model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5900 340 0 0 {name=l340 lab=clkb}
+C {lab_pin.sym} 5940 310 0 1 {name=l341 lab=release_stack2}
+C {lab_pin.sym} 5940 370 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 5940 340 0 1 {name=l343 lab=vss}
+T {2 fins: clocked foot} 5880 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5920 510 0 0 {name=Nrelease_pull_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5900 510 0 0 {name=l344 lab=release_precharge}
+C {lab_pin.sym} 5940 540 0 1 {name=l345 lab=release_latch}
+C {lab_pin.sym} 5940 480 0 1 {name=l346 lab=vdd}
+C {lab_pin.sym} 5940 510 0 1 {name=l347 lab=vdd}
+T {1 fin: pull-up} 5880 552 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 6200 170 0 0 {name=Nrelease_clocked model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6180 170 0 0 {name=l348 lab=clkb}
+C {lab_pin.sym} 6220 140 0 1 {name=l349 lab=release_latch}
+C {lab_pin.sym} 6220 200 0 1 {name=l350 lab=release_stack3}
+C {lab_pin.sym} 6220 170 0 1 {name=l351 lab=vss}
+T {1 fin: clocked pull-down} 6160 212 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 6200 340 0 0 {name=Nrelease_pull_down model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6180 340 0 0 {name=l352 lab=release_precharge}
+C {lab_pin.sym} 6220 310 0 1 {name=l353 lab=release_stack3}
+C {lab_pin.sym} 6220 370 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 6220 340 0 1 {name=l355 lab=vss}
+T {1 fin: pull-down} 6160 382 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 6200 510 0 0 {name=Nrelease_out_up model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 6180 510 0 0 {name=l356 lab=release_latch}
+C {lab_pin.sym} 6220 540 0 1 {name=l357 lab=counter_rst}
+C {lab_pin.sym} 6220 480 0 1 {name=l358 lab=vdd}
+C {lab_pin.sym} 6220 510 0 1 {name=l359 lab=vdd}
+T {2 fins: five reset gates} 6160 552 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 6480 170 0 0 {name=Nrelease_out_down model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 6460 170 0 0 {name=l360 lab=release_latch}
+C {lab_pin.sym} 6500 140 0 1 {name=l361 lab=counter_rst}
+C {lab_pin.sym} 6500 200 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 6500 170 0 1 {name=l363 lab=vss}
+T {2 fins: five reset gates} 6440 212 0 0 0.15 0.15 {}
