@@ -178,6 +178,14 @@ proc deck {seed vf_lock} {
     for {set t [expr {$enable_at - 10e-12}]} {$t < $enable_at + 150e-12} {set t [expr {$t + 5e-12}]} {
         lappend marks $t
     }
+
+    # The bias outputs take about a nanosecond to wake, and a wide step across
+    # it stops some seeds.
+    foreach {from to spacing} {0 2e-9 20e-12  2e-9 5e-9 50e-12} {
+        for {set t [expr {$release + $from}]} {$t < $release + $to} {set t [expr {$t + $spacing}]} {
+            lappend marks $t
+        }
+    }
     set strobe {0 0}
     set level 0
     foreach t [lsort -real -unique $marks] {

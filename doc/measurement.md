@@ -39,3 +39,17 @@ The block benches use further procedures from the same file: window means and ti
 `tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and ends with the line `tests: N passed, N failed`. A test listed in tests/misses (name, then a reason of three words or more) is printed as a listed miss and does not fail the run, but a listed miss that passes does.
 
 On a synthetic waveform of one million points (tclsh 8.6.16 on this machine), `edges` took 2.5 s and `sample_levels` 1.7 s, most of it in the input checks. Reading 17 code lines from a long run costs about half a minute, which we accept.
+
+## Static phase error
+
+The `pfdcp` bench uses the procedures in tcl/static_phase.tcl, with known-answer tests in tests/static_phase.test.
+
+| procedure | returns |
+|---|---|
+| `cycle_charges times current boundaries` | charge of a current between consecutive boundaries |
+| `least_squares rows values` | fitted coefficients and the largest residual |
+| `threshold inputs decisions` | the input halfway between the last 0 and the first 1, which must change once |
+| `zero_skew skews charges other` | the skew at which the pump's charge curve cancels `other`, on the broken line through the points |
+| `seed_figures cycles` | static phase error, the comparator's and the other taps' shares, and the comparator's threshold for one seed |
+| `lock_code codes frequencies target` | code at which a band reaches the target frequency |
+| `worst_seed values` | seed and value of largest size |

@@ -1,6 +1,6 @@
 # Feedback divider
 
-The divider takes the CMOS ring clock from the CML-to-CMOS buffer and gives `fb` at 250 MHz in lock. A TSPC divide-by-2 (`cells/div2.sch`, 13 FinFETs) drives a TSPC divide-by-6/7/8 (`cells/div678.sch`, 54 FinFETs), and `spice/divider.spice` connects them with the wire load of their shared net `half`. The ÷6/7/8 is a Johnson counter in the single-phase dynamic style of the E-TSPC divider in the thesis "Phase-locked loop with reduced spur size using a delta-sigma modulator and a spur reduction circuit", section 3.3.6.
+The divider takes the CMOS ring clock from the CML-to-CMOS buffer and gives `fb` at 250 MHz in lock. A TSPC divide-by-2 (`cells/div2.sch`, 13 FinFETs) drives a TSPC divide-by-6/7/8 (`cells/div678.sch`, 70 FinFETs), and `spice/divider.spice` connects them with the wire load of their shared net `half`. The ÷6/7/8 is a Johnson counter in the single-phase dynamic style of the E-TSPC divider in the thesis "Phase-locked loop with reduced spur size using a delta-sigma modulator and a spur reduction circuit", section 3.3.6.
 
 ## Ports
 
@@ -11,7 +11,7 @@ The divider takes the CMOS ring clock from the CML-to-CMOS buffer and gives `fb`
 | divider | sel0, sel1 | in | 00 gives N = 12, 01 gives 14, 10 gives 16, from kit buffers |
 | divider | fb | out | to the PFD, only the rising edge is used |
 | div2 | clk, rst, out | in, in, out | `out` toggles on each rising edge of `clk` |
-| div678 | clk, rst, sel0, sel1, out | in, in, in, in, out | `out` rises once every 6, 7 or 8 rising edges of `clk` |
+| div678 | clk, rst, sel0, sel1, out | in, in, in, in, out | `out` rises once every 6, 7 or 8 rising edges of `clk`, `rst` is retimed inside |
 
 All blocks have `vdd` and `vss` last.
 
@@ -33,9 +33,20 @@ Each TSPC flip-flop inverts, so the latch nodes carry `count1` = NOT Q1, `count2
 
 Code 11 also divides by 8. Every state of one cycle lies in or leads into the other two cycles, so a change of `sel` while running never leaves the counter in an unused state. That follows from the table and was not simulated.
 
-`rst` puts the counter in Q = 1000, which lies on all three cycles. Two nmos clear `count1` and `count2`, and two pmos, gated by a local inverse of `rst`, set `count3` and `count4`. They act on output latch nodes that float while the clock is low, and the clock is low during reset because div2 holds `half` low. A div678 used without div2 must see its clock low while `rst` is high.
+`counter_rst` puts the counter in Q = 1000, which lies on all three cycles. Two nmos clear `count1` and `count2`, and two pmos, gated by a local inverse of `counter_rst`, set `count3` and `count4`. They act on output latch nodes that float while the clock is low.
 
-After release the counter steps 1000, 1100, 1110, so `fb` rises on the second edge of `half`, which is the third rising edge of `clk`. The release has a setup time. In a scratch sweep of the release phase at 4 GHz, `rst` falling (at the pin, 50 %) up to 17 ps before a rising edge of `clk` at slow, or up to 9 ps before at fast, lets that edge pass, and `fb` comes one input cycle later. The division stays exact in either case. The logic releases `rst` retimed from the ring's ÷2 output, which keeps it clear of that window.
+## Reset release
+
+`rst` resets div2 directly and div678 through a retiming flop inside div678, so the counter leaves reset on a known edge of `half`.
+
+- The flop is a positive-edge TSPC flop on `clkb`, the inverse of div678's clock, so it samples `rst` on the falling edge of `half`. Its output inverter drives `counter_rst`.
+- `rst` clears the flop's input node at once, and through `rst_inverse` a pmos pulls its precharge node high. While div2 is held in reset `half` is low and `clkb` high, so the output latch passes that at once and `counter_rst` follows `rst` up without a clock edge.
+- When `rst` falls, div2 raises `half` on the next rising edge of `clk`. The flop releases `counter_rst` about 30 ps after the following falling edge of `half`, in the middle of its low phase and a full `clk` period before the counter's next clock edge.
+- During the first high phase of `half` the counter is still in reset while its flops evaluate. Only `count2` is then driven against its clear device, whose 1-fin nmos holds it low, and the node settles low before the release.
+
+After release the counter steps 1000, 1100, 1110 on the second and third rising edges of `half`, so `fb` rises on the fifth rising edge of `clk` after `rst` falls. The release of div2 has a setup time. In a scratch sweep of the release phase at 4 GHz with the earlier circuit, `rst` falling (at the pin, 50 %) up to 17 ps before a rising edge of `clk` at slow, or up to 9 ps before at fast, let that edge pass, and `fb` came one input cycle later. The latency from the first edge that div2 takes is fixed, and the division is exact in either case.
+
+The flop's output latch floats while `half` is high. With the ring stopped and `rst` low it would leak, so the logic must hold `rst` high whenever the ring is off, as the standby sequence does.
 
 ## Results
 
