@@ -26,19 +26,19 @@ The procedures are in `tcl/static_phase.tcl` with known-answer tests in `tests/s
 
 ## Results
 
-Figures from the schematic (transistors) with mismatch. The typical column comes from the bench run in the scratch environment of this branch before the release window was added, which changes no measured cycle.
+Figures from the schematic (transistors) with mismatch. The typical column comes from the bench run in the scratch environment of this branch before the release window was added, which changes no measured cycle. The slow column comes from `signoff sim signoff/giga_retain.toml pfdcp --corner slow`. In the same run at fast, seed 6 stopped with "timestep too small" 67 ps after a falling `ref` edge, inside the 5 ps window of a latch decision, so the bench gave no figure and seeds 7 and 8 did not run. The fast column holds the bench's own analysis of seeds 1 to 5 from that run's tables.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| static_phase_error_ps, seeds 1, 2, 3, 5, 6, 7 | 2.89, -6.17, 8.64, 3.75, -6.65, -4.75 | | |
-| seeds 4 and 8 | beyond +21 and -21 ps | | |
-| comparator_share_ps, worst of the six | -3.06 | | |
-| comparator_offset_mv, range of the six | -7.58 to +7.67 | | |
-| pump_error_ps (pump alone), range of the six | -9.54 to +8.41 | | |
-| leakage_share_ps, worst of the six | 0.22 | | |
-| cpu_s, eight seeds | 828 | | |
+| static_phase_error_ps, seeds 1, 2, 3, 5, 6, 7 | 2.89, -6.17, 8.64, 3.75, -6.65, -4.75 | 1.43, -5.34, 11.40, 4.93, -7.61, -8.03 | 1.03, -6.36, 6.82, 3.40, not run, not run |
+| seeds 4 and 8 | beyond +21 and -21 ps | charge not rising between +14 and +17 ps, and beyond the measured skews | 4 beyond the measured skews, 8 not run |
+| comparator_share_ps, worst of the six | -3.06 | -4.86 | -2.45 (seeds 1, 2, 3, 5) |
+| comparator_offset_mv, range of the six | -7.58 to +7.67 | -9.86 to +7.71 | -5.81 to +0.26 (seeds 1, 2, 3, 5) |
+| pump_error_ps (pump alone), range of the six | -9.54 to +8.41 | -11.41 to +11.31 | -4.16 to +6.57 (seeds 1, 2, 3, 5) |
+| leakage_share_ps, worst of the six | 0.22 | 0.24 | 0.25 (seeds 1, 2, 3, 5) |
+| cpu_s, eight seeds | 828 | 770 | 406 for seeds 1 to 5 and 39 for seed 6 until it stopped |
 
-The row misses at typical on seeds 4 and 8. The pump alone puts -0.47 fC into `vf` at zero skew on seed 4, so `fb` would have to lag by about 19 ps. A rerun of seed 4 with the mismatch of the `cp` cell set to zero (each draw kept but multiplied by 0, so every other device keeps its own value) gave a pump-alone error of 1.4 ps, and the same with the PFD's mismatch set to zero gave 18.4 ps. The error therefore lies in the pump cell itself and not in the PFD. A pump buffer with four times the fins in its input pairs and loads cut the seed's `dump` offset from -16.4 to -9.9 mV but left the error at 18.5 ps, so the buffer's offset is not the cause either. That change was not kept. The charge is far more than the 7.4 % current sigma of the earlier scratch Monte Carlo times the 41 ps reset pulse would give, and the cause inside the pump is not found yet.
+The row misses at typical and slow on seeds 4 and 8, and at fast on seed 4. The comparator's share stays within 5 ps on every seed measured, and the leakage share within 0.3 ps. The pump alone puts -0.47 fC into `vf` at zero skew on seed 4, so `fb` would have to lag by about 19 ps. A rerun of seed 4 with the mismatch of the `cp` cell set to zero (each draw kept but multiplied by 0, so every other device keeps its own value) gave a pump-alone error of 1.4 ps, and the same with the PFD's mismatch set to zero gave 18.4 ps. The error therefore lies in the pump cell itself and not in the PFD. A pump buffer with four times the fins in its input pairs and loads cut the seed's `dump` offset from -16.4 to -9.9 mV but left the error at 18.5 ps, so the buffer's offset is not the cause either. That change was not kept. The charge is far more than the 7.4 % current sigma of the earlier scratch Monte Carlo times the 41 ps reset pulse would give, and the cause inside the pump is not found yet.
 
 ## CPU
 
