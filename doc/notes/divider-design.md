@@ -52,24 +52,24 @@ The flop's output latch floats while `half` is high. With the ring stopped and `
 
 The `divider` bench drives `clk` from an ideal pulse with 15 ps edges through one kit buffer and `rst`, `sel0` and `sel1` through kit buffers. `fb` carries a copy of the PFD's `fb` input gates (1 fin of rvt pmos at 40 nm and 2 fins of lvt nmos) and its wire load. The ratio is the count of input rising edges between consecutive `fb` rising edges. The figures come from the schematic (transistors) without mismatch, run with `signoff sim signoff/giga_retain.toml divider --corner NAME`.
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| ratio_n12 at 3.0 GHz | 12 | 12 | 12 |
-| ratio_n14 at 3.5 GHz | 14 | 14 | 14 |
-| ratio_n16 at 4.0 GHz | 16 | 16 | 16 |
-| ratio at 2.4 GHz (div678 at 1.2 GHz), N = 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 |
-| ratio at 7.0 GHz (div678 at 3.5 GHz), N = 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 |
-| first_fb_cycles, every N | 3 | 3 | 3 |
-| reset_fb_mv, every N | 0 | 0.03 | 0 |
-| fb_rise_ps, 10 to 90 %, worst | 7.81 | 11.14 | 6.00 |
-| fb_fall_ps, 90 to 10 %, worst | 6.15 | 8.80 | 4.78 |
-| power_uw_n16, both stages at 4.0 GHz | 6.95 | 6.19 | 8.14 |
-| div2_max_ghz | 24 | 18 | 32 or more |
-| cpu_s (68,621 to 76,090 points) | 180.8 | 174.5 | 154.6 |
+The table holds the built circuit at typical, from `signoff sim signoff/giga_retain.toml divider --corner typical` on this branch. Each nominal run releases the reset, counts two `fb` periods, asserts the reset again and releases it once more. The bench was not rerun at slow and fast with the retimed release.
+
+| Figure | Typical |
+|---|---|
+| ratio_n12, ratio_n14, ratio_n16 at 3.0, 3.5 and 4.0 GHz, both releases | 12, 14, 16 |
+| ratio at 2.4 and 7.0 GHz, N = 12, 14, 16 | 12, 14, 16 |
+| first_fb_cycles, every N, after both releases | 5 |
+| reset_fb_mv, every N, before the first release and while held | 0 |
+| fb_rise_ps and fb_fall_ps, worst | 7.84 and 8.05 |
+| power_uw_n16, both stages at 4.0 GHz | 8.84 |
+| div2_max_ghz | 22 |
+| cpu_s (95,507 points) | 308.5 |
+
+Before the retimed release the same bench gave 3 cycles to the first `fb` edge at every corner, 6.95 µW at N = 16 and a div2 top of 24 GHz at typical, 18 GHz at slow and 32 GHz or more at fast.
 
 `div2_max_ghz` is the last point of 2.5, 5.5, 8, 10, 12, 14, 16, 18, 20, 22, 24, 28 and 32 GHz up to which div2 divides by exactly 2 with `half` swinging within 10 % of each rail. At slow it still divides at 20 GHz, but `half` then stops at 0.14 V, because its 2-fin inverter cannot discharge the div678 clock load in 50 ps. At fast the search ends at 32 GHz with no failure. The ring's top frequency is 8 GHz at fast and 5.5 GHz at slow.
 
 ## Checks outside sign-off
 
-- The same bench script ran under hand-written headers at two crossings. Slow and cold (ss, -20 °C, 0.665 V) and fast and hot at low supply (ff, 110 °C, 0.665 V) both gave every ratio exact, 3 cycles to the first `fb` edge, `fb` edges under 9 ps, and a div2 top of 20 and 24 GHz.
+- Before the retimed release the same bench script ran under hand-written headers at two crossings. Slow and cold (ss, -20 °C, 0.665 V) and fast and hot at low supply (ff, 110 °C, 0.665 V) both gave every ratio exact, 3 cycles to the first `fb` edge, `fb` edges under 9 ps, and a div2 top of 20 and 24 GHz. They were not rerun.
 - Mismatch was not run.
