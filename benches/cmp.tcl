@@ -7,7 +7,7 @@ set vdd [spice::vdd]
 set period 4e-9
 set settle 0.5e-9
 set edge 50e-12
-set common_modes {0.18 0.30 0.42}
+set common_modes {0.15 0.30 0.55}
 set pattern_mv {-10 0.25 -0.25 1 -1 10 -10 0.25 -0.25}
 set hold_mv {0.25 -0.25 0.25 -0.25}
 set powerdown_cycles 3
@@ -161,7 +161,7 @@ foreach decision $decisions {
         continue
     }
 
-    if {abs($mv) == 1} {
+    if {abs($mv) == 0.25} {
         set difference [expr {[value_at $latch_plus $fall] - [value_at $latch_minus $fall]}]
         set gain [expr {$difference / ($mv * 1e-3)}]
         if {$least_gain eq "" || $gain < $least_gain} {
