@@ -8,7 +8,8 @@ set period 4e-9
 set settle 0.5e-9
 set edge 50e-12
 set common_modes {0.15 0.30 0.55}
-set pattern_mv {-10 0.25 -0.25 1 -1 10 -10 0.25 -0.25}
+set warmup_mv {-10 10 -10}
+set pattern_mv {0.25 -0.25 1 -1 10 -10 0.25 -0.25}
 set hold_mv {0.25 -0.25 0.25 -0.25}
 set powerdown_cycles 3
 
@@ -16,16 +17,20 @@ set powerdown_cycles 3
 # Decision k is taken at the falling clk edge at k periods. Its inputs are
 # applied half a nanosecond after the previous decision, during auto-zero, so the
 # 1 kOhm and 0.37 pF source has settled before the comparator samples it. The
-# first decision at each common mode follows a 120 mV step and is not counted.
+# first three decisions at each common mode are not counted: a step of both
+# inputs by 0.25 V kicks the cell's bias line vb, which takes about three
+# cycles to return at the slow corner.
 set decisions {}
 set k 1
 lappend decisions [list $k [lindex $common_modes 0] -10 powerup]
 foreach cm $common_modes {
-    set first 1
+    foreach mv $warmup_mv {
+        incr k
+        lappend decisions [list $k $cm $mv warmup]
+    }
     foreach mv $pattern_mv {
         incr k
-        lappend decisions [list $k $cm $mv [expr {$first ? "warmup" : "zeroed"}]]
-        set first 0
+        lappend decisions [list $k $cm $mv zeroed]
     }
 }
 

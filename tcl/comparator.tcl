@@ -411,7 +411,8 @@ proc comparator::noise_cell {netlist} {
 # low, the chain amplifying as in the amplify phase and the latch at its
 # balance point, noise at the latch input. The amplify
 # phase itself (clk high) found no operating point, even from node voltages
-# taken at the end of a transient into it. ib comes from an ideal 10 uA as in
+# taken at the end of a transient into it, and the decide deck needs 500
+# iterations of its operating point at some common modes. ib comes from an ideal 10 uA as in
 # the search decks, so the bias block's own noise is left out.
 proc comparator::noise_decks {dir common} {
     variable stores
@@ -424,7 +425,7 @@ proc comparator::noise_decks {dir common} {
     spice::write_file $cell [noise_cell [spice::read_file [spice::env_value SIGNOFF_NETLIST]]]\n
     set decks {}
     foreach {phase az} [list store $vdd decide 0] {
-        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$shunt"]
+        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$shunt itl1=500"]
         lappend lines "Vsupply vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" "Ibias vdd ib 10u"
         lappend lines "Vclk_drive clk_drive 0 0" "Vaz_drive az_drive 0 $az" "Vzero zero 0 0"
         lappend lines "Xclk 0 vlogic clk_drive clk BUFx2_ASAP7_75t_R" "Xaz 0 vlogic az_drive az_en BUFx2_ASAP7_75t_R"
@@ -542,7 +543,7 @@ proc comparator::searches {dir jobs lsb narrow wide {extra {}}} {
                 dict lappend outcome runs $value
                 dict set finished $job $deck
             } elseif {[string match -nocase "*timestep too small*" $value]} {
-                puts "[lrange $job 0 1]: $value; running it again with 10 ps steps"
+                puts "[lrange $job 0 1]: stopped on its step, run again at 10 ps ([dict get $deck deck])"
                 lappend fine $job
             } else {
                 fail $value

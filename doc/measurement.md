@@ -39,3 +39,21 @@ The block benches use further procedures from the same file: window means and ti
 `tclsh tests/all.tcl` runs every tests/*.test in its own tclsh and ends with the line `tests: N passed, N failed`. A test listed in tests/misses (name, then a reason of three words or more) is printed as a listed miss and does not fail the run, but a listed miss that passes does.
 
 On a synthetic waveform of one million points (tclsh 8.6.16 on this machine), `edges` took 2.5 s and `sample_levels` 1.7 s, most of it in the input checks. Reading 17 code lines from a long run costs about half a minute, which we accept.
+
+## Comparator offset, charge and noise
+
+tcl/comparator.tcl writes the decks of the `comparator` testbench and measures their results. The model bench can call the same procedures.
+
+| procedure | returns |
+|---|---|
+| `lsb vdac_low vdac_high` | one DAC step, the span over 1023 codes |
+| `steps first last ratio` | search steps, each `ratio` times the one before |
+| `schedule steps` | decision times and steps, the first decision only settling |
+| `offset_bracket inputs decisions` | the highest input decided 0, the lowest decided 1, their middle and width |
+| `decisions table schedule vdd` | each decision's input difference, decision, clk-to-q delay and charge into `inp` |
+| `search_result decisions` | the bracket and the mean charge of the last three cycles |
+| `cds_power freqs density dt` | power of a noise density with the weight 2 sin²(π f dt) |
+| `noise_parts dir` | input-referred noise powers of the chain and of each storage pair, the gain to the latch input and the switched input capacitance |
+| `searches dir jobs lsb steps wide ?extra?` | runs and evaluates a batch of seeded searches |
+
+An offset bracket fails when every decision agrees or when an input decided 0 lies above one decided 1, so a search never returns a bound in place of an offset. The charge window of a decision runs from 0.2 ns after the previous falling edge to 0.2 ns after its own, one full period. The weight of `cds_power` is 1 on average, so white noise counts once per sample, and it removes noise that changes slowly between the stored sample and the decision 2 ns later. Their known-answer tests are in tests/comparator.test.

@@ -8,3 +8,5 @@ Two timing faults of the phase generator gave wrong decisions at ±0.25 mV and �
 Fix:
 - The NAND that makes `request_b` has a weak pull-down (two 60 nm devices in series) and 3 fF on its output, so Φ2 now falls 141 ps and Φ1 rises 171 ps after the falling edge at typical, long after the latch has resolved at 33 ps.
 - The clear switches take `request_b`, whose rising edge is fast, and the NOR that ends Φ1 has a 40 nm pull-down. The latch-side plates are released before the input switch moves, and the stored error at the latch input fell below 0.05 mV.
+
+The rebuilt cell keeps the weak pull-down of `request_b` and releases the latch inputs before the stage inputs and both before the input switches move. Φ1 and Φ2 now come from a cross-coupled NAND pair (see Input switches pumped charge from vdac into vf).

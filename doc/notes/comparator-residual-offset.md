@@ -13,4 +13,6 @@ We ran four seeds in a scratch deck at typical and 0.30 V, with `delvtrand = aga
 
 A rough estimate from the device sizes gives the same picture. The 4-fin latch input pair and the 2-fin cross-coupled pairs leave some 15 mV of offset at the latch input, which is about 5 mV at the comparator input, or 20 LSB.
 
-The loop still locks with such an offset, since `vf` then settles that far from `vdac`. It matters at standby exit, where the hold switch has tied `vdac` to `vf` and the loop must walk the offset back. One LSB would need a gain near 70 ahead of the latch, for example a second auto-zeroed stage, or a trimmed latch. The `comparator` bench with its eight seeds is not written yet, and this row stays open.
+The loop still locks with such an offset, since `vf` then settles that far from `vdac`. It matters at standby exit, where the hold switch has tied `vdac` to `vf` and the loop must walk the offset back. One LSB would need a gain near 70 ahead of the latch, for example a second auto-zeroed stage, or a trimmed latch.
+
+Fix: the cell was rebuilt as a capacitive input and four auto-zeroed stages, with a gain of about 790 to the latch at typical, 420 at slow and 800 at fast (see Auto-zeroed comparator). The latch inputs went to 8 fins and its cross-coupled pairs to 4. The `comparator` testbench now searches each seed to 0.02 LSB at three common modes. The worst offset over eight seeds is 0.36 LSB at typical, 0.77 LSB at fast and 2.0 LSB at slow. At slow the chain's gain falls with temperature, and seed 3 reaches 1.5 LSB at the lock code and 2.0 LSB at code 1023, so the specification's stretch row is met at typical and fast but not at slow.
