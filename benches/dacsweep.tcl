@@ -1,10 +1,11 @@
 source [file join [file dirname [info script]] .. tcl spice.tcl]
 source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl dac.tcl]
 
 set dir [spice::run_dir]
 set vdd [spice::vdd]
 
-set controls {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4}
+set controls $dac::code_lines
 set codes {0 1 2 3 15 16 510 511 512 513 767 768 1021 1022 1023}
 for {set k 1} {$k < 32} {incr k} {
     lappend codes [expr {32 * $k - 1}] [expr {32 * $k}]
@@ -14,25 +15,6 @@ set step_from 511
 set step_to 512
 set step_time 6e-9
 set edge 20e-12
-
-# CODE TO CONTROL LEVELS
-# Levels (0 or 1) of the inputs in the order of $controls, as the logic decodes them.
-proc levels {code} {
-    set unary [expr {$code >> 5}]
-    set rows [expr {$unary / 8}]
-    set columns [expr {$unary % 8}]
-    set result {}
-    for {set r 0} {$r < 4} {incr r} {
-        lappend result [expr {$rows >= $r}]
-    }
-    for {set c 0} {$c < 8} {incr c} {
-        lappend result [expr {$columns > $c}]
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        lappend result [expr {($code >> $k) & 1}]
-    }
-    return $result
-}
 
 # DEVICE UNDER TEST
 # Every input comes through a kit buffer, as from the logic. The vdac node
@@ -70,7 +52,7 @@ set previous {}
 set index 0
 foreach code $codes {
     set start [expr {$index * $dwell}]
-    foreach name $controls level [levels $code] old $previous {
+    foreach name $controls level [dac::levels $code] old $previous {
         set value [expr {$level * $vdd}]
         if {$index == 0} {
             dict lappend sources $name 0 $value
@@ -78,7 +60,7 @@ foreach code $codes {
             dict lappend sources $name $start [expr {$old * $vdd}] [expr {$start + $edge}] $value
         }
     }
-    set previous [levels $code]
+    set previous [dac::levels $code]
     incr index
 }
 set stop [expr {$index * $dwell}]
@@ -128,7 +110,7 @@ foreach code $codes {
 # is read across a 1 kohm resistor because the current of a series source
 # rings under trap.
 set sources {}
-foreach name $controls zero [levels 0] before [levels $step_from] after [levels $step_to] {
+foreach name $controls zero [dac::levels 0] before [dac::levels $step_from] after [dac::levels $step_to] {
     set points [list 0 [expr {$zero * $vdd}] 100e-12 [expr {$zero * $vdd}] [expr {100e-12 + $edge}] [expr {$before * $vdd}]]
     lappend points $step_time [expr {$before * $vdd}] [expr {$step_time + $edge}] [expr {$after * $vdd}]
     dict set sources $name "V$name ${name}_drive 0 pwl($points)"

@@ -1,0 +1,256 @@
+source [file join [file dirname [info script]] .. tcl spice.tcl]
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl dac.tcl]
+
+set dir [spice::run_dir]
+set vdd [spice::vdd]
+
+set seeds {1 2 3 4 5 6 7 8}
+set band 3
+set hold_code 512
+set dwell 2e-9
+set step_limit 500p
+set edge 20e-12
+set entry_time 20e-9
+set standby_time 5e-6
+set exit_watch 60e-9
+set sleepers {cp buf cmp1 cmp2 vco cml}
+set loaded {cp buf cmp1 cmp2 cml}
+set currents [concat {Vib_dac Vidac} [lmap name $sleepers {string cat Vib_ $name}]]
+
+set band_levels [lmap bit {0 1 2} {expr {($band >> $bit) & 1}}]
+
+# DEVICE UNDER TEST
+# The bias block feeds the DAC and sources its other six outputs into the
+# receiving diodes: the oscillator's replica bias, which also takes idac as in
+# the core, and a 10-fin diode for each of the rest. Every control comes through
+# a kit buffer on its own supply, so Vsupply carries the circuit alone. Zero-volt
+# sources read the branch currents.
+proc circuit {preamble drives vf_lines} {
+    global loaded
+    set lines [list $preamble ".include spice/dac.spice"]
+    lappend lines "Vsupply vdd 0 {vdd}" "Vlogic logic_vdd 0 {vdd}" "Ireference 0 iref 10u"
+    dict for {name source} $drives {
+        lappend lines $source "Xdrive_$name 0 logic_vdd ${name}_drive $name BUFx2_ASAP7_75t_R"
+    }
+    lappend lines "Xbias iref sleep pd ib_cp ib_buf ib_cmp1 ib_cmp2 ib_dac ib_vco ib_cml vdd 0 bias"
+    lappend lines "Vib_dac ib_dac ib 0"
+    lappend lines "Xdac [join $dac::code_lines] hold ib vf vdac idac vdd 0 dac"
+    lappend lines {*}$vf_lines
+    lappend lines "Vidac idac ring_idac 0" "Vib_vco ib_vco ring_ib 0"
+    lappend lines "Xreplica ring_idac band0 band1 band2 sleep ring_ib tail_bias load_bias vdd 0 replica_bias"
+    foreach name $loaded {
+        lappend lines "Vib_$name ib_$name load_$name 0" "Nload_$name load_$name load_$name 0 0 nmos_lvt l=80n nfin=10"
+    }
+    foreach net [concat {ib vdac vf idac ring_idac ring_ib tail_bias load_bias} [lmap name $loaded {string cat load_ $name}]] {
+        lappend lines "Cw_$net $net 0 {wire_cap}"
+    }
+    return $lines
+}
+
+proc static_drive {name level} {
+    global vdd
+    return "V$name ${name}_drive 0 [expr {$level * $vdd}]"
+}
+
+proc static_drives {names levels} {
+    set drives [dict create]
+    foreach name $names level $levels {
+        dict set drives $name [static_drive $name $level]
+    }
+    return $drives
+}
+
+proc wrdata_line {file vectors} {
+    global currents
+    return "wrdata $file $vectors [join [lmap name $currents {string cat i( $name )}]]"
+}
+
+# CODE STAIRCASE
+# The carry codes with hold open and vf on a source as in dacsweep, each state
+# read at the end of its dwell. Operating points away from code 0 fail at the
+# fast corner, and a DC sweep through the buffers' thresholds falls back to gmin
+# stepping on most points, so this transient is the only way in. Gear
+# integration keeps trap ringing off the branch currents, and trtol=1 holds the
+# reading within 0.05 LSB of a 4 ns dwell at typical.
+proc staircase_deck {title preamble codes table extra} {
+    global dwell edge vdd step_limit band_levels
+    set states [lmap code $codes {dac::levels $code}]
+    set drives [static_drives {hold sleep pd band0 band1 band2} [concat 0 0 0 $band_levels]]
+    foreach name $dac::code_lines points [dac::staircase $states $dwell $edge $vdd] {
+        dict set drives $name "V$name ${name}_drive 0 pwl($points)"
+    }
+    set lines [list $title]
+    lappend lines {*}[circuit $preamble $drives {"Vvf vf 0 0.3"}]
+    lappend lines ".option klu method=gear trtol=1" ".nodeset v(ib)=0.3"
+    lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit" {*}[split [spice::statistics_lines] \n]
+    lappend lines [wrdata_line $table v(vdac)] {*}$extra ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The nominal deck only finds the LSB and the standby run's starting state:
+# codes 0, 1023 and 512.
+set decks {}
+set deck [file join $dir nominal.sp]
+spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preamble] [list 0 1023 $hold_code] \
+    nominal.txt {"wrnodev nominal_nodes.txt"}]
+lappend decks $deck
+foreach seed $seeds {
+    set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
+    set deck [file join $dir seed$seed.sp]
+    spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] seed$seed.txt {}]
+    lappend decks $deck
+}
+if {[catch {spice::run_all $decks} results]} {
+    puts stderr "dac: $results"
+    exit 1
+}
+set cpu 0.0
+foreach result $results {
+    set cpu [expr {$cpu + [dict get $result cpu]}]
+    if {[dict get $result points] == 0} {
+        puts stderr "dac: a staircase ran no transient points"
+        exit 1
+    }
+}
+
+# STANDBY RUN
+# Code 512 with hold closed and the filter on vf, from an operating point that
+# starts at the nominal staircase's last state. Sleep is asserted at entry_time
+# and released standby_time later.
+set exit_time [expr {$entry_time + $standby_time}]
+set stop [expr {$exit_time + $exit_watch}]
+set drives [static_drives [concat $dac::code_lines {hold pd band0 band1 band2}] \
+    [concat [dac::levels $hold_code] 1 0 $band_levels]]
+
+# The sleep source carries a corner every 50 ps for 5 ns after the wake edge.
+# They hold the time step down while the sleeping branches restart, because
+# longer steps there end in "timestep too small".
+set points [list 0 0 $entry_time 0 [expr {$entry_time + $edge}] $vdd $exit_time $vdd [expr {$exit_time + $edge}] 0]
+for {set k 1} {$k <= 100} {incr k} {
+    lappend points [expr {$exit_time + $edge + $k * 50e-12}] 0
+}
+dict set drives sleep "Vsleep sleep_drive 0 pwl($points)"
+
+if {[catch {dac::nodeset_lines [spice::read_file [file join $dir nominal_nodes.txt]]} nodesets]} {
+    puts stderr "dac: the nominal staircase's node voltages: $nodesets"
+    exit 1
+}
+set lines [list "dac standby"]
+lappend lines {*}[circuit [spice::preamble] $drives {"Xfilter vf 0 loop_filter"}]
+lappend lines ".option klu method=gear" $nodesets
+lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
+lappend lines "tran 1p $stop 0 50n" {*}[split [spice::statistics_lines] \n]
+lappend lines "let supply = -i(Vsupply)" [wrdata_line standby.txt "v(vf) v(sleep) supply"] ".endc" ".end"
+set deck [file join $dir standby.sp]
+spice::write_file $deck [join $lines \n]\n
+if {[catch {spice::run $deck} result]} {
+    puts stderr "dac: $result"
+    exit 1
+}
+set cpu [expr {$cpu + [dict get $result cpu]}]
+if {[dict get $result points] == 0} {
+    puts stderr "dac: the standby run gave no transient points"
+    exit 1
+}
+
+# STAIRCASE FIGURES
+proc read_ends {file count} {
+    global dir dwell
+    set table [spice::read_table [file join $dir $file]]
+    set times [spice::column $table time]
+    set ends [dict create]
+    foreach name {v(vdac) i(Vidac)} {
+        dict set ends $name [dac::dwell_ends $times [spice::column $table $name] $count $dwell]
+    }
+    return $ends
+}
+
+if {[catch {
+    set ends [dict get [read_ends nominal.txt 3] v(vdac)]
+    set lsb [expr {([lindex $ends 1] - [lindex $ends 0]) / 1023.0}]
+    dac::check_numbers [list $lsb] "nominal LSB"
+    if {$lsb <= 0} {error "vdac does not rise from code 0 to code 1023"}
+} message]} {
+    puts stderr "dac: nominal: $message"
+    exit 1
+}
+
+set vdac_worst {}
+set idac_worst {}
+puts "seed  vdac LSB (mV)  vdac DNL (LSB)  idac LSB (nA)  idac DNL (LSB)  vdac 0 / 1023 (mV)"
+foreach seed $seeds {
+    if {[catch {
+        set ends [read_ends seed$seed.txt [llength [dac::carry_codes]]]
+        set vdac [dac::carry_values [dict get $ends v(vdac)]]
+        lassign [measure::lsb_and_dnl $vdac 1023 32] lsb_v dnl_v
+        lassign [measure::lsb_and_dnl [dac::carry_values [dict get $ends i(Vidac)]] 1023 32] lsb_i dnl_i
+    } message]} {
+        puts stderr "dac: seed $seed: $message"
+        exit 1
+    }
+    lappend vdac_worst $dnl_v
+    lappend idac_worst $dnl_i
+    puts [format "%4d  %13.5f  %+14.4f  %13.3f  %+14.4f  %7.2f / %7.2f" $seed [expr {1e3 * $lsb_v}] $dnl_v \
+        [expr {1e9 * $lsb_i}] $dnl_i [expr {1e3 * [dict get $vdac 0]}] [expr {1e3 * [dict get $vdac 1023]}]]
+}
+
+# STANDBY FIGURES
+# Entry ends when every sleeping output is within 1 % of its awake current of
+# its standby value and ib_dac within 0.1 %, exit when every output is back
+# within 1 % of its final value. Both run from the sleep pin's 50 % crossing.
+if {[catch {
+    set table [spice::read_table [file join $dir standby.txt]]
+    set times [spice::column $table time]
+    set sleep_pin [spice::column $table v(sleep)]
+    set entry [measure::first_crossing $times $sleep_pin [expr {$vdd / 2}] rise 0 $exit_time]
+    set exit [measure::first_crossing $times $sleep_pin [expr {$vdd / 2}] fall $exit_time $stop]
+    if {$entry eq "" || $exit eq ""} {
+        error "the sleep pin does not cross mid-supply at entry and exit"
+    }
+
+    set trace [spice::column $table i(Vib_dac)]
+    set ib_awake [measure::value_at $times $trace $entry_time]
+    set ib_asleep [measure::value_at $times $trace $exit_time]
+    set ib_shift [dac::change_pct $ib_awake $ib_asleep]
+    set ib_peak [dac::change_pct $ib_awake [expr {$ib_awake + [dac::worst_deviation $times $trace $entry_time $exit_time]}]]
+    set entry_settle [dac::settling_after $times $trace $entry $exit_time [expr {1e-3 * abs($ib_awake)}]]
+
+    set exit_settle 0.0
+    set off 0.0
+    foreach name $sleepers {
+        set trace [spice::column $table i(Vib_$name)]
+        set awake [measure::value_at $times $trace $entry_time]
+        set tolerance [expr {0.01 * abs($awake)}]
+        set off [expr {max($off, abs([measure::value_at $times $trace $exit_time]))}]
+        set entry_settle [expr {max($entry_settle, [dac::settling_after $times $trace $entry $exit_time $tolerance])}]
+        set exit_settle [expr {max($exit_settle, [dac::settling_after $times $trace $exit $stop $tolerance])}]
+    }
+
+    set trace [spice::column $table v(vf)]
+    set droop [expr {[dac::worst_deviation $times $trace $entry $exit_time] / $lsb}]
+    set held [expr {([measure::value_at $times $trace $exit_time] - [measure::value_at $times $trace $entry]) / $lsb}]
+    set supply [spice::column $table supply]
+    set standby_current [measure::average_between $times $supply [expr {$exit_time - 1e-6}] $exit_time]
+    set awake_current [measure::value_at $times $supply $entry_time]
+} message]} {
+    puts stderr "dac: standby run: $message"
+    exit 1
+}
+
+# FIGURES
+spice::figure dnl_lsb [format %.4f [expr {abs([measure::worst_abs [concat $vdac_worst $idac_worst]])}]]
+spice::figure vdac_dnl_lsb [format %+.4f [measure::worst_abs $vdac_worst]]
+spice::figure idac_dnl_lsb [format %+.4f [measure::worst_abs $idac_worst]]
+spice::figure lsb_mv [format %.5f [expr {1e3 * $lsb}]]
+spice::figure sleep_ib_dac_pct [format %+.5f $ib_shift]
+spice::figure sleep_ib_dac_peak_pct [format %+.3f $ib_peak]
+spice::figure sleep_off_na [format %.4f [expr {1e9 * $off}]]
+spice::figure sleep_entry_ns [format %.3f [expr {1e9 * $entry_settle}]]
+spice::figure sleep_exit_ns [format %.3f [expr {1e9 * $exit_settle}]]
+spice::figure standby_vf_lsb [format %+.4f $droop]
+spice::figure standby_vf_end_lsb [format %+.4f $held]
+spice::figure standby_ua [format %.3f [expr {1e6 * $standby_current}]]
+spice::figure awake_ua [format %.3f [expr {1e6 * $awake_current}]]
+spice::figure cpu_s [format %.1f $cpu]
