@@ -73,7 +73,7 @@ proc wrdata_line {file vectors} {
 # stepping on most points, so this transient is the only way in. Gear
 # integration keeps trap ringing off the branch currents, and trtol=1 holds the
 # reading within 0.05 LSB of a 4 ns dwell at typical.
-proc staircase_deck {title preamble codes table extra} {
+proc staircase_deck {title preamble codes start table before after} {
     global dwell edge vdd step_limit band_levels
     set states [lmap code $codes {dac::levels $code}]
     set drives [static_drives {hold sleep pd band0 band1 band2} [concat 0 0 0 $band_levels]]
@@ -82,38 +82,58 @@ proc staircase_deck {title preamble codes table extra} {
     }
     set lines [list $title]
     lappend lines {*}[circuit $preamble $drives {"Vvf vf 0 0.3"}]
-    lappend lines ".option klu method=gear trtol=1" ".nodeset v(ib)=0.3"
+    lappend lines ".option klu method=gear trtol=1" $start
     lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}$before
     lappend lines "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit" {*}[split [spice::statistics_lines] \n]
-    lappend lines [wrdata_line $table v(vdac)] {*}$extra ".endc" ".end"
+    lappend lines [wrdata_line $table v(vdac)] {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# The nominal deck only finds the LSB and the standby run's starting state:
-# codes 0, 1023 and 512.
-set decks {}
+proc run_decks {decks} {
+    global cpu
+    if {[catch {spice::run_all $decks} results]} {
+        puts stderr "dac: $results"
+        exit 1
+    }
+    foreach result $results {
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        if {[dict get $result points] == 0} {
+            puts stderr "dac: a run gave no transient points"
+            exit 1
+        }
+    }
+}
+
+proc nodesets {file} {
+    global dir
+    if {[catch {dac::nodeset_lines [spice::read_file [file join $dir $file]]} lines]} {
+        puts stderr "dac: node voltages in $file: $lines"
+        exit 1
+    }
+    return $lines
+}
+
+# The nominal deck finds the LSB from codes 0 and 1023, ends at code 512 for
+# the standby run, and first writes its operating point at code 0. Every seed
+# starts from that point, because some seeds find no operating point of their
+# own at the fast corner.
+set cpu 0.0
 set deck [file join $dir nominal.sp]
 spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preamble] [list 0 1023 $hold_code] \
-    nominal.txt {"wrnodev nominal_nodes.txt"}]
-lappend decks $deck
+    ".nodeset v(ib)=0.3" nominal.txt {op "wrnodev start_nodes.txt"} {"wrnodev end_nodes.txt"}]
+run_decks [list $deck]
+spice::write_file [file join $dir start_nodes.spice] [nodesets start_nodes.txt]\n
+
+set decks {}
 foreach seed $seeds {
     set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
     set deck [file join $dir seed$seed.sp]
-    spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] seed$seed.txt {}]
+    spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] \
+        ".include [file join $dir start_nodes.spice]" seed$seed.txt {} {}]
     lappend decks $deck
 }
-if {[catch {spice::run_all $decks} results]} {
-    puts stderr "dac: $results"
-    exit 1
-}
-set cpu 0.0
-foreach result $results {
-    set cpu [expr {$cpu + [dict get $result cpu]}]
-    if {[dict get $result points] == 0} {
-        puts stderr "dac: a staircase ran no transient points"
-        exit 1
-    }
-}
+run_decks $decks
 
 # STANDBY RUN
 # Code 512 with hold closed and the filter on vf, from an operating point that
@@ -133,27 +153,15 @@ for {set k 1} {$k <= 100} {incr k} {
 }
 dict set drives sleep "Vsleep sleep_drive 0 pwl($points)"
 
-if {[catch {dac::nodeset_lines [spice::read_file [file join $dir nominal_nodes.txt]]} nodesets]} {
-    puts stderr "dac: the nominal staircase's node voltages: $nodesets"
-    exit 1
-}
 set lines [list "dac standby"]
 lappend lines {*}[circuit [spice::preamble] $drives {"Xfilter vf 0 loop_filter"}]
-lappend lines ".option klu method=gear" $nodesets
+lappend lines ".option klu method=gear" [nodesets end_nodes.txt]
 lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
 lappend lines "tran 1p $stop 0 50n" {*}[split [spice::statistics_lines] \n]
 lappend lines "let supply = -i(Vsupply)" [wrdata_line standby.txt "v(vf) v(sleep) supply"] ".endc" ".end"
 set deck [file join $dir standby.sp]
 spice::write_file $deck [join $lines \n]\n
-if {[catch {spice::run $deck} result]} {
-    puts stderr "dac: $result"
-    exit 1
-}
-set cpu [expr {$cpu + [dict get $result cpu]}]
-if {[dict get $result points] == 0} {
-    puts stderr "dac: the standby run gave no transient points"
-    exit 1
-}
+run_decks [list $deck]
 
 # STAIRCASE FIGURES
 proc read_ends {file count} {
