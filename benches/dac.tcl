@@ -42,7 +42,8 @@ proc circuit {preamble drives vf_lines} {
     foreach name $loaded {
         lappend lines "Vib_$name ib_$name load_$name 0" "Nload_$name load_$name load_$name 0 0 nmos_lvt l=80n nfin=10"
     }
-    foreach net [concat {ib vdac vf idac ring_idac ring_ib tail_bias load_bias} [lmap name $loaded {string cat load_ $name}]] {
+    set nets [concat [dict keys $drives] {iref ib vdac vf idac ring_ib tail_bias load_bias}]
+    foreach net [concat $nets [lmap name $loaded {string cat load_ $name}]] {
         lappend lines "Cw_$net $net 0 {wire_cap}"
     }
     return $lines
@@ -67,12 +68,11 @@ proc wrdata_line {file vectors} {
 }
 
 # CODE STAIRCASE
-# The carry codes with hold open and vf on a source as in dacsweep, each state
-# read at the end of its dwell. Operating points away from code 0 fail at the
-# fast corner, and a DC sweep through the buffers' thresholds falls back to gmin
-# stepping on most points, so this transient is the only way in. Gear
-# integration keeps trap ringing off the branch currents, and trtol=1 holds the
-# reading within 0.05 LSB of a 4 ns dwell at typical.
+# Carry codes with hold open and vf on a source, as in dacsweep, each read at
+# the end of its dwell. Operating points away from code 0 fail at the fast
+# corner and a DC sweep through the buffers falls back to gmin stepping, so the
+# codes come from one transient. Gear keeps trap ringing off the currents, and
+# trtol=1 holds every carry within 0.02 LSB of a 4 ns dwell.
 proc staircase_deck {title preamble codes start table before after} {
     global dwell edge vdd step_limit band_levels
     set states [lmap code $codes {dac::levels $code}]

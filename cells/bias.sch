@@ -24,11 +24,17 @@ C {lab_pin.sym} -20 300 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} 20 300 0 1 {name=l4 lab=vss}
 T {long: less mismatch gain} -40 342 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 300 300 0 0 {name=Nreference_copy model=nmos_lvt l=640n nfin=16}
-C {lab_pin.sym} 320 270 0 1 {name=l5 lab=cascode_gate}
+C {lab_pin.sym} 320 270 0 1 {name=l5 lab=reference_copy_drain}
 C {lab_pin.sym} 320 330 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 300 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
 T {matches Nreference} 260 342 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 300 200 0 0 {name=Nreference_enable model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 320 170 0 1 {name=l133 lab=cascode_gate}
+C {lab_pin.sym} 320 230 0 1 {name=l134 lab=reference_copy_drain}
+C {lab_pin.sym} 280 200 0 0 {name=l135 lab=enable}
+C {lab_pin.sym} 320 200 0 1 {name=l136 lab=vss}
+T {matches Nsleep_enable's drop} 260 242 0 0 0.15 0.15 {}
 C {res.sym} 300 0 0 0 {name=Rcascode value=\{10k*res_scale\}}
 C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=mirror_gate}
 C {lab_pin.sym} 300 30 0 1 {name=l10 lab=cascode_gate}
@@ -186,12 +192,12 @@ C {lab_pin.sym} 1220 930 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 1180 900 0 0 {name=l101 lab=iref}
 C {lab_pin.sym} 1220 900 0 1 {name=l102 lab=vss}
 T {own copy: the DAC's gates never switch} 1160 942 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1200 800 0 0 {name=Nsleep_enable model=nmos_lvt l=20n nfin=2}
+C {devices/nfet.sym} 1200 800 0 0 {name=Nsleep_enable model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 770 0 1 {name=l103 lab=sleep_cascode_gate}
 C {lab_pin.sym} 1220 830 0 1 {name=l104 lab=sleep_copy_drain}
 C {lab_pin.sym} 1180 800 0 0 {name=l105 lab=awake}
 C {lab_pin.sym} 1220 800 0 1 {name=l106 lab=vss}
-T {2 fins: drain side, small drop} 1160 842 0 0 0.15 0.15 {}
+T {8 fins: drop matched by Nreference_enable} 1160 842 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1200 700 0 0 {name=Nsleep_dump model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1220 670 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1220 730 0 1 {name=l130 lab=sleep_copy_drain}

@@ -17,4 +17,4 @@ We took these steps in turn, each checked with a scratch run of the 511 to 512 s
 - `ib` carries 2 pF and the cascode line 8 pF (both scaled by cap_scale). With 2 pF on each line the slow corner settled in 0.39 ns but typical took 0.66 ns, because the cascode line still moved. With 8 pF on the cascode line all three corners settled within 0.4 ns.
 - The pedestal cascode is a 192-fin lvt device, which keeps the summing node near 43 fF (a 3.9 GHz pole at 1.1 kΩ).
 
-The `dacsweep` figures in dac-design.md confirm 0.3 to 0.4 ns at vdac and at the ring diode at all three corners. With mismatch the step is slower (see dac-unit-matching.md). The decoupling capacitors are large (10 pF in all) and are the first thing to revisit if the DAC is drawn.
+The `dacsweep` figures in "DAC: segmented current-steering array" confirm 0.3 to 0.4 ns at vdac and at the ring diode at all three corners. The step has not been measured with mismatch. The decoupling capacitors are large (10 pF in all) and are the first thing to revisit if the DAC is drawn.

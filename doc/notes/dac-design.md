@@ -5,7 +5,7 @@ The DAC turns the tracking code into two currents. The five low bits drive binar
 - the compare copy (half the diode) into a 12 kΩ resistor to vss, which gives `vdac`;
 - the ring copy (62 fins against the diode's 64) sourced out of `idac` into the oscillator's nmos diode.
 
-Both rise with the code. `hold_switch` ties `vdac` to `vf` in standby. The DAC has no power-down, because it holds `vf` in standby.
+Both rise with the code. `hold_switch` ties `vdac` to `vf` in standby. The DAC has no power-down, because it holds `vf` in standby, and the bias block keeps its `ib_dac` output on under `sleep`.
 
 ## Array and decoding
 
@@ -13,7 +13,7 @@ Both rise with the code. `hold_switch` ties `vdac` to `vf` in standby. The DAC h
 
 ## Cells
 
-Each source is built from one unit (nmos_lvt, l = 100n, 8 fins, 3.84 MΩ of degeneration, 39 nA) under a cascode unit (nmos_rvt, l = 40n, 2 fins). The reasons are in dac-unit-matching.md and dac-bias-kick.md. `dac_binary` also holds the bias diode for `ib`, the pedestal, the cascode bias and the output mirror, because the testbenches net-list only the three DAC cells.
+Each source is built from one unit (nmos_lvt, l = 100n, 8 fins, 3.84 MΩ of degeneration, 39 nA) under a cascode unit (nmos_rvt, l = 40n, 2 fins). The reasons are in the notes "DAC unit cells: matching at a 39 nA LSB" and "DAC settling: kicks on the shared bias lines". `dac_binary` also holds the bias diode for `ib`, the pedestal, the cascode bias and the output mirror, because the testbenches net-list only the three DAC cells.
 
 | dac_unary port | Direction | Use |
 |---|---|---|
@@ -71,10 +71,24 @@ The vdac carry DNL without mismatch is a gain slope, not a carry error. The comp
 
 ## Testbench
 
-`benches/dacsweep.tcl` steps the inputs through 75 codes in one transient (3 ns a code) and reads each code as the mean over the last 0.5 ns, with `idac` held at 0.3 V. The code step is a second transient that starts at code 0, moves to 511 and steps to 512 at 6 ns. The hold switch is measured alone with its own buffer. Both decks that contain the DAC select the KLU solver, and no deck relies on a cold operating point away from code 0, because those failed at the fast corner (see dac-operating-points.md). A corner takes under 2 minutes on one core.
+`benches/dacsweep.tcl` steps the inputs through 75 codes in one transient (3 ns a code) and reads each code as the mean over the last 0.5 ns, with `idac` held at 0.3 V. The code step is a second transient that starts at code 0, moves to 511 and steps to 512 at 6 ns. The hold switch is measured alone with its own buffer. Both decks that contain the DAC select the KLU solver, and no deck relies on a cold operating point away from code 0, because those failed at the fast corner (see "DAC testbench: operating points that do not converge"). A corner takes under 2 minutes on one core.
+
+## Mismatch and standby
+
+The `dac` testbench (`benches/dac.tcl`) carries the specification's `dac_dnl` row. It draws the mismatch of every FinFET for seeds 1 to 8, walks the 31 unary carries through the same kit buffers as `dacsweep`, and prints the worst carry DNL of the `vdac` and `idac` copies over the seeds as `dnl_lsb`. The DAC takes `ib` from the bias block and drives the oscillator's replica bias from `idac`, as in the core. The seeds' figures are in "DAC unit cells: matching at a 39 nA LSB".
+
+The same testbench then holds code 512 with `hold` closed and the loop filter on `vf`, asserts `sleep` for 5 µs and releases it. These figures come from the schematic (transistors), without mismatch:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Largest move of `vf` from its entry value in 5 µs (LSB) | +0.40 | +0.16 | +0.85 |
+| `vf` at the end of the 5 µs against entry (LSB) | -0.063 | +0.001 | -0.005 |
+| Current of DAC, hold switch, filter, bias and replica bias in standby (µA) | 184.1 | 190.7 | 187.7 |
+| The same circuit awake (µA) | 364.5 | 364.4 | 373.8 |
+
+The largest move is a short bump at entry, when the replica bias pulls `idac` down and the ring copy's drain kicks the output mirror. It decays into C1 within tens of nanoseconds. In standby the DAC still sources about 52 µA into the replica's shorted `idac` input, which is a third of the standby current above. The bias block's side of the entry and exit is in "Bias block: sleeping outputs disturbed the DAC's current".
 
 ## Open points
 
-- Mismatch spreads the vdac end points by about ±15 % (see dac-unit-matching.md), which can put code 1023 at the edge of the pump range at the slow corner.
 - The 2 pF on `ib` and the 8 pF on the cascode line are ideal capacitors. Their area and the DAC's start-up time (tens of ns for these lines) have not been checked in a drawn view.
-- The mismatch run in dac-unit-matching.md is a scratch run. The `dac` testbench with its eight seeds is not written yet.
+- The ring copy draws its full current in standby because the replica bias shorts `idac`. Releasing `idac` there instead would save about 36 µW and most of the bump on `vf` at entry.

@@ -18,3 +18,14 @@ With mismatch on every device the cold operating point also failed at the fast c
 - The hold switch is measured alone, with its own buffer.
 
 Any other testbench that contains this DAC (the oscillator, the loop, the mismatch seeds) should do the same: KLU, a nodeset on the DAC's `ib` net, and no reliance on a cold operating point away from code 0.
+
+## The seeded testbench
+
+The `dac` testbench has the bias block and the replica bias in its decks and runs eight seeds at every corner, which brought back the same problems and two new ones.
+
+- A DC sweep of one source that drove every buffer input through `pwl()` ramps between codes went no better than before. At typical, seed 1 fell back to gmin stepping on 38 of its first 185 points and then stopped with "trouble with node iref", after 241 s of CPU. The kit's BSIM-CMG models are compiled OSDI code without the classic voltage limiting, so a buffer that swings rail to rail between two points throws Newton far off.
+- With trap and a 100 ps step limit the staircase rang by ±1 LSB on `vdac` from one step to the next. Gear removed the ringing. A 1 ns dwell with 500 ps steps ran fast but read the row carries up to 0.3 LSB off, because the default truncation tolerance lets the step outrun the settling. With `trtol=1` and a 2 ns dwell every carry lies within 0.02 LSB of a reference run with a 4 ns dwell and 100 ps steps (typical, without mismatch), and a seed takes about 4,400 Newton iterations at typical and 7,700 at fast.
+- At the fast corner seed 7 found no operating point at code 0, even with KLU and the nodeset on `ib` (gmin stepping, source stepping and the transient operating point all failed). The nominal deck now writes its operating point at code 0 with `wrnodev`, and every seed takes all of it as nodesets. Seed 7 then converges without gmin stepping.
+- The standby run stopped with "timestep too small" about 0.6 ns after `sleep` fell, whenever the step before the wake edge was 2 ns or more. It ran with a 0.1 ns limit. Since a 0.1 ns limit over 5 µs costs 50,000 points, the sleep source carries a corner every 50 ps for 5 ns after the wake edge instead, and the limit elsewhere is 50 ns.
+
+The testbench's CPU at each corner is in its `cpu_s` figure. With eight ngspice runs of other benches sharing the machine's eight cores it came to 292 to 315 s a corner, against 3 minutes in the plan (see `signoff/pending`).

@@ -10,33 +10,30 @@ The mismatch model is a threshold offset per device that does not scale with gat
 
 ## Fix
 
-We run the sources in weak inversion and degenerate each one with an ideal resistor that drops 0.1 V at typical. The relative current error of a fin is then σVt/(V_R + n·Ut), about 0.15 per fin at typical and 0.17 at the fast corner, against 0.6 without the resistor. Every source is built from the same unit:
+We run the sources in weak inversion and degenerate each one with an ideal resistor that drops 0.15 V at typical. The relative current error of a fin is then σVt/(V_R + n·Ut), about 0.11 per fin at typical and 0.13 at the fast corner, against 0.6 without the resistor. Every source is built from the same unit:
 
 | Element | Unit | Unary cell (32 LSB) | Binary cell k |
 |---|---|---|---|
 | Source | nmos_lvt, l = 100n, 8 fins | 256 fins | 8·2^k fins |
-| Degeneration | 2.56 MΩ | 80 kΩ | 2.56 MΩ/2^k |
+| Degeneration | 3.84 MΩ | 120 kΩ | 3.84 MΩ/2^k |
 | Cascode | nmos_rvt, l = 40n, 2 fins | 64 fins | 2·2^k fins |
 
-The bias diode (2048 fins, 10 kΩ), the pedestal (6144 fins, 3.33 kΩ) and the cascode reference source (1024 fins, 20 kΩ) use the same fin density and drop, so the ratios hold at every corner and resistor spread.
+The bias diode (2048 fins, 15 kΩ), the pedestal (6144 fins, 5 kΩ) and the cascode reference source (1024 fins, 30 kΩ) use the same fin density and drop, so the ratios hold at every corner and resistor spread. All resistors scale with `res_scale`.
 
 Note that the resistors are ideal and carry no mismatch, so the figures below exclude resistor matching. A drawn version needs resistors whose own spread stays well under 1 %.
 
 ## Result
 
-We ran eight seeds at typical in a scratch deck that put `delvtrand = agauss(0, 20 mV/√nfin, 1)` on every FinFET of the three DAC cells and the kit buffers. It read the operating points at the 31 unary carries and at codes 0 and 1023, with the same drive as the `dacsweep` testbench. This is not the committed `dac` testbench, which does not exist yet.
+The `dac` testbench draws `delvtrand = agauss(0, 20 mV/√nfin, 1)` on every FinFET of the deck, the kit buffers and the bias block included, for seeds 1 to 8. Each seed walks the 31 unary carries in one transient, and its DNL is taken against the LSB from its own codes 0 and 1023. The figures come from the schematic (transistors), run with `signoff sim signoff/giga_retain.toml dac --corner NAME`.
 
-| Seed | Worst vdac DNL (LSB) | Worst idac DNL (LSB) | vdac at 0 / 1023 (V) |
+| Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| 1 | +0.83 | +0.69 | 0.234 / 0.480 |
-| 2 | +1.01 | +0.86 | 0.223 / 0.465 |
-| 3 | +0.72 | +0.77 | 0.192 / 0.419 |
-| 4 | +0.72 | +0.67 | 0.172 / 0.386 |
-| 5 | +0.89 | +0.76 | 0.216 / 0.453 |
-| 6 | -1.10 | -1.10 | 0.236 / 0.482 |
-| 7 | -0.74 | -0.74 | 0.223 / 0.463 |
-| 8 | +0.73 | -0.69 | 0.205 / 0.438 |
+| Worst vdac carry DNL over 8 seeds (LSB) | +1.072 (seed 7) | +0.955 (seed 7) | +1.282 (seed 7) |
+| Worst idac carry DNL over 8 seeds (LSB) | +1.014 (seed 7) | +0.822 (seed 7) | +1.232 (seed 7) |
+| vdac LSB over the seeds (mV) | 0.192 to 0.216 | 0.225 to 0.235 | 0.160 to 0.188 |
+| vdac at code 0 over the seeds (mV) | 154 to 195 | 195 to 231 | 129 to 171 |
+| vdac at code 1023 over the seeds (mV) | 356 to 416 | 430 to 471 | 297 to 363 |
 
-The worst carry is 1.1 LSB, so the 2 LSB row holds with margin at typical on this run. The seeds were run before the final changes to the pedestal cascode and the decoupling capacitors, which do not enter a DC operating point.
+The worst carry is 1.28 LSB at the fast corner, so the specification's limit of 2 LSB holds on every seed. The worst seed is the same at every corner, because the threshold offsets of a seed do not change with the corner.
 
-The vdac end points move by up to ±15 % between seeds, mostly from the output mirror (64-fin diode, 32-fin compare copy). Combined with the +15 % resistor corner, a die like seed 6 reaches about 0.55 V at code 1023 in the slow corner, which is the edge of the pump range. A wider mirror would cut this but slows the summing node.
+The vdac end points move by up to ±15 % between seeds, mostly from the output mirror (64-fin diode, 32-fin compare copy). Combined with the +15 % resistor corner, a die at the top of that spread reaches about 0.47 V at code 1023 in the slow corner, inside the pump's range of 0.15 to 0.55 V. A wider mirror would cut the spread but slows the summing node.
