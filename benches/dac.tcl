@@ -117,11 +117,14 @@ proc nodesets {file} {
 # The nominal deck finds the LSB from codes 0 and 1023, ends at code 512 for
 # the standby run, and first writes its operating point at code 0. Every seed
 # starts from that point, because some seeds find no operating point of their
-# own at the fast corner.
+# own at the fast corner. The nominal point itself needs nodesets on the bias
+# block's gate lines there.
 set cpu 0.0
 set deck [file join $dir nominal.sp]
 spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preamble] [list 0 1023 $hold_code] \
-    ".nodeset v(ib)=0.3" nominal.txt {op "wrnodev start_nodes.txt"} {"wrnodev end_nodes.txt"}]
+    ".nodeset v(ib)=0.3 v(iref)=0.4 v(xbias.mirror_gate)=0.48 v(xbias.cascode_gate)=0.38\
+    v(xbias.sleep_mirror_gate)=0.48 v(xbias.sleep_cascode_gate)=0.38" \
+    nominal.txt {op "wrnodev start_nodes.txt"} {"wrnodev end_nodes.txt"}]
 run_decks [list $deck]
 spice::write_file [file join $dir start_nodes.spice] [nodesets start_nodes.txt]\n
 
