@@ -13,7 +13,7 @@ PYTHON_BASE ?= python3
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 
-.PHONY: all cells kit cosim venv loop bench test kat clean check-corner
+.PHONY: all cells kit cosim venv loop model loop-trace bench test kat clean check-corner
 
 all: cells kit cosim venv
 
@@ -50,6 +50,16 @@ check-corner:
 
 loop: check-corner all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The model bench, then its figures and the phase-step agreement against the
+# newest transistor settling trace of this corner.
+model: check-corner all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	tclsh scripts/model_summary.tcl $(CORNER)
+
+# Copies the newest loop run's settling trace to model/traces/ for committing.
+loop-trace: check-corner
+	tclsh scripts/loop_trace.tcl $(CORNER)
 
 bench: check-corner all
 	@test -n "$(BLOCK)" || { echo "name the bench with BLOCK=..." >&2; exit 2; }

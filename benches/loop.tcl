@@ -2,15 +2,13 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl loopdeck.tcl]
+foreach file {modelfit ringdeck blocks modelrun} {
+    source [file join $here .. tcl $file.tcl]
+}
 namespace import loopdeck::*
 
 # CORNER PLAN
-# Output frequency, divider setting and preset band for each corner's loop run.
-set plan {
-    typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
-    slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
-    fast    {ghz 3.0 nsel 0 n 12 band 2 icp 1}
-}
+set plan $loopdeck::plan
 set corner [spice::corner]
 if {![dict exists $plan $corner]} {
     puts stderr "loop: no plan for corner '$corner'"
@@ -95,6 +93,16 @@ lassign [launch [list open_preset [open_options $preset $band $prerun_stop $pres
                      fine_preset [open_options $preset $band $prerun_stop $preset_vf $fine_steps]]] \
     open_job fine_job
 
+# BLOCK MEASUREMENTS FOR THE MODEL
+# The model bench's cheap measurements run in their own process beside the
+# transistor runs, two ngspice runs at a time, and never ahead of them.
+set blocks_file [file join [spice::run_dir] blocks.txt]
+set blocks_status [file join [spice::run_dir] blocks.status]
+file delete $blocks_file $blocks_status
+set child [list env GIGA_JOBS=[expr {min([spice::job_limit], 2)}] tclsh [file join $here model.tcl] \
+               --for-loop $blocks_file $band $preset_vf]
+exec bash -c "[join [lmap word $child {list $word}]] > [list $blocks_file.log] 2>&1; echo \$? > [list $blocks_status]" &
+
 set table [lindex [collect [list $open_job]] 0]
 set coarse_hz [ring_frequency $table]
 set vf [average_between $table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
@@ -145,6 +153,15 @@ spice::figure settle_error_ps [format %.2f [expr {$settled_error * 1e12}]]
 spice::figure settle_code $settled_code
 spice::figure settle_window_pp_ps [format %.2f [expr {[measure::peak_to_peak $recent] * 1e12}]]
 
+# The settling run's phase errors, one a reference cycle from the step, for
+# the model's comparison and for make loop-trace.
+set trace_file [file join [spice::run_dir] settle_trace.txt]
+set trace_lines [list "# transistor settling trace of the loop bench at the $corner corner, [modelrun::source_revision]"]
+lappend trace_lines "start_error_ps = [format %.4f [expr {[lindex $values 0] * 1e12}]]" "start_code = $preset" \
+    "band = $band" "n = $n" "icp = [dict get $target icp]" "gear = 0" "start_vf_v = [format %.6f $vf]"
+lappend trace_lines {*}[lmap value $values {format %.4f [expr {$value * 1e12}]}]
+spice::write_file $trace_file [join $trace_lines \n]\n
+
 foreach label {plus minus} sign_table [list $plus_table $minus_table] {
     set times [lmap pair [errors_after $sign_table [dict get $sign_starts $label]] {lindex $pair 0}]
     set sign_codes [codes_at $sign_table [lmap time $times {expr {$time - 1e-9}}]]
@@ -168,8 +185,52 @@ spice::figure ring_edges_per_ref [format %.4f [expr {double([llength $ring_edges
 spice::figure locked_code_min [tcl::mathfunc::min {*}$locked_codes]
 spice::figure locked_code_max [tcl::mathfunc::max {*}$locked_codes]
 
+# MODEL AGAINST TRANSISTORS
+# The model runs from the block measurements, with the loop's own gain fit at
+# its band, and follows the settling run from its start.
+set comparison [catch {
+    while {![file exists $blocks_status] || [file size $blocks_status] == 0} {
+        after 1000
+    }
+    if {![file exists $blocks_file]} {
+        error "the block measurements stopped with status [string trim [spice::read_file $blocks_status]]\
+            (see $blocks_file.log)"
+    }
+    set blocks [spice::read_file $blocks_file]
+    foreach {name points cpu} [dict get $blocks statistics] {
+        lappend loopdeck::statistics block_$name $points $cpu
+    }
+    if {[dict get $blocks status]} {
+        error "block measurements: [dict get $blocks message]"
+    }
+    set blocks::values [dict get $blocks values]
+    set fit [dict create]
+    foreach code $ringdeck::codes {
+        dict set fit $code [expr {$low + $hz_per_lsb * ($code - $fit_low)}]
+    }
+    dict set blocks::values ring_b$band [dict create frequencies $fit]
+    set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
+    set parameters [modelrun::parameters $bands $band $ghz [dict get $target icp] {} {}]
+    set parameter_file [file join [spice::run_dir] model_parameters.json]
+    modelrun::write_parameters $parameter_file $parameters \
+        "loop bench (benches/loop.tcl) at the $corner corner, block measurements without noise runs, [modelrun::source_revision]"
+    set figures [modelrun::report $parameter_file $trace_file]
+    if {![dict exists $figures step_error_pct]} {
+        error "the model printed no step_error_pct"
+    }
+    spice::figure step_error_pct [dict get $figures step_error_pct]
+    lappend loopdeck::statistics model 0 $modelrun::cpu
+} message]
+
 # RUN COST
+set total 0.0
 foreach {name points cpu} $loopdeck::statistics {
     spice::figure steps_$name $points
     spice::figure cpu_s_$name [format %.1f $cpu]
+    set total [expr {$total + $cpu}]
+}
+spice::figure cpu_s [format %.1f $total]
+if {$comparison} {
+    puts stderr "loop: $message"
+    exit 1
 }

@@ -14,6 +14,11 @@ namespace eval loopdeck {
     variable swaps {}
     variable nodeset {}
     variable statistics {}            ;# name, points and CPU seconds of every finished run
+    variable plan {
+        typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
+        slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
+        fast    {ghz 3.0 nsel 0 n 12 band 2 icp 1}
+    }                                 ;# output frequency, divider setting and preset band of each corner
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
         alignment closed_options

@@ -111,8 +111,8 @@ proc ringdeck::circuit {band code} {
 
 # DECK
 # One deck for each band runs one transient for each code, with the code lines
-# altered in between.
-proc ringdeck::deck {band guesses {codes {}}} {
+# altered in between. Vectors named in extra are written beside the usual ones.
+proc ringdeck::deck {band guesses {codes {}} {extra {}}} {
     variable controls
     if {$codes eq {}} {
         set codes $ringdeck::codes
@@ -132,7 +132,7 @@ proc ringdeck::deck {band guesses {codes {}}} {
         lappend lines "tran $step [format %.5g [stop_time $guess]] 0 $step"
         lappend lines [spice::statistics_lines]
         lappend lines "let ring_current = -i(Vring)"
-        lappend lines "wrdata band${band}_code$code.txt v(clock) v(vdac) ring_current"
+        lappend lines [join [concat "wrdata band${band}_code$code.txt v(clock) v(vdac) ring_current" $extra]]
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -143,9 +143,9 @@ proc ringdeck::deck {band guesses {codes {}}} {
 # read_band reads the finished run and returns, for each code, the rising and
 # falling edges of the buffer output in the window, whether it swung rail to
 # rail, the mean of vdac and the mean power of the ring.
-proc ringdeck::write_band {band guesses {codes {}}} {
+proc ringdeck::write_band {band guesses {codes {}} {extra {}}} {
     set path [file join [spice::run_dir] band$band.sp]
-    spice::write_file $path [deck $band $guesses $codes]
+    spice::write_file $path [deck $band $guesses $codes $extra]
     return $path
 }
 

@@ -1,0 +1,93 @@
+set here [file dirname [file normalize [info script]]]
+foreach file {spice measure modelfit ringdeck loopdeck blocks modelrun} {
+    source [file join $here .. tcl $file.tcl]
+}
+
+set corner [spice::corner]
+if {![dict exists $loopdeck::plan $corner]} {
+    puts stderr "model: no plan for corner '$corner'"
+    exit 1
+}
+set plan [dict get $loopdeck::plan $corner]
+set band [dict get $plan band]
+set ghz [dict get $plan ghz]
+set ringdeck::cycles 3
+
+# FOR THE LOOP BENCH
+# With "--for-loop FILE BAND VF" only the cheap measurements run, at the
+# loop's band and the vf of its preset, and their results go to FILE for the
+# loop bench: no impulse sensitivity and no noise runs, and no gain deck at
+# the loop's band, whose gain comes from the loop's own fit. The other bands
+# are still run, because the model's report needs all eight.
+if {[lindex $argv 0] eq "--for-loop"} {
+    lassign [lrange $argv 1 end] output band vf
+    set jobs {}
+    foreach other {0 1 2 3 4 5 6 7} {
+        if {$other != $band} {
+            lappend jobs [blocks::ring_gain_job $other {}]
+        }
+    }
+    lappend jobs [blocks::dac_job $band] [blocks::pump_job {} [list expr $vf] [dict get $plan icp]] \
+        [blocks::comparator_job {} [list expr $vf]] [blocks::step_job $band] \
+        [blocks::code_path_job $band [dict get $plan nsel]] \
+        [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
+        [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
+    set status [catch {blocks::run_jobs $jobs} message]
+    spice::write_file $output.part [list status $status message $message values $blocks::values \
+                                        statistics $blocks::statistics]
+    file rename -force $output.part $output
+    exit $status
+}
+
+# RUNS
+# The loop's band at this corner carries the impulse sensitivity, the code
+# step and the bias-path noise. Its gain deck goes first, because the kick plan
+# and the pump's and comparator's vf come from it. Jobs start in the order
+# listed as they become ready, so the kick run, the longest, starts as soon as
+# its band is done.
+set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
+set jobs [list [blocks::ring_gain_job $band $band] [blocks::dac_job $band] [blocks::isf_job $band] \
+              [blocks::ring_noise_job] [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]] \
+              [blocks::comparator_job [list ring_b$band dac] $lock_vf]]
+foreach other {0 1 2 3 4 5 6 7} {
+    if {$other != $band} {
+        lappend jobs [blocks::ring_gain_job $other $band]
+    }
+}
+lappend jobs [blocks::step_job $band] [blocks::code_path_job $band [dict get $plan nsel]] \
+    [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
+    [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
+if {[catch {blocks::run_jobs $jobs} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# PARAMETERS
+if {[catch {
+    set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
+    set parameters [modelrun::parameters $bands $band $ghz [dict get $plan icp] [blocks::value isf] \
+                        [blocks::value ring_noise]]
+    set file [file join [spice::run_dir] model_parameters.json]
+    modelrun::write_parameters $file $parameters \
+        "model bench (benches/model.tcl) at the $corner corner, [modelrun::source_revision]"
+    modelrun::print_figures $parameters
+    spice::figure isf_linearity_pct [format %.2f [dict get [blocks::value isf] linearity_pct]]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# MODEL
+if {[catch {modelrun::report $file {}} figures]} {
+    puts stderr "model: $figures"
+    exit 1
+}
+dict for {name value} $figures {
+    if {$name ne "cpu_s"} {
+        spice::figure $name $value
+    }
+}
+foreach {name points cpu} $blocks::statistics {
+    spice::figure cpu_s_$name [format %.1f $cpu]
+}
+spice::figure cpu_s [format %.1f [expr {[blocks::cpu_seconds] + $modelrun::cpu}]]

@@ -1,0 +1,53 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {spice measure modelfit modelrun} {
+    source [file join $root tcl $file.tcl]
+}
+lassign $argv corner
+set folder [file join $root build signoff giga_retain.sim.model spec model $corner]
+
+# FIGURES OF THE MODEL BENCH
+set log [file join $folder command.log]
+if {![file exists $log]} {
+    puts stderr "model: no model bench run at the $corner corner in [file dirname $folder]"
+    exit 1
+}
+set figures [dict create]
+foreach line [split [spice::read_file $log] \n] {
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+        dict set figures $name $value
+    }
+}
+puts "model at the $corner corner (model bench, parameters from this corner's block runs):"
+foreach {name unit} {bandwidth_mhz MHz phase_margin_deg deg random_jitter_ps {ps rms, an estimate from .noise and the impulse sensitivity} relock_us us} {
+    if {![dict exists $figures $name]} {
+        puts stderr "model: the bench printed no $name (see $log)"
+        exit 1
+    }
+    puts "  $name = [dict get $figures $name] ($unit)"
+}
+
+# PHASE STEP AGAINST TRANSISTORS
+# The newest settling trace of a loop run at this corner in build/, or else the
+# committed one.
+set found [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]]
+set committed [file join $root model traces $corner.txt]
+if {[llength $found] > 0} {
+    set trace [lindex [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $found] 0]
+} elseif {[file exists $committed]} {
+    set trace $committed
+} else {
+    puts "  step_error_pct: none, because no loop run at the $corner corner has left a settling trace\
+        in build/ and model/traces/$corner.txt does not exist"
+    exit 0
+}
+set first [lindex [split [spice::read_file $trace] \n] 0]
+if {[catch {modelrun::report [file join $folder model_parameters.json] $trace} result]} {
+    puts stderr "model: $result"
+    exit 1
+}
+if {![dict exists $result step_error_pct]} {
+    puts stderr "model: the model printed no step_error_pct"
+    exit 1
+}
+puts "  step_error_pct = [dict get $result step_error_pct] (% of the step, against\
+    [string range $trace [expr {[string length $root] + 1}] end]: [string trimleft $first {# }])"
