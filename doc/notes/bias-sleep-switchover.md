@@ -24,14 +24,14 @@ The cell now holds 33 FinFETs and two resistors. Awake it draws 10 µA more than
 
 ## Figures after the fix
 
-The `dac` testbench runs the same circuit at each corner, with 5 µs of sleep. The figures come from the schematic (transistors), without mismatch.
+The `dac` testbench runs the same circuit at each corner, with 5 µs of sleep. The figures come from the schematic (transistors), without mismatch, on commit babc423 (typical, slow) and 253fba7 (fast).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Change of `ib_dac` from awake to asleep | below 0.0001 % | below 0.0001 % | below 0.0001 % |
-| Largest excursion of `ib_dac` at entry and in standby | +3.9 % | +3.4 % | -5.2 % |
+| Largest excursion of `ib_dac` at entry and in standby | +2.9 % | +2.3 % | +3.1 % |
 | Largest sleeping output in standby (nA) | 1.50 | 44.1 | 0.11 |
-| Entry: sleeping outputs below 1 % of their awake current, `ib_dac` within 0.1 % | 2.61 ns | 2.03 ns | 2.24 ns |
-| Exit: sleeping outputs within 1 % of their current | 1.42 ns | 1.37 ns | 1.42 ns |
+| Entry: sleeping outputs below 1 % of their awake current, `ib_dac` within 0.1 % | 2.66 ns | 1.98 ns | 2.38 ns |
+| Exit: sleeping outputs within 1 % of their current | 1.46 ns | 1.42 ns | 1.47 ns |
 
-The sleeping current at the slow corner is the leakage of the 64-fin sources at 110 °C. The largest move of `vf` in standby is now 0.40 LSB at typical, and it comes from the replica bias pulling `idac` down at entry, not from the bias block (see "DAC: segmented current-steering array", section Mismatch and standby).
+The sleeping current at the slow corner is the leakage of the 64-fin sources at 110 °C. The largest move of `vf` in standby is now 0.41 LSB at typical, and it comes from the replica bias pulling `idac` down at entry, not from the bias block (see "DAC: segmented current-steering array", section Mismatch and standby).

@@ -28,4 +28,4 @@ The `dac` testbench has the bias block and the replica bias in its decks and run
 - At the fast corner seed 7 found no operating point at code 0, even with KLU and the nodeset on `ib` (gmin stepping, source stepping and the transient operating point all failed). The nominal deck now writes its operating point at code 0 with `wrnodev`, and every seed takes all of it as nodesets. Seed 7 then converges without gmin stepping.
 - The standby run stopped with "timestep too small" about 0.6 ns after `sleep` fell, whenever the step before the wake edge was 2 ns or more. It ran with a 0.1 ns limit. Since a 0.1 ns limit over 5 µs costs 50,000 points, the sleep source carries a corner every 50 ps for 5 ns after the wake edge instead, and the limit elsewhere is 50 ns.
 
-The testbench's CPU at each corner is in its `cpu_s` figure. With eight ngspice runs of other benches sharing the machine's eight cores it came to 292 to 315 s a corner, against 3 minutes in the plan (see `signoff/pending`).
+The testbench's CPU at each corner is in its `cpu_s` figure. With about ten ngspice runs of other benches sharing the machine's eight cores it came to 221 s at typical and slow and 339 s at fast, against 3 minutes in the plan.

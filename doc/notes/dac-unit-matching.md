@@ -28,12 +28,13 @@ The `dac` testbench draws `delvtrand = agauss(0, 20 mV/√nfin, 1)` on every Fin
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Worst vdac carry DNL over 8 seeds (LSB) | +1.072 (seed 7) | +0.955 (seed 7) | +1.282 (seed 7) |
-| Worst idac carry DNL over 8 seeds (LSB) | +1.014 (seed 7) | +0.822 (seed 7) | +1.232 (seed 7) |
-| vdac LSB over the seeds (mV) | 0.192 to 0.216 | 0.225 to 0.235 | 0.160 to 0.188 |
-| vdac at code 0 over the seeds (mV) | 154 to 195 | 195 to 231 | 129 to 171 |
-| vdac at code 1023 over the seeds (mV) | 356 to 416 | 430 to 471 | 297 to 363 |
+| Worst vdac carry DNL over 8 seeds (LSB) | +1.003 (seed 7) | +0.881 (seed 4) | +1.193 (seed 7) |
+| Worst idac carry DNL over 8 seeds (LSB) | +0.974 (seed 7) | +0.784 (seed 7) | +1.173 (seed 7) |
+| vdac LSB over the seeds (mV) | 0.192 to 0.238 | 0.223 to 0.243 | 0.162 to 0.214 |
+| vdac at code 0 over the seeds (mV) | 166 to 214 | 205 to 245 | 141 to 191 |
+| vdac at code 1023 over the seeds (mV) | 365 to 457 | 434 to 494 | 308 to 410 |
+| CPU of the testbench (s) | 221 | 221 | 339 |
 
-The worst carry is 1.28 LSB at the fast corner, so the specification's limit of 2 LSB holds on every seed. The worst seed is the same at every corner, because the threshold offsets of a seed do not change with the corner.
+Typical and slow ran on commit babc423 and fast on commit 253fba7, which only adds nodesets to the nominal deck. The worst carry is 1.19 LSB at the fast corner, so the specification's limit of 2 LSB holds on every seed. Seeds 4 and 7 are the worst two at every corner, because the threshold offsets of a seed do not change with the corner. A change to the device list of the deck shifts the draws of every later device, so the seeds of older runs are other dies.
 
-The vdac end points move by up to ±15 % between seeds, mostly from the output mirror (64-fin diode, 32-fin compare copy). Combined with the +15 % resistor corner, a die at the top of that spread reaches about 0.47 V at code 1023 in the slow corner, inside the pump's range of 0.15 to 0.55 V. A wider mirror would cut the spread but slows the summing node.
+The vdac end points move by up to ±15 % between seeds, mostly from the output mirror (64-fin diode, 32-fin compare copy). Combined with the +15 % resistor corner, a die at the top of that spread reaches 0.49 V at code 1023 in the slow corner, inside the pump's range of 0.15 to 0.55 V. A wider mirror would cut the spread but slows the summing node.
