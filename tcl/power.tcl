@@ -26,6 +26,11 @@ proc power::split_top {text} {
     return $text
 }
 
+# Text for the replacement of regsub, where & and \ stand for the match.
+proc power::literal {text} {
+    return [string map {\\ \\\\ & \\&} $text]
+}
+
 # Changes to a deck of tcl/loopdeck.tcl: the split top with a zero-volt source
 # on each supply, the bench's own drivers on a third, the plusargs added to the
 # logic's, and the supply currents and the sleep line saved. Every line that is
@@ -33,7 +38,7 @@ proc power::split_top {text} {
 proc power::patch_deck {text top plusargs} {
     variable supplies
     set count [regsub -all -line {^(\.model giga_logic d_cosim .*sim_args=\[.*)\](.*)$} $text \
-                   "\\1 [join [lmap argument $plusargs {string cat \" $argument \"}] { }]\]\\2" text]
+                   "\\1 [literal [join [lmap argument $plusargs {string cat \" $argument \"}] { }]]\]\\2" text]
     if {$count != 1} {fail "the deck has $count d_cosim models of giga_logic, not one"}
 
     set count [regsub -all -line {^xpll ref iref rst_n clk_out vdd 0 giga_retain\s*$} $text \
@@ -46,16 +51,16 @@ proc power::patch_deck {text top plusargs} {
     }
 
     set vectors [concat [lmap supply $supplies {string cat i(v $supply )}] v(xpll.sleep) v(xpll.xlogic.sleep_bridge)]
-    set count [regsub -all -line {^(\.save .*)$} $text "\\1 [join $vectors]" text]
+    set count [regsub -all -line {^(\.save .*)$} $text "\\1 [literal [join $vectors]]" text]
     if {$count != 1} {fail "the deck has $count .save lines, not one"}
-    set count [regsub -all -line {^(wrdata .*)$} $text "\\1 [join $vectors]" text]
+    set count [regsub -all -line {^(wrdata .*)$} $text "\\1 [literal [join $vectors]]" text]
     if {$count != 1} {fail "the deck has $count wrdata lines, not one"}
 
     set sources [lmap supply $supplies {string cat "V$supply vdd vdd_$supply 0"}]
-    set count [regsub -all -line {^(Vdd vdd 0 .*)$} $text "\\1\n[join $sources \n]" text]
+    set count [regsub -all -line {^(Vdd vdd 0 .*)$} $text "\\1\n[literal [join $sources \n]]" text]
     if {$count != 1} {fail "the deck has $count Vdd lines, not one"}
 
-    set count [regsub -all -line {^(\.include .*/giga_retain\.spice)$} $text "\\1\n[string trimright $top]" text]
+    set count [regsub -all -line {^(\.include .*/giga_retain\.spice)$} $text "\\1\n[literal [string trimright $top]]" text]
     if {$count != 1} {fail "the deck includes giga_retain.spice $count times, not once"}
     return $text
 }

@@ -58,6 +58,11 @@ test power-patch-deck-bad {a deck without wrdata, with another top, or with a li
         [catch {power::patch_deck [string map {"xreset_driver" "xother_driver"} $deck] "" {}}]
 } -result {1 1 1 1}
 
+test power-patch-deck-literal {an ampersand or backslash in inserted text is kept as it is} -body {
+    set text [power::patch_deck [read_case power_deck.cir] "* a & b \\ c\n" {+x=a&b}]
+    list [lines_matching $text {^\* a }] [regexp {"\+x=a&b"\]} $text]
+} -result {{{* a & b \ c}} 1}
+
 # AVERAGES
 test power-cycle-mean-known {mean over two whole cycles of a current that doubles each cycle} -body {
     set times {0 1 2 3 4 5 6 7 8}
@@ -76,5 +81,6 @@ test power-edge-after {the first edge at or after a time, and none after the las
     list [power::edge_after {1 3 5 7} 3] [power::edge_after {1 3 5 7} 3.5] [power::edge_after {1 3 5 7} 0] \
         [catch {power::edge_after {1 3 5 7} 8}] [catch {power::edge_after {1 x 5} 2}]
 } -result {1 2 0 1 1}
+
 
 cleanupTests
