@@ -14,68 +14,96 @@ C {opin.sym} -400 -360 0 0 {name=p7 lab=tail_bias}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=load_bias}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
-T {INPUT MIRRORS} 0 -920 0 0 0.3 0.3 {}
-C {devices/nfet.sym} 40 -820 0 0 {name=Nidac_diode model=nmos_lvt l=80n nfin=20}
-C {lab_pin.sym} 60 -850 2 0 {name=l1 lab=idac}
-C {lab_pin.sym} 20 -820 0 0 {name=l2 lab=idac}
-C {lab_pin.sym} 60 -790 2 0 {name=l3 lab=vss}
-C {lab_pin.sym} 60 -820 2 0 {name=l4 lab=vss}
-T {pin near 0.35 V} 115 -830 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 340 -820 0 0 {name=Nfine model=nmos_lvt l=80n nfin=2}
-C {lab_pin.sym} 360 -850 2 0 {name=l5 lab=tail_bias}
-C {lab_pin.sym} 320 -820 0 0 {name=l6 lab=idac}
-C {lab_pin.sym} 360 -790 2 0 {name=l7 lab=vss}
-C {lab_pin.sym} 360 -820 2 0 {name=l8 lab=vss}
-T {one tenth of idac} 415 -830 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 -820 0 0 {name=Nib_diode model=nmos_lvt l=80n nfin=10}
-C {lab_pin.sym} 660 -850 2 0 {name=l9 lab=ib}
-C {lab_pin.sym} 620 -820 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 660 -790 2 0 {name=l11 lab=vss}
-C {lab_pin.sym} 660 -820 2 0 {name=l12 lab=vss}
-T {1 uA per fin} 715 -830 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 940 -820 0 0 {name=Nbase model=nmos_lvt l=80n nfin=9}
-C {lab_pin.sym} 960 -850 2 0 {name=l13 lab=tail_bias}
-C {lab_pin.sym} 920 -820 0 0 {name=l14 lab=ib}
-C {lab_pin.sym} 960 -790 2 0 {name=l15 lab=vss}
-C {lab_pin.sym} 960 -820 2 0 {name=l16 lab=vss}
-T {base current 9 uA} 1015 -830 0 0 0.15 0.15 {}
-T {BAND LEGS} 0 -700 0 0 0.3 0.3 {}
-C {devices/nfet.sym} 40 -600 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 60 -630 2 0 {name=l17 lab=tail_bias}
-C {lab_pin.sym} 20 -600 0 0 {name=l18 lab=band0}
-C {lab_pin.sym} 60 -570 2 0 {name=l19 lab=leg0}
-C {lab_pin.sym} 60 -600 2 0 {name=l20 lab=vss}
-T {switch, small drop} 115 -610 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 340 -600 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 360 -630 2 0 {name=l21 lab=tail_bias}
-C {lab_pin.sym} 320 -600 0 0 {name=l22 lab=band1}
-C {lab_pin.sym} 360 -570 2 0 {name=l23 lab=leg1}
-C {lab_pin.sym} 360 -600 2 0 {name=l24 lab=vss}
-T {switch, small drop} 415 -610 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 -600 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 660 -630 2 0 {name=l25 lab=tail_bias}
-C {lab_pin.sym} 620 -600 0 0 {name=l26 lab=band2}
-C {lab_pin.sym} 660 -570 2 0 {name=l27 lab=leg2}
-C {lab_pin.sym} 660 -600 2 0 {name=l28 lab=vss}
-T {switch, small drop} 715 -610 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 40 -480 0 0 {name=Nband0 model=nmos_lvt l=80n nfin=3}
-C {lab_pin.sym} 60 -510 2 0 {name=l29 lab=leg0}
-C {lab_pin.sym} 20 -480 0 0 {name=l30 lab=ib}
-C {lab_pin.sym} 60 -450 2 0 {name=l31 lab=vss}
-C {lab_pin.sym} 60 -480 2 0 {name=l32 lab=vss}
-T {band step 3 uA} 115 -490 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 340 -480 0 0 {name=Nband1 model=nmos_lvt l=80n nfin=6}
-C {lab_pin.sym} 360 -510 2 0 {name=l33 lab=leg1}
-C {lab_pin.sym} 320 -480 0 0 {name=l34 lab=ib}
-C {lab_pin.sym} 360 -450 2 0 {name=l35 lab=vss}
-C {lab_pin.sym} 360 -480 2 0 {name=l36 lab=vss}
-T {two band steps} 415 -490 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 -480 0 0 {name=Nband2 model=nmos_lvt l=80n nfin=12}
-C {lab_pin.sym} 660 -510 2 0 {name=l37 lab=leg2}
-C {lab_pin.sym} 620 -480 0 0 {name=l38 lab=ib}
-C {lab_pin.sym} 660 -450 2 0 {name=l39 lab=vss}
-C {lab_pin.sym} 660 -480 2 0 {name=l40 lab=vss}
-T {four band steps} 715 -490 0 0 0.15 0.15 {}
+T {INPUT MIRRORS} 0 -1300 0 0 0.3 0.3 {}
+C {devices/nfet.sym} 40 -1200 0 0 {name=Nidac_diode model=nmos_lvt l=80n nfin=400}
+C {lab_pin.sym} 60 -1230 2 0 {name=l201 lab=idac}
+C {lab_pin.sym} 20 -1200 0 0 {name=l202 lab=idac}
+C {lab_pin.sym} 60 -1170 2 0 {name=l203 lab=idac_foot}
+C {lab_pin.sym} 60 -1200 2 0 {name=l204 lab=vss}
+T {ten times Nfine} 115 -1210 0 0 0.15 0.15 {}
+C {res.sym} 60 -1110 0 0 {name=Ridac value=\{1.5k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 60 -1140 0 0 {name=l205 lab=idac_foot}
+C {lab_pin.sym} 60 -1080 0 0 {name=l206 lab=vss}
+T {0.1 V at full code} 90 -1120 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 340 -1200 0 0 {name=Nfine model=nmos_lvt l=80n nfin=40}
+C {lab_pin.sym} 360 -1230 2 0 {name=l207 lab=tail_bias}
+C {lab_pin.sym} 320 -1200 0 0 {name=l208 lab=idac}
+C {lab_pin.sym} 360 -1170 2 0 {name=l209 lab=fine_foot}
+C {lab_pin.sym} 360 -1200 2 0 {name=l210 lab=vss}
+T {one tenth of idac} 415 -1210 0 0 0.15 0.15 {}
+C {res.sym} 360 -1110 0 0 {name=Rfine value=\{15k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 360 -1140 0 0 {name=l211 lab=fine_foot}
+C {lab_pin.sym} 360 -1080 0 0 {name=l212 lab=vss}
+T {ten times Ridac} 390 -1120 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 640 -1200 0 0 {name=Nib_diode model=nmos_lvt l=80n nfin=400}
+C {lab_pin.sym} 660 -1230 2 0 {name=l213 lab=ib}
+C {lab_pin.sym} 620 -1200 0 0 {name=l214 lab=ib}
+C {lab_pin.sym} 660 -1170 2 0 {name=l215 lab=ib_foot}
+C {lab_pin.sym} 660 -1200 2 0 {name=l216 lab=vss}
+T {40 fins per uA} 715 -1210 0 0 0.15 0.15 {}
+C {res.sym} 660 -1110 0 0 {name=Rib value=\{10k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 660 -1140 0 0 {name=l217 lab=ib_foot}
+C {lab_pin.sym} 660 -1080 0 0 {name=l218 lab=vss}
+T {0.1 V sets the matching} 690 -1120 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 940 -1200 0 0 {name=Nbase model=nmos_lvt l=80n nfin=360}
+C {lab_pin.sym} 960 -1230 2 0 {name=l219 lab=tail_bias}
+C {lab_pin.sym} 920 -1200 0 0 {name=l220 lab=ib}
+C {lab_pin.sym} 960 -1170 2 0 {name=l221 lab=base_foot}
+C {lab_pin.sym} 960 -1200 2 0 {name=l222 lab=vss}
+T {base current 9 uA} 1015 -1210 0 0 0.15 0.15 {}
+C {res.sym} 960 -1110 0 0 {name=Rbase value=\{11.1k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 960 -1140 0 0 {name=l223 lab=base_foot}
+C {lab_pin.sym} 960 -1080 0 0 {name=l224 lab=vss}
+T {same drop as Rib} 990 -1120 0 0 0.15 0.15 {}
+T {BAND LEGS} 0 -1000 0 0 0.3 0.3 {}
+C {devices/nfet.sym} 40 -900 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 60 -930 2 0 {name=l225 lab=tail_bias}
+C {lab_pin.sym} 20 -900 0 0 {name=l226 lab=band0}
+C {lab_pin.sym} 60 -870 2 0 {name=l227 lab=leg0}
+C {lab_pin.sym} 60 -900 2 0 {name=l228 lab=vss}
+T {0.6 uA a fin, equal drop} 115 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 40 -780 0 0 {name=Nband0 model=nmos_lvt l=80n nfin=100}
+C {lab_pin.sym} 60 -810 2 0 {name=l229 lab=leg0}
+C {lab_pin.sym} 20 -780 0 0 {name=l230 lab=ib}
+C {lab_pin.sym} 60 -750 2 0 {name=l231 lab=foot0}
+C {lab_pin.sym} 60 -780 2 0 {name=l232 lab=vss}
+T {band step 2.5 uA} 115 -790 0 0 0.15 0.15 {}
+C {res.sym} 60 -690 0 0 {name=Rband0 value=\{40k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 60 -720 0 0 {name=l233 lab=foot0}
+C {lab_pin.sym} 60 -660 0 0 {name=l234 lab=vss}
+T {same drop as Rib} 90 -700 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 340 -900 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 360 -930 2 0 {name=l235 lab=tail_bias}
+C {lab_pin.sym} 320 -900 0 0 {name=l236 lab=band1}
+C {lab_pin.sym} 360 -870 2 0 {name=l237 lab=leg1}
+C {lab_pin.sym} 360 -900 2 0 {name=l238 lab=vss}
+T {0.6 uA a fin, equal drop} 415 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 340 -780 0 0 {name=Nband1 model=nmos_lvt l=80n nfin=200}
+C {lab_pin.sym} 360 -810 2 0 {name=l239 lab=leg1}
+C {lab_pin.sym} 320 -780 0 0 {name=l240 lab=ib}
+C {lab_pin.sym} 360 -750 2 0 {name=l241 lab=foot1}
+C {lab_pin.sym} 360 -780 2 0 {name=l242 lab=vss}
+T {two band steps} 415 -790 0 0 0.15 0.15 {}
+C {res.sym} 360 -690 0 0 {name=Rband1 value=\{20k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 360 -720 0 0 {name=l243 lab=foot1}
+C {lab_pin.sym} 360 -660 0 0 {name=l244 lab=vss}
+T {same drop as Rib} 390 -700 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 640 -900 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 660 -930 2 0 {name=l245 lab=tail_bias}
+C {lab_pin.sym} 620 -900 0 0 {name=l246 lab=band2}
+C {lab_pin.sym} 660 -870 2 0 {name=l247 lab=leg2}
+C {lab_pin.sym} 660 -900 2 0 {name=l248 lab=vss}
+T {0.6 uA a fin, equal drop} 715 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 640 -780 0 0 {name=Nband2 model=nmos_lvt l=80n nfin=400}
+C {lab_pin.sym} 660 -810 2 0 {name=l249 lab=leg2}
+C {lab_pin.sym} 620 -780 0 0 {name=l250 lab=ib}
+C {lab_pin.sym} 660 -750 2 0 {name=l251 lab=foot2}
+C {lab_pin.sym} 660 -780 2 0 {name=l252 lab=vss}
+T {four band steps} 715 -790 0 0 0.15 0.15 {}
+C {res.sym} 660 -690 0 0 {name=Rband2 value=\{10k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 660 -720 0 0 {name=l253 lab=foot2}
+C {lab_pin.sym} 660 -660 0 0 {name=l254 lab=vss}
+T {same drop as Rib} 690 -700 0 0 0.15 0.15 {}
 T {SUM} 1240 -920 0 0 0.3 0.3 {}
 C {devices/pfet.sym} 1280 -820 0 0 {name=Nsum model=pmos_lvt l=60n nfin=12}
 C {lab_pin.sym} 1300 -790 2 0 {name=l41 lab=tail_bias}
@@ -161,12 +189,16 @@ C {lab_pin.sym} 1260 -100 0 0 {name=l90 lab=reference}
 C {lab_pin.sym} 1300 -70 2 0 {name=l91 lab=common}
 C {lab_pin.sym} 1300 -100 2 0 {name=l92 lab=vss}
 T {matches Namp_replica} 1355 -110 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1580 -100 0 0 {name=Namp_tail model=nmos_lvt l=80n nfin=4}
+C {devices/nfet.sym} 1580 -100 0 0 {name=Namp_tail model=nmos_lvt l=80n nfin=40}
 C {lab_pin.sym} 1600 -130 2 0 {name=l93 lab=common}
 C {lab_pin.sym} 1560 -100 0 0 {name=l94 lab=ib}
-C {lab_pin.sym} 1600 -70 2 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1600 -70 2 0 {name=l95 lab=amp_foot}
 C {lab_pin.sym} 1600 -100 2 0 {name=l96 lab=vss}
-T {10 uA from ib} 1655 -110 0 0 0.15 0.15 {}
+T {about 4 uA} 1655 -110 0 0 0.15 0.15 {}
+C {res.sym} 1600 -10 0 0 {name=Ramp value=\{12.5k*res_scale\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1600 -40 0 0 {name=l255 lab=amp_foot}
+C {lab_pin.sym} 1600 20 0 0 {name=l256 lab=vss}
+T {half the drop: common sits near 0.15 V} 1630 -20 0 0 0.15 0.15 {}
 C {capa.sym} 1900 -100 0 0 {name=Ccompensation value=\{15f*cap_scale\} footprint=1206 device="ceramic capacitor" m=1}
 C {lab_pin.sym} 1900 -130 0 0 {name=l97 lab=load_bias}
 C {lab_pin.sym} 1900 -70 0 0 {name=l98 lab=vss}

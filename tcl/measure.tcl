@@ -510,6 +510,49 @@ proc measure::band_overlap_pct {bottoms tops} {
     return [tcl::mathfunc::min {*}$overlaps]
 }
 
+# Bands are in order when each band runs above the one below it at both ends
+# of the code range.
+proc measure::bands_in_order {bottoms tops} {
+    check_count $bottoms 2 "band bottoms"
+    if {[llength $tops] != [llength $bottoms]} {fail "[llength $bottoms] band bottoms but [llength $tops] tops"}
+    check_numbers [concat $bottoms $tops] "band edges"
+    foreach ends [list $bottoms $tops] {
+        foreach low [lrange $ends 0 end-1] high [lrange $ends 1 end] {
+            if {$high <= $low} {return 0}
+        }
+    }
+    return 1
+}
+
+# Frequency at a ring current, read by linear interpolation from a curve of
+# frequency against current. The curve must rise strictly with current. Beyond
+# its ends it is extended along its end segment, by at most reach times its
+# current span.
+proc measure::frequency_at_current {currents frequencies current reach} {
+    check_count $currents 2 "curve currents"
+    if {[llength $frequencies] != [llength $currents]} {fail "[llength $currents] curve currents but [llength $frequencies] frequencies"}
+    check_numbers [concat $currents $frequencies [list $current $reach]] "curve input"
+    if {$reach < 0} {fail "reach must not be negative"}
+    set points [lsort -real -index 0 [lmap i $currents f $frequencies {list $i $f}]]
+    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
+        lassign $previous i0 f0
+        lassign $next i1 f1
+        if {$i1 == $i0} {fail "the curve holds current $i0 twice"}
+        if {$f1 <= $f0} {fail "the curve does not rise between $i0 and $i1"}
+    }
+    set low [lindex $points 0 0]
+    set high [lindex $points end 0]
+    set margin [expr {$reach * ($high - $low)}]
+    if {$current < $low - $margin || $current > $high + $margin} {
+        fail "current $current lies beyond the curve's reach ($low to $high)"
+    }
+    set index 0
+    while {$index < [llength $points] - 2 && $current > [lindex $points $index+1 0]} {incr index}
+    lassign [lindex $points $index] i0 f0
+    lassign [lindex $points $index+1] i1 f1
+    return [expr {$f0 + ($f1 - $f0) * ($current - $i0) / double($i1 - $i0)}]
+}
+
 # DNL is taken only at the steps into each multiple of segment, where the unary
 # and binary parts hand over.
 proc measure::lsb_and_dnl {values top segment} {

@@ -286,6 +286,56 @@ proc spice::column {table name} {
     return [dict get $table $name]
 }
 
+# OPERATING POINTS
+# Reads the node voltages that "print all > FILE" writes after an op: one
+# "name = value" line for each vector. Branch currents and the internal nodes
+# of devices carry a '#' in their names and are left out.
+proc spice::read_operating_point {path} {
+    if {![file exists $path]} {
+        return -code error "no operating point $path"
+    }
+    set nodes [dict create]
+    set row 0
+    foreach line [split [spice::read_file $path] \n] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+            || ![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+            return -code error "$path line $row is not a name and a number: '$line'"
+        }
+        if {[string first # $name] >= 0} {
+            continue
+        }
+        if {[dict exists $nodes $name]} {
+            return -code error "$path names node $name twice"
+        }
+        dict set nodes $name $value
+    }
+    if {[dict size $nodes] == 0} {
+        return -code error "$path holds no node voltages"
+    }
+    return $nodes
+}
+
+# A starting guess for the next op, eight nodes to a line.
+proc spice::nodeset_lines {nodes} {
+    set lines {}
+    set line {}
+    dict for {name value} $nodes {
+        lappend line "v($name)=$value"
+        if {[llength $line] == 8} {
+            lappend lines ".nodeset [join $line]"
+            set line {}
+        }
+    }
+    if {[llength $line] > 0} {
+        lappend lines ".nodeset [join $line]"
+    }
+    return [join $lines \n]
+}
+
 # FIGURES
 proc spice::figure {name value} {
     if {![string is double -strict $value]} {

@@ -286,6 +286,36 @@ test band-overlap-bad-input {swapped ends, a flat last band, one band, unequal l
         [catch {measure::band_overlap_pct {1.0 GHz} {2.0 2.6}}]
 } -result {1 1 1 1 1}
 
+test bands-in-order-known {rising bands pass, and a swap at either end of the code range or at either end of the band list fails} -body {
+    list [measure::bands_in_order {1.0 1.5 2.0} {2.0 2.6 3.0}] [measure::bands_in_order {1.5 1.0 2.0} {2.0 2.6 3.0}] \
+        [measure::bands_in_order {1.0 1.5 2.0} {2.0 3.0 2.6}] [measure::bands_in_order {1.0 1.5 2.0} {2.6 2.0 3.0}] \
+        [measure::bands_in_order {1.0 2.0 1.5} {2.0 2.6 3.0}] [measure::bands_in_order {1.0 1.0 2.0} {2.0 2.6 3.0}]
+} -result {1 0 0 0 0 0}
+
+test bands-in-order-bad-input {one band, unequal lengths and text fail} -body {
+    list [catch {measure::bands_in_order {1.0} {2.0}}] [catch {measure::bands_in_order {1.0 1.5} {2.0 2.6 3.0}}] \
+        [catch {measure::bands_in_order {1.0 GHz} {2.0 2.6}}] [catch {measure::bands_in_order {1.0 1.5} {2.0 NaN}}]
+} -result {1 1 1 1}
+
+# A curve of 10 GHz per unit of current up to 2, and 5 per unit beyond.
+test frequency-at-current-known {interpolation between points, in any order of the points} -body {
+    list [measure::frequency_at_current {1 2 4} {10 20 30} 1.5 0] [measure::frequency_at_current {4 1 2} {30 10 20} 3 0] \
+        [measure::frequency_at_current {2 4 1} {20 30 10} 4 0] [measure::frequency_at_current {1 2 4} {10 20 30} 1 0]
+} -match near -result {15 25 30 10}
+
+test frequency-at-current-reach {the end segments extend by at most reach times the span} -body {
+    list [measure::frequency_at_current {1 2 4} {10 20 30} 4.5 0.25] [measure::frequency_at_current {1 2 4} {10 20 30} 0.5 0.25] \
+        [catch {measure::frequency_at_current {1 2 4} {10 20 30} 4.8 0.25}] [catch {measure::frequency_at_current {1 2 4} {10 20 30} 0.2 0.25}] \
+        [catch {measure::frequency_at_current {1 2 4} {10 20 30} 4.01 0}]
+} -match near -result {32.5 5 1 1 1}
+
+test frequency-at-current-bad-curve {a falling or flat curve, a repeated current, unequal lengths, one point, text and a negative reach fail} -body {
+    list [catch {measure::frequency_at_current {1 2 4} {10 30 20} 1.5 0}] [catch {measure::frequency_at_current {1 2 4} {10 20 20} 1.5 0}] \
+        [catch {measure::frequency_at_current {1 2 2} {10 20 30} 1.5 0}] [catch {measure::frequency_at_current {1 2 4} {10 20} 1.5 0}] \
+        [catch {measure::frequency_at_current {1} {10} 1 0}] [catch {measure::frequency_at_current {1 2 4} {10 20 30} uA 0}] \
+        [catch {measure::frequency_at_current {1 2 4} {10 20 30} 1.5 -0.1}]
+} -result {1 1 1 1 1 1 1}
+
 # An ideal DAC of 1 a code, with extra steps added at chosen codes.
 proc dac_values {top errors} {
     set values [dict create]

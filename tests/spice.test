@@ -73,6 +73,27 @@ test mismatch-header-bad-seed {a seed of zero fails} -body {
     spice::mismatch_header "* typical\n.option seed=1" 0
 } -returnCodes error -match glob -result {*positive integer*}
 
+# OPERATING POINTS
+test operating-point-good {node voltages are read, and branch currents and device nodes are left out} -body {
+    spice::read_operating_point [case op_good.txt]
+} -result {vdd 7.0000000000e-01 x 6.9999986629e-01 x_drive 7.0000000000e-01 xd.an 1.1572841186e-07}
+
+foreach {name file pattern} {
+    missing  op_missing.txt  {no operating point *}
+    garbled  op_garbled.txt  {*line 3 is not a name and a number*}
+    twice    op_twice.txt    {*names node x twice}
+    empty    table_empty.txt {*holds no node voltages}
+} {
+    test operating-point-$name "a $name operating point fails" -body [list spice::read_operating_point [case $file]] \
+        -returnCodes error -match glob -result $pattern
+}
+
+test nodeset-lines {nodes go eight to a nodeset line} -body {
+    set nodes [dict create]
+    for {set k 1} {$k <= 9} {incr k} {dict set nodes n$k 0.$k}
+    spice::nodeset_lines $nodes
+} -result ".nodeset v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5 v(n6)=0.6 v(n7)=0.7 v(n8)=0.8\n.nodeset v(n9)=0.9"
+
 # JOB LIMIT
 test job-limit-default {eight processes by default} -body {
     unset -nocomplain ::env(GIGA_JOBS)
