@@ -297,8 +297,9 @@ if {[spice::corner] ne "typical"} {
 # seed's band edges are DC operating points instead, and the ring's supply
 # current at each is read as a frequency off the curve of frequency against the
 # same DC current that the nominal points give. The replica holds the swing, so
-# frequency follows the tail current, and a die's own tail and replica errors
-# scale every band alike.
+# frequency follows the tail current. A die's own replica and tail errors move
+# its frequency at a given current by nearly the same factor in every band, so
+# its overlap and order are read right but not its absolute frequencies.
 
 # A DC deck at one band and code, with an optional starting guess. It prints
 # the ring's supply current and, on request, writes every node voltage.

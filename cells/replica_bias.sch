@@ -194,7 +194,7 @@ C {lab_pin.sym} 1600 -130 2 0 {name=l93 lab=common}
 C {lab_pin.sym} 1560 -100 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 1600 -70 2 0 {name=l95 lab=amp_foot}
 C {lab_pin.sym} 1600 -100 2 0 {name=l96 lab=vss}
-T {about 4 uA} 1655 -110 0 0 0.15 0.15 {}
+T {about 4.5 uA} 1655 -110 0 0 0.15 0.15 {}
 C {res.sym} 1600 -10 0 0 {name=Ramp value=\{12.5k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1600 -40 0 0 {name=l255 lab=amp_foot}
 C {lab_pin.sym} 1600 20 0 0 {name=l256 lab=vss}

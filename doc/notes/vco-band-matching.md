@@ -39,4 +39,4 @@ The `vco` bench, typical corner, schematic, with the eight seeds read from DC op
 | Least overlap (%) | 27.22 | 26.14 | 28.34 | 29.34 | 36.56 | 33.28 | 27.07 | 30.09 |
 | Bands in order | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The least overlap over the seeds is 26.14 % against the project row's 10 %. Without mismatch the bands overlap by 33.73 % at typical, 33.53 % at slow and FAST_OVERLAP % at fast.
+The least overlap over the seeds is 26.14 % against the project row's 10 %. Without mismatch the bands overlap by 33.73 % at typical, 33.53 % at slow and 36.32 % at fast.

@@ -29,6 +29,6 @@ We ran seeds 2 and 6 as full transients at codes 0 and 1023 in every band, with 
 | 6 | DC and curve | 36.7 | 35.8 | 33.7 | 34.7 | 33.3 | 33.6 | 34.6 | 33.3 |
 | 6 | transients | 35.6 | 36.6 | 35.3 | 36.4 | 35.1 | 36.1 | 34.7 | 34.7 |
 
-The first rows come from the bench's run at typical. The overlap of each pair of bands agrees within 2.5 points, and both methods put every band in order. The least overlap over the eight seeds lies 16 points above the row.
+The rows marked DC and curve come from the bench's run at typical. The overlap of each pair of bands agrees within 2.5 points, and both methods put every band in order. The least overlap over the eight seeds lies 16 points above the row.
 
 The absolute frequencies do not agree. Read off the curve, seed 2 runs 4 to 16 % and seed 6 runs 15 to 34 % faster than its transients show. The transients' mean supply currents lie within 0.4 % of the DC currents, so the DC currents are right and the die runs slower at a given current. In further scratch runs of seed 2 at band 3 and code 0, keeping its offsets on the bias, DAC and kit buffers and none on the ring cells put the point on the nominal curve within 0.1 %, while removing only the offsets of the four `vco_stage` cells left it 10 % below the curve, as far as with every offset in place. The replica bias's own mismatch therefore moves a die's frequency at a given current, and the method reads band overlap and order but not a seed's frequency range.
