@@ -90,7 +90,16 @@ With the real DAC, whose `idac` itself moves with the corner, the points run at 
 
 ## Crossed corners
 
-CROSSINGS
+We ran the bench once at each crossing of the specification's ranges, outside signoff, with the real DAC (scratch runs of `benches/vco.tcl` with a header for each crossing). None is part of the sign-off corners. Most points fell outside their first guess, so 3 to 8 of the bands ran twice (731 to 1,004 s of CPU a crossing).
+
+| Crossing | f_low (GHz) | f_high (GHz) | Overlap | Duty |
+|---|---|---|---|---|
+| slow, -20 C, 0.665 V, passives 1.15 | 2.029 | 5.539 | 24.38 % | 50.3 to 51.2 % |
+| fast, 110 C, 0.665 V, passives 0.85 | 2.285 | 6.480 | 37.17 % | 50.8 to 51.2 % |
+| slow, 110 C, 0.665 V, passives 0.85 | 2.572 | 6.394 | 34.37 % | 50.7 to 51.8 % |
+| fast, -20 C, 0.735 V, passives 1.15 | 1.373 | 4.181 | 35.35 % | 50.2 to 50.8 % |
+
+Every crossing meets the range and overlap rows, with all 24 points oscillating. The margins at two of them are thin. Fast transistors with slow passives reach 4.181 GHz, 2 % above the range row, where the 3 uA band step of the first plan reached 4.82 GHz, and slow transistors with fast passives start at 2.572 GHz. At slow and cold the low bands overlap least (24.38 % between bands 0 and 1).
 
 ## Mismatch
 
