@@ -108,4 +108,4 @@ At typical the bench reads the band edges of mismatch seeds 1 to 8 from DC opera
 ## Open items
 
 - `make wires2x` has not been run. Each ring node carries at least 23 fF, so a second 0.15 fF of wire should move the frequency by under 1 %.
-- The replica's own mismatch (the amplifier's 4-fin pair, the half-size replica against the stages) moves a die's frequency by about 10 % at a given current. The range rows are judged without mismatch, and no row holds a die's range yet.
+- The replica bias's own mismatch moves a die's frequency by about 10 % at a given current (seed 2). Which of its devices carries most of it was not measured. The range rows are judged without mismatch, and no row holds a die's range yet.
