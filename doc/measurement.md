@@ -30,6 +30,26 @@ A positive phase error means `fb` is late. Ref edges that lie more than half a r
 
 The block benches use further procedures from the same file: window means and time-weighted averages, crossings and edge counts, settling times, band overlap, DNL at the unary carries, the duty trim figures and values printed by ngspice. Their known-answer tests are in tests/bench_measure.test. The pfd bench still measures its pulse widths and skew inline.
 
+## Duty trim search
+
+The `dcc` bench takes its stimulus and its search arithmetic from tcl/trim.tcl, with known-answer tests in tests/trim.test.
+
+| procedure | returns |
+|---|---|
+| `trim::fourier times values start period count harmonics` | mean, amplitudes and phases (degrees, as ngspice's SIN takes them) over whole periods from `start` |
+| `trim::series_value`, `trim::series_error` | the series at a time, and its largest miss against a waveform over one period |
+| `trim::waveform_difference` | largest difference of two periodic waveforms at equal phases |
+| `trim::tested_code result bit`, `trim::kept_code code bit q2` | one step of the successive approximation: bit set, then cleared when q2 = 1 |
+| `trim::decision times q read_time vdd` | q2 at the read time, which must lie in the outer fifth of the supply from then on |
+| `trim::settled_level gate_mean charge resistance cycle` | settled mean of a detector capacitor, from its gate's mean and the charge that comparator 2 gives it in one reference cycle |
+| `trim::modes`, `trim::sides` | common mode and difference of the two capacitors, and back |
+| `trim::next_start`, `trim::updated_slope` | the start that clears a run's error, and the slope of error against start from two runs |
+| `trim::accepted` | whether a run's decision stands for the settled detector |
+| `trim::expected_decision`, `trim::interpolate`, `trim::predicted_level` | the first start of a step, from the seed's earlier runs and the nominal curve |
+| `trim::farthest values center` | the value farthest from the center, with its sign |
+
+A run's decision stands when its capacitors started within 0.2 mV of their settled difference and 2 mV of their settled common mode, or when the difference started on the far side of its settled value from the decision. Comparator 2 is monotonic in its input difference, so the settled detector would then have given the same decision.
+
 ## Jitter
 
 `tie` takes the ideal period as an argument (the ref period over N) and fits neither the period nor a trend. A settling tail therefore counts in full in `dj_pp`, and so does the drift from a wrong period. The phase of the ideal clock is set by the mean. Each edge is given the cycle index round((t - t0) / period), so a missing edge does not shift the rest, and two edges in one ideal cycle fail.

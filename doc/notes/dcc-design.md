@@ -59,10 +59,62 @@ These used the same netlists in decks outside the bench, with ideal supplies and
 | slow corner at 4.5 GHz | 31.27 / 45.50 / 59.25 | 42.68 / 56.03 / 71.28 | not run |
 | fast corner at 2.6 GHz | 39.72 / 45.18 / 50.17 | 49.73 / 55.18 / 60.18 | not run |
 
+## Trim search over mismatch
+
+The `dcc` bench runs the whole corrector chain on eight mismatch seeds at each corner: the CML-to-CMOS buffer with its div2 load copy, `dcc_trim`, 20 fF on `clk_out`, the detector, and comparator 2 with q2 into a kit buffer. Each seed draws its own threshold offsets on every FinFET of that chain, kit buffers included, and every run of a seed uses the same draws (checked by printing the drawn offsets of four devices in two decks of one seed). The clock runs at the frequency of the corner's loop run, 3.5 GHz at typical, 4.0 GHz at slow and 3.0 GHz at fast. Comparator 2 takes 10 uA from an ideal source, so the bias block's own mismatch is not drawn.
+
+### Stimulus
+
+The buffer's inputs come from a differential source shaped like the ring. The bench first runs the `vco` cell in the loop's band for the corner, with its buffer and that buffer's loads, from ideal bias currents and an ideal `idac`. It rescales `idac` until the ring is within 2 % of the corner's frequency, then records both ring outputs and the current into each buffer input. The open-circuit waveform is the node voltage plus the drop of that current across a source resistance equal to a stage's load at full current (vdd/2 over the tail current), so the nominal buffer sees the measured node. Nine harmonics of that waveform drive each input through the resistance at exactly the corner's frequency.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| ring frequency in the waveform run (GHz) | 3.542 | 3.972 | 3.001 |
+| `idac` (uA), band | 45.0, 3 | 45.0, 4 | 56.8, 2 |
+| ring low and high level (mV) | 9.9, 241.0 | 24.6, 186.0 | 11.9, 316.1 |
+| ring common mode (mV) | 120.2 | 103.9 | 160.3 |
+| ring 10 to 90 % rise and fall (ps) | 97.6, 63.9 | 88.1, 66.0 | 107.5, 83.0 |
+| source resistance (Ohm) | 1944 | 1630 | 2221 |
+| largest miss of the nine harmonics (mV) | 1.28 | 0.23 | 3.54 |
+| largest miss of the buffer input against the ring, nominal chain (mV) | 1.05 | 0.25 | 2.33 |
+
+### Search
+
+Each seed runs the search that the logic runs: from code 0, for bit 4 down to bit 0, the bit is set, comparator 2 auto-zeroes and decides on a falling reference edge, and the bit is cleared again when q2 = 1. In place of the wait of one detector settling time, each step is a 2.8 ns run whose detector capacitors start at their settled levels for the tested code. The reference is low (auto-zero) from the operating point, rises 2 ns before the decision, and q2 is read 0.35 ns after the falling edge.
+
+The settled level of each capacitor is the mean of its gate over the run plus its resistance times the charge that comparator 2 moved into it over the run's whole reference cycle, divided by 4 ns. A step counts when its start was within 0.2 mV of the settled difference and 2 mV of the settled common mode, or when the difference started on the far side of its settled value from the decision, since comparator 2 is monotonic. Otherwise it runs again from the start that its own run gives. A real wait of one settling time leaves about 1 % of the step's change on the capacitors, which is about 0.4 mV on the 8-code step and about 0.1 mV or less on the last two, so a decision within that distance of comparator 2's threshold can come out either way in the chip.
+
+### Results
+
+Transistor-level schematic simulations from `signoff sim signoff/giga_retain.toml dcc --corner NAME`, commit 8379d9a, two ngspice processes at a time on a shared machine.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| duty after trim, worst of eight seeds (`duty_pct`, %) | 51.005 (seed 8) | 51.259 (seed 8) | 48.994 (seed 6) |
+| duty after trim, all seeds (%) | 49.13 to 51.01 | 48.99 to 51.26 | 48.99 to 50.56 |
+| final codes | 8 to 21 | 9 to 21 | 7 to 19 |
+| duty error at code 16, worst (`pretrim_error_pct`, %) | +2.838 | +4.142 | +2.425 |
+| duty error at code 16, all seeds (%) | -0.91 to +2.84 | -1.56 to +4.14 | -0.27 to +2.43 |
+| duty at code 16 without mismatch (%) | 50.543 | 50.732 | 50.737 |
+| runs, of which rerun with gmin stepping | 70, 0 | 71, 0 | 61, 1 |
+| transient points | 83,299 | 80,420 | 78,911 |
+| cpu_s | 422.0 | 369.8 | 341.3 |
+
+Every seed lands within the specification's 48 to 52 % at every corner, with at least 0.74 % to spare. The search logs (`search.txt` in the run folder) show where the remaining error comes from.
+
+- The detector's zero lies between 49.62 and 50.28 % at typical, 49.87 and 50.94 % at slow and 49.68 and 50.12 % at fast over the eight seeds.
+- With comparator 2 on the detector the slope is 11.1 to 13.7 mV per percent of duty, about 15 % below the `duty` bench's figure, because comparator 2's input capacitor moves charge between `detp` and `detn` each cycle.
+- Comparator 2 switches between about -14 and +14 mV of detector difference over the seeds, which is up to 1.2 % of duty. Seed 8 switches between +9.0 and +13.9 mV at typical and between +3.6 and +10.4 mV at slow, and together with its detector zero of 50.94 % at slow it gives the worst duty.
+- The search keeps the last code whose decision was 0, so the trimmed duty lies up to one step below comparator 2's threshold. Seven of eight seeds end below 50 % at typical.
+
+The bench's own CPU is 5.7 to 7 minutes a corner, within the plan's 10.
+
 ## Limits and open points
 
 - The trim shifts an edge by a fixed time, so its range in percent scales with frequency. The average step at 3.5 GHz is 0.46 to 0.65 % over the corners, above the 0.4 % aim, because the fast corner must still cover ±6 %. At the slow corner the end steps reach 1.0 %.
 - At the fast corner and 2.6 GHz the upward range from code 16 is only 5.0 %, so a 45 % input just reaches 50 %. At 3.0 GHz, where the loop runs at fast, it is 5.8 %.
-- The detector zero lies between 49.87 and 50.48 % over the corners. Together with half the largest step this uses about 1 % of the ±2 % after trim, before mismatch and the offset of comparator 2.
-- Mismatch has not been run. The `dcc` bench with mismatch seeds and the trim search through comparator 2 will show it.
-- Comparator 2 connects its plus-side pre-amplifier gate to the minus input during auto-zero. This moves a little charge between `detp` and `detn` every reference cycle, in proportion to their difference, so it lowers the slope and leaves the zero in place. The load copy in this bench does not switch, so the effect is not in these figures.
+- Without mismatch the detector zero lies between 49.87 and 50.48 % over the corners (`duty` bench), and over the eight seeds of the `dcc` bench between 49.62 and 50.94 %.
+- Comparator 2 connects its plus-side pre-amplifier gate to the minus input during auto-zero. This moves a little charge between `detp` and `detn` every reference cycle, in proportion to their difference, so it lowers the slope and leaves the zero in place. The load copy in the `duty` bench does not switch, so the effect is only in the `dcc` bench's figures.
+- Comparator 2's threshold spread over seeds (up to 14 mV, about 1.2 % of duty) is the largest term after trim. A comparator with less offset would widen the margin. The comparator cell is shared with the tracking comparator.
+- Comparator 2 samples the detector's ripple (4.6 mV peak to peak on the difference, nominal chain at typical) at one clock phase, a quarter period after the ring's rising crossing in the `dcc` bench. In the chip that phase follows the delays of the divider and the corrector, which can move the trimmed duty by up to about 0.2 %.
+- The `dcc` bench starts each step settled instead of waiting.
