@@ -240,9 +240,8 @@ proc chain_deck {name preamble code start stop} {
     # seeds. Holding q2 low there settles the output latch, and source
     # stepping with a 10 GOhm shunt on every node finds the point in a few
     # hundred iterations. A deck on which it fails is repeated with gmin
-    # stepping (chain_runs). A trtol of 1 in place of 7 shrinks the step ahead
-    # of the decision: at the fast corner a seed stopped there with "timestep
-    # too small" without it.
+    # stepping (chain_runs). The trtol of 1 in place of 7 costs no points and
+    # shrinks the step ahead of the decision.
     lappend lines ".option rshunt=1e10 trtol=1" $source_stepping
     lappend lines [format ".ic v(detp)=%.7f v(detn)=%.7f v(q2)=0" {*}$start]
 
