@@ -167,17 +167,18 @@ spice::figure stimulus_fit_mv [format %.2f [expr {1e3 * $fit_error}]]
 #
 # The coupling capacitors then settle from the operating point to their
 # switching state in about 1.5 ns, and the duty at clk_out moves by up to 3 %
-# over that time. Every mean is taken over three clock periods from 1.5 ns,
-# where the first two and the last two periods must agree within 0.05 % of
-# duty. The reference is low (auto-zero) from the start, and comparator 2
-# decides on its falling edge at the end of that window.
-set window_start 1.5e-9
-set window_end [expr {$window_start + 3 * $period}]
+# over that time. Every mean is taken over two clock periods from 1.6 ns, and
+# the duty over them must agree within 0.05 % with the duty over the two
+# periods one period earlier. The reference is low (auto-zero) from the start,
+# and comparator 2 decides on its falling edge at the end of that window, or
+# at 2.1 ns if that is later, so that the reference can rise after time zero.
+set window_start 1.6e-9
+set window_end [expr {$window_start + 2 * $period}]
 set settled_duty 0.05
-set decision_time $window_end
+set decision_time [expr {max($window_end, 2.1e-9)}]
 set reference_rise [expr {$decision_time - $tref / 2}]
 set read_time [expr {$decision_time + 0.35e-9}]
-set chain_stop [expr {$decision_time + 0.4e-9}]
+set nominal_stop [expr {$decision_time + 0.9e-9}]
 set source_stepping ".option gminsteps=0"
 
 proc ring_source {side} {
@@ -230,10 +231,12 @@ proc chain_circuit {preamble code} {
     return $lines
 }
 
-proc chain_deck {name preamble code start stop} {
+# A die is a preamble, with or without mismatch, and the reset level vb of
+# comparator 2's first stage on that die.
+proc chain_deck {name die code start stop} {
     global max_step source_stepping decision_time
     set lines [list "duty corrector and trim search, $name"]
-    lappend lines {*}[chain_circuit $preamble $code]
+    lappend lines {*}[chain_circuit [dict get $die preamble] $code]
 
     # Both latches of comparator 2 sit balanced in the operating point, which
     # then took up to 2,600 iterations of gmin stepping and failed on some
@@ -243,16 +246,28 @@ proc chain_deck {name preamble code start stop} {
     # stepping (chain_runs). The trtol of 1 in place of 7 costs no points and
     # shrinks the step ahead of the decision.
     lappend lines ".option rshunt=1e10 trtol=1" $source_stepping
-    lappend lines [format ".ic v(detp)=%.7f v(detn)=%.7f v(q2)=0" {*}$start]
+    set initial [format "v(detp)=%.7f v(detn)=%.7f v(q2)=0" {*}$start]
 
-    # Comparator 2 regenerates within about 100 ps of the falling reference
+    # The first-stage gates of comparator 2 float in auto-zero, and only a
+    # pulse after each falling edge resets them to vb. Without a start at vb
+    # the shunt left them near 0 V in the operating point, and their first
+    # reset took 20 fC from detn, which the run then read as part of every
+    # cycle.
+    if {[dict exists $die bias]} {
+        foreach gate {gate1_plus gate1_minus} {
+            append initial [format " v(xduty.%s)=%.7f" $gate [dict get $die bias]]
+        }
+    }
+    lappend lines ".ic $initial"
+
+    # Comparator 2 regenerates within about 90 ps of the falling reference
     # edge. A step over 2.5 ps there can let the latch fall the wrong way or stop
     # the run, so a dummy source puts a breakpoint every 2.5 ps across it. The
     # first step after each breakpoint is a backward Euler step, which cut the
     # duty of a clock period inside that span by 0.09 %, so every mean ends
     # before it.
     set points {0 0}
-    for {set index 0} {$index <= 44} {incr index} {
+    for {set index 0} {$index <= 32} {incr index} {
         lappend points [format %.6e [expr {$decision_time + 10e-12 + $index * 2.5e-12}]] [expr {$index % 2}]
     }
     lappend lines "Vstrobe strobe 0 PWL([join $points])" "Rstrobe strobe 0 1k"
@@ -262,7 +277,7 @@ proc chain_deck {name preamble code start stop} {
     foreach side {direct inverse} {
         lappend lines "let ${side}_ohm = @r.xdetector.r$side\[resistance\]" "print ${side}_ohm"
     }
-    lappend lines "wrdata $name.txt v(clk_out) v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse) i(vprobe_p) i(vprobe_n) v(q2) v(ring_p)"
+    lappend lines "wrdata $name.txt v(clk_out) v(detp) v(detn) v(xdetector.direct) v(xdetector.inverse) i(vprobe_p) i(vprobe_n) v(q2) v(ring_p) v(xduty.vb) v(xduty.reset1)"
     lappend lines ".endc" ".end"
     return [write_deck $name $lines]
 }
@@ -270,21 +285,23 @@ proc chain_deck {name preamble code start stop} {
 # RUN READING
 # Means are taken over whole clock periods, because the ripple sits at a fixed
 # clock phase. Comparator 2's charge is summed over the whole run, which starts
-# in auto-zero and ends after the next auto-zero has begun, so it holds one
-# whole cycle.
+# in auto-zero and ends after the gate reset that follows the decision, so it
+# holds one whole cycle. A run fails unless the reset ended at least 50 ps
+# before its end.
+set reset_clearance 50e-12
 proc window_duty {name times clock} {
     global vdd window_start window_end period settled_duty
-    set duties [lmap {from to} [list $window_start [expr {$window_end - $period}] [expr {$window_start + $period}] $window_end] {
+    set duties [lmap {from to} [list [expr {$window_start - $period}] [expr {$window_end - $period}] $window_start $window_end] {
         measure::duty_between $times $clock [expr {$vdd / 2}] $from $to
     }]
     if {abs([lindex $duties 1] - [lindex $duties 0]) > $settled_duty} {
         return -code error "dcc: $name has not settled, its duty moves from [lindex $duties 0] to [lindex $duties 1] %"
     }
-    return [measure::duty_between $times $clock [expr {$vdd / 2}] $window_start $window_end]
+    return [lindex $duties 1]
 }
 
-proc read_run {name result} {
-    global dir vdd window_start window_end chain_stop read_time tref
+proc read_run {name result stop} {
+    global dir vdd window_start window_end read_time tref reset_clearance decision_time
     account $result
     set log [dict get $result log]
     set table [spice::read_table [file join $dir $name.txt]]
@@ -294,10 +311,15 @@ proc read_run {name result} {
     # The table prints time to ten digits, so its last sample can fall just
     # short of the stop time.
     set last [lindex $times end]
-    if {$last < $chain_stop - 1e-12} {
+    if {$last < $stop - 1e-12} {
         return -code error "dcc: $name ends at $last s, before its stop time"
     }
     dict set reading duty [window_duty $name $times [spice::column $table v(clk_out)]]
+    set resets [measure::edges $times [spice::column $table v(xduty.reset1)] [expr {$vdd / 2}] fall]
+    set reset_end [lindex [lmap t $resets {expr {$t > $decision_time ? $t : [continue]}}] 0]
+    if {$reset_end eq "" || $reset_end > $last - $reset_clearance} {
+        return -code error "dcc: the gate reset of comparator 2 has not ended 50 ps before the end of $name"
+    }
     foreach side {p n} node {detp detn} gate {direct inverse} {
         set charge [expr {[measure::average_between $times [spice::column $table i(vprobe_$side)] 0 $last] * $last}]
         set resistance [measure::printed_value $log ${gate}_ohm]
@@ -307,6 +329,7 @@ proc read_run {name result} {
     }
     dict set reading error [trim::modes {*}[lmap side {p n} {expr {[dict get $reading mean $side] - [dict get $reading settled $side]}}]]
     dict set reading decision [trim::decision $times [spice::column $table v(q2)] $read_time $vdd]
+    dict set reading reset_end $reset_end
     return $reading
 }
 
@@ -345,11 +368,11 @@ proc chain_runs {paths} {
     return $results
 }
 
-proc run_decks {decks} {
+proc run_decks {decks stop} {
     set results [chain_runs [dict values $decks]]
     set readings [dict create]
     foreach name [dict keys $decks] result $results {
-        dict set readings $name [read_run $name $result]
+        dict set readings $name [read_run $name $result $stop]
     }
     return $readings
 }
@@ -368,17 +391,40 @@ proc settled_start {reading start slopes} {
     return [list $restart $offset]
 }
 
+# COMPARATOR 2 RESET LEVEL
+# A run of 1 ps at code 16 gives each die's vb at its operating point.
+proc with_bias {dies} {
+    global dir vdd
+    set decks [dict create]
+    dict for {name die} $dies {
+        dict set decks bias_$name [chain_deck bias_$name $die 16 [list [expr {$vdd / 2}] [expr {$vdd / 2}]] 1e-12]
+    }
+    foreach {deck path} $decks result [chain_runs [dict values $decks]] {
+        account $result
+        regexp {^bias_(.+)$} $deck -> name
+        set level [lindex [spice::column [spice::read_table [file join $dir $deck.txt]] v(xduty.vb)] 0]
+        measure::check_numbers [list $level] "vb of $name"
+        dict set dies $name bias $level
+    }
+    return $dies
+}
+
 # NOMINAL CHAIN
 # Three codes without mismatch give the curve that the seeds' first starts
 # are read from, the nominal duty, and a check that the buffer input follows
 # the measured ring.
 set nominal_codes {8 16 24}
 set nominal_start [list [expr {$vdd / 2}] [expr {$vdd / 2}]]
+set dies [dict create nominal [dict create preamble [spice::preamble]]]
+foreach seed $seeds {
+    dict set dies seed$seed preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
+}
+set dies [with_bias $dies]
 set decks [dict create]
 foreach code $nominal_codes {
-    dict set decks nominal_t$code [chain_deck nominal_t$code [spice::preamble] $code $nominal_start $chain_stop]
+    dict set decks nominal_t$code [chain_deck nominal_t$code [dict get $dies nominal] $code $nominal_start $nominal_stop]
 }
-set readings [run_decks $decks]
+set readings [run_decks $decks $nominal_stop]
 set nominal_levels [dict create p {} n {}]
 foreach code $nominal_codes {
     lassign [settled_levels [dict get $readings nominal_t$code]] plus minus
@@ -386,6 +432,13 @@ foreach code $nominal_codes {
     dict set nominal_levels n $code $minus
 }
 lassign [settled_start [dict get $readings nominal_t16] $nominal_start {1 1}] nominal_restart nominal_offset
+
+# The nominal runs last 0.9 ns past the decision. Mismatch moved the end of
+# the gate reset by up to 12 % at slow, so the seeds' runs end at 1.2 times the
+# nominal delay plus the clearance.
+set reset_delay [expr {[tcl::mathfunc::max {*}[lmap code $nominal_codes {dict get $readings nominal_t$code reset_end}]] - $decision_time}]
+set chain_stop [expr {$decision_time + 1.2 * $reset_delay + $reset_clearance}]
+spice::figure reset_delay_ps [format %.1f [expr {1e12 * $reset_delay}]]
 set table [dict get $readings nominal_t16 table]
 set stimulus_error [trim::waveform_difference [spice::column $table time] [spice::column $table v(ring_p)] \
                         [expr {(ceil($window_end / $period) - 2) * $period}] $period $ring_times $ring_node $ring_start $measured_period]
@@ -395,12 +448,15 @@ spice::figure nominal_duty_pct [format %.3f [dict get $readings nominal_t16 duty
 # TRIM SEARCH
 # Every seed starts each step with its detector settled at the tested code, in
 # place of the wait of one detector settling time. A real wait leaves about
-# 1 % of the step's change, 1.2 mV on the 16-code step and under 0.1 mV on the
-# last two. A start that misses the settled levels is run again from the
-# levels that its run gives, unless the decision cannot depend on the miss.
-# To make that likely, the first start of a code is moved 4 mV in difference
-# to the side where the expected decision holds whatever the miss.
-set difference_tolerance 0.2e-3
+# 1 % of the step's change, some 0.4 mV after the 8-code step and 0.1 mV or
+# less on the last two. A start within 0.5 mV of the settled difference (0.04 %
+# of duty) counts as settled. A start that misses the settled levels is run
+# again from the levels that its run gives, unless the decision cannot depend
+# on the miss.
+# To make that likely, the first start of a code whose settled difference is
+# expected more than 8 mV from comparator 2's threshold is moved 4 mV towards
+# it, so that the expected decision holds whatever the miss.
+set difference_tolerance 0.5e-3
 set common_tolerance 2e-3
 set margin 4e-3
 set least_move 0.5e-3
@@ -410,8 +466,7 @@ set shared_slopes {1 1}
 set search_log [open [file join $dir search.txt] w]
 set state [dict create]
 foreach seed $seeds {
-    set folder [file join $dir seed$seed]
-    dict set state $seed [dict create preamble [spice::seeded_preamble $seed $folder] result 0 \
+    dict set state $seed [dict create die [dict get $dies seed$seed] result 0 \
                               levels [dict create p {} n {}] offset $nominal_offset slopes {} \
                               below {} above {} duties {}]
 }
@@ -433,19 +488,14 @@ proc target_start {seed code} {
     return [lmap level [trim::modes {*}$predicted] offset [dict get $state $seed offset] {expr {$level - $offset}}]
 }
 
-proc biased_start {target expected margin} {
-    lassign $target common difference
-    return [trim::sides $common [expr {$expected ? $difference - $margin : $difference + $margin}]]
-}
-
 for {set bit 4} {$bit >= 0} {incr bit -1} {
     set pending [dict create]
     foreach seed $seeds {
         set code [trim::tested_code [dict get $state $seed result] $bit]
-        set target [target_start $seed $code]
-        set predicted_difference [expr {[lindex $target 1] + [lindex [dict get $state $seed offset] 1]}]
-        set expected [trim::expected_decision $predicted_difference [dict get $state $seed below] [dict get $state $seed above]]
-        dict set pending $seed [dict create code $code start [biased_start $target $expected $margin] previous {}]
+        lassign [target_start $seed $code] common difference
+        set threshold [trim::threshold [dict get $state $seed below] [dict get $state $seed above]]
+        set shift [trim::start_shift [expr {$difference + [lindex [dict get $state $seed offset] 1]}] $threshold $margin]
+        dict set pending $seed [dict create code $code start [trim::sides $common [expr {$difference + $shift}]] previous {}]
     }
     for {set pass 1} {[dict size $pending] > 0} {incr pass} {
         if {$pass > $most_passes} {
@@ -454,9 +504,9 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
         set decks [dict create]
         dict for {seed job} $pending {
             set name seed${seed}_bit${bit}_pass$pass
-            dict set decks $name [chain_deck $name [dict get $state $seed preamble] [dict get $job code] [dict get $job start] $chain_stop]
+            dict set decks $name [chain_deck $name [dict get $state $seed die] [dict get $job code] [dict get $job start] $chain_stop]
         }
-        set readings [run_decks $decks]
+        set readings [run_decks $decks $chain_stop]
         incr runs [dict size $decks]
 
         dict for {seed job} $pending {
@@ -505,7 +555,7 @@ set decks [dict create]
 foreach seed $seeds {
     set code [dict get $state $seed result]
     if {![dict exists $state $seed duties $code]} {
-        dict set decks seed${seed}_final [chain_deck seed${seed}_final [dict get $state $seed preamble] $code \
+        dict set decks seed${seed}_final [chain_deck seed${seed}_final [dict get $state $seed die] $code \
                                               [trim::sides {*}[target_start $seed $code]] [expr {$window_end + 10e-12}]]
     }
 }

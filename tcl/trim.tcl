@@ -186,25 +186,29 @@ proc trim::accepted {difference_error common_error decision difference_tolerance
     return [expr {$decision ? $difference_error < 0 : $difference_error > 0}]
 }
 
-# Decision expected at a settled difference, from the differences of the
-# seed's earlier decisions: those that gave 0 lie below comparator 2's
-# threshold and those that gave 1 above it. Between them, or with no history,
-# the nearer bound or zero serves as the threshold.
-proc trim::expected_decision {difference below above} {
-    measure::check_numbers [concat $difference $below $above] "decision history"
+# Threshold of comparator 2 in settled difference, from the seed's earlier
+# decisions: those that gave 0 lie below it and those that gave 1 above it.
+# Between them, or with no history, the nearer bound or zero serves.
+proc trim::threshold {below above} {
+    measure::check_numbers [concat $below $above] "decision history"
     set low [expr {[llength $below] ? [tcl::mathfunc::max {*}$below] : ""}]
     set high [expr {[llength $above] ? [tcl::mathfunc::min {*}$above] : ""}]
     if {$low ne "" && $high ne "" && $low >= $high} {fail "the decisions are not monotonic: 0 at $low, 1 at $high"}
-    if {$low ne "" && $high ne ""} {
-        set threshold [expr {($low + $high) / 2.0}]
-    } elseif {$low ne ""} {
-        set threshold [expr {max($low, 0.0)}]
-    } elseif {$high ne ""} {
-        set threshold [expr {min($high, 0.0)}]
-    } else {
-        set threshold 0.0
-    }
-    return [expr {$difference > $threshold}]
+    if {$low ne "" && $high ne ""} {return [expr {($low + $high) / 2.0}]}
+    if {$low ne ""} {return [expr {max($low, 0.0)}]}
+    if {$high ne ""} {return [expr {min($high, 0.0)}]}
+    return 0.0
+}
+
+# Shift of a first start's difference towards the threshold, so that the
+# expected decision holds whatever the miss. Near the threshold the decision
+# is not known and a shift would cross it, so a difference within two margins
+# of it gets none.
+proc trim::start_shift {difference threshold margin} {
+    measure::check_numbers [list $difference $threshold $margin] "start shift input"
+    if {$margin < 0} {fail "margin must not be negative"}
+    if {abs($difference - $threshold) < 2 * $margin} {return 0.0}
+    return [expr {$difference > $threshold ? -$margin : $margin}]
 }
 
 # Linear through the two known codes nearest to code on either side, or

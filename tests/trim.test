@@ -178,15 +178,22 @@ test accepted-bad {a bad decision, a zero tolerance, text} -body {
         [catch {trim::accepted x 0 1 0.2e-3 2e-3}]
 } -result {1 1 1}
 
-test expected-decision {no history, a bracket, one side only} -body {
-    list [trim::expected_decision 1e-3 {} {}] [trim::expected_decision -1e-3 {} {}] \
-        [trim::expected_decision 0 {-5e-3 -8e-3} {3e-3 9e-3}] [trim::expected_decision -2e-3 {-8e-3 -5e-3} {9e-3 3e-3}] \
-        [trim::expected_decision 1e-3 {2e-3} {}] [trim::expected_decision -2e-3 {} {-3e-3}] \
-        [trim::expected_decision 1e-3 {-2e-3} {}] [trim::expected_decision -1e-3 {} {3e-3}]
-} -result {1 0 1 0 0 1 1 0}
+test threshold-estimate {no history, a bracket, one side only, in either order} -body {
+    list [trim::threshold {} {}] [trim::threshold {-5e-3 -8e-3} {3e-3 9e-3}] [trim::threshold {-8e-3 -5e-3} {9e-3 3e-3}] \
+        [trim::threshold {2e-3} {}] [trim::threshold {-2e-3} {}] [trim::threshold {} {-3e-3}] [trim::threshold {} {3e-3}]
+} -match close -result {0 -1e-3 -1e-3 2e-3 0 -3e-3 0}
 
-test expected-decision-bad {decisions out of order, text} -body {
-    list [catch {trim::expected_decision 0 {4e-3} {3e-3}}] [catch {trim::expected_decision 0 {a} {}}]
+test threshold-bad {decisions out of order, text} -body {
+    list [catch {trim::threshold {4e-3} {3e-3}}] [catch {trim::threshold {a} {}}]
+} -result {1 1}
+
+test start-shift {towards the threshold from either side, none near it} -body {
+    list [trim::start_shift 30e-3 0 4e-3] [trim::start_shift -30e-3 0 4e-3] [trim::start_shift 5e-3 0 4e-3] \
+        [trim::start_shift -5e-3 -2e-3 4e-3] [trim::start_shift 12e-3 2e-3 4e-3]
+} -match close -result {-4e-3 4e-3 0 0 -4e-3}
+
+test start-shift-bad {a negative margin, text} -body {
+    list [catch {trim::start_shift 0 0 -1e-3}] [catch {trim::start_shift x 0 1e-3}]
 } -result {1 1}
 
 test interpolate-levels {inside, at a known code, beyond either end} -body {

@@ -45,7 +45,7 @@ The `dcc` bench takes its stimulus and its search arithmetic from tcl/trim.tcl, 
 | `trim::modes`, `trim::sides` | common mode and difference of the two capacitors, and back |
 | `trim::next_start`, `trim::updated_slope` | the start that clears a run's error, and the slope of error against start from two runs |
 | `trim::accepted` | whether a run's decision stands for the settled detector |
-| `trim::expected_decision`, `trim::interpolate`, `trim::predicted_level` | the first start of a step, from the seed's earlier runs and the nominal curve |
+| `trim::threshold`, `trim::start_shift`, `trim::interpolate`, `trim::predicted_level` | the first start of a step, from the seed's earlier runs and the nominal curve |
 | `trim::farthest values center` | the value farthest from the center, with its sign |
 
 A run's decision stands when its capacitors started within 0.2 mV of their settled difference and 2 mV of their settled common mode, or when the difference started on the far side of its settled value from the decision. Comparator 2 is monotonic in its input difference, so the settled detector would then have given the same decision.

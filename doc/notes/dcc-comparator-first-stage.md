@@ -1,0 +1,14 @@
+# Comparator 2's floating first stage in the dcc bench
+
+After the comparator was rebuilt as four auto-zeroed stages behind 60 fF input capacitors, the first `dcc` run at typical put the settled difference of seed 8 at code 16 at -272 mV, and its search ran to code 31 (56.5 %). With the old cell the same seed had ended at code 21.
+
+## Cause
+
+The gates of the new first stage float while the cell auto-zeroes, and a pulse resets them to `vb` between 0.2 and 0.5 ns after each falling edge. In the operating point of a `dcc` run nothing holds them, so the 10 GOhm shunt left them at 0.15 V against a `vb` of 0.38 V. The first reset after the decision then took 20 fC through the input capacitors from `detn`, and the bench counted that charge as part of every reference cycle. A five-cycle scratch run of the nominal chain showed 20 fC into `detn` in the first cycle and 0.1 to 0.6 fC in the later ones.
+
+## Fix
+
+- Every run now starts both first-stage gates at its die's `vb`, which a 1 ps run of that die reads from its operating point. In the five-cycle run the first cycle then moved 0.15 fC into `detn` against 0.08 fC in the later cycles. The gates end each auto-zero about 0.7 mV below `vb` in steady operation, and the remaining 0.07 fC puts the settled level of `detn` about 0.7 mV off, or about 0.06 % of duty at typical.
+- The reset ends 0.37 ns after the falling reference edge at fast, 0.50 ns at typical and 0.64 to 0.72 ns at slow (nominal and seed 1), so every run now lasts until 1.15 ns after the decision, and fails if more than 0.02 fC reaches the comparator in its last clock period.
+
+The loop deck holds the same cell twice, and its operating point leaves the same gates floating. A defined level for them in the operating point, for example a weak path to `vb` inside the cell, would spare every deck this start.
