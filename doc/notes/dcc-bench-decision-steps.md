@@ -8,4 +8,4 @@ With a 3 ps step cap throughout, two decks of the `dcc` bench at the fast corner
 
 The breakpoints brought a second fault. ngspice takes a backward Euler step after each breakpoint, and the clock period that overlapped them came out at 47.13 % against 47.22 % for its neighbours (nominal chain, code 8, typical). A run at a 0.5 ps cap without breakpoints gave 47.21 %.
 
-Fix: the bench keeps trtol at 1 and the breakpoints, and the reference's falling edge now comes right after the last period that the bench averages, so no mean includes a breakpoint. The 3 ps cap elsewhere gives the duty within 0.014 % of the 0.5 ps run.
+Fix: the bench keeps trtol at 1 and the breakpoints, and the reference's falling edge now comes right after the last period that the bench averages, so no mean includes a breakpoint. The 3 ps cap elsewhere gives the duty within 0.014 % of the 0.5 ps run. With the rebuilt comparator the breakpoints span 80 ps from 10 ps after the edge, which covers the kit buffer's delay, the latch's firing and its regeneration, and none of the runs at the three corners stopped since.

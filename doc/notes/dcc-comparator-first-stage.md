@@ -9,6 +9,6 @@ The gates of the new first stage float while the cell auto-zeroes, and a pulse r
 ## Fix
 
 - Every run now starts both first-stage gates at its die's `vb`, which a 1 ps run of that die reads from its operating point. In the five-cycle run the first cycle then moved 0.15 fC into `detn` against 0.08 fC in the later cycles. The gates end each auto-zero about 0.7 mV below `vb` in steady operation, and the remaining 0.07 fC puts the settled level of `detn` about 0.7 mV off, or about 0.06 % of duty at typical.
-- The reset ends 0.37 ns after the falling reference edge at fast, 0.50 ns at typical and 0.64 to 0.72 ns at slow (nominal and seed 1), so every run now lasts until 1.15 ns after the decision, and fails if more than 0.02 fC reaches the comparator in its last clock period.
+- The reset ends 0.39, 0.52 and 0.67 ns after the decision at fast, typical and slow in the nominal runs, and up to 12 % later with mismatch (seed 1 at slow). The nominal runs now last 0.9 ns past the decision, the seeds' runs 1.2 times the nominal delay plus 50 ps, and a run fails unless the reset ended 50 ps before its end.
 
 The loop deck holds the same cell twice, and its operating point leaves the same gates floating. A defined level for them in the operating point, for example a weak path to `vb` inside the cell, would spare every deck this start.

@@ -76,45 +76,54 @@ The buffer's inputs come from a differential source shaped like the ring. The be
 | ring 10 to 90 % rise and fall (ps) | 97.6, 63.9 | 88.1, 66.0 | 107.5, 83.0 |
 | source resistance (Ohm) | 1944 | 1630 | 2221 |
 | largest miss of the nine harmonics (mV) | 1.28 | 0.23 | 3.54 |
-| largest miss of the buffer input against the ring, nominal chain (mV) | 1.05 | 0.25 | 2.33 |
+| largest miss of the buffer input against the ring, nominal chain (mV) | 1.08 | 0.25 | 2.18 |
 
 ### Search
 
-Each seed runs the search that the logic runs: from code 0, for bit 4 down to bit 0, the bit is set, comparator 2 auto-zeroes and decides on a falling reference edge, and the bit is cleared again when q2 = 1. In place of the wait of one detector settling time, each step is a 2.8 ns run whose detector capacitors start at their settled levels for the tested code. The reference is low (auto-zero) from the operating point, rises 2 ns before the decision, and q2 is read 0.35 ns after the falling edge.
+Each seed runs the search that the logic runs: from code 0, for bit 4 down to bit 0, the bit is set, comparator 2 auto-zeroes and decides on a falling reference edge, and the bit is cleared again when q2 = 1. In place of the wait of one detector settling time, each step is a run of 2.8 to 3 ns whose detector capacitors start at their settled levels for the tested code. The reference is low (auto-zero) from the operating point and rises 2 ns before the decision, which comes at the end of two clock periods from 1.6 ns (2.10, 2.17 and 2.27 ns at slow, typical and fast). q2 is read 0.35 ns after the falling edge, and the run goes on until comparator 2's gate reset after the decision has ended.
 
-The settled level of each capacitor is the mean of its gate over the run plus its resistance times the charge that comparator 2 moved into it over the run's whole reference cycle, divided by 4 ns. A step counts when its start was within 0.2 mV of the settled difference and 2 mV of the settled common mode, or when the difference started on the far side of its settled value from the decision, since comparator 2 is monotonic. Otherwise it runs again from the start that its own run gives. A real wait of one settling time leaves about 1 % of the step's change on the capacitors, which is about 0.4 mV on the 8-code step and about 0.1 mV or less on the last two, so a decision within that distance of comparator 2's threshold can come out either way in the chip.
+The settled level of each capacitor is the mean of its gate over the two periods plus its resistance times the charge that comparator 2 moved into it over the run's whole reference cycle, divided by 4 ns. A step counts when its start was within 0.5 mV of the settled difference and 2 mV of the settled common mode, or when the difference started on the far side of its settled value from the decision, since comparator 2 is monotonic. Otherwise it runs again from the start that its own run gives. A real wait of one settling time leaves about 1 % of the step's change on the capacitors, about 0.4 mV after the 8-code step and 0.1 mV or less on the last two, and 0.5 mV is 0.04 % of duty.
+
+The first stage of the rebuilt comparator floats during auto-zero, so each run starts its gates at the die's reset level, read from a 1 ps run of that die (see the note on comparator 2's floating first stage).
 
 ### Results
 
-Transistor-level schematic simulations from `signoff sim signoff/giga_retain.toml dcc --corner NAME`, commit 8379d9a, two ngspice processes at a time on a shared machine.
+Transistor-level schematic simulations from `signoff sim signoff/giga_retain.toml dcc --corner NAME`, commit b0c683f (the rebuilt comparator), two ngspice processes at a time on a shared machine.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| duty after trim, worst of eight seeds (`duty_pct`, %) | 51.005 (seed 8) | 51.259 (seed 8) | 48.994 (seed 6) |
-| duty after trim, all seeds (%) | 49.13 to 51.01 | 48.99 to 51.26 | 48.99 to 50.56 |
-| final codes | 8 to 21 | 9 to 21 | 7 to 19 |
-| duty error at code 16, worst (`pretrim_error_pct`, %) | +2.838 | +4.142 | +2.425 |
-| duty error at code 16, all seeds (%) | -0.91 to +2.84 | -1.56 to +4.14 | -0.27 to +2.43 |
-| duty at code 16 without mismatch (%) | 50.543 | 50.732 | 50.737 |
-| runs, of which rerun with gmin stepping | 70, 0 | 71, 0 | 61, 1 |
-| transient points | 83,299 | 80,420 | 78,911 |
-| cpu_s | 422.0 | 369.8 | 341.3 |
+| duty after trim, worst of eight seeds (`duty_pct`, %) | 49.025 (seed 7) | 48.946 (seed 8) | 49.236 (seed 7) |
+| duty after trim, all seeds (%) | 49.03 to 49.94 | 48.95 to 50.62 | 49.24 to 49.88 |
+| final codes | 9 to 18 | 9 to 19 | 8 to 16 |
+| duty error at code 16, worst (`pretrim_error_pct`, %) | +2.842 | +4.142 | +2.417 |
+| duty error at code 16, all seeds (%) | -0.90 to +2.84 | -1.56 to +4.14 | -0.29 to +2.42 |
+| duty at code 16 without mismatch (%) | 50.545 | 50.732 | 50.727 |
+| end of comparator 2's gate reset after the decision, nominal (ps) | 525 | 666 | 394 |
+| runs, of which rerun with gmin stepping | 48, 0 | 53, 0 | 47, 0 |
+| transient points | 58,326 | 64,729 | 60,005 |
+| cpu_s | 419.3 | 480.7 | 402.0 |
 
-Every seed lands within the specification's 48 to 52 % at every corner, with at least 0.74 % to spare. The search logs (`search.txt` in the run folder) show where the remaining error comes from.
+Every seed lands within the specification's 48 to 52 % at every corner, the closest 0.95 % inside it (seed 8 at slow). The search logs (`search.txt` in the run folder) show where the remaining error comes from.
 
-- The detector's zero lies between 49.62 and 50.28 % at typical, 49.87 and 50.94 % at slow and 49.68 and 50.12 % at fast over the eight seeds.
-- With comparator 2 on the detector the slope is 11.1 to 13.7 mV per percent of duty, about 15 % below the `duty` bench's figure, because comparator 2's input capacitor moves charge between `detp` and `detn` each cycle.
-- Comparator 2 switches between about -14 and +14 mV of detector difference over the seeds, which is up to 1.2 % of duty. Seed 8 switches between +9.0 and +13.9 mV at typical and between +3.6 and +10.4 mV at slow, and together with its detector zero of 50.94 % at slow it gives the worst duty.
-- The search keeps the last code whose decision was 0, so the trimmed duty lies up to one step below comparator 2's threshold. Seven of eight seeds end below 50 % at typical.
+- The detector's zero lies between 49.43 and 50.15 % at typical, 49.68 and 50.84 % at slow and 49.46 and 49.97 % at fast over the eight seeds.
+- With comparator 2 on the detector the slope is 12.1 to 13.8 mV per percent of duty, about 12 % below the `duty` bench's figure, because comparator 2 moves charge between `detp` and `detn` every cycle.
+- Comparator 2 switches within about 8 mV of zero difference on every seed but one. Seed 8 at slow switches between -23.3 and -16.6 mV, and a scratch run of that die with ideal sources on `detp` and `detn` at 0.33 V put its threshold between -25 and -20 mV, on the first decision and on the second. That offset, with the seed's detector zero of 50.84 %, gives the lowest duty.
+- The search keeps the last code whose decision was 0, so the trimmed duty lies up to one step below comparator 2's threshold. Every seed but three at slow ends below 50 %.
 
-The bench's own CPU is 5.7 to 7 minutes a corner, within the plan's 10.
+With the first comparator cell (commit 8379d9a) the same bench gave 51.005, 51.259 and 48.994 % at typical, slow and fast, and comparator 2 switched between -14 and +14 mV over the seeds.
+
+The bench's own CPU is 6.7 to 8 minutes a corner, within the plan's 10. The CPU of one run moved by up to 20 % with the load of the shared machine.
+
+### Check against real waits
+
+A scratch run repeated the search of seed 8 at typical with the first comparator cell as one transient: 25 reference cycles (100 ns) at each code, the trim lines switched after a rising reference edge by their own kit buffers placed last in the deck, so that the seed's draws stay the same, and the detector settled at code 16 at the start. It took 188,726 points and 910 s of CPU. Its five decisions (0, 1, 0, 1, 0 at codes 16, 24, 20, 22, 21) and final code 21 match the bench, and its duty at code 21 was 51.001 % against the bench's 51.005 %.
 
 ## Limits and open points
 
 - The trim shifts an edge by a fixed time, so its range in percent scales with frequency. The average step at 3.5 GHz is 0.46 to 0.65 % over the corners, above the 0.4 % aim, because the fast corner must still cover ±6 %. At the slow corner the end steps reach 1.0 %.
 - At the fast corner and 2.6 GHz the upward range from code 16 is only 5.0 %, so a 45 % input just reaches 50 %. At 3.0 GHz, where the loop runs at fast, it is 5.8 %.
-- Without mismatch the detector zero lies between 49.87 and 50.48 % over the corners (`duty` bench), and over the eight seeds of the `dcc` bench between 49.62 and 50.94 %.
-- Comparator 2 connects its plus-side pre-amplifier gate to the minus input during auto-zero. This moves a little charge between `detp` and `detn` every reference cycle, in proportion to their difference, so it lowers the slope and leaves the zero in place. The load copy in the `duty` bench does not switch, so the effect is only in the `dcc` bench's figures.
-- Comparator 2's threshold spread over seeds (up to 14 mV, about 1.2 % of duty) is the largest term after trim. A comparator with less offset would widen the margin. The comparator cell is shared with the tracking comparator.
-- Comparator 2 samples the detector's ripple (4.6 mV peak to peak on the difference, nominal chain at typical) at one clock phase, a quarter period after the ring's rising crossing in the `dcc` bench. In the chip that phase follows the delays of the divider and the corrector, which can move the trimmed duty by up to about 0.2 %.
+- Without mismatch the detector zero lies between 49.87 and 50.48 % over the corners (`duty` bench), and over the eight seeds of the `dcc` bench between 49.43 and 50.84 %.
+- Comparator 2's input capacitors move charge between `detp` and `detn` every reference cycle, in proportion to their difference, so they lower the detector's slope and leave its zero in place. The load copy in the `duty` bench does not switch, so the effect is only in the `dcc` bench's figures.
+- Comparator 2's own offset is the largest term after trim where it is large: about -22 mV on seed 8 at slow, or 1.8 % of duty. The comparator cell is shared with the tracking comparator.
+- Comparator 2 samples the detector's ripple (4.6 mV peak to peak on the difference, nominal chain at typical, first comparator cell) at one clock phase, a quarter period after the ring's rising crossing in the `dcc` bench. In the chip that phase follows the delays of the divider and the corrector, which can move the trimmed duty by up to about 0.2 %.
 - The `dcc` bench starts each step settled instead of waiting.
