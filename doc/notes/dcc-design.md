@@ -127,3 +127,4 @@ A scratch run repeated the search of seed 8 at typical with the first comparator
 - Comparator 2's own offset is the largest term after trim where it is large: about -22 mV on seed 8 at slow, or 1.8 % of duty. The comparator cell is shared with the tracking comparator.
 - Comparator 2 samples the detector's ripple (4.6 mV peak to peak on the difference, nominal chain at typical, first comparator cell) at one clock phase, a quarter period after the ring's rising crossing in the `dcc` bench. In the chip that phase follows the delays of the divider and the corrector, which can move the trimmed duty by up to about 0.2 %.
 - The `dcc` bench starts each step settled instead of waiting.
+- The `duty` bench still loads the detector with a copy of the first comparator cell's input devices. The `dcc` bench carries the rebuilt cell itself.
