@@ -116,7 +116,14 @@ The bench's own CPU is 6.7 to 8 minutes a corner, within the plan's 10. The CPU 
 
 ### Check against real waits
 
-A scratch run repeated the search of seed 8 at typical with the first comparator cell as one transient: 25 reference cycles (100 ns) at each code, the trim lines switched after a rising reference edge by their own kit buffers placed last in the deck, so that the seed's draws stay the same, and the detector settled at code 16 at the start. It took 188,726 points and 910 s of CPU. Its five decisions (0, 1, 0, 1, 0 at codes 16, 24, 20, 22, 21) and final code 21 match the bench, and its duty at code 21 was 51.001 % against the bench's 51.005 %.
+Two scratch runs repeated the search of one seed as a single transient, with a wait of about one detector settling time at each code. The trim lines switch after a rising reference edge through their own kit buffers, placed last in the deck so that the seed's draws stay the same, and the detector starts settled at code 16.
+
+| Run | Waits | Points, CPU | Decisions at the five codes | Final code, duty | Bench |
+|---|---|---|---|---|---|
+| seed 8, typical, first comparator cell | 25 cycles (100 ns) | 188,726, 910 s | 0, 1, 0, 1, 0 at 16, 24, 20, 22, 21 | 21, 51.001 % | 21, 51.005 % |
+| seed 8, slow, rebuilt cell | 34 cycles (136 ns) | 255,414, 2,132 s | 0, 1, 1, 1, 0 at 16, 24, 20, 18, 17 | 17, 48.952 % | 17, 48.946 % |
+
+Both match the bench decision for decision.
 
 ## Limits and open points
 
@@ -126,5 +133,5 @@ A scratch run repeated the search of seed 8 at typical with the first comparator
 - Comparator 2's input capacitors move charge between `detp` and `detn` every reference cycle, in proportion to their difference, so they lower the detector's slope and leave its zero in place. The load copy in the `duty` bench does not switch, so the effect is only in the `dcc` bench's figures.
 - Comparator 2's own offset is the largest term after trim where it is large: about -22 mV on seed 8 at slow, or 1.8 % of duty. The comparator cell is shared with the tracking comparator.
 - Comparator 2 samples the detector's ripple (4.6 mV peak to peak on the difference, nominal chain at typical, first comparator cell) at one clock phase, a quarter period after the ring's rising crossing in the `dcc` bench. In the chip that phase follows the delays of the divider and the corrector, which can move the trimmed duty by up to about 0.2 %.
-- The `dcc` bench starts each step settled instead of waiting.
+- The `dcc` bench starts each step settled instead of waiting, which the two runs with real waits confirm for one seed each.
 - The `duty` bench still loads the detector with a copy of the first comparator cell's input devices. The `dcc` bench carries the rebuilt cell itself.
