@@ -431,7 +431,7 @@ foreach code $nominal_codes {
     dict set nominal_levels p $code $plus
     dict set nominal_levels n $code $minus
 }
-lassign [settled_start [dict get $readings nominal_t16] $nominal_start {1 1}] nominal_restart nominal_offset
+lassign [settled_start [dict get $readings nominal_t16] $nominal_start {1 1}] -> nominal_offset
 
 # The nominal runs last 0.9 ns past the decision. Mismatch moved the end of
 # the gate reset by up to 12 % at slow, so the seeds' runs end at 1.2 times the
