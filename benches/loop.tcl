@@ -95,12 +95,13 @@ lassign [launch [list open_preset [open_options $preset $band $prerun_stop $pres
 
 # BLOCK MEASUREMENTS FOR THE MODEL
 # The model bench's cheap measurements run in their own process beside the
-# transistor runs, two ngspice runs at a time, and never ahead of them.
+# transistor runs, at most two ngspice runs at a time and one fewer than the
+# bench's job limit, and never ahead of them.
 set blocks_file [file join [spice::run_dir] blocks.txt]
 set blocks_status [file join [spice::run_dir] blocks.status]
 file delete $blocks_file $blocks_status
-set child [list env GIGA_JOBS=[expr {min([spice::job_limit], 2)}] tclsh [file join $here model.tcl] \
-               --for-loop $blocks_file $band $preset_vf]
+set child [list env GIGA_JOBS=[expr {max(1, min([spice::job_limit] - 1, 2))}] tclsh [file join $here model.tcl] \
+               --for-loop $blocks_file $band $preset_vf [pid]]
 exec bash -c "[join [lmap word $child {list $word}]] > [list $blocks_file.log] 2>&1; echo \$? > [list $blocks_status]" &
 
 set table [lindex [collect [list $open_job]] 0]
@@ -156,11 +157,10 @@ spice::figure settle_window_pp_ps [format %.2f [expr {[measure::peak_to_peak $re
 # The settling run's phase errors, one a reference cycle from the step, for
 # the model's comparison and for make loop-trace.
 set trace_file [file join [spice::run_dir] settle_trace.txt]
-set trace_lines [list "# transistor settling trace of the loop bench at the $corner corner, [modelrun::source_revision]"]
-lappend trace_lines "start_error_ps = [format %.4f [expr {[lindex $values 0] * 1e12}]]" "start_code = $preset" \
-    "band = $band" "n = $n" "icp = [dict get $target icp]" "gear = 0" "start_vf_v = [format %.6f $vf]"
-lappend trace_lines {*}[lmap value $values {format %.4f [expr {$value * 1e12}]}]
-spice::write_file $trace_file [join $trace_lines \n]\n
+set header [list start_error_ps [format %.4f [expr {[lindex $values 0] * 1e12}]] start_code $preset band $band n $n \
+                icp [dict get $target icp] gear 0 start_vf_v [format %.6f $vf]]
+spice::write_file $trace_file [modelrun::trace_text \
+    "transistor settling trace of the loop bench at the $corner corner, [modelrun::source_revision]" $header $values]
 
 foreach label {plus minus} sign_table [list $plus_table $minus_table] {
     set times [lmap pair [errors_after $sign_table [dict get $sign_starts $label]] {lindex $pair 0}]

@@ -14,13 +14,14 @@ set ghz [dict get $plan ghz]
 set ringdeck::cycles 3
 
 # FOR THE LOOP BENCH
-# With "--for-loop FILE BAND VF" only the cheap measurements run, at the
+# With "--for-loop FILE BAND VF PARENT" only the cheap measurements run, at the
 # loop's band and the vf of its preset, and their results go to FILE for the
 # loop bench: no impulse sensitivity and no noise runs, and no gain deck at
 # the loop's band, whose gain comes from the loop's own fit. The other bands
-# are still run, because the model's report needs all eight.
+# are still run, because the model's report needs all eight. No new run
+# starts once the loop bench's process (PARENT) has ended.
 if {[lindex $argv 0] eq "--for-loop"} {
-    lassign [lrange $argv 1 end] output band vf
+    lassign [lrange $argv 1 end] output band vf blocks::parent
     set jobs {}
     foreach other {0 1 2 3 4 5 6 7} {
         if {$other != $band} {

@@ -18,7 +18,13 @@ foreach line [split [spice::read_file $log] \n] {
     }
 }
 puts "model at the $corner corner (model bench, parameters from this corner's block runs):"
-foreach {name unit} {bandwidth_mhz MHz phase_margin_deg deg random_jitter_ps {ps rms, an estimate from .noise and the impulse sensitivity} relock_us us} {
+set units {
+    bandwidth_mhz MHz
+    phase_margin_deg deg
+    random_jitter_ps {ps rms, an estimate from .noise and the impulse sensitivity}
+    relock_us us
+}
+foreach {name unit} $units {
     if {![dict exists $figures $name]} {
         puts stderr "model: the bench printed no $name (see $log)"
         exit 1

@@ -1,14 +1,13 @@
 package require Tcl 8.6
-package require json::write
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable tref 4e-9
-    variable results [dict create]        ;# job name -> ngspice result
     variable values [dict create]         ;# job name -> what its reader returned
     variable statistics {}                ;# name, points and CPU seconds of every run
-    variable kick_current 10e-6           ;# 10 uA for 12 ps is 0.12 fC, about 1 % of a ring node's charge swing
-    variable kick_count 24                ;# 20 steps of 1/20 cycle, and four more in case the ring runs slower than planned
+    variable parent {}                    ;# process whose end stops new runs, when set
+    variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
+    variable kick_count 24                ;# a little over one cycle in steps of 1/20
     variable kick_spacing 3               ;# ring cycles between kicks
     variable noise_phases 16
     variable decisions_mv {8 -8 4 -4 2 -2 1 -1 0.5 -0.5 0.25 -0.25 0.125 -0.125 0}
@@ -20,17 +19,21 @@ namespace eval blocks {
 # script run at global level when the job starts, which writes the deck and
 # returns its path) and read (a command prefix called with the finished run,
 # whose return value blocks::value gives back). A failed job stops new starts,
-# and the error is raised once the running ones have finished.
+# and the error is raised once the running ones have finished. So does the end
+# of the parent process, when one is named.
 proc blocks::run_jobs {jobs} {
-    variable results
     variable values
     variable statistics
+    variable parent
     set limit [spice::job_limit]
     set pending $jobs
     set running {}
     set failures {}
     while {[llength $pending] > 0 || [llength $running] > 0} {
         set moved 0
+        if {$parent ne "" && ![file exists /proc/$parent] && [llength $failures] == 0} {
+            lappend failures "process $parent, which started these runs, has ended"
+        }
         if {[llength $failures] == 0} {
             set waiting {}
             foreach job $pending {
@@ -66,7 +69,6 @@ proc blocks::run_jobs {jobs} {
                 lappend failures "$name: $result"
                 continue
             }
-            dict set results $name $result
             lappend statistics $name [dict get $result points] [dict get $result cpu]
             if {[catch {uplevel #0 [list {*}[dict get $job read] $result]} value]} {
                 lappend failures "$name: $value"
@@ -167,12 +169,6 @@ proc blocks::noise_spectrum {file} {
                 [lmap value [spice::column $table onoise_spectrum] {expr {$value * $value}}]]
 }
 
-proc blocks::ring_code_lines {code} {
-    set vdd [spice::vdd]
-    return [lmap name $ringdeck::controls level [ringdeck::levels $code] {
-        string cat "V$name ${name}_drive 0 " [expr {$level * $vdd}]
-    }]
-}
 
 # RING GAIN
 # One band's deck at codes 0, 512 and 1023, three cycles each after the ring's
@@ -255,7 +251,8 @@ proc blocks::isf_plan {band} {
     for {set k 0} {$k < $kick_count} {incr k} {
         lappend kicks [list [expr {$start + $k * ($kick_spacing + $step) * $period}] $kick_current]
     }
-    return [dict create period $period kicks $kicks clean [list [expr {$first - 3.5 * $period}] [expr {$first - 0.5 * $period}]] \
+    set clean [list [expr {$first - 3.5 * $period}] [expr {$first - 0.5 * $period}]]
+    return [dict create period $period kicks $kicks clean $clean \
                 stop [expr {[lindex $kicks end 0] + ($kick_spacing + 0.5) * $period}]]
 }
 
@@ -314,7 +311,8 @@ proc blocks::read_isf {band result} {
     for {set j 0} {$j < $noise_phases} {incr j} {
         set t [expr {$origin + $j * $period / $noise_phases}]
         set sample [dict create phase [expr {double($j) / $noise_phases}]]
-        foreach {key node} {inp outn inn outp outp xvco.stage1_p outn xvco.stage1_n tail xvco.tail_bias load xvco.load_bias} {
+        foreach {key node} {inp outn inn outp outp xvco.stage1_p outn xvco.stage1_n
+                            tail xvco.tail_bias load xvco.load_bias} {
             dict set sample $key [measure::value_at $times [spice::column $table v($node)] $t]
         }
         lappend samples $sample
@@ -623,7 +621,10 @@ proc blocks::write_comparator {vf_script} {
         }
     }
     lappend lines "Vstrobe strobe 0 PWL([join $rows { }])" "Rstrobe strobe 0 1k"
-    lappend lines ".option klu" ".ic v(xcmp1.qb)=$vdd v(q1)=0 v(xcmp2.qb)=$vdd v(q2)=0"
+    # The storage capacitors' latch-side plates float until the first
+    # auto-zero. A 10 GOhm shunt on every node gives them a DC path, as in the
+    # loop deck: without it the first decision stopped the run at vf = 0.30 V.
+    lappend lines ".option klu rshunt=1e10" ".ic v(xcmp1.qb)=$vdd v(q1)=0 v(xcmp2.qb)=$vdd v(q2)=0"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
     lappend lines "tran 1p [format %.6e [dict get $times stop]] 0 20p" [spice::statistics_lines]
     lappend lines "wrdata comparator.txt v(clk) v(q1) v(q2) i(Vsense1) v(xcmp1.latch_plus) v(xcmp1.latch_minus)" \
@@ -639,7 +640,8 @@ proc blocks::read_comparator {result} {
     set clk [spice::column $table v(clk)]
     set falls [measure::edges $times $clk [expr {$vdd / 2}] fall]
     if {[llength $falls] != [llength $decisions_mv] + 1} {
-        return -code error "the comparator run shows [llength $falls] falling clk edges, not [expr {[llength $decisions_mv] + 1}]"
+        return -code error "the comparator run shows [llength $falls] falling clk edges,\
+            not [expr {[llength $decisions_mv] + 1}]"
     }
     set falls [lrange $falls 1 end]
     set value [dict create]
@@ -783,7 +785,8 @@ proc blocks::write_divider {ghz nsel n} {
     set stop [expr {0.5e-9 + (3 * $n + 4) * $period}]
     set lines [list "divider latency" [spice::preamble] ".include spice/divider.spice"]
     lappend lines "Vsupply vdd 0 {vdd}"
-    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} 0.1n 15p 15p %.6g %.6g)" [expr {$period / 2 - 15e-12}] $period]
+    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} 0.1n 15p 15p %.6g %.6g)" \
+                       [expr {$period / 2 - 15e-12}] $period]
     lappend lines "Xdrive_clock 0 vdd clock_drive clock BUFx2_ASAP7_75t_R"
     lappend lines "Vrst rst_drive 0 PWL(0 {vdd} 0.5n {vdd} 0.515n 0)" "Xdrive_rst 0 vdd rst_drive rst BUFx2_ASAP7_75t_R"
     lappend lines {*}[driven sel0 [level [expr {$nsel & 1}]]] {*}[driven sel1 [level [expr {$nsel >> 1}]]]
@@ -794,7 +797,8 @@ proc blocks::write_divider {ghz nsel n} {
         lappend lines "C$name $name 0 1f"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines [format "tran %.3g %.6g 0 %.3g" [expr {$period / 200}] $stop [expr {$period / 50}]] [spice::statistics_lines]
+    lappend lines [format "tran %.3g %.6g 0 %.3g" [expr {$period / 200}] $stop [expr {$period / 50}]] \
+        [spice::statistics_lines]
     lappend lines "wrdata divider.txt v(clock) v(fb)" ".endc" ".end"
     return [write_deck divider $lines]
 }
@@ -924,7 +928,8 @@ proc blocks::write_duty {ghz} {
     set start [duty_start]
     set lines [list "duty by trim code" [spice::preamble]]
     lappend lines "Vsupply vdd 0 {vdd}"
-    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} %.6g 15p 15p %.6g %.6g)" $start [expr {$period / 2 - 15e-12}] $period]
+    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} %.6g 15p 15p %.6g %.6g)" \
+                       $start [expr {$period / 2 - 15e-12}] $period]
     lappend lines "Xdrive_clock 0 vdd clock_drive in BUFx2_ASAP7_75t_R"
     foreach bit {0 1 2 3 4} {
         set points [list 0 0]
@@ -978,14 +983,4 @@ proc blocks::read_duty {ghz result} {
     }
     lassign [printed detector.txt {detector_high detector_low}] high low
     return [dict create duties $duties swing [expr {$high - $low}]]
-}
-
-# PARAMETER FILE
-proc blocks::json_number {value} {
-    modelfit::check_numbers [list $value] "a parameter"
-    return [format %.8g $value]
-}
-
-proc blocks::json_numbers {values} {
-    return [json::write array {*}[lmap value $values {json_number $value}]]
 }

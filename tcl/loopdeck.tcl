@@ -14,6 +14,7 @@ namespace eval loopdeck {
     variable swaps {}
     variable nodeset {}
     variable statistics {}            ;# name, points and CPU seconds of every finished run
+    variable running {}               ;# status files of the runs not finished yet
     variable plan {
         typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
         slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
@@ -76,6 +77,12 @@ proc loopdeck::write_deck {name options} {
     set delay [dict get $options ref_delay]
     set stop [dict get $options stop]
     set steps [dict get $options steps_per_cycle]
+    # The behavioural stand-ins take half the step: at 50 steps a cycle the
+    # settling run with every block behavioural stopped with "timestep too
+    # small" at its first ref edge, and at 100 it ran through.
+    if {[llength $swaps] > 0} {
+        set steps [expr {2 * $steps}]
+    }
     set tmax [expr {$tring / $steps}]
     set nsel [dict get $options nsel]
     set icp [dict get $options icp]
@@ -197,12 +204,23 @@ proc loopdeck::code_lines {} {
 
 # RUNS
 # Starts the named decks, one ngspice process each, and returns a job for
-# each in the same order. The bench goes on while they run.
+# each in the same order. The bench goes on while they run. A deck waits for
+# its start while spice::job_limit runs of the bench are still going.
 proc loopdeck::launch {runs} {
+    variable running
     set jobs {}
     foreach {name options} $runs {
-        lappend jobs [dict create name $name options $options \
-                          job [spice::launch [write_deck $name $options]]]
+        set deck [write_deck $name $options]
+        while {1} {
+            set running [lmap status $running {
+                expr {[file exists $status] && [file size $status] > 0 ? [continue] : $status}
+            }]
+            if {[llength $running] < [spice::job_limit]} break
+            after 500
+        }
+        set job [spice::launch $deck]
+        lappend running [dict get $job status]
+        lappend jobs [dict create name $name options $options job $job]
     }
     return $jobs
 }

@@ -110,13 +110,16 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
         set ring_phase [list [dict create f_hz [dict get $isf frequency] white_rad2_hz [dict get $phase white] \
                                   flicker_rad2_hz2 [dict get $phase flicker]]]
         set gain [lindex $bands $band]
-        set slope [expr {([dict get $gain 1023] - [dict get $gain 0]) / ([dict get $dac tail 1023] - [dict get $dac tail 0])}]
+        set slope [expr {([dict get $gain 1023] - [dict get $gain 0]) \
+                             / ([dict get $dac tail 1023] - [dict get $dac tail 0])}]
         lassign [dict get $dac tail_noise] frequencies densities
-        lassign [modelfit::noise_fit $frequencies [lmap density $densities {expr {$slope * $slope * $density}}]] white flicker
+        set densities [lmap density $densities {expr {$slope * $slope * $density}}]
+        lassign [modelfit::noise_fit $frequencies $densities] white flicker
         set frequency [dict create white_hz2_per_hz $white flicker_hz2 $flicker]
-        set branches [dict get [blocks::value pump] noise]
-        set current [dict create white_a2_per_hz [expr {0.5 * ([lindex [dict get $branches up] 0] + [lindex [dict get $branches dn] 0])}] \
-                         flicker_a2 [expr {0.5 * ([lindex [dict get $branches up] 1] + [lindex [dict get $branches dn] 1])}]]
+        lassign [dict get [blocks::value pump] noise up] up_white up_flicker
+        lassign [dict get [blocks::value pump] noise dn] dn_white dn_flicker
+        set current [dict create white_a2_per_hz [expr {0.5 * ($up_white + $dn_white)}] \
+                         flicker_a2 [expr {0.5 * ($up_flicker + $dn_flicker)}]]
     }
     dict set result noise [dict create ring_phase $ring_phase dac_frequency $frequency pump_current $current \
                                reference_jitter_s 0.0]
@@ -153,13 +156,15 @@ proc modelrun::json_text {parameters generated_by} {
     set comparator [dict get $parameters comparator]
     set noise [dict get $parameters noise]
     set phases [json::write array {*}[lmap entry [dict get $noise ring_phase] {numbers_object $entry}]]
-    set pairs [list generated_by [json::write string $generated_by] corner [json::write string [dict get $parameters corner]] \
+    set pairs [list generated_by [json::write string $generated_by] \
+                   corner [json::write string [dict get $parameters corner]] \
                    vdd_v [number [dict get $parameters vdd_v]] tref_s [number [dict get $parameters tref_s]] \
                    ring [object [list bands $ring]]]
     foreach section {dac pump filter pfd} {
         lappend pairs $section [numbers_object [dict get $parameters $section]]
     }
-    lappend pairs comparator [object [list offset_v [json::write array {*}[lmap value [dict get $comparator offset_v] {number $value}]] \
+    set offsets [json::write array {*}[lmap value [dict get $comparator offset_v] {number $value}]]
+    lappend pairs comparator [object [list offset_v $offsets \
                                           noise_v_rms [number [dict get $comparator noise_v_rms]] \
                                           decision_s [number [dict get $comparator decision_s]] \
                                           sample_f [number [dict get $comparator sample_f]] \
@@ -221,7 +226,8 @@ proc modelrun::print_figures {parameters} {
     set noise [dict get $parameters noise]
     set ring [lindex [dict get $noise ring_phase] 0]
     set offset 1e6
-    set phase_noise [expr {[dict get $ring white_rad2_hz] / $offset ** 2 + [dict get $ring flicker_rad2_hz2] / $offset ** 3}]
+    set phase_noise [expr {[dict get $ring white_rad2_hz] / $offset ** 2
+                           + [dict get $ring flicker_rad2_hz2] / $offset ** 3}]
     if {$phase_noise > 0} {
         spice::figure ring_l1mhz_dbc_hz [format %.2f [expr {10 * log10($phase_noise / 2)}]]
     }
@@ -231,6 +237,33 @@ proc modelrun::print_figures {parameters} {
     spice::figure dac_flicker_hz2 [format %.4g [dict get $noise dac_frequency flicker_hz2]]
     spice::figure pump_white_a2_per_hz [format %.4g [dict get $noise pump_current white_a2_per_hz]]
     spice::figure pump_flicker_a2 [format %.4g [dict get $noise pump_current flicker_a2]]
+}
+
+# TRANSISTOR TRACE
+# Text of a settling trace for the model's comparison: a comment line, then
+# name = value lines, then one phase error a line in ps. errors are in seconds,
+# one a reference cycle from the step.
+proc modelrun::trace_text {comment header errors} {
+    if {[string first \n $comment] >= 0} {
+        return -code error "the trace's comment must be one line"
+    }
+    foreach name {start_error_ps start_code band n} {
+        if {![dict exists $header $name]} {
+            return -code error "the trace header has no $name"
+        }
+    }
+    modelfit::check_numbers [concat [dict values $header] $errors] "trace"
+    if {[llength $errors] < 8} {
+        return -code error "the trace holds [llength $errors] phase errors, fewer than 8"
+    }
+    set lines [list "# $comment"]
+    dict for {name value} $header {
+        lappend lines "$name = $value"
+    }
+    foreach error $errors {
+        lappend lines [format %.4f [expr {$error * 1e12}]]
+    }
+    return "[join $lines \n]\n"
 }
 
 # THE MODEL

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl modelfit.tcl]
+source [file join $here .. tcl modelrun.tcl]
 
 # HELPERS
 # Numbers agree to 1 ppm, or to 1e-30 near zero.
@@ -253,5 +254,49 @@ test step-delay-none {a frequency that never moves fails} -body {
     for {set j 0} {$j <= 20} {incr j} {lappend edges [expr {$j * 300e-12}]}
     modelfit::step_delay $edges 2.5e-9 {0 2.8e-9} {4e-9 6e-9}
 } -returnCodes error -match glob -result {*did not change*}
+
+# PARAMETER FILE
+proc parameter_example {} {
+    set bands [lmap band {0 1} {dict create band $band f_code0_hz 2e9 f_code512_hz 2.3e9 f_code1023_hz 2.6e9}]
+    return [dict create corner typical vdd_v 0.7 tref_s 4e-9 ring [dict create bands $bands] \
+                dac {vdac_code0_v 0.196 vdac_code1023_v 0.425 settle_s 3.6e-10} \
+                pump {icp_a {1.3e-5 2.6e-5 3.8e-5 5e-5} up_dn_mismatch -1e-5 vf_leak_a -5e-10} \
+                filter {r_ohm 5400 c1_f 3.6e-11 c2_f 3.7e-13} pfd {reset_s 4.3e-11} \
+                comparator {offset_v {6.25e-5} noise_v_rms 1.5e-4 decision_s 2e-9 sample_f 1.1e-14 gain 4.2} \
+                hold {r_ohm 10461} delays {ref_to_dac_s 3.1e-11 dac_to_ring_s 7e-10 divider_s 4.2e-11} \
+                duty [dict create duty_pct_by_trim [lrepeat 32 50.0] detector_tau_s 2e-8 detector_v_per_pct 0.014 \
+                          comparator2_offset_v 6.25e-5] \
+                noise [dict create ring_phase [list [dict create f_hz 3.6e9 white_rad2_hz 5.7e4 flicker_rad2_hz2 1.8e10]] \
+                           dac_frequency {white_hz2_per_hz 1.7e6 flicker_hz2 6e10} \
+                           pump_current {white_a2_per_hz 6.6e-23 flicker_a2 2.6e-18} reference_jitter_s 0.0]]
+}
+
+test parameter-json {the file reads back with its numbers, lists and text} -body {
+    package require json
+    set data [json::json2dict [modelrun::json_text [parameter_example] "scratch example"]]
+    list [dict get $data generated_by] [dict get $data filter c1_f] [llength [dict get $data pump icp_a]] \
+        [lindex [dict get $data ring bands] 1] [dict get $data comparator offset_v] \
+        [llength [dict get $data duty duty_pct_by_trim]] [dict get [lindex [dict get $data noise ring_phase] 0] white_rad2_hz]
+} -result {{scratch example} 3.6e-11 4 {band 1 f_code0_hz 2e+09 f_code512_hz 2.3e+09 f_code1023_hz 2.6e+09} 6.25e-05 32 57000}
+
+test parameter-json-not-finite {a value that is not a finite number fails} -body {
+    set parameters [parameter_example]
+    dict set parameters filter r_ohm NaN
+    modelrun::json_text $parameters x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# TRANSISTOR TRACE
+test trace-text {comment, header and errors in ps, one a line} -body {
+    modelrun::trace_text "loop run at typical" {start_error_ps 40.0 start_code 328 band 3 n 14} \
+        {40e-12 35.5e-12 -1.25e-12 0 1e-12 2e-12 3e-12 4e-12}
+} -result "# loop run at typical\nstart_error_ps = 40.0\nstart_code = 328\nband = 3\nn = 14\n40.0000\n35.5000\n-1.2500\n0.0000\n1.0000\n2.0000\n3.0000\n4.0000\n"
+
+test trace-text-bad {a missing header line, a short trace, a garbled error, a two-line comment} -body {
+    set errors {1 2 3 4 5 6 7 8}
+    list [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3} $errors}] \
+        [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3 n 14} {1 2 3}}] \
+        [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3 n 14} {1 2 3 4 5 6 7 nan}}] \
+        [catch {modelrun::trace_text "x\ny" {start_error_ps 40 start_code 1 band 3 n 14} $errors}]
+} -result {1 1 1 1}
 
 cleanupTests

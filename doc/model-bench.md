@@ -1,0 +1,37 @@
+# Block measurements for the model
+
+The `model` bench measures every block that the phase-domain model needs at one corner, on the corner's schematic netlists, writes the parameter file `model_parameters.json` into its run folder and runs the model's report on it. The bench prints its own measurements first and then relays the model's figures. Each measurement is a small deck of its own, and the decks run side by side through one job queue, at most `GIGA_JOBS` at a time. A deck that fails, a table or printed value that is missing or garbled, and a model that exits non-zero all fail the bench.
+
+The `loop` bench runs the cheap part of the same decks in a second process beside its transistor runs (`tclsh benches/model.tcl --for-loop`). It takes the ring gain of its own band from its own gain fit, runs no kick or noise decks, and writes the noise entries of its parameter file as zero, which is right only for the comparison with its noiseless settling run.
+
+## Decks
+
+Every logic line reaches its block through a kit buffer, every deck starts from the corner's header and cell netlist, and the bias block feeds the block under test unless the table says otherwise.
+
+| Parameter | Deck | How it is read |
+|---|---|---|
+| ring gain, 8 bands | the vco bench's deck (`tcl/ringdeck.tcl`): DAC, ring with replica bias, CML-to-CMOS buffer and its loads, one transient a code | mean frequency of the buffer output over three cycles after a 1 ns start, at codes 0, 512 and 1023 |
+| DAC | the same circuit at codes 0, 1023 and 512, operating points, with a 0 V source in front of the ring's replica bias | `vdac` and `idac` at each code |
+| DAC settling, ref to DAC line | the co-simulated logic counting up from code 511 with `q1` high, the DAC on its lines | ref edge to the last DAC line of the 511 to 512 step, then `vdac` to within 0.1 of that step |
+| DAC step to ring | the ring deck at code 512, `col0` rising to give 544 | time from `col0` until the ring's period has made half its change |
+| pump | pump, buffer and bias with `vf` held, DC sweeps of `vf` for each setting with UP, DN or neither on | current at the `vf` where the loop locks (`vdac` at the target's code in the loop's band) |
+| filter | none | R, C1 and C2 read from `loop_filter` in the cell netlist, with the corner's scales and the wire load |
+| PFD reset | PFD with the pump's switch gates, ref and fb from one source through two kit buffers | the shorter of the UP and DN pulses |
+| comparators | both comparators, 15 decisions each, `inp` held and `inn` stepped during auto-zero (±8 mV down to 0) | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
+| hold switch | the switch alone, closed, 10 mV across it | resistance |
+| divider | divider at the output frequency from a kit buffer, the PFD's fb input as load | fb edge after the last clock edge |
+| duty | corrector from a 50 % clock through a kit buffer, 20 fF and the detector, trim stepped through all 32 codes | duty of each code's second cycle; detector levels from the operating point; detector time constant from the netlist |
+
+## Noise
+
+ngspice devices are silent in transient, so every noise entry is an estimate from simulated sensitivities and the devices' `.noise`. The noise decks run with the sparse solver, because KLU breaks `.noise`.
+
+- Ring phase noise. One transient at the loop's band and code 512 kicks the first stage's plus output with 0.12 fC (10 µA for 12 ps) every three cycles, stepping one twentieth of a cycle per kick. The phase shift of each kick is read from the crossings of all four stages against the period of a clean window before the kicks, which gives the impulse sensitivity h(x) in rad/C. Two kicks of 0.12 and 0.24 fC at the same phase check that the response is linear. The noise current into that output at 16 bias points of the cycle comes from `.noise` of one stage with every terminal held by a noiseless source at the transient's value. Then S_phi(f) = 8 <h² w> / (4π² f²) + 8 <h √k>² / (4π² f³), one-sided, for eight ring nodes whose noise current at phase x is w(x) + k(x)/f.
+- Bias path. `.noise` of the ring's tail bias line at code 512 holds the noise of the bias block, the DAC copy, the band legs and the replica's summing mirror. It is turned into frequency noise by the ring's frequency change per volt on that line, from the band's frequencies at codes 0 and 1023 and the line's voltage at those codes. The noise of the replica amplifier on `load_bias` is not counted.
+- Pump. `.noise` of the current into `vf`, held by a source and read through a 1 V/A transresistance, with UP on and then DN on at the pump setting of the loop. The entry is the mean of the two.
+- Comparator. Until the comparator's own noise runs are merged, `noise_v_rms` is kT/C of the capacitance on one latch-side node, for both sides, divided by the gain to the latch input. The pre-amplifier's noise is not counted.
+- Reference. The reference is an ideal source in every bench, and the PFD's own noise is not estimated, so `reference_jitter_s` is zero.
+
+## Phase-step comparison
+
+The loop bench writes its settling run from the 40 ps step as `settle_trace.txt` in its run folder: a first line naming the run and commit, the start error, code, band, N, pump setting and `vf`, and one phase error a reference cycle. The model starts from the same state, runs noiselessly with the block measurements and the loop's own gain fit, and `step_error_pct` is the largest difference between the two over the run, as a percentage of the step. `make loop-trace CORNER=...` copies the newest trace into `model/traces/`, and `make model` compares with the newest trace in `build/` or else the committed one.
