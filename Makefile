@@ -52,10 +52,11 @@ loop: check-corner all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The model bench, then its figures and the phase-step agreement against the
-# newest transistor settling trace of this corner.
+# newest transistor settling trace of this corner. The summary is printed even
+# when a row misses, and the target still fails then.
 model: check-corner all
-	signoff sim $(CONFIG) model --corner $(CORNER)
-	tclsh scripts/model_summary.tcl $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
+	tclsh scripts/model_summary.tcl $(CORNER) && exit $$status
 
 # Copies the newest loop run's settling trace to model/traces/ for committing.
 loop-trace: check-corner

@@ -29,7 +29,8 @@ if {[lindex $argv 0] eq "--for-loop"} {
         }
     }
     lappend jobs [blocks::dac_job $band] [blocks::pump_job {} [list expr $vf] [dict get $plan icp]] \
-        [blocks::comparator_job {} [list expr $vf]] [blocks::step_job $band] \
+        [blocks::comparator_job 1 {} [list expr $vf]] [blocks::comparator_job 2 {} [list expr [spice::vdd] / 2]] \
+        [blocks::step_job $band] \
         [blocks::code_path_job $band [dict get $plan nsel]] \
         [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
         [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
@@ -49,7 +50,8 @@ if {[lindex $argv 0] eq "--for-loop"} {
 set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
 set jobs [list [blocks::ring_gain_job $band $band] [blocks::dac_job $band] [blocks::isf_job $band] \
               [blocks::ring_noise_job] [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]] \
-              [blocks::comparator_job [list ring_b$band dac] $lock_vf]]
+              [blocks::comparator_job 1 [list ring_b$band dac] $lock_vf] \
+              [blocks::comparator_job 2 {} [list expr [spice::vdd] / 2]]]
 foreach other {0 1 2 3 4 5 6 7} {
     if {$other != $band} {
         lappend jobs [blocks::ring_gain_job $other $band]

@@ -10,7 +10,7 @@ namespace eval blocks {
     variable kick_count 24                ;# a little over one cycle in steps of 1/20
     variable kick_spacing 3               ;# ring cycles between kicks
     variable noise_phases 16
-    variable decisions_mv {8 -8 4 -4 2 -2 1 -1 0.5 -0.5 0.25 -0.25 0.125 -0.125 0}
+    variable decisions_mv {4 -4 1 -1 0.25 -0.25 0.0625 -0.0625 0}
 }
 
 # JOBS
@@ -227,9 +227,10 @@ proc blocks::code_for {gain hz} {
 # IMPULSE SENSITIVITY
 # The band's code-512 point again, with kicks into the first stage's plus
 # output. The run matches the gain run until the first kick, so the kicks are
-# placed by that run's last crossing and period: two at the crossing (one
-# charge and twice it, for the linearity), then a train that steps one
-# twentieth of a cycle a kick. Kicks come every three cycles, because a kick
+# placed by that run's last crossing and period: two at 0.4 of a cycle after
+# the crossing, near the top of the sensitivity, where it changes slowly with
+# phase (one charge and twice it, for the linearity), then a train that steps
+# one twentieth of a cycle a kick. Kicks come every three cycles, because a kick
 # disturbs the amplitude and the phase keeps moving for about two cycles. The
 # gain run's period comes from the ring's start and is about 0.1 % short, so
 # the train runs past one cycle to leave no gap in phase.
@@ -245,7 +246,7 @@ proc blocks::isf_plan {band} {
     set step 0.05
     set gain [value ring_b$band]
     set period [expr {1.0 / [dict get $gain frequencies 512]}]
-    set first [expr {[dict get $gain last_crossing] + 4 * $period}]
+    set first [expr {[dict get $gain last_crossing] + 4.4 * $period}]
     set kicks [list [list $first $kick_current] [list [expr {$first + $kick_spacing * $period}] [expr {2 * $kick_current}]]]
     set start [expr {$first + 2 * $kick_spacing * $period}]
     for {set k 0} {$k < $kick_count} {incr k} {
@@ -554,123 +555,85 @@ proc blocks::pump_at {pump vf} {
 }
 
 # COMPARATORS
-# Both comparators, each on its own inputs, clocked by ref through a kit
-# buffer with az_en high. inp holds its level and inn steps to it minus the
-# difference of the next decision half a nanosecond after each decision, during
-# auto-zero. The tracking comparator sits at the vf where the loop locks and
-# comparator 2 at the detector's middle, each behind 1 kOhm and 0.37 pF on inp
-# and 10 kOhm on inn, as in the cmp bench. The detector's own 20 ns would not
-# let a new difference settle within the cycle.
-proc blocks::comparator_job {after vf_script} {
-    return [dict create name comparator after $after write [list blocks::write_comparator $vf_script] \
-                read blocks::read_comparator]
+# One comparator a deck, as in the cmp bench: clock, az_en and sleep through
+# kit buffers, inp behind 1 kOhm and 0.37 pF, inn behind 10 kOhm and q loaded
+# by a kit buffer, with the step capped at 2 ps. inp holds its level and inn
+# steps to it minus the difference of the next decision half a nanosecond
+# after each decision, during auto-zero. The tracking comparator sits at the
+# vf where the loop locks and comparator 2 at the detector's middle, whose own
+# 20 ns would not let a difference settle within the cycle. The first decision
+# follows the start and is not counted. A deck with both comparators and
+# breakpoints only around the decisions stopped with "timestep too small" at
+# one corner or another, whatever the cap between them.
+proc blocks::comparator_job {index after level_script} {
+    return [dict create name comparator$index after $after \
+                write [list blocks::write_comparator $index $level_script] read [list blocks::read_comparator $index]]
 }
 
-proc blocks::comparator_times {} {
+proc blocks::write_comparator {index level_script} {
     variable tref
     variable decisions_mv
-    set delay 0.5e-9
-    set falls {}
-    for {set k 0} {$k <= [llength $decisions_mv]} {incr k} {
-        lappend falls [expr {$delay + ($k + 0.5) * $tref}]
-    }
-    return [dict create delay $delay falls $falls stop [expr {[lindex $falls end] + 1.2e-9}]]
-}
-
-proc blocks::write_comparator {vf_script} {
-    variable tref
-    variable decisions_mv
-    set vf [uplevel #0 $vf_script]
-    set vdd [spice::vdd]
-    set times [comparator_times]
-    set falls [dict get $times falls]
-    set edge 15e-12
-    set lines [list "comparator offsets" [spice::preamble]]
-    lappend lines "Vsupply vdd 0 {vdd}" {*}[bias_lines {ib_cmp1 ib_cmp2}]
-    # The clock starts high, so the latches begin in precharge, and q and qb
-    # start held apart. In an operating point with the latches evaluating, both
-    # balanced at their metastable point and the run stopped with "timestep too
-    # small" as they resolved.
-    lappend lines "Vclk clk_drive 0 PULSE({vdd} 0 [lindex $falls 0] $edge $edge [expr {$tref / 2 - $edge}] $tref)"
+    set middle [uplevel #0 $level_script]
+    set edge 20e-12
+    set lines [list "comparator $index decisions" [spice::preamble]]
+    lappend lines "Vsupply vdd 0 {vdd}" {*}[bias_lines [list ib_cmp$index]]
+    lappend lines "Vclk clk_drive 0 PULSE(0 {vdd} [expr {$tref / 2}] $edge $edge [expr {$tref / 2 - $edge}] $tref)"
     lappend lines "Xdrive_clk 0 vdd clk_drive clk BUFx2_ASAP7_75t_R"
-    lappend lines {*}[driven az_en $vdd] {*}[driven sleep 0]
-
-    # The first decision follows the start and is not counted.
-    foreach index {1 2} middle [list $vf [expr {$vdd / 2}]] {
-        set points [list 0 [format %.6g [expr {$middle - 8e-3}]]]
-        foreach mv $decisions_mv fall [lrange $falls 0 end-1] {
-            set level [format %.9g [expr {$middle - $mv * 1e-3}]]
-            lappend points [format %.6e [expr {$fall + 0.5e-9}]] [lindex $points end] \
-                [format %.6e [expr {$fall + 0.5e-9 + 20e-12}]] $level
-        }
-        lappend lines "Vinp$index inp${index}_source 0 [format %.9g $middle]" \
-            "Rinp$index inp${index}_source held$index 1k" "Cinp$index held$index 0 0.37p" \
-            "Vsense$index held$index inp$index 0"
-        lappend lines "Vinn$index inn${index}_source 0 PWL([join $points])" "Rinn$index inn${index}_source inn$index 10k"
-        lappend lines "Xcmp$index inp$index inn$index clk az_en sleep ib_cmp$index q$index vdd 0 comparator"
-        lappend lines "Xload$index 0 vdd q$index q${index}_load BUFx2_ASAP7_75t_R"
+    lappend lines {*}[driven az_en {{vdd}}] {*}[driven sleep 0]
+    set points [list 0 [format %.9g [expr {$middle - [lindex $decisions_mv 0] * 1e-3}]]]
+    set decision 1
+    foreach mv [lrange $decisions_mv 1 end] {
+        set at [expr {($decision + 1) * $tref + 0.5e-9}]
+        lappend points [format %.6e $at] [lindex $points end] [format %.6e [expr {$at + 50e-12}]] \
+            [format %.9g [expr {$middle - $mv * 1e-3}]]
+        incr decision
     }
-
-    # The latches regenerate within about 100 ps of the falling edge, and a
-    # step over 2.5 ps there can make one fall the wrong way, so a dummy
-    # source puts a breakpoint every 2.5 ps across that window.
-    set rows {"0 0"}
-    foreach fall $falls {
-        for {set index 0} {$index <= 44} {incr index} {
-            lappend rows "[format %.6e [expr {$fall + $index * 2.5e-12}]] [expr {$index % 2}]"
-        }
-    }
-    lappend lines "Vstrobe strobe 0 PWL([join $rows { }])" "Rstrobe strobe 0 1k"
-    # The storage capacitors' latch-side plates float until the first
-    # auto-zero. A 10 GOhm shunt on every node gives them a DC path, as in the
-    # loop deck: without it the first decision stopped the run at vf = 0.30 V.
-    lappend lines ".option klu rshunt=1e10" ".ic v(xcmp1.qb)=$vdd v(q1)=0 v(xcmp2.qb)=$vdd v(q2)=0"
+    lappend lines "Vinp inp_source 0 [format %.9g $middle]" "Rinp inp_source held 1k" "Cinp held 0 0.37p" \
+        "Vsense held inp 0"
+    lappend lines "Vinn inn_source 0 PWL([join $points])" "Rinn inn_source inn 10k"
+    lappend lines "Xdut inp inn clk az_en sleep ib_cmp$index q vdd 0 comparator"
+    lappend lines "Xload 0 vdd q q_load BUFx2_ASAP7_75t_R"
+    set stop [expr {([llength $decisions_mv] + 1) * $tref + 1.2e-9}]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines "tran 1p [format %.6e [dict get $times stop]] 0 20p" [spice::statistics_lines]
-    lappend lines "wrdata comparator.txt v(clk) v(q1) v(q2) i(Vsense1) v(xcmp1.latch_plus) v(xcmp1.latch_minus)" \
+    lappend lines "tran 1p [format %.6e $stop] 0 2p" [spice::statistics_lines]
+    lappend lines "wrdata comparator$index.txt v(clk) v(q) i(Vsense) v(xdut.latch_plus) v(xdut.latch_minus)" \
         ".endc" ".end"
-    return [write_deck comparator $lines]
+    return [write_deck comparator$index $lines]
 }
 
-proc blocks::read_comparator {result} {
+# Offset and its resolution from the decisions, the charge taken from inp in
+# each cycle against the difference (sample_f) and the gain to the latch input.
+proc blocks::read_comparator {index result} {
     variable decisions_mv
+    variable tref
     set vdd [spice::vdd]
-    set table [table comparator.txt]
+    set table [table comparator$index.txt]
     set times [spice::column $table time]
-    set clk [spice::column $table v(clk)]
-    set falls [measure::edges $times $clk [expr {$vdd / 2}] fall]
+    set falls [measure::edges $times [spice::column $table v(clk)] [expr {$vdd / 2}] fall]
     if {[llength $falls] != [llength $decisions_mv] + 1} {
-        return -code error "the comparator run shows [llength $falls] falling clk edges,\
+        return -code error "comparator $index shows [llength $falls] falling clk edges,\
             not [expr {[llength $decisions_mv] + 1}]"
     }
     set falls [lrange $falls 1 end]
-    set value [dict create]
-    foreach index {1 2} {
-        set levels [measure::sample_levels $times [spice::column $table v(q$index)] \
-                        [lmap fall $falls {expr {$fall + 1e-9}}] [expr {$vdd / 2}]]
-        set pairs [lmap mv $decisions_mv level $levels {list [expr {$mv * 1e-3}] $level}]
-        lassign [modelfit::threshold $pairs] threshold resolution
-        dict set value offset$index [expr {-$threshold}]
-        dict set value resolution$index $resolution
-    }
+    set levels [measure::sample_levels $times [spice::column $table v(q)] [lmap fall $falls {expr {$fall + 1e-9}}] \
+                    [expr {$vdd / 2}]]
+    set differences [lmap mv $decisions_mv {expr {$mv * 1e-3}}]
+    lassign [modelfit::threshold [lmap difference $differences level $levels {list $difference $level}]] \
+        threshold resolution
 
-    # Charge from vf in each cycle, and the gain to the latch input at the decision
-    set current [spice::column $table i(Vsense1)]
-    set running [measure::running_integral $times $current]
+    set running [measure::running_integral $times [spice::column $table i(Vsense)]]
+    set plus [spice::column $table v(xdut.latch_plus)]
+    set minus [spice::column $table v(xdut.latch_minus)]
     set charges {}
     set swings {}
-    set previous [expr {[lindex $falls 0] - $blocks::tref}]
     foreach fall $falls {
         lappend charges [expr {[measure::value_at $times $running [expr {$fall + 0.5e-9}]] \
-                                   - [measure::value_at $times $running [expr {$previous + 0.5e-9}]]}]
-        lappend swings [expr {[measure::value_at $times [spice::column $table v(xcmp1.latch_plus)] $fall] \
-                                  - [measure::value_at $times [spice::column $table v(xcmp1.latch_minus)] $fall]}]
-        set previous $fall
+                                   - [measure::value_at $times $running [expr {$fall - $tref + 0.5e-9}]]}]
+        lappend swings [expr {[measure::value_at $times $plus $fall] - [measure::value_at $times $minus $fall]}]
     }
-    set differences [lmap mv $decisions_mv {expr {$mv * 1e-3}}]
-    dict set value sample_f [lindex [modelfit::line_fit $differences $charges] 0]
-    dict set value gain [lindex [modelfit::line_fit $differences $swings] 0]
-    return $value
+    return [dict create offset [expr {-$threshold}] resolution $resolution \
+                sample_f [lindex [modelfit::line_fit $differences $charges] 0] \
+                gain [lindex [modelfit::line_fit $differences $swings] 0]]
 }
 
 # CODE PATH

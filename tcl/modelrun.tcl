@@ -63,7 +63,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
     set vf [lock_vf ring_b$band $ghz]
     set dac [blocks::value dac]
     set pump [blocks::pump_at [blocks::value pump] $vf]
-    set comparator [blocks::value comparator]
+    set comparator [blocks::value comparator1]
     set duty [blocks::value duty]
     set netlist [spice::read_file [spice::env_value SIGNOFF_NETLIST]]
     set filter [modelfit::filter_values $netlist loop_filter [netlist_parameters]]
@@ -88,7 +88,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                               vf_v $vf mismatch_setting $icp]
     dict set result filter [dict create r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2]]
     dict set result pfd [dict create reset_s [dict get [blocks::value pfd] reset]]
-    dict set result comparator [dict create offset_v [list [dict get $comparator offset1]] \
+    dict set result comparator [dict create offset_v [list [dict get $comparator offset]] \
                                     noise_v_rms [comparator_noise [dict get $comparator gain]] \
                                     decision_s [expr {$tref / 2}] sample_f [dict get $comparator sample_f] \
                                     gain [dict get $comparator gain]]
@@ -98,7 +98,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                                 divider_s [dict get [blocks::value divider] latency]]
     dict set result duty [dict create duty_pct_by_trim [dict get $duty duties] detector_tau_s $tau \
                               detector_v_per_pct [expr {2 * [dict get $duty swing] / 100.0}] \
-                              comparator2_offset_v [dict get $comparator offset2]]
+                              comparator2_offset_v [dict get [blocks::value comparator2] offset]]
 
     # NOISE
     if {$isf eq {}} {

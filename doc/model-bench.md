@@ -17,7 +17,7 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 | pump | pump, buffer and bias with `vf` held, DC sweeps of `vf` for each setting with UP, DN or neither on | current at the `vf` where the loop locks (`vdac` at the target's code in the loop's band) |
 | filter | none | R, C1 and C2 read from `loop_filter` in the cell netlist, with the corner's scales and the wire load |
 | PFD reset | PFD with the pump's switch gates, ref and fb from one source through two kit buffers | the shorter of the UP and DN pulses |
-| comparators | both comparators, 15 decisions each, `inp` held and `inn` stepped during auto-zero (±8 mV down to 0) | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
+| comparators | each comparator in a deck of its own, 9 decisions, `inp` held and `inn` stepped during auto-zero (±4 mV down to 0) | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
 | hold switch | the switch alone, closed, 10 mV across it | resistance |
 | divider | divider at the output frequency from a kit buffer, the PFD's fb input as load | fb edge after the last clock edge |
 | duty | corrector from a 50 % clock through a kit buffer, 20 fF and the detector, trim stepped through all 32 codes | duty of each code's second cycle; detector levels from the operating point; detector time constant from the netlist |
@@ -26,7 +26,7 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 
 ngspice devices are silent in transient, so every noise entry is an estimate from simulated sensitivities and the devices' `.noise`. The noise decks run with the sparse solver, because KLU breaks `.noise`.
 
-- Ring phase noise. One transient at the loop's band and code 512 kicks the first stage's plus output with 0.12 fC (10 µA for 12 ps) every three cycles, stepping one twentieth of a cycle per kick. The phase shift of each kick is read from the crossings of all four stages against the period of a clean window before the kicks, which gives the impulse sensitivity h(x) in rad/C. Two kicks of 0.12 and 0.24 fC at the same phase check that the response is linear. The noise current into that output at 16 bias points of the cycle comes from `.noise` of one stage with every terminal held by a noiseless source at the transient's value. Then S_phi(f) = 8 <h² w> / (4π² f²) + 8 <h √k>² / (4π² f³), one-sided, for eight ring nodes whose noise current at phase x is w(x) + k(x)/f.
+- Ring phase noise. One transient at the loop's band and code 512 kicks the first stage's plus output with 0.12 fC (10 µA for 12 ps) every three cycles, stepping one twentieth of a cycle per kick. The phase shift of each kick is read from the crossings of all four stages against the period of a clean window before the kicks, which gives the impulse sensitivity h(x) in rad/C. Two kicks of 0.12 and 0.24 fC at the same phase, 0.4 of a cycle after the crossing where the sensitivity changes slowly, check that the response is linear. The noise current into that output at 16 bias points of the cycle comes from `.noise` of one stage with every terminal held by a noiseless source at the transient's value. Then S_phi(f) = 8 <h² w> / (4π² f²) + 8 <h √k>² / (4π² f³), one-sided, for eight ring nodes whose noise current at phase x is w(x) + k(x)/f.
 - Bias path. `.noise` of the ring's tail bias line at code 512 holds the noise of the bias block, the DAC copy, the band legs and the replica's summing mirror. It is turned into frequency noise by the ring's frequency change per volt on that line, from the band's frequencies at codes 0 and 1023 and the line's voltage at those codes. The noise of the replica amplifier on `load_bias` is not counted.
 - Pump. `.noise` of the current into `vf`, held by a source and read through a 1 V/A transresistance, with UP on and then DN on at the pump setting of the loop. The entry is the mean of the two.
 - Comparator. Until the comparator's own noise runs are merged, `noise_v_rms` is kT/C of the capacitance on one latch-side node, for both sides, divided by the gain to the latch input. The pre-amplifier's noise is not counted.
