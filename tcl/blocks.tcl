@@ -8,7 +8,7 @@ namespace eval blocks {
     variable parent {}                    ;# process whose end stops new runs, when set
     variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
     variable kick_count 24                ;# a little over one cycle in steps of 1/20
-    variable kick_spacing 3               ;# ring cycles between kicks
+    variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
     variable decisions_mv {4 -4 1 -1 0.25 -0.25 0.0625 -0.0625 0}
 }
@@ -229,9 +229,11 @@ proc blocks::code_for {gain hz} {
 # output. The run matches the gain run until the first kick, so the kicks are
 # placed by that run's last crossing and period: two at 0.4 of a cycle after
 # the crossing, near the top of the sensitivity, where it changes slowly with
-# phase (one charge and twice it, for the linearity), then a train that steps
-# one twentieth of a cycle a kick. Kicks come every three cycles, because a kick
-# disturbs the amplitude and the phase keeps moving for about two cycles. The
+# phase (one charge and twice it, three cycles apart, for the linearity), then
+# a train that steps one twentieth of a cycle a kick, every two cycles. A kick
+# disturbs the amplitude, and the phase still moves by about a tenth of the
+# kick's shift two cycles later, which then counts to the next kick, a
+# twentieth of a cycle on. The
 # gain run's period comes from the ring's start and is about 0.1 % short, so
 # the train runs past one cycle to leave no gap in phase.
 proc blocks::isf_job {band} {
@@ -247,8 +249,8 @@ proc blocks::isf_plan {band} {
     set gain [value ring_b$band]
     set period [expr {1.0 / [dict get $gain frequencies 512]}]
     set first [expr {[dict get $gain last_crossing] + 4.4 * $period}]
-    set kicks [list [list $first $kick_current] [list [expr {$first + $kick_spacing * $period}] [expr {2 * $kick_current}]]]
-    set start [expr {$first + 2 * $kick_spacing * $period}]
+    set kicks [list [list $first $kick_current] [list [expr {$first + 3 * $period}] [expr {2 * $kick_current}]]]
+    set start [expr {$first + 6 * $period}]
     for {set k 0} {$k < $kick_count} {incr k} {
         lappend kicks [list [expr {$start + $k * ($kick_spacing + $step) * $period}] $kick_current]
     }

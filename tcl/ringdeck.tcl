@@ -7,15 +7,16 @@ namespace eval ringdeck {
     variable low_factor 0.8
     variable high_factor 1.2
     variable cycles 5
+    variable steps 50
     namespace export levels first_guess max_step stop_time deck run_band
 }
 
 # TIMING
 # Every point is its own transient from the DC operating point, so the DAC holds
 # its code from the start and only the ring has to settle after its kick. The
-# time step and the window follow a guess of the point's frequency: at least 50
-# steps a cycle up to 1.2 times the guess, and a number of cycles (five unless
-# set) at 0.8 times it. The first guess is a plane fitted to the typical corner.
+# time step and the window follow a guess of the point's frequency: a number of
+# steps a cycle (50 unless set) up to 1.2 times the guess, and a number of
+# cycles (five unless set) at 0.8 times it. The first guess is a plane fitted to the typical corner.
 # Points run 0.85 to 1.14 times it at slow and 0.95 to 1.04 at fast.
 proc ringdeck::first_guess {band code} {
     return [expr {1.66e9 + 0.545e9 * $band + 0.653e6 * $code}]
@@ -23,7 +24,8 @@ proc ringdeck::first_guess {band code} {
 
 proc ringdeck::max_step {guess} {
     variable high_factor
-    return [expr {1.0 / (50 * $high_factor * $guess)}]
+    variable steps
+    return [expr {1.0 / ($steps * $high_factor * $guess)}]
 }
 
 proc ringdeck::stop_time {guess} {
