@@ -10,7 +10,10 @@ namespace eval blocks {
     variable kick_count 24                ;# a little over one cycle in steps of 1/20
     variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
-    variable decisions_mv {4 -4 1 -1 0.25 -0.25 0.0625 -0.0625 0}
+    variable decisions_mv {
+        1 {4 -4 1 -1 0.25 -0.25 0.0625 -0.0625 0}
+        2 {1 -1 0.25 -0.25 0}
+    }                                     ;# comparator 2 needs only its offset
 }
 
 # JOBS
@@ -574,7 +577,7 @@ proc blocks::comparator_job {index after level_script} {
 
 proc blocks::write_comparator {index level_script} {
     variable tref
-    variable decisions_mv
+    set decisions_mv [dict get $blocks::decisions_mv $index]
     set middle [uplevel #0 $level_script]
     set edge 20e-12
     set lines [list "comparator $index decisions" [spice::preamble]]
@@ -606,8 +609,8 @@ proc blocks::write_comparator {index level_script} {
 # Offset and its resolution from the decisions, the charge taken from inp in
 # each cycle against the difference (sample_f) and the gain to the latch input.
 proc blocks::read_comparator {index result} {
-    variable decisions_mv
     variable tref
+    set decisions_mv [dict get $blocks::decisions_mv $index]
     set vdd [spice::vdd]
     set table [table comparator$index.txt]
     set times [spice::column $table time]

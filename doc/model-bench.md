@@ -17,7 +17,7 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 | pump | pump, buffer and bias with `vf` held, DC sweeps of `vf` for each setting with UP, DN or neither on | current at the `vf` where the loop locks (`vdac` at the target's code in the loop's band) |
 | filter | none | R, C1 and C2 read from `loop_filter` in the cell netlist, with the corner's scales and the wire load |
 | PFD reset | PFD with the pump's switch gates, ref and fb from one source through two kit buffers | the shorter of the UP and DN pulses |
-| comparators | each comparator in a deck of its own, 9 decisions, `inp` held and `inn` stepped during auto-zero (±4 mV down to 0) | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
+| comparators | each comparator in a deck of its own, `inp` held and `inn` stepped during auto-zero, 9 decisions from ±4 mV down to 0 for the tracking comparator and 5 from ±1 mV for comparator 2 | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
 | hold switch | the switch alone, closed, 10 mV across it | resistance |
 | divider | divider at the output frequency from a kit buffer, the PFD's fb input as load | fb edge after the last clock edge |
 | duty | corrector from a 50 % clock through a kit buffer, 20 fF and the detector, trim stepped through all 32 codes | duty of each code's second cycle; detector levels from the operating point; detector time constant from the netlist |

@@ -18,4 +18,4 @@ With the clock low in the operating point the latches evaluate with equal inputs
 
 ## Fix
 
-Each comparator has a deck of its own, built as the cmp bench's deck, which runs at every corner: the clock low at the start, the step capped at 2 ps throughout, no shunt and no initial conditions, with the bias block in place of the cmp bench's ideal source. Both decks ran at the fast corner (32,885 points, 71 and 79 s of CPU for 16 decisions). The bench now takes 9 decisions a comparator.
+Each comparator has a deck of its own, built as the cmp bench's deck, which runs at every corner: the clock low at the start, the step capped at 2 ps throughout, no shunt and no initial conditions, with the bias block in place of the cmp bench's ideal source. Both decks ran at the fast corner (32,885 points, 71 and 79 s of CPU for 16 decisions). The bench now takes 9 decisions for the tracking comparator and 5 for comparator 2.
