@@ -159,8 +159,13 @@ spice::figure settle_window_pp_ps [format %.2f [expr {[measure::peak_to_peak $re
 set trace_file [file join [spice::run_dir] settle_trace.txt]
 set header [list start_error_ps [format %.4f [expr {[lindex $values 0] * 1e12}]] start_code $preset band $band n $n \
                 icp [dict get $target icp] gear 0 start_vf_v [format %.6f $vf]]
-spice::write_file $trace_file [modelrun::trace_text \
-    "transistor settling trace of the loop bench at the $corner corner, [modelrun::source_revision]" $header $values]
+if {[llength $swaps] > 0} {
+    set what "settling trace of the loop bench with behavioural [join $swaps {, }]"
+} else {
+    set what "transistor settling trace of the loop bench"
+}
+spice::write_file $trace_file [modelrun::trace_text "$what at the $corner corner, [modelrun::source_revision]" \
+                                   $header $values]
 
 foreach label {plus minus} sign_table [list $plus_table $minus_table] {
     set times [lmap pair [errors_after $sign_table [dict get $sign_starts $label]] {lindex $pair 0}]

@@ -6,11 +6,23 @@ if {$corner eq ""} {
     exit 2
 }
 
-# The newest settling trace of a loop run at this corner, from signoff sim or
-# signoff run.
-set found [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]]
+# The newest settling trace of a loop run on transistors at this corner, from
+# signoff sim or signoff run. Bring-up runs with behavioural blocks leave
+# traces that say so in their first line, and are passed over.
+proc first_line {path} {
+    set f [open $path]
+    set line [gets $f]
+    close $f
+    return $line
+}
+set found {}
+foreach file [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]] {
+    if {[string match "# transistor settling trace*" [first_line $file]]} {
+        lappend found $file
+    }
+}
 if {[llength $found] == 0} {
-    puts stderr "loop-trace: no loop run at the $corner corner has left a settling trace in build/signoff"
+    puts stderr "loop-trace: no loop run on transistors at the $corner corner has left a settling trace in build/signoff"
     exit 1
 }
 set newest [lindex [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $found] 0]
@@ -19,10 +31,6 @@ set f [open $newest]
 set text [read $f]
 close $f
 set lines [split [string trimright $text \n] \n]
-if {![string match "# transistor settling trace*" [lindex $lines 0]]} {
-    puts stderr "loop-trace: $newest does not begin with the loop bench's own first line"
-    exit 1
-}
 set relative [string range $newest [expr {[string length $root] + 1}] end]
 set lines [linsert $lines 1 "# copied from $relative by make loop-trace"]
 

@@ -33,17 +33,23 @@ foreach {name unit} $units {
 }
 
 # PHASE STEP AGAINST TRANSISTORS
-# The newest settling trace of a loop run at this corner in build/, or else the
-# committed one.
-set found [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]]
+# The newest transistor settling trace of a loop run at this corner in build/,
+# or else the committed one. Traces of bring-up runs with behavioural blocks
+# are passed over.
+set found {}
+foreach file [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]] {
+    if {[string match "# transistor settling trace*" [lindex [split [spice::read_file $file] \n] 0]]} {
+        lappend found $file
+    }
+}
 set committed [file join $root model traces $corner.txt]
 if {[llength $found] > 0} {
     set trace [lindex [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $found] 0]
 } elseif {[file exists $committed]} {
     set trace $committed
 } else {
-    puts "  step_error_pct: none, because no loop run at the $corner corner has left a settling trace\
-        in build/ and model/traces/$corner.txt does not exist"
+    puts "  step_error_pct: none, because no loop run on transistors at the $corner corner has left a settling\
+        trace in build/ and model/traces/$corner.txt does not exist"
     exit 0
 }
 set first [lindex [split [spice::read_file $trace] \n] 0]
