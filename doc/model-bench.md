@@ -35,3 +35,31 @@ ngspice devices are silent in transient, so every noise entry is an estimate fro
 ## Phase-step comparison
 
 The loop bench writes its settling run from the 40 ps step as `settle_trace.txt` in its run folder: a first line naming the run and commit, the start error, code, band, N, pump setting and `vf`, and one phase error a reference cycle. The model starts from the same state, runs noiselessly with the block measurements and the loop's own gain fit, and `step_error_pct` is the largest difference between the two over the run, as a percentage of the step. `make loop-trace CORNER=...` copies the newest trace into `model/traces/`, and `make model` compares with the newest trace in `build/` or else the committed one.
+
+## Results
+
+The model bench ran at each corner through `signoff sim` on the schematic netlists, at commit 0b74667 (slow) and bcadfe8 (typical and fast), with two ngspice runs at a time or one. The first four rows are the model's, from the block measurements below them. Random jitter is the model's estimate from `.noise` and the impulse sensitivity.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| bandwidth, worst mode (MHz) | 4.04 | 2.33 | 3.66 |
+| phase margin, worst mode (deg) | 60.0 | 62.6 | 49.0 |
+| random jitter, worst mode (ps rms) | 59.3 | 41.5 | 52.7 |
+| relock (µs) | 0.57 | 0.92 | 0.53 |
+| jitter shares: ring, bias path, comparator, pump (ps rms) | 9.0, 58.5, 3.0, 0.9 | 11.2, 39.8, 2.6, 0.9 | 6.8, 52.2, 3.0, 0.8 |
+| ring stages' L(1 MHz) at the loop's band and code 512 (dBc/Hz) | -74.6 | -72.0 | -80.5 |
+| kick linearity, 0.24 against 0.12 fC (%) | 0.8 | -1.8 | 6.6 |
+| `vdac` at codes 0 and 1023 (mV) | 196.3, 424.8 | 231.6, 477.0 | 172.3, 373.3 |
+| `vf` where the loop locks (mV) | 269.0 | 322.4 | 294.5 |
+| pump setting 1, mismatch (µA, %) | 25.78, -0.001 | 26.27, -0.006 | 26.50, -0.001 |
+| filter R, C1, C2 (kOhm, pF, pF) | 5.40, 36.0, 0.370 | 6.21, 41.4, 0.426 | 4.59, 30.6, 0.315 |
+| PFD reset pulse (ps) | 42.6 | 57.0 | 33.3 |
+| tracking comparator offset, gain, `sample_f` (mV, -, fF) | 0.03, 4.19, 11.3 | 0.03, 3.70, 12.7 | 0.03, 4.63, 9.9 |
+| comparator noise, kT/C estimate (µV rms) | 153 | 183 | 138 |
+| ref to DAC line, DAC settling, DAC step to ring (ps) | 31, 364, 724 | 37, 335, 1108 | 30, 321, 356 |
+| divider latency (ps) | 42.1 | 54.3 | 33.7 |
+| hold switch (kOhm) | 10.5 | 15.7 | 6.2 |
+| duty at trim 0 and 31 (%) | 42.5, 58.0 | 39.3, 62.6 | 44.1, 56.0 |
+| bench CPU (s) | 724 | 775 | 764 |
+
+The random jitter misses the specification's 5 ps at every corner, mostly through the bias path into the ring (note on the random jitter estimate). The CPU stays under the plan's 15 minutes a corner and above its aim of 10, measured with the machine's eight cores shared with other benches. With the filter fault of `tests/faults/model_filter_c1.patch` applied to a copy, the typical corner gave a bandwidth of 8.47 MHz and a phase margin of 13.3°, so both rows fail.
