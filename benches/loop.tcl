@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl spice.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl loopdeck.tcl]
-foreach file {modelfit ringdeck blocks modelrun} {
+foreach file {modelfit ringdeck comparator blocks modelrun} {
     source [file join $here .. tcl $file.tcl]
 }
 namespace import loopdeck::*
@@ -193,38 +193,16 @@ spice::figure locked_code_max [tcl::mathfunc::max {*}$locked_codes]
 # MODEL AGAINST TRANSISTORS
 # The model runs from the block measurements, with the loop's own gain fit at
 # its band, and follows the settling run from its start.
+set fit [dict create]
+foreach code $ringdeck::codes {
+    dict set fit $code [expr {$low + $hz_per_lsb * ($code - $fit_low)}]
+}
 set comparison [catch {
-    while {![file exists $blocks_status] || [file size $blocks_status] == 0} {
-        after 1000
-    }
-    if {![file exists $blocks_file]} {
-        error "the block measurements stopped with status [string trim [spice::read_file $blocks_status]]\
-            (see $blocks_file.log)"
-    }
-    set blocks [spice::read_file $blocks_file]
-    foreach {name points cpu} [dict get $blocks statistics] {
-        lappend loopdeck::statistics block_$name $points $cpu
-    }
-    if {[dict get $blocks status]} {
-        error "block measurements: [dict get $blocks message]"
-    }
-    set blocks::values [dict get $blocks values]
-    set fit [dict create]
-    foreach code $ringdeck::codes {
-        dict set fit $code [expr {$low + $hz_per_lsb * ($code - $fit_low)}]
-    }
-    dict set blocks::values ring_b$band [dict create frequencies $fit]
-    set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
-    set parameters [modelrun::parameters $bands $band $ghz [dict get $target icp] {} {}]
-    set parameter_file [file join [spice::run_dir] model_parameters.json]
-    modelrun::write_parameters $parameter_file $parameters \
-        "loop bench (benches/loop.tcl) at the $corner corner, block measurements without noise runs, [modelrun::source_revision]"
-    set figures [modelrun::report $parameter_file $trace_file]
-    if {![dict exists $figures step_error_pct]} {
-        error "the model printed no step_error_pct"
-    }
-    spice::figure step_error_pct [dict get $figures step_error_pct]
-    lappend loopdeck::statistics model 0 $modelrun::cpu
+    set step_error [modelrun::loop_comparison $blocks_file $blocks_status $fit $band $ghz [dict get $target icp] \
+                        $trace_file [file join [spice::run_dir] model_parameters.json] \
+                        "loop bench (benches/loop.tcl) at the $corner corner, block measurements without noise runs,\
+                         [modelrun::source_revision]" loopdeck::statistics]
+    spice::figure step_error_pct $step_error
 } message]
 
 # RUN COST

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach file {spice measure modelfit ringdeck loopdeck blocks modelrun} {
+foreach file {spice measure modelfit ringdeck loopdeck comparator blocks modelrun} {
     source [file join $here .. tcl $file.tcl]
 }
 
@@ -17,7 +17,8 @@ set ringdeck::steps 40
 # FOR THE LOOP BENCH
 # With "--for-loop FILE BAND VF PARENT" only the cheap measurements run, at the
 # loop's band and the vf of its preset, and their results go to FILE for the
-# loop bench: no impulse sensitivity and no noise runs, and no gain deck at
+# loop bench: no impulse sensitivity and no noise runs but the comparator's,
+# the comparators without mismatch as in the loop's deck, and no gain deck at
 # the loop's band, whose gain comes from the loop's own fit. The other bands
 # are still run, because the model's report needs all eight. No new run
 # starts once the loop bench's process (PARENT) has ended.
@@ -30,12 +31,17 @@ if {[lindex $argv 0] eq "--for-loop"} {
         }
     }
     lappend jobs [blocks::dac_job $band] [blocks::pump_job {} [list expr $vf] [dict get $plan icp]] \
-        [blocks::comparator_job 1 {} [list expr $vf]] [blocks::comparator_job 2 {} [list expr [spice::vdd] / 2]] \
+        [blocks::comparator_job comparator1 dac [list expr $vf] modelrun::dac_lsb] \
+        [blocks::comparator_job comparator2 dac [list expr [spice::vdd] / 2] modelrun::dac_lsb] \
         [blocks::step_job $band] \
         [blocks::code_path_job $band [dict get $plan nsel]] \
         [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
         [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
-    set status [catch {blocks::run_jobs $jobs} message]
+    set status [catch {
+        blocks::run_jobs $jobs
+        dict set blocks::values comparator1 [modelrun::nominal_comparator [blocks::value comparator1] \
+                                                 [blocks::comparator_capacitance $vf]]
+    } message]
     spice::write_file $output.part [list status $status message $message values $blocks::values \
                                         statistics $blocks::statistics]
     file rename -force $output.part $output
@@ -51,8 +57,7 @@ if {[lindex $argv 0] eq "--for-loop"} {
 set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
 set jobs [list [blocks::ring_gain_job $band $band] [blocks::dac_job $band] [blocks::isf_job $band] \
               [blocks::ring_noise_job] [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]] \
-              [blocks::comparator_job 1 [list ring_b$band dac] $lock_vf] \
-              [blocks::comparator_job 2 {} [list expr [spice::vdd] / 2]]]
+              [blocks::comparator_job comparator2 dac [list expr [spice::vdd] / 2] modelrun::dac_lsb]]
 foreach other {0 1 2 3 4 5 6 7} {
     if {$other != $band} {
         lappend jobs [blocks::ring_gain_job $other $band]
@@ -61,7 +66,11 @@ foreach other {0 1 2 3 4 5 6 7} {
 lappend jobs [blocks::step_job $band] [blocks::code_path_job $band [dict get $plan nsel]] \
     [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
     [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
-if {[catch {blocks::run_jobs $jobs} message]} {
+if {[catch {
+    blocks::run_jobs $jobs
+    dict set blocks::values comparator1 [blocks::comparator_seeds {1 2 3 4 5 6 7 8} [uplevel #0 $lock_vf] \
+                                             [modelrun::dac_lsb]]
+} message]} {
     puts stderr "model: $message"
     exit 1
 }

@@ -10,10 +10,7 @@ namespace eval blocks {
     variable kick_count 24                ;# a little over one cycle in steps of 1/20
     variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
-    variable decisions_mv {
-        1 {4 -4 1 -1 0.25 -0.25 0.0625 -0.0625 0}
-        2 {1 -1 0.25 -0.25 0}
-    }                                     ;# comparator 2 needs only its offset
+    variable searches [dict create]      ;# comparator search decks by job name
 }
 
 # JOBS
@@ -560,85 +557,81 @@ proc blocks::pump_at {pump vf} {
 }
 
 # COMPARATORS
-# One comparator a deck, as in the cmp bench: clock, az_en and sleep through
-# kit buffers, inp behind 1 kOhm and 0.37 pF, inn behind 10 kOhm and q loaded
-# by a kit buffer, with the step capped at 2 ps. inp holds its level and inn
-# steps to it minus the difference of the next decision half a nanosecond
-# after each decision, during auto-zero. The tracking comparator sits at the
-# vf where the loop locks and comparator 2 at the detector's middle, whose own
-# 20 ns would not let a difference settle within the cycle. The first decision
-# follows the start and is not counted. A deck with both comparators and
-# breakpoints only around the decisions stopped with "timestep too small" at
-# one corner or another, whatever the cap between them.
-proc blocks::comparator_job {index after level_script} {
-    return [dict create name comparator$index after $after \
-                write [list blocks::write_comparator $index $level_script] read [list blocks::read_comparator $index]]
+# The comparator bench's own offset search and noise estimate (tcl/comparator.tcl)
+# serve here. A search of the nominal cell runs as a job of its own; the
+# searches over mismatch seeds and the noise decks run through that file's
+# procedures, which repeat a search whose bracket stays open or whose run stops
+# on its step.
+proc blocks::search_moves {lsb steps} {
+    lassign $steps first last
+    return [lmap step [comparator::steps [expr {$first * $lsb}] [expr {$last * $lsb}] 0.5] {format %.6g $step}]
 }
 
-proc blocks::write_comparator {index level_script} {
-    variable tref
-    set decisions_mv [dict get $blocks::decisions_mv $index]
-    set middle [uplevel #0 $level_script]
-    set edge 20e-12
-    set lines [list "comparator $index decisions" [spice::preamble]]
-    lappend lines "Vsupply vdd 0 {vdd}" {*}[bias_lines [list ib_cmp$index]]
-    lappend lines "Vclk clk_drive 0 PULSE(0 {vdd} [expr {$tref / 2}] $edge $edge [expr {$tref / 2 - $edge}] $tref)"
-    lappend lines "Xdrive_clk 0 vdd clk_drive clk BUFx2_ASAP7_75t_R"
-    lappend lines {*}[driven az_en {{vdd}}] {*}[driven sleep 0]
-    set points [list 0 [format %.9g [expr {$middle - [lindex $decisions_mv 0] * 1e-3}]]]
-    set decision 1
-    foreach mv [lrange $decisions_mv 1 end] {
-        set at [expr {($decision + 1) * $tref + 0.5e-9}]
-        lappend points [format %.6e $at] [lindex $points end] [format %.6e [expr {$at + 50e-12}]] \
-            [format %.9g [expr {$middle - $mv * 1e-3}]]
-        incr decision
-    }
-    lappend lines "Vinp inp_source 0 [format %.9g $middle]" "Rinp inp_source held 1k" "Cinp held 0 0.37p" \
-        "Vsense held inp 0"
-    lappend lines "Vinn inn_source 0 PWL([join $points])" "Rinn inn_source inn 10k"
-    lappend lines "Xdut inp inn clk az_en sleep ib_cmp$index q vdd 0 comparator"
-    lappend lines "Xload 0 vdd q q_load BUFx2_ASAP7_75t_R"
-    set stop [expr {([llength $decisions_mv] + 1) * $tref + 1.2e-9}]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines "tran 1p [format %.6e $stop] 0 2p" [spice::statistics_lines]
-    lappend lines "wrdata comparator$index.txt v(clk) v(q) i(Vsense) v(xdut.latch_plus) v(xdut.latch_minus)" \
-        ".endc" ".end"
-    return [write_deck comparator$index $lines]
+# A nominal search at a common mode, capped at 10 ps because one run is all it
+# gets. The lsb and the common mode come from scripts run when the job starts.
+proc blocks::comparator_job {name after level_script lsb_script} {
+    return [dict create name $name after $after \
+                write [list blocks::write_comparator $name $level_script $lsb_script] \
+                read [list blocks::read_comparator $name]]
 }
 
-# Offset and its resolution from the decisions, the charge taken from inp in
-# each cycle against the difference (sample_f) and the gain to the latch input.
-proc blocks::read_comparator {index result} {
-    variable tref
-    set decisions_mv [dict get $blocks::decisions_mv $index]
-    set vdd [spice::vdd]
-    set table [table comparator$index.txt]
-    set times [spice::column $table time]
-    set falls [measure::edges $times [spice::column $table v(clk)] [expr {$vdd / 2}] fall]
-    if {[llength $falls] != [llength $decisions_mv] + 1} {
-        return -code error "comparator $index shows [llength $falls] falling clk edges,\
-            not [expr {[llength $decisions_mv] + 1}]"
-    }
-    set falls [lrange $falls 1 end]
-    set levels [measure::sample_levels $times [spice::column $table v(q)] [lmap fall $falls {expr {$fall + 1e-9}}] \
-                    [expr {$vdd / 2}]]
-    set differences [lmap mv $decisions_mv {expr {$mv * 1e-3}}]
-    lassign [modelfit::threshold [lmap difference $differences level $levels {list $difference $level}]] \
-        threshold resolution
+proc blocks::write_comparator {name level_script lsb_script} {
+    variable searches
+    set lsb [uplevel #0 $lsb_script]
+    set moves [search_moves $lsb {0.25 0.015625}]
+    set deck [comparator::search_deck [deck_path $name] [spice::preamble] [uplevel #0 $level_script] 0 $moves 10e-12]
+    dict set searches $name $deck
+    return [dict get $deck deck]
+}
 
-    set running [measure::running_integral $times [spice::column $table i(Vsense)]]
-    set plus [spice::column $table v(xdut.latch_plus)]
-    set minus [spice::column $table v(xdut.latch_minus)]
-    set charges {}
-    set swings {}
-    foreach fall $falls {
-        lappend charges [expr {[measure::value_at $times $running [expr {$fall + 0.5e-9}]] \
-                                   - [measure::value_at $times $running [expr {$fall - $tref + 0.5e-9}]]}]
-        lappend swings [expr {[measure::value_at $times $plus $fall] - [measure::value_at $times $minus $fall]}]
+proc blocks::read_comparator {name result} {
+    variable searches
+    return [comparator::evaluate [dict get $searches $name] [spice::vdd]]
+}
+
+# Searches over mismatch seeds at one common mode, with the noise decks beside
+# them, as the comparator bench runs them. Returns the offsets (as the model
+# takes them, added to vf - vdac), the input-referred noise, the capacitance
+# switched on vf and the gain to the latch input. Runs go to statistics.
+proc blocks::comparator_seeds {seeds common lsb} {
+    variable statistics
+    set dir [file join [spice::run_dir] comparator]
+    set noise_dir [file join $dir noise]
+    file mkdir $noise_dir
+    set jobs [lmap seed $seeds {list $seed lock $common 0}]
+    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625} \
+                     [comparator::noise_decks $noise_dir $common]]
+    set points 0
+    set cpu 0.0
+    foreach run [dict get $outcome runs] {
+        incr points [dict get $run points]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
     }
-    return [dict create offset [expr {-$threshold}] resolution $resolution \
-                sample_f [lindex [modelfit::line_fit $differences $charges] 0] \
-                gain [lindex [modelfit::line_fit $differences $swings] 0]]
+    lappend statistics comparator_seeds $points $cpu
+    set offsets [lmap job $jobs {expr {-[dict get $outcome results $job offset]}}]
+    set parts [comparator::noise_parts $noise_dir]
+    set power [dict get $parts amplify]
+    foreach {name pair} $comparator::stores {
+        set power [expr {$power + [dict get $parts $name]}]
+    }
+    return [dict create offsets $offsets noise [expr {sqrt($power)}] sample_f [dict get $parts capacitance] \
+                gain [dict get $parts gain]]
+}
+
+# The noise decks alone, for a run that needs only the switched capacitance.
+proc blocks::comparator_capacitance {common} {
+    variable statistics
+    set noise_dir [file join [spice::run_dir] comparator noise]
+    file mkdir $noise_dir
+    foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $common]] {
+        lassign $result ok value
+        if {!$ok} {
+            return -code error $value
+        }
+        lappend statistics comparator_noise [dict get $value points] [dict get $value cpu]
+    }
+    set parts [comparator::noise_parts $noise_dir]
+    return [dict create sample_f [dict get $parts capacitance] gain [dict get $parts gain]]
 }
 
 # CODE PATH

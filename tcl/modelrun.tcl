@@ -31,26 +31,16 @@ proc modelrun::lock_vf {gain_job ghz} {
     return [blocks::vdac_at [blocks::value dac] $code]
 }
 
-# COMPARATOR NOISE
-# Until the comparator's own noise runs are in, the input-referred noise is
-# estimated from kT/C on the latch-side nodes, each held at vdd in auto-zero
-# and let go for the decision, divided by the gain to the latch input.
-proc modelrun::comparator_noise {gain} {
-    variable root
-    set netlist [spice::read_file [spice::env_value SIGNOFF_NETLIST]]
-    lassign [modelfit::subckt_elements $netlist comparator [netlist_parameters] 0] ports elements
-    set capacitance 0.0
-    foreach element $elements {
-        lassign $element name nodes value multiplier
-        if {[string tolower [string index $name 0]] eq "c" && "latch_plus" in $nodes} {
-            set capacitance [expr {$capacitance + $value * $multiplier}]
-        }
-    }
-    if {$capacitance == 0} {
-        return -code error "the comparator has no capacitor on latch_plus for the kT/C estimate"
-    }
-    set kelvin [expr {[spice::env_value SIGNOFF_TEMP] + 273.15}]
-    return [expr {sqrt(2 * $modelfit::boltzmann * $kelvin / $capacitance) / abs($gain)}]
+proc modelrun::dac_lsb {} {
+    set dac [blocks::value dac]
+    return [comparator::lsb [dict get $dac vdac 0] [dict get $dac vdac 1023]]
+}
+
+# The tracking comparator's entry from a nominal search alone, for a run that
+# is compared with a noiseless transient: its offset, no noise, and the
+# switched capacitance and gain from the noise decks.
+proc modelrun::nominal_comparator {search capacitance} {
+    return [dict merge $capacitance [dict create offsets [list [expr {-[dict get $search offset]}]] noise 0.0]]
 }
 
 # PARAMETERS
@@ -88,8 +78,8 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                               vf_v $vf mismatch_setting $icp]
     dict set result filter [dict create r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2]]
     dict set result pfd [dict create reset_s [dict get [blocks::value pfd] reset]]
-    dict set result comparator [dict create offset_v [list [dict get $comparator offset]] \
-                                    noise_v_rms [comparator_noise [dict get $comparator gain]] \
+    dict set result comparator [dict create offset_v [dict get $comparator offsets] \
+                                    noise_v_rms [dict get $comparator noise] \
                                     decision_s [expr {$tref / 2}] sample_f [dict get $comparator sample_f] \
                                     gain [dict get $comparator gain]]
     dict set result hold [dict create r_ohm [blocks::value hold]]
@@ -98,7 +88,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                                 divider_s [dict get [blocks::value divider] latency]]
     dict set result duty [dict create duty_pct_by_trim [dict get $duty duties] detector_tau_s $tau \
                               detector_v_per_pct [expr {2 * [dict get $duty swing] / 100.0}] \
-                              comparator2_offset_v [dict get [blocks::value comparator2] offset]]
+                              comparator2_offset_v [expr {-[dict get [blocks::value comparator2] offset]}]]
 
     # NOISE
     if {$isf eq {}} {
@@ -207,7 +197,7 @@ proc modelrun::print_figures {parameters} {
     spice::figure filter_c2_pf [format %.5f [expr {1e12 * [dict get $filter c2_f]}]]
     spice::figure pfd_reset_ps [format %.2f [expr {1e12 * [dict get $parameters pfd reset_s]}]]
     set comparator [dict get $parameters comparator]
-    spice::figure comparator_offset_mv [format %.4f [expr {1e3 * [lindex [dict get $comparator offset_v] 0]}]]
+    spice::figure comparator_offset_mv [format %.4f [expr {1e3 * [measure::worst_abs [dict get $comparator offset_v]]}]]
     spice::figure comparator_gain [format %.3f [dict get $comparator gain]]
     spice::figure comparator_noise_uv [format %.1f [expr {1e6 * [dict get $comparator noise_v_rms]}]]
     spice::figure sample_ff [format %.3f [expr {1e15 * [dict get $comparator sample_f]}]]
@@ -264,6 +254,44 @@ proc modelrun::trace_text {comment header errors} {
         lappend lines [format %.4f [expr {$error * 1e12}]]
     }
     return "[join $lines \n]\n"
+}
+
+# THE LOOP BENCH'S COMPARISON
+# Waits for the block measurements that the loop bench started beside its runs
+# (results in blocks_file, exit status in status_file), builds the parameter
+# file from them with the loop's own gain fit at its band (fit: frequencies at
+# codes 0, 512 and 1023), runs the model on the settling trace and returns its
+# step_error_pct. The block runs' names, points and CPU seconds are appended to
+# the caller's list variable statistics_name, whatever happens after them.
+proc modelrun::loop_comparison {blocks_file status_file fit band ghz icp trace_file parameter_file generated_by
+                                statistics_name} {
+    variable cpu
+    upvar 1 $statistics_name statistics
+    while {![file exists $status_file] || [file size $status_file] == 0} {
+        after 1000
+    }
+    if {![file exists $blocks_file]} {
+        return -code error "the block measurements stopped with status\
+            [string trim [spice::read_file $status_file]] (see $blocks_file.log)"
+    }
+    set blocks [spice::read_file $blocks_file]
+    foreach {name points seconds} [dict get $blocks statistics] {
+        lappend statistics block_$name $points $seconds
+    }
+    if {[dict get $blocks status]} {
+        return -code error "block measurements: [dict get $blocks message]"
+    }
+    set blocks::values [dict get $blocks values]
+    dict set blocks::values ring_b$band [dict create frequencies $fit]
+    set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
+    write_parameters $parameter_file [parameters $bands $band $ghz $icp {} {}] $generated_by
+    set before $cpu
+    set figures [report $parameter_file $trace_file]
+    lappend statistics model 0 [expr {$cpu - $before}]
+    if {![dict exists $figures step_error_pct]} {
+        return -code error "the model printed no step_error_pct"
+    }
+    return [dict get $figures step_error_pct]
 }
 
 # THE MODEL

@@ -2,7 +2,7 @@
 
 The `model` bench measures every block that the phase-domain model needs at one corner, on the corner's schematic netlists, writes the parameter file `model_parameters.json` into its run folder and runs the model's report on it. The bench prints its own measurements first and then relays the model's figures. Each measurement is a small deck of its own, and the decks run side by side through one job queue, at most `GIGA_JOBS` at a time. A deck that fails, a table or printed value that is missing or garbled, and a model that exits non-zero all fail the bench.
 
-The `loop` bench runs the cheap part of the same decks in a second process beside its transistor runs (`tclsh benches/model.tcl --for-loop`). It takes the ring gain of its own band from its own gain fit, runs no kick or noise decks, and writes the noise entries of its parameter file as zero, which is right only for the comparison with its noiseless settling run.
+The `loop` bench runs the cheap part of the same decks in a second process beside its transistor runs (`tclsh benches/model.tcl --for-loop`). It takes the ring gain of its own band from its own gain fit, searches the comparators without mismatch, runs no kick or noise decks but the comparator's, and writes the noise entries of its parameter file as zero, which is right only for the comparison with its noiseless settling run, whose blocks carry no mismatch either.
 
 ## Decks
 
@@ -17,7 +17,7 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 | pump | pump, buffer and bias with `vf` held, DC sweeps of `vf` for each setting with UP, DN or neither on | current at the `vf` where the loop locks (`vdac` at the target's code in the loop's band) |
 | filter | none | R, C1 and C2 read from `loop_filter` in the cell netlist, with the corner's scales and the wire load |
 | PFD reset | PFD with the pump's switch gates, ref and fb from one source through two kit buffers | the shorter of the UP and DN pulses |
-| comparators | each comparator in a deck of its own, `inp` held and `inn` stepped during auto-zero, 9 decisions from ±4 mV down to 0 for the tracking comparator and 5 from ±1 mV for comparator 2 | offset from the last difference decided 0 and the first decided 1; charge taken from `inp` per cycle against the difference (`sample_f`); gain to the latch input |
+| comparators | the comparator bench's offset search (`tcl/comparator.tcl`): the tracking comparator over mismatch seeds 1 to 8 at the `vf` where the loop locks, comparator 2 without mismatch at `vdd/2` | offset from the search's bracket, taken with its sign as the model adds it to `vf - vdac`; switched capacitance (`sample_f`) and gain from the comparator's noise decks |
 | hold switch | the switch alone, closed, 10 mV across it | resistance |
 | divider | divider at the output frequency from a kit buffer, the PFD's fb input as load | fb edge after the last clock edge |
 | duty | corrector from a 50 % clock through a kit buffer, 20 fF and the detector, trim stepped through all 32 codes | duty of each code's second cycle; detector levels from the operating point; detector time constant from the netlist |
@@ -29,7 +29,7 @@ ngspice devices are silent in transient, so every noise entry is an estimate fro
 - Ring phase noise. One transient at the loop's band and code 512 kicks the first stage's plus output with 0.12 fC (10 µA for 12 ps) every three cycles, stepping one twentieth of a cycle per kick. The phase shift of each kick is read from the crossings of all four stages against the period of a clean window before the kicks, which gives the impulse sensitivity h(x) in rad/C. Two kicks of 0.12 and 0.24 fC at the same phase, 0.4 of a cycle after the crossing where the sensitivity changes slowly, check that the response is linear. The noise current into that output at 16 bias points of the cycle comes from `.noise` of one stage with every terminal held by a noiseless source at the transient's value. Then S_phi(f) = 8 <h² w> / (4π² f²) + 8 <h √k>² / (4π² f³), one-sided, for eight ring nodes whose noise current at phase x is w(x) + k(x)/f.
 - Bias path. `.noise` of the ring's tail bias line at code 512 holds the noise of the bias block, the DAC copy, the band legs and the replica's summing mirror. It is turned into frequency noise by the ring's frequency change per volt on that line, from the band's frequencies at codes 0 and 1023 and the line's voltage at those codes. The noise of the replica amplifier on `load_bias` is not counted.
 - Pump. `.noise` of the current into `vf`, held by a source and read through a 1 V/A transresistance, with UP on and then DN on at the pump setting of the loop. The entry is the mean of the two.
-- Comparator. Until the comparator's own noise runs are merged, `noise_v_rms` is kT/C of the capacitance on one latch-side node, for both sides, divided by the gain to the latch input. The pre-amplifier's noise is not counted.
+- Comparator. `noise_v_rms` is the comparator bench's estimate: `.noise` of the chain at the decision and of each storage pair, referred to the input (its design note describes it).
 - Reference. The reference is an ideal source in every bench, and the PFD's own noise is not estimated, so `reference_jitter_s` is zero.
 
 ## Phase-step comparison
