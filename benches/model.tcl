@@ -12,7 +12,7 @@ set plan [dict get $loopdeck::plan $corner]
 set band [dict get $plan band]
 set ghz [dict get $plan ghz]
 set ringdeck::cycles 3
-set ringdeck::steps 40
+set ringdeck::steps 36
 
 # FOR THE LOOP BENCH
 # With "--for-loop FILE BAND VF PARENT" only the cheap measurements run, at the

@@ -7,7 +7,7 @@ namespace eval blocks {
     variable statistics {}                ;# name, points and CPU seconds of every run
     variable parent {}                    ;# process whose end stops new runs, when set
     variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
-    variable kick_count 24                ;# a little over one cycle in steps of 1/20
+    variable kick_count 22                ;# a little over one cycle in steps of 1/20
     variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
     variable searches [dict create]      ;# comparator search decks by job name
