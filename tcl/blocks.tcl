@@ -8,6 +8,7 @@ namespace eval blocks {
     variable parent {}                    ;# process whose end stops new runs, when set
     variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
     variable kick_count 22                ;# a little over one cycle in steps of 1/20
+    variable ring_settings {fine {steps 36 cycles 3} coarse {steps 25 cycles 2.5}}
     variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
     variable searches [dict create]      ;# comparator search decks by job name
@@ -171,27 +172,41 @@ proc blocks::noise_spectrum {file} {
 
 
 # RING GAIN
-# One band's deck at codes 0, 512 and 1023, three cycles each after the ring's
-# start. Band extra also keeps the first stage's outputs for the kick plan.
+# One band's deck at codes 0, 512 and 1023, each a transient of its own after
+# the ring's 1 ns start. The loop's band, which sets the loop's gain and
+# carries the kicks, runs at 36 steps a cycle and three cycles; the other bands
+# at 25 and two and a half, which puts them about 0.3 % lower in frequency by
+# the trapezoidal rule's warping. Band extra also keeps the first stage's
+# outputs for the kick plan.
+proc blocks::with_ring_settings {precision script} {
+    set saved [list $ringdeck::steps $ringdeck::cycles]
+    set ringdeck::steps [dict get $blocks::ring_settings $precision steps]
+    set ringdeck::cycles [dict get $blocks::ring_settings $precision cycles]
+    set status [catch {uplevel #0 $script} result options]
+    lassign $saved ringdeck::steps ringdeck::cycles
+    return -options $options $result
+}
+
 proc blocks::ring_gain_job {band extra} {
     set guesses [dict create]
     foreach code $ringdeck::codes {
         dict set guesses $code [ringdeck::first_guess $band $code]
     }
+    set precision [expr {$band == $extra ? "fine" : "coarse"}]
     set vectors [expr {$band == $extra ? {v(xvco.stage1_p) v(xvco.stage1_n)} : {}}]
     return [dict create name ring_b$band after {} \
-                write [list ringdeck::write_band $band $guesses {} $vectors] \
-                read [list blocks::read_ring_gain $band $guesses]]
+                write [list blocks::with_ring_settings $precision [list ringdeck::write_band $band $guesses {} $vectors]] \
+                read [list blocks::read_ring_gain $band $guesses $precision]]
 }
 
-proc blocks::read_ring_gain {band guesses result} {
-    set points [ringdeck::read_band $band $guesses $result]
+proc blocks::read_ring_gain {band guesses precision result} {
+    set points [with_ring_settings $precision [list ringdeck::read_band $band $guesses $result]]
     set frequencies [dict create]
     set vdd [spice::vdd]
     foreach code $ringdeck::codes {
         set rising [dict get $points $code rising]
-        if {[llength $rising] < 3 || ![dict get $points $code swing]} {
-            return -code error "band $band at code $code shows fewer than two full cycles in its window"
+        if {[llength $rising] < 2 || ![dict get $points $code swing]} {
+            return -code error "band $band at code $code shows no full cycle in its window"
         }
         set frequency [measure::frequency $rising]
         set guess [dict get $guesses $code]
@@ -635,9 +650,9 @@ proc blocks::comparator_capacitance {common} {
 }
 
 # CODE PATH
-# The logic, co-simulated, counts up from code 511 with q1 held high; every
-# line reaches the DAC through the logic's kit buffers. The step into 512 is the
-# widest carry. vdac carries a copy of the comparator's input pairs, as in
+# The logic, co-simulated, leaves its reset code of 512 for the preset 511 at
+# the first ref edge, through the same registers and the logic's kit buffers as
+# every later step. The step out of 512 is the widest carry. vdac carries a copy of the comparator's input pairs, as in
 # dacsweep, because the comparator's own latch, balanced in the operating
 # point, stopped this run with "timestep too small".
 proc blocks::code_path_job {band nsel} {
@@ -686,7 +701,7 @@ proc blocks::write_code_path {band nsel} {
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
     # A step cap of 20 ps stopped the run with "timestep too small" when every
     # bridge output first switches, and 5 ps runs through.
-    lappend lines "set xtrtol=7" "tran 1.25p 12.8e-9 0 5p" [spice::statistics_lines]
+    lappend lines "set xtrtol=7" "tran 1.25p 4.8e-9 0 5p" [spice::statistics_lines]
     lappend lines "wrdata code_path.txt [join [lmap node $saved {string cat v( $node )}]]" ".endc" ".end"
     return [write_deck code_path $lines]
 }
@@ -706,15 +721,15 @@ proc blocks::read_code_path {result} {
             set levels [lmap column $columns {measure::sample_levels $times $column [list $at] $half}]
             lappend codes [measure::code_from_lines $levels]
         }
-        if {$codes eq {511 512}} {
+        if {$codes eq {512 511}} {
             set found $ref
         }
     }
     if {$found eq ""} {
-        return -code error "the code never steps from 511 to 512 at a ref edge"
+        return -code error "the code never steps from 512 to 511 at a ref edge"
     }
     set last $found
-    foreach line $ringdeck::controls column $columns before [ringdeck::levels 511] after [ringdeck::levels 512] {
+    foreach line $ringdeck::controls column $columns before [ringdeck::levels 512] after [ringdeck::levels 511] {
         if {$before == $after} continue
         set crossing [measure::first_crossing $times $column $half [expr {$after ? "rise" : "fall"}] \
                           $found [expr {$found + 1e-9}]]

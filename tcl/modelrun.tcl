@@ -88,7 +88,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                                 divider_s [dict get [blocks::value divider] latency]]
     dict set result duty [dict create duty_pct_by_trim [dict get $duty duties] detector_tau_s $tau \
                               detector_v_per_pct [expr {2 * [dict get $duty swing] / 100.0}] \
-                              comparator2_offset_v [expr {-[dict get [blocks::value comparator2] offset]}]]
+                              comparator2_offset_v [dict get $comparator offsets]]
 
     # NOISE
     if {$isf eq {}} {
@@ -212,7 +212,6 @@ proc modelrun::print_figures {parameters} {
     }
     spice::figure detector_mv_per_pct [format %.3f [expr {1e3 * [dict get $duty detector_v_per_pct]}]]
     spice::figure detector_tau_ns [format %.3f [expr {1e9 * [dict get $duty detector_tau_s]}]]
-    spice::figure comparator2_offset_mv [format %.4f [expr {1e3 * [dict get $duty comparator2_offset_v]}]]
     set noise [dict get $parameters noise]
     set ring [lindex [dict get $noise ring_phase] 0]
     set offset 1e6

@@ -2,7 +2,7 @@
 
 The `model` bench measures every block that the phase-domain model needs at one corner, on the corner's schematic netlists, writes the parameter file `model_parameters.json` into its run folder and runs the model's report on it. The bench prints its own measurements first and then relays the model's figures. Each measurement is a small deck of its own, and the decks run side by side through one job queue, at most `GIGA_JOBS` at a time. A deck that fails, a table or printed value that is missing or garbled, and a model that exits non-zero all fail the bench.
 
-The `loop` bench runs the cheap part of the same decks in a second process beside its transistor runs (`tclsh benches/model.tcl --for-loop`). It takes the ring gain of its own band from its own gain fit, searches the comparators without mismatch, runs no kick or noise decks but the comparator's, and writes the noise entries of its parameter file as zero, which is right only for the comparison with its noiseless settling run, whose blocks carry no mismatch either.
+The `loop` bench runs the cheap part of the same decks in a second process beside its transistor runs (`tclsh benches/model.tcl --for-loop`). It takes the ring gain of its own band from its own gain fit, searches the tracking comparator without mismatch, runs no kick or noise decks but the comparator's, and writes the noise entries of its parameter file as zero, which is right only for the comparison with its noiseless settling run, whose blocks carry no mismatch either.
 
 ## Decks
 
@@ -10,14 +10,14 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 
 | Parameter | Deck | How it is read |
 |---|---|---|
-| ring gain, 8 bands | the vco bench's deck (`tcl/ringdeck.tcl`): DAC, ring with replica bias, CML-to-CMOS buffer and its loads, one transient a code | mean frequency of the buffer output over three cycles after a 1 ns start, at codes 0, 512 and 1023 |
+| ring gain, 8 bands | the vco bench's deck (`tcl/ringdeck.tcl`): DAC, ring with replica bias, CML-to-CMOS buffer and its loads, one transient a code | mean frequency of the buffer output after a 1 ns start, at codes 0, 512 and 1023; the loop's band over three cycles at 36 steps a cycle, the others over two and a half at 25, which puts them about 0.3 % lower by the trapezoidal rule's warping |
 | DAC | the same circuit at codes 0, 1023 and 512, operating points, with a 0 V source in front of the ring's replica bias | `vdac` and `idac` at each code |
-| DAC settling, ref to DAC line | the co-simulated logic counting up from code 511 with `q1` high, the DAC on its lines | ref edge to the last DAC line of the 511 to 512 step, then `vdac` to within 0.1 of that step |
+| DAC settling, ref to DAC line | the co-simulated logic leaving its reset code 512 for the preset 511 at the first ref edge, the DAC on its lines | ref edge to the last DAC line of that step, then `vdac` to within 0.1 of the step |
 | DAC step to ring | the ring deck at code 512, `col0` rising to give 544 | time from `col0` until the ring's period has made half its change |
 | pump | pump, buffer and bias with `vf` held, DC sweeps of `vf` for each setting with UP, DN or neither on | current at the `vf` where the loop locks (`vdac` at the target's code in the loop's band) |
 | filter | none | R, C1 and C2 read from `loop_filter` in the cell netlist, with the corner's scales and the wire load |
 | PFD reset | PFD with the pump's switch gates, ref and fb from one source through two kit buffers | the shorter of the UP and DN pulses |
-| comparators | the comparator bench's offset search (`tcl/comparator.tcl`): the tracking comparator over mismatch seeds 1 to 8 at the `vf` where the loop locks, comparator 2 without mismatch at `vdd/2` | offset from the search's bracket, taken with its sign as the model adds it to `vf - vdac`; switched capacitance (`sample_f`) and gain from the comparator's noise decks |
+| comparators | the comparator bench's offset search (`tcl/comparator.tcl`) over mismatch seeds 1 to 8 at the `vf` where the loop locks | offset from the search's bracket, taken with its sign as the model adds it to `vf - vdac`; switched capacitance (`sample_f`) and gain from the comparator's noise decks. Comparator 2 takes the same offsets, because it is the same cell with the same seeds and the comparator bench finds the offset changing little with common mode |
 | hold switch | the switch alone, closed, 10 mV across it | resistance |
 | divider | divider at the output frequency from a kit buffer, the PFD's fb input as load | fb edge after the last clock edge |
 | duty | corrector from a 50 % clock through a kit buffer, 20 fF and the detector, trim stepped through all 32 codes | duty of each code's second cycle; detector levels from the operating point; detector time constant from the netlist |
