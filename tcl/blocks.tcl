@@ -604,18 +604,16 @@ proc blocks::read_comparator {name result} {
     return [comparator::evaluate [dict get $searches $name] [spice::vdd]]
 }
 
-# Searches over mismatch seeds at one common mode, with the noise decks beside
-# them, as the comparator bench runs them. Returns the offsets (as the model
-# takes them, added to vf - vdac), the input-referred noise, the capacitance
-# switched on vf and the gain to the latch input. Runs go to statistics.
+# Searches over mismatch seeds at one common mode, as the comparator bench runs
+# them, then the noise decks. Returns the offsets (as the model takes them,
+# added to vf - vdac), the input-referred noise, the capacitance switched on vf,
+# the gain to the latch input and the common mode of the noise decks. Runs go
+# to statistics.
 proc blocks::comparator_seeds {seeds common lsb} {
     variable statistics
     set dir [file join [spice::run_dir] comparator]
-    set noise_dir [file join $dir noise]
-    file mkdir $noise_dir
     set jobs [lmap seed $seeds {list $seed lock $common 0}]
-    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625} \
-                     [comparator::noise_decks $noise_dir $common]]
+    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625}]
     set points 0
     set cpu 0.0
     foreach run [dict get $outcome runs] {
@@ -623,29 +621,48 @@ proc blocks::comparator_seeds {seeds common lsb} {
         set cpu [expr {$cpu + [dict get $run cpu]}]
     }
     lappend statistics comparator_seeds $points $cpu
-    set offsets [lmap job $jobs {expr {-[dict get $outcome results $job offset]}}]
-    set parts [comparator::noise_parts $noise_dir]
+    set parts [comparator_noise $common]
     set power [dict get $parts amplify]
     foreach {name pair} $comparator::stores {
         set power [expr {$power + [dict get $parts $name]}]
     }
-    return [dict create offsets $offsets noise [expr {sqrt($power)}] sample_f [dict get $parts capacitance] \
-                gain [dict get $parts gain]]
+    return [dict create offsets [lmap job $jobs {expr {-[dict get $outcome results $job offset]}}] \
+                noise [expr {sqrt($power)}] sample_f [dict get $parts capacitance] gain [dict get $parts gain] \
+                noise_common [dict get $parts common]]
 }
 
-# The noise decks alone, for a run that needs only the switched capacitance.
-proc blocks::comparator_capacitance {common} {
+# The comparator's noise decks at a common mode. Their operating point is lost
+# at some common modes (269.5 mV at typical, where 269.0 mV converges), so a
+# failed try moves the common mode by 1 mV, up and then down, and the common
+# mode used is returned with the parts.
+proc blocks::comparator_noise {common} {
     variable statistics
     set noise_dir [file join [spice::run_dir] comparator noise]
     file mkdir $noise_dir
-    foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $common]] {
-        lassign $result ok value
-        if {!$ok} {
-            return -code error $value
+    set errors {}
+    foreach shift {0 1e-3 -1e-3} {
+        set level [expr {$common + $shift}]
+        set failed 0
+        foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $level]] {
+            lassign $result ok value
+            if {$ok} {
+                lappend statistics comparator_noise [dict get $value points] [dict get $value cpu]
+            } else {
+                lappend errors "at [format %.4f $level] V: $value"
+                set failed 1
+            }
         }
-        lappend statistics comparator_noise [dict get $value points] [dict get $value cpu]
+        if {!$failed} {
+            return [dict merge [comparator::noise_parts $noise_dir] [dict create common $level]]
+        }
     }
-    set parts [comparator::noise_parts $noise_dir]
+    return -code error "the comparator's noise decks failed [join $errors {; }]"
+}
+
+# The tracking comparator's switched capacitance and gain alone, for a run that
+# is compared with a noiseless transient.
+proc blocks::comparator_capacitance {common} {
+    set parts [comparator_noise $common]
     return [dict create sample_f [dict get $parts capacitance] gain [dict get $parts gain]]
 }
 

@@ -82,6 +82,9 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                                     noise_v_rms [dict get $comparator noise] \
                                     decision_s [expr {$tref / 2}] sample_f [dict get $comparator sample_f] \
                                     gain [dict get $comparator gain]]
+    if {[dict exists $comparator noise_common]} {
+        dict set result comparator noise_common_v [dict get $comparator noise_common]
+    }
     dict set result hold [dict create r_ohm [blocks::value hold]]
     dict set result delays [dict create ref_to_dac_s [dict get [blocks::value code_path] ref_to_dac] \
                                 dac_to_ring_s [dict get [blocks::value step] delay] \
@@ -201,6 +204,9 @@ proc modelrun::print_figures {parameters} {
     spice::figure comparator_gain [format %.3f [dict get $comparator gain]]
     spice::figure comparator_noise_uv [format %.1f [expr {1e6 * [dict get $comparator noise_v_rms]}]]
     spice::figure sample_ff [format %.3f [expr {1e15 * [dict get $comparator sample_f]}]]
+    if {[dict exists $parameters comparator noise_common_v]} {
+        spice::figure comparator_noise_common_mv [format %.2f [expr {1e3 * [dict get $parameters comparator noise_common_v]}]]
+    }
     spice::figure hold_kohm [format %.3f [expr {1e-3 * [dict get $parameters hold r_ohm]}]]
     set delays [dict get $parameters delays]
     spice::figure ref_to_dac_ps [format %.1f [expr {1e12 * [dict get $delays ref_to_dac_s]}]]
