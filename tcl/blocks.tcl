@@ -1,17 +1,17 @@
 package require Tcl 8.6
-package require json::write
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable tref 4e-9
-    variable results [dict create]        ;# job name -> ngspice result
     variable values [dict create]         ;# job name -> what its reader returned
     variable statistics {}                ;# name, points and CPU seconds of every run
-    variable kick_current 10e-6           ;# 10 uA for 12 ps is 0.12 fC, about 1 % of a ring node's charge swing
-    variable kick_count 24                ;# 20 steps of 1/20 cycle, and four more in case the ring runs slower than planned
-    variable kick_spacing 3               ;# ring cycles between kicks
+    variable parent {}                    ;# process whose end stops new runs, when set
+    variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
+    variable kick_count 22                ;# a little over one cycle in steps of 1/20
+    variable ring_settings {fine {steps 36 cycles 3} coarse {steps 25 cycles 2.5}}
+    variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
-    variable decisions_mv {8 -8 4 -4 2 -2 1 -1 0.5 -0.5 0.25 -0.25 0.125 -0.125 0}
+    variable searches [dict create]      ;# comparator search decks by job name
 }
 
 # JOBS
@@ -20,17 +20,21 @@ namespace eval blocks {
 # script run at global level when the job starts, which writes the deck and
 # returns its path) and read (a command prefix called with the finished run,
 # whose return value blocks::value gives back). A failed job stops new starts,
-# and the error is raised once the running ones have finished.
+# and the error is raised once the running ones have finished. So does the end
+# of the parent process, when one is named.
 proc blocks::run_jobs {jobs} {
-    variable results
     variable values
     variable statistics
+    variable parent
     set limit [spice::job_limit]
     set pending $jobs
     set running {}
     set failures {}
     while {[llength $pending] > 0 || [llength $running] > 0} {
         set moved 0
+        if {$parent ne "" && ![file exists /proc/$parent] && [llength $failures] == 0} {
+            lappend failures "process $parent, which started these runs, has ended"
+        }
         if {[llength $failures] == 0} {
             set waiting {}
             foreach job $pending {
@@ -66,7 +70,6 @@ proc blocks::run_jobs {jobs} {
                 lappend failures "$name: $result"
                 continue
             }
-            dict set results $name $result
             lappend statistics $name [dict get $result points] [dict get $result cpu]
             if {[catch {uplevel #0 [list {*}[dict get $job read] $result]} value]} {
                 lappend failures "$name: $value"
@@ -167,35 +170,43 @@ proc blocks::noise_spectrum {file} {
                 [lmap value [spice::column $table onoise_spectrum] {expr {$value * $value}}]]
 }
 
-proc blocks::ring_code_lines {code} {
-    set vdd [spice::vdd]
-    return [lmap name $ringdeck::controls level [ringdeck::levels $code] {
-        string cat "V$name ${name}_drive 0 " [expr {$level * $vdd}]
-    }]
-}
 
 # RING GAIN
-# One band's deck at codes 0, 512 and 1023, three cycles each after the ring's
-# start. Band extra also keeps the first stage's outputs for the kick plan.
+# One band's deck at codes 0, 512 and 1023, each a transient of its own after
+# the ring's 1 ns start. The loop's band, which sets the loop's gain and
+# carries the kicks, runs at 36 steps a cycle and three cycles; the other bands
+# at 25 and two and a half, which puts them about 0.3 % lower in frequency by
+# the trapezoidal rule's warping. Band extra also keeps the first stage's
+# outputs for the kick plan.
+proc blocks::with_ring_settings {precision script} {
+    set saved [list $ringdeck::steps $ringdeck::cycles]
+    set ringdeck::steps [dict get $blocks::ring_settings $precision steps]
+    set ringdeck::cycles [dict get $blocks::ring_settings $precision cycles]
+    set status [catch {uplevel #0 $script} result options]
+    lassign $saved ringdeck::steps ringdeck::cycles
+    return -options $options $result
+}
+
 proc blocks::ring_gain_job {band extra} {
     set guesses [dict create]
     foreach code $ringdeck::codes {
         dict set guesses $code [ringdeck::first_guess $band $code]
     }
+    set precision [expr {$band == $extra ? "fine" : "coarse"}]
     set vectors [expr {$band == $extra ? {v(xvco.stage1_p) v(xvco.stage1_n)} : {}}]
     return [dict create name ring_b$band after {} \
-                write [list ringdeck::write_band $band $guesses {} $vectors] \
-                read [list blocks::read_ring_gain $band $guesses]]
+                write [list blocks::with_ring_settings $precision [list ringdeck::write_band $band $guesses {} $vectors]] \
+                read [list blocks::read_ring_gain $band $guesses $precision]]
 }
 
-proc blocks::read_ring_gain {band guesses result} {
-    set points [ringdeck::read_band $band $guesses $result]
+proc blocks::read_ring_gain {band guesses precision result} {
+    set points [with_ring_settings $precision [list ringdeck::read_band $band $guesses $result]]
     set frequencies [dict create]
     set vdd [spice::vdd]
     foreach code $ringdeck::codes {
         set rising [dict get $points $code rising]
-        if {[llength $rising] < 3 || ![dict get $points $code swing]} {
-            return -code error "band $band at code $code shows fewer than two full cycles in its window"
+        if {[llength $rising] < 2 || ![dict get $points $code swing]} {
+            return -code error "band $band at code $code shows no full cycle in its window"
         }
         set frequency [measure::frequency $rising]
         set guess [dict get $guesses $code]
@@ -231,10 +242,13 @@ proc blocks::code_for {gain hz} {
 # IMPULSE SENSITIVITY
 # The band's code-512 point again, with kicks into the first stage's plus
 # output. The run matches the gain run until the first kick, so the kicks are
-# placed by that run's last crossing and period: two at the crossing (one
-# charge and twice it, for the linearity), then a train that steps one
-# twentieth of a cycle a kick. Kicks come every three cycles, because a kick
-# disturbs the amplitude and the phase keeps moving for about two cycles. The
+# placed by that run's last crossing and period: two at 0.4 of a cycle after
+# the crossing, near the top of the sensitivity, where it changes slowly with
+# phase (one charge and twice it, three cycles apart, for the linearity), then
+# a train that steps one twentieth of a cycle a kick, every two cycles. A kick
+# disturbs the amplitude, and the phase still moves by about a tenth of the
+# kick's shift two cycles later, which then counts to the next kick, a
+# twentieth of a cycle on. The
 # gain run's period comes from the ring's start and is about 0.1 % short, so
 # the train runs past one cycle to leave no gap in phase.
 proc blocks::isf_job {band} {
@@ -249,13 +263,14 @@ proc blocks::isf_plan {band} {
     set step 0.05
     set gain [value ring_b$band]
     set period [expr {1.0 / [dict get $gain frequencies 512]}]
-    set first [expr {[dict get $gain last_crossing] + 4 * $period}]
-    set kicks [list [list $first $kick_current] [list [expr {$first + $kick_spacing * $period}] [expr {2 * $kick_current}]]]
-    set start [expr {$first + 2 * $kick_spacing * $period}]
+    set first [expr {[dict get $gain last_crossing] + 4.4 * $period}]
+    set kicks [list [list $first $kick_current] [list [expr {$first + 3 * $period}] [expr {2 * $kick_current}]]]
+    set start [expr {$first + 6 * $period}]
     for {set k 0} {$k < $kick_count} {incr k} {
         lappend kicks [list [expr {$start + $k * ($kick_spacing + $step) * $period}] $kick_current]
     }
-    return [dict create period $period kicks $kicks clean [list [expr {$first - 3.5 * $period}] [expr {$first - 0.5 * $period}]] \
+    set clean [list [expr {$first - 3.5 * $period}] [expr {$first - 0.5 * $period}]]
+    return [dict create period $period kicks $kicks clean $clean \
                 stop [expr {[lindex $kicks end 0] + ($kick_spacing + 0.5) * $period}]]
 }
 
@@ -314,7 +329,8 @@ proc blocks::read_isf {band result} {
     for {set j 0} {$j < $noise_phases} {incr j} {
         set t [expr {$origin + $j * $period / $noise_phases}]
         set sample [dict create phase [expr {double($j) / $noise_phases}]]
-        foreach {key node} {inp outn inn outp outp xvco.stage1_p outn xvco.stage1_n tail xvco.tail_bias load xvco.load_bias} {
+        foreach {key node} {inp outn inn outp outp xvco.stage1_p outn xvco.stage1_n
+                            tail xvco.tail_bias load xvco.load_bias} {
             dict set sample $key [measure::value_at $times [spice::column $table v($node)] $t]
         }
         lappend samples $sample
@@ -556,125 +572,104 @@ proc blocks::pump_at {pump vf} {
 }
 
 # COMPARATORS
-# Both comparators, each on its own inputs, clocked by ref through a kit
-# buffer with az_en high. inp holds its level and inn steps to it minus the
-# difference of the next decision half a nanosecond after each decision, during
-# auto-zero. The tracking comparator sits at the vf where the loop locks and
-# comparator 2 at the detector's middle, each behind 1 kOhm and 0.37 pF on inp
-# and 10 kOhm on inn, as in the cmp bench. The detector's own 20 ns would not
-# let a new difference settle within the cycle.
-proc blocks::comparator_job {after vf_script} {
-    return [dict create name comparator after $after write [list blocks::write_comparator $vf_script] \
-                read blocks::read_comparator]
+# The comparator bench's own offset search and noise estimate (tcl/comparator.tcl)
+# serve here. A search of the nominal cell runs as a job of its own; the
+# searches over mismatch seeds and the noise decks run through that file's
+# procedures, which repeat a search whose bracket stays open or whose run stops
+# on its step.
+proc blocks::search_moves {lsb steps} {
+    lassign $steps first last
+    return [lmap step [comparator::steps [expr {$first * $lsb}] [expr {$last * $lsb}] 0.5] {format %.6g $step}]
 }
 
-proc blocks::comparator_times {} {
-    variable tref
-    variable decisions_mv
-    set delay 0.5e-9
-    set falls {}
-    for {set k 0} {$k <= [llength $decisions_mv]} {incr k} {
-        lappend falls [expr {$delay + ($k + 0.5) * $tref}]
+# A nominal search at a common mode, capped at 10 ps because one run is all it
+# gets. The lsb and the common mode come from scripts run when the job starts.
+proc blocks::comparator_job {name after level_script lsb_script} {
+    return [dict create name $name after $after \
+                write [list blocks::write_comparator $name $level_script $lsb_script] \
+                read [list blocks::read_comparator $name]]
+}
+
+proc blocks::write_comparator {name level_script lsb_script} {
+    variable searches
+    set lsb [uplevel #0 $lsb_script]
+    set moves [search_moves $lsb {0.25 0.015625}]
+    set deck [comparator::search_deck [deck_path $name] [spice::preamble] [uplevel #0 $level_script] 0 $moves 10e-12]
+    dict set searches $name $deck
+    return [dict get $deck deck]
+}
+
+proc blocks::read_comparator {name result} {
+    variable searches
+    return [comparator::evaluate [dict get $searches $name] [spice::vdd]]
+}
+
+# Searches over mismatch seeds at one common mode, as the comparator bench runs
+# them, then the noise decks. Returns the offsets (as the model takes them,
+# added to vf - vdac), the input-referred noise, the capacitance switched on vf,
+# the gain to the latch input and the common mode of the noise decks. Runs go
+# to statistics.
+proc blocks::comparator_seeds {seeds common lsb} {
+    variable statistics
+    set dir [file join [spice::run_dir] comparator]
+    set jobs [lmap seed $seeds {list $seed lock $common 0}]
+    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625}]
+    set points 0
+    set cpu 0.0
+    foreach run [dict get $outcome runs] {
+        incr points [dict get $run points]
+        set cpu [expr {$cpu + [dict get $run cpu]}]
     }
-    return [dict create delay $delay falls $falls stop [expr {[lindex $falls end] + 1.2e-9}]]
+    lappend statistics comparator_seeds $points $cpu
+    set parts [comparator_noise $common]
+    set power [dict get $parts amplify]
+    foreach {name pair} $comparator::stores {
+        set power [expr {$power + [dict get $parts $name]}]
+    }
+    return [dict create offsets [lmap job $jobs {expr {-[dict get $outcome results $job offset]}}] \
+                noise [expr {sqrt($power)}] sample_f [dict get $parts capacitance] gain [dict get $parts gain] \
+                noise_common [dict get $parts common]]
 }
 
-proc blocks::write_comparator {vf_script} {
-    variable tref
-    variable decisions_mv
-    set vf [uplevel #0 $vf_script]
-    set vdd [spice::vdd]
-    set times [comparator_times]
-    set falls [dict get $times falls]
-    set edge 15e-12
-    set lines [list "comparator offsets" [spice::preamble]]
-    lappend lines "Vsupply vdd 0 {vdd}" {*}[bias_lines {ib_cmp1 ib_cmp2}]
-    # The clock starts high, so the latches begin in precharge, and q and qb
-    # start held apart. In an operating point with the latches evaluating, both
-    # balanced at their metastable point and the run stopped with "timestep too
-    # small" as they resolved.
-    lappend lines "Vclk clk_drive 0 PULSE({vdd} 0 [lindex $falls 0] $edge $edge [expr {$tref / 2 - $edge}] $tref)"
-    lappend lines "Xdrive_clk 0 vdd clk_drive clk BUFx2_ASAP7_75t_R"
-    lappend lines {*}[driven az_en $vdd] {*}[driven sleep 0]
-
-    # The first decision follows the start and is not counted.
-    foreach index {1 2} middle [list $vf [expr {$vdd / 2}]] {
-        set points [list 0 [format %.6g [expr {$middle - 8e-3}]]]
-        foreach mv $decisions_mv fall [lrange $falls 0 end-1] {
-            set level [format %.9g [expr {$middle - $mv * 1e-3}]]
-            lappend points [format %.6e [expr {$fall + 0.5e-9}]] [lindex $points end] \
-                [format %.6e [expr {$fall + 0.5e-9 + 20e-12}]] $level
+# The comparator's noise decks at a common mode. Their operating point is lost
+# at some common modes (269.5 mV at typical, where 269.0 mV converges), so a
+# failed try moves the common mode by 1 mV, up and then down, and the common
+# mode used is returned with the parts.
+proc blocks::comparator_noise {common} {
+    variable statistics
+    set noise_dir [file join [spice::run_dir] comparator noise]
+    file mkdir $noise_dir
+    set errors {}
+    foreach shift {0 1e-3 -1e-3} {
+        set level [expr {$common + $shift}]
+        set failed 0
+        foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $level]] {
+            lassign $result ok value
+            if {$ok} {
+                lappend statistics comparator_noise [dict get $value points] [dict get $value cpu]
+            } else {
+                lappend errors "at [format %.4f $level] V: $value"
+                set failed 1
+            }
         }
-        lappend lines "Vinp$index inp${index}_source 0 [format %.9g $middle]" \
-            "Rinp$index inp${index}_source held$index 1k" "Cinp$index held$index 0 0.37p" \
-            "Vsense$index held$index inp$index 0"
-        lappend lines "Vinn$index inn${index}_source 0 PWL([join $points])" "Rinn$index inn${index}_source inn$index 10k"
-        lappend lines "Xcmp$index inp$index inn$index clk az_en sleep ib_cmp$index q$index vdd 0 comparator"
-        lappend lines "Xload$index 0 vdd q$index q${index}_load BUFx2_ASAP7_75t_R"
-    }
-
-    # The latches regenerate within about 100 ps of the falling edge, and a
-    # step over 2.5 ps there can make one fall the wrong way, so a dummy
-    # source puts a breakpoint every 2.5 ps across that window.
-    set rows {"0 0"}
-    foreach fall $falls {
-        for {set index 0} {$index <= 44} {incr index} {
-            lappend rows "[format %.6e [expr {$fall + $index * 2.5e-12}]] [expr {$index % 2}]"
+        if {!$failed} {
+            return [dict merge [comparator::noise_parts $noise_dir] [dict create common $level]]
         }
     }
-    lappend lines "Vstrobe strobe 0 PWL([join $rows { }])" "Rstrobe strobe 0 1k"
-    lappend lines ".option klu" ".ic v(xcmp1.qb)=$vdd v(q1)=0 v(xcmp2.qb)=$vdd v(q2)=0"
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines "tran 1p [format %.6e [dict get $times stop]] 0 20p" [spice::statistics_lines]
-    lappend lines "wrdata comparator.txt v(clk) v(q1) v(q2) i(Vsense1) v(xcmp1.latch_plus) v(xcmp1.latch_minus)" \
-        ".endc" ".end"
-    return [write_deck comparator $lines]
+    return -code error "the comparator's noise decks failed [join $errors {; }]"
 }
 
-proc blocks::read_comparator {result} {
-    variable decisions_mv
-    set vdd [spice::vdd]
-    set table [table comparator.txt]
-    set times [spice::column $table time]
-    set clk [spice::column $table v(clk)]
-    set falls [measure::edges $times $clk [expr {$vdd / 2}] fall]
-    if {[llength $falls] != [llength $decisions_mv] + 1} {
-        return -code error "the comparator run shows [llength $falls] falling clk edges, not [expr {[llength $decisions_mv] + 1}]"
-    }
-    set falls [lrange $falls 1 end]
-    set value [dict create]
-    foreach index {1 2} {
-        set levels [measure::sample_levels $times [spice::column $table v(q$index)] \
-                        [lmap fall $falls {expr {$fall + 1e-9}}] [expr {$vdd / 2}]]
-        set pairs [lmap mv $decisions_mv level $levels {list [expr {$mv * 1e-3}] $level}]
-        lassign [modelfit::threshold $pairs] threshold resolution
-        dict set value offset$index [expr {-$threshold}]
-        dict set value resolution$index $resolution
-    }
-
-    # Charge from vf in each cycle, and the gain to the latch input at the decision
-    set current [spice::column $table i(Vsense1)]
-    set running [measure::running_integral $times $current]
-    set charges {}
-    set swings {}
-    set previous [expr {[lindex $falls 0] - $blocks::tref}]
-    foreach fall $falls {
-        lappend charges [expr {[measure::value_at $times $running [expr {$fall + 0.5e-9}]] \
-                                   - [measure::value_at $times $running [expr {$previous + 0.5e-9}]]}]
-        lappend swings [expr {[measure::value_at $times [spice::column $table v(xcmp1.latch_plus)] $fall] \
-                                  - [measure::value_at $times [spice::column $table v(xcmp1.latch_minus)] $fall]}]
-        set previous $fall
-    }
-    set differences [lmap mv $decisions_mv {expr {$mv * 1e-3}}]
-    dict set value sample_f [lindex [modelfit::line_fit $differences $charges] 0]
-    dict set value gain [lindex [modelfit::line_fit $differences $swings] 0]
-    return $value
+# The tracking comparator's switched capacitance and gain alone, for a run that
+# is compared with a noiseless transient.
+proc blocks::comparator_capacitance {common} {
+    set parts [comparator_noise $common]
+    return [dict create sample_f [dict get $parts capacitance] gain [dict get $parts gain]]
 }
 
 # CODE PATH
-# The logic, co-simulated, counts up from code 511 with q1 held high; every
-# line reaches the DAC through the logic's kit buffers. The step into 512 is the
-# widest carry. vdac carries a copy of the comparator's input pairs, as in
+# The logic, co-simulated, leaves its reset code of 512 for the preset 511 at
+# the first ref edge, through the same registers and the logic's kit buffers as
+# every later step. The step out of 512 is the widest carry. vdac carries a copy of the comparator's input pairs, as in
 # dacsweep, because the comparator's own latch, balanced in the operating
 # point, stopped this run with "timestep too small".
 proc blocks::code_path_job {band nsel} {
@@ -723,7 +718,7 @@ proc blocks::write_code_path {band nsel} {
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
     # A step cap of 20 ps stopped the run with "timestep too small" when every
     # bridge output first switches, and 5 ps runs through.
-    lappend lines "set xtrtol=7" "tran 1.25p 12.8e-9 0 5p" [spice::statistics_lines]
+    lappend lines "set xtrtol=7" "tran 1.25p 4.8e-9 0 5p" [spice::statistics_lines]
     lappend lines "wrdata code_path.txt [join [lmap node $saved {string cat v( $node )}]]" ".endc" ".end"
     return [write_deck code_path $lines]
 }
@@ -743,15 +738,15 @@ proc blocks::read_code_path {result} {
             set levels [lmap column $columns {measure::sample_levels $times $column [list $at] $half}]
             lappend codes [measure::code_from_lines $levels]
         }
-        if {$codes eq {511 512}} {
+        if {$codes eq {512 511}} {
             set found $ref
         }
     }
     if {$found eq ""} {
-        return -code error "the code never steps from 511 to 512 at a ref edge"
+        return -code error "the code never steps from 512 to 511 at a ref edge"
     }
     set last $found
-    foreach line $ringdeck::controls column $columns before [ringdeck::levels 511] after [ringdeck::levels 512] {
+    foreach line $ringdeck::controls column $columns before [ringdeck::levels 512] after [ringdeck::levels 511] {
         if {$before == $after} continue
         set crossing [measure::first_crossing $times $column $half [expr {$after ? "rise" : "fall"}] \
                           $found [expr {$found + 1e-9}]]
@@ -783,7 +778,8 @@ proc blocks::write_divider {ghz nsel n} {
     set stop [expr {0.5e-9 + (3 * $n + 4) * $period}]
     set lines [list "divider latency" [spice::preamble] ".include spice/divider.spice"]
     lappend lines "Vsupply vdd 0 {vdd}"
-    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} 0.1n 15p 15p %.6g %.6g)" [expr {$period / 2 - 15e-12}] $period]
+    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} 0.1n 15p 15p %.6g %.6g)" \
+                       [expr {$period / 2 - 15e-12}] $period]
     lappend lines "Xdrive_clock 0 vdd clock_drive clock BUFx2_ASAP7_75t_R"
     lappend lines "Vrst rst_drive 0 PWL(0 {vdd} 0.5n {vdd} 0.515n 0)" "Xdrive_rst 0 vdd rst_drive rst BUFx2_ASAP7_75t_R"
     lappend lines {*}[driven sel0 [level [expr {$nsel & 1}]]] {*}[driven sel1 [level [expr {$nsel >> 1}]]]
@@ -794,7 +790,8 @@ proc blocks::write_divider {ghz nsel n} {
         lappend lines "C$name $name 0 1f"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines [format "tran %.3g %.6g 0 %.3g" [expr {$period / 200}] $stop [expr {$period / 50}]] [spice::statistics_lines]
+    lappend lines [format "tran %.3g %.6g 0 %.3g" [expr {$period / 200}] $stop [expr {$period / 50}]] \
+        [spice::statistics_lines]
     lappend lines "wrdata divider.txt v(clock) v(fb)" ".endc" ".end"
     return [write_deck divider $lines]
 }
@@ -924,7 +921,8 @@ proc blocks::write_duty {ghz} {
     set start [duty_start]
     set lines [list "duty by trim code" [spice::preamble]]
     lappend lines "Vsupply vdd 0 {vdd}"
-    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} %.6g 15p 15p %.6g %.6g)" $start [expr {$period / 2 - 15e-12}] $period]
+    lappend lines [format "Vclock clock_drive 0 PULSE(0 {vdd} %.6g 15p 15p %.6g %.6g)" \
+                       $start [expr {$period / 2 - 15e-12}] $period]
     lappend lines "Xdrive_clock 0 vdd clock_drive in BUFx2_ASAP7_75t_R"
     foreach bit {0 1 2 3 4} {
         set points [list 0 0]
@@ -978,14 +976,4 @@ proc blocks::read_duty {ghz result} {
     }
     lassign [printed detector.txt {detector_high detector_low}] high low
     return [dict create duties $duties swing [expr {$high - $low}]]
-}
-
-# PARAMETER FILE
-proc blocks::json_number {value} {
-    modelfit::check_numbers [list $value] "a parameter"
-    return [format %.8g $value]
-}
-
-proc blocks::json_numbers {values} {
-    return [json::write array {*}[lmap value $values {json_number $value}]]
 }

@@ -31,26 +31,16 @@ proc modelrun::lock_vf {gain_job ghz} {
     return [blocks::vdac_at [blocks::value dac] $code]
 }
 
-# COMPARATOR NOISE
-# Until the comparator's own noise runs are in, the input-referred noise is
-# estimated from kT/C on the latch-side nodes, each held at vdd in auto-zero
-# and let go for the decision, divided by the gain to the latch input.
-proc modelrun::comparator_noise {gain} {
-    variable root
-    set netlist [spice::read_file [spice::env_value SIGNOFF_NETLIST]]
-    lassign [modelfit::subckt_elements $netlist comparator [netlist_parameters] 0] ports elements
-    set capacitance 0.0
-    foreach element $elements {
-        lassign $element name nodes value multiplier
-        if {[string tolower [string index $name 0]] eq "c" && "latch_plus" in $nodes} {
-            set capacitance [expr {$capacitance + $value * $multiplier}]
-        }
-    }
-    if {$capacitance == 0} {
-        return -code error "the comparator has no capacitor on latch_plus for the kT/C estimate"
-    }
-    set kelvin [expr {[spice::env_value SIGNOFF_TEMP] + 273.15}]
-    return [expr {sqrt(2 * $modelfit::boltzmann * $kelvin / $capacitance) / abs($gain)}]
+proc modelrun::dac_lsb {} {
+    set dac [blocks::value dac]
+    return [comparator::lsb [dict get $dac vdac 0] [dict get $dac vdac 1023]]
+}
+
+# The tracking comparator's entry from a nominal search alone, for a run that
+# is compared with a noiseless transient: its offset, no noise, and the
+# switched capacitance and gain from the noise decks.
+proc modelrun::nominal_comparator {search capacitance} {
+    return [dict merge $capacitance [dict create offsets [list [expr {-[dict get $search offset]}]] noise 0.0]]
 }
 
 # PARAMETERS
@@ -63,7 +53,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
     set vf [lock_vf ring_b$band $ghz]
     set dac [blocks::value dac]
     set pump [blocks::pump_at [blocks::value pump] $vf]
-    set comparator [blocks::value comparator]
+    set comparator [blocks::value comparator1]
     set duty [blocks::value duty]
     set netlist [spice::read_file [spice::env_value SIGNOFF_NETLIST]]
     set filter [modelfit::filter_values $netlist loop_filter [netlist_parameters]]
@@ -88,17 +78,20 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                               vf_v $vf mismatch_setting $icp]
     dict set result filter [dict create r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2]]
     dict set result pfd [dict create reset_s [dict get [blocks::value pfd] reset]]
-    dict set result comparator [dict create offset_v [list [dict get $comparator offset1]] \
-                                    noise_v_rms [comparator_noise [dict get $comparator gain]] \
+    dict set result comparator [dict create offset_v [dict get $comparator offsets] \
+                                    noise_v_rms [dict get $comparator noise] \
                                     decision_s [expr {$tref / 2}] sample_f [dict get $comparator sample_f] \
                                     gain [dict get $comparator gain]]
+    if {[dict exists $comparator noise_common]} {
+        dict set result comparator noise_common_v [dict get $comparator noise_common]
+    }
     dict set result hold [dict create r_ohm [blocks::value hold]]
     dict set result delays [dict create ref_to_dac_s [dict get [blocks::value code_path] ref_to_dac] \
                                 dac_to_ring_s [dict get [blocks::value step] delay] \
                                 divider_s [dict get [blocks::value divider] latency]]
     dict set result duty [dict create duty_pct_by_trim [dict get $duty duties] detector_tau_s $tau \
                               detector_v_per_pct [expr {2 * [dict get $duty swing] / 100.0}] \
-                              comparator2_offset_v [dict get $comparator offset2]]
+                              comparator2_offset_v [dict get $comparator offsets]]
 
     # NOISE
     if {$isf eq {}} {
@@ -110,13 +103,16 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
         set ring_phase [list [dict create f_hz [dict get $isf frequency] white_rad2_hz [dict get $phase white] \
                                   flicker_rad2_hz2 [dict get $phase flicker]]]
         set gain [lindex $bands $band]
-        set slope [expr {([dict get $gain 1023] - [dict get $gain 0]) / ([dict get $dac tail 1023] - [dict get $dac tail 0])}]
+        set slope [expr {([dict get $gain 1023] - [dict get $gain 0]) \
+                             / ([dict get $dac tail 1023] - [dict get $dac tail 0])}]
         lassign [dict get $dac tail_noise] frequencies densities
-        lassign [modelfit::noise_fit $frequencies [lmap density $densities {expr {$slope * $slope * $density}}]] white flicker
+        set densities [lmap density $densities {expr {$slope * $slope * $density}}]
+        lassign [modelfit::noise_fit $frequencies $densities] white flicker
         set frequency [dict create white_hz2_per_hz $white flicker_hz2 $flicker]
-        set branches [dict get [blocks::value pump] noise]
-        set current [dict create white_a2_per_hz [expr {0.5 * ([lindex [dict get $branches up] 0] + [lindex [dict get $branches dn] 0])}] \
-                         flicker_a2 [expr {0.5 * ([lindex [dict get $branches up] 1] + [lindex [dict get $branches dn] 1])}]]
+        lassign [dict get [blocks::value pump] noise up] up_white up_flicker
+        lassign [dict get [blocks::value pump] noise dn] dn_white dn_flicker
+        set current [dict create white_a2_per_hz [expr {0.5 * ($up_white + $dn_white)}] \
+                         flicker_a2 [expr {0.5 * ($up_flicker + $dn_flicker)}]]
     }
     dict set result noise [dict create ring_phase $ring_phase dac_frequency $frequency pump_current $current \
                                reference_jitter_s 0.0]
@@ -153,13 +149,15 @@ proc modelrun::json_text {parameters generated_by} {
     set comparator [dict get $parameters comparator]
     set noise [dict get $parameters noise]
     set phases [json::write array {*}[lmap entry [dict get $noise ring_phase] {numbers_object $entry}]]
-    set pairs [list generated_by [json::write string $generated_by] corner [json::write string [dict get $parameters corner]] \
+    set pairs [list generated_by [json::write string $generated_by] \
+                   corner [json::write string [dict get $parameters corner]] \
                    vdd_v [number [dict get $parameters vdd_v]] tref_s [number [dict get $parameters tref_s]] \
                    ring [object [list bands $ring]]]
     foreach section {dac pump filter pfd} {
         lappend pairs $section [numbers_object [dict get $parameters $section]]
     }
-    lappend pairs comparator [object [list offset_v [json::write array {*}[lmap value [dict get $comparator offset_v] {number $value}]] \
+    set offsets [json::write array {*}[lmap value [dict get $comparator offset_v] {number $value}]]
+    lappend pairs comparator [object [list offset_v $offsets \
                                           noise_v_rms [number [dict get $comparator noise_v_rms]] \
                                           decision_s [number [dict get $comparator decision_s]] \
                                           sample_f [number [dict get $comparator sample_f]] \
@@ -202,10 +200,13 @@ proc modelrun::print_figures {parameters} {
     spice::figure filter_c2_pf [format %.5f [expr {1e12 * [dict get $filter c2_f]}]]
     spice::figure pfd_reset_ps [format %.2f [expr {1e12 * [dict get $parameters pfd reset_s]}]]
     set comparator [dict get $parameters comparator]
-    spice::figure comparator_offset_mv [format %.4f [expr {1e3 * [lindex [dict get $comparator offset_v] 0]}]]
+    spice::figure comparator_offset_mv [format %.4f [expr {1e3 * [measure::worst_abs [dict get $comparator offset_v]]}]]
     spice::figure comparator_gain [format %.3f [dict get $comparator gain]]
     spice::figure comparator_noise_uv [format %.1f [expr {1e6 * [dict get $comparator noise_v_rms]}]]
     spice::figure sample_ff [format %.3f [expr {1e15 * [dict get $comparator sample_f]}]]
+    if {[dict exists $parameters comparator noise_common_v]} {
+        spice::figure comparator_noise_common_mv [format %.2f [expr {1e3 * [dict get $parameters comparator noise_common_v]}]]
+    }
     spice::figure hold_kohm [format %.3f [expr {1e-3 * [dict get $parameters hold r_ohm]}]]
     set delays [dict get $parameters delays]
     spice::figure ref_to_dac_ps [format %.1f [expr {1e12 * [dict get $delays ref_to_dac_s]}]]
@@ -217,11 +218,11 @@ proc modelrun::print_figures {parameters} {
     }
     spice::figure detector_mv_per_pct [format %.3f [expr {1e3 * [dict get $duty detector_v_per_pct]}]]
     spice::figure detector_tau_ns [format %.3f [expr {1e9 * [dict get $duty detector_tau_s]}]]
-    spice::figure comparator2_offset_mv [format %.4f [expr {1e3 * [dict get $duty comparator2_offset_v]}]]
     set noise [dict get $parameters noise]
     set ring [lindex [dict get $noise ring_phase] 0]
     set offset 1e6
-    set phase_noise [expr {[dict get $ring white_rad2_hz] / $offset ** 2 + [dict get $ring flicker_rad2_hz2] / $offset ** 3}]
+    set phase_noise [expr {[dict get $ring white_rad2_hz] / $offset ** 2
+                           + [dict get $ring flicker_rad2_hz2] / $offset ** 3}]
     if {$phase_noise > 0} {
         spice::figure ring_l1mhz_dbc_hz [format %.2f [expr {10 * log10($phase_noise / 2)}]]
     }
@@ -231,6 +232,71 @@ proc modelrun::print_figures {parameters} {
     spice::figure dac_flicker_hz2 [format %.4g [dict get $noise dac_frequency flicker_hz2]]
     spice::figure pump_white_a2_per_hz [format %.4g [dict get $noise pump_current white_a2_per_hz]]
     spice::figure pump_flicker_a2 [format %.4g [dict get $noise pump_current flicker_a2]]
+}
+
+# TRANSISTOR TRACE
+# Text of a settling trace for the model's comparison: a comment line, then
+# name = value lines, then one phase error a line in ps. errors are in seconds,
+# one a reference cycle from the step.
+proc modelrun::trace_text {comment header errors} {
+    if {[string first \n $comment] >= 0} {
+        return -code error "the trace's comment must be one line"
+    }
+    foreach name {start_error_ps start_code band n} {
+        if {![dict exists $header $name]} {
+            return -code error "the trace header has no $name"
+        }
+    }
+    modelfit::check_numbers [concat [dict values $header] $errors] "trace"
+    if {[llength $errors] < 8} {
+        return -code error "the trace holds [llength $errors] phase errors, fewer than 8"
+    }
+    set lines [list "# $comment"]
+    dict for {name value} $header {
+        lappend lines "$name = $value"
+    }
+    foreach error $errors {
+        lappend lines [format %.4f [expr {$error * 1e12}]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# THE LOOP BENCH'S COMPARISON
+# Waits for the block measurements that the loop bench started beside its runs
+# (results in blocks_file, exit status in status_file), builds the parameter
+# file from them with the loop's own gain fit at its band (fit: frequencies at
+# codes 0, 512 and 1023), runs the model on the settling trace and returns its
+# step_error_pct. The block runs' names, points and CPU seconds are appended to
+# the caller's list variable statistics_name, whatever happens after them.
+proc modelrun::loop_comparison {blocks_file status_file fit band ghz icp trace_file parameter_file generated_by
+                                statistics_name} {
+    variable cpu
+    upvar 1 $statistics_name statistics
+    while {![file exists $status_file] || [file size $status_file] == 0} {
+        after 1000
+    }
+    if {![file exists $blocks_file]} {
+        return -code error "the block measurements stopped with status\
+            [string trim [spice::read_file $status_file]] (see $blocks_file.log)"
+    }
+    set blocks [spice::read_file $blocks_file]
+    foreach {name points seconds} [dict get $blocks statistics] {
+        lappend statistics block_$name $points $seconds
+    }
+    if {[dict get $blocks status]} {
+        return -code error "block measurements: [dict get $blocks message]"
+    }
+    set blocks::values [dict get $blocks values]
+    dict set blocks::values ring_b$band [dict create frequencies $fit]
+    set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
+    write_parameters $parameter_file [parameters $bands $band $ghz $icp {} {}] $generated_by
+    set before $cpu
+    set figures [report $parameter_file $trace_file]
+    lappend statistics model 0 [expr {$cpu - $before}]
+    if {![dict exists $figures step_error_pct]} {
+        return -code error "the model printed no step_error_pct"
+    }
+    return [dict get $figures step_error_pct]
 }
 
 # THE MODEL
