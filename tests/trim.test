@@ -183,7 +183,7 @@ test threshold-estimate {no history, a bracket, one side only, in either order} 
         [trim::threshold {2e-3} {}] [trim::threshold {-2e-3} {}] [trim::threshold {} {-3e-3}] [trim::threshold {} {3e-3}]
 } -match close -result {0 -1e-3 -1e-3 2e-3 0 -3e-3 0}
 
-test threshold-bad {decisions out of order, text} -body {
+test trim-threshold-bad {decisions out of order, text} -body {
     list [catch {trim::threshold {4e-3} {3e-3}}] [catch {trim::threshold {a} {}}]
 } -result {1 1}
 
@@ -201,7 +201,7 @@ test interpolate-levels {inside, at a known code, beyond either end} -body {
     lmap code {4 12 0 20 31} {trim::interpolate $levels $code}
 } -match close -result {0.15 0.4 0.1 0.8 1.35}
 
-test interpolate-bad {one code, a code out of range, text} -body {
+test trim-interpolate-bad {one code, a code out of range, text} -body {
     list [catch {trim::interpolate {8 0.2} 4}] [catch {trim::interpolate {0 0.1 8 0.2} 32}] \
         [catch {trim::interpolate {0 0.1 8 z} 4}]
 } -result {1 1 1}
