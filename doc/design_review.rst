@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added cases 11 and 12. The table keeps each failing case, its severity, the fix and the test or run that covers it. Where the part that the fix needs is not built yet, the case stands in ``signoff/pending`` and the table says what it waits for.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added cases 11 and 12, and a second review of the built blocks added R11 to R15. The table keeps each failing case, its severity, the fix and the test or run that covers it. Figures name their bench and say whether they come from the schematic or the model. Where the part that the fix needs is not built yet, the case stands in ``signoff/pending`` and the table says what it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Band search could end on a band that cannot reach the target, and ``cal_fail`` was never set.
      - serious
      - Count the chosen band and its neighbour, keep the nearer, count it at codes 0 and 1023, flag ``cal_fail`` only when the target lies outside both.
-     - Waits for ``band_search`` and the logic bench (pending).
+     - Logic bench (cocotb, RTL around the model's plant): ``target_in_band`` for each mode at 1.00, 1.03, 1.06, 1.09 and 1.11 of a band centre, ``band_gap`` (``cal_fail`` set), ``bands_out_of_order`` and ``bands_nearly_equal``. ``vco`` bench at typical over eight mismatch seeds: every seed keeps its bands in order (row ``bands_in_order``).
    * - R4
      - A 500 ns loop run could not show lock, and its jitter window held the settling tail.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The logic sampled the ``fb`` count and the comparator output on the edges where they change.
      - serious
      - Sample the Gray count on the falling ``ref`` edge with a ±1 tolerance, and hold q in an SR latch that changes only at the falling-edge decision.
-     - The comparator holds q in its SR latch (``cmp`` bench). The count path waits for ``lock_detect`` and the logic bench (pending).
+     - The comparator holds q in its SR latch (``cmp`` bench). Logic bench: ``gray_count`` moves ``fb`` across the falling ``ref`` edge and checks the count and the lock flag. Logic reset test: ``unknown_outputs`` (row ``logic_reset``).
    * - R6
      - The slow corner missed 4.1 GHz on the plan's own numbers.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A 1-LSB tracker diverges beyond about 340 ps of phase error, so relock failed at the fast corner.
      - serious
      - Geared acquisition (32, 16, 8, 4, 2, 1 LSB, 32 cycles each) on every start, and the divider reset released from the ring's ÷2 output.
-     - Logic test: the gear sequence from gear 5. Relock over restart phases waits for the model (pending).
+     - Logic testbench: the gear sequence from gear 5 (``logic_tb``). Logic bench: ``gears_after_standby``. Model: ``relock_us``, the worst over restart phases and the comparator's seeds from the retained code, in the ``model`` bench at each corner (row ``relock``). The divider release from the ÷2 output: ``divider`` bench, five ``clk`` edges to the first ``fb`` after each release.
    * - R8
      - The loop run did not fit its CPU time.
      - serious
@@ -56,19 +56,44 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - DAC DNL at a unary carry multiplies the tracker dither, and no run saw it.
      - serious
      - A ``dac`` bench over eight seeds and the row ``dac_dnl``.
-     - ``dacsweep`` bench gives the DNL without mismatch. The seeded ``dac`` bench waits (pending).
+     - ``dac`` bench over eight mismatch seeds at each corner (row ``dac_dnl``), schematic.
    * - R10
      - Standby power could not see the logic, whose clock kept running.
      - minor
      - Gate the clocks of every module but ``standby_ctrl`` and ``regs``, and report the logic's share from the flow.
-     - Waits for ``standby_ctrl``, the ``power`` bench and the flow (pending).
+     - ``clock_gate`` (the kit's ICGx1 in synthesis) gates every module but ``standby_ctrl`` and ``regs``; the logic bench's ``standby`` cases check that the gate's enable falls after ``sleep`` in the entry order. The ``power`` bench prints the transistors' ``standby_mw`` and names the logic's share as not estimated, because that share comes from the flow, which is not built yet (pending).
    * - 11
-     - Bands overlap by about 10 %, so a warming die can drive the code to 1023 in lock. Read one way, band search steps only in lock and the PLL stays on the rail. Read the other way, the band steps with the code still at the top and the output jumps by about 0.5 GHz, past what a 1-LSB tracker can follow.
+     - Bands were planned to overlap by about 10 %, so a warming die can drive the code to 1023 in lock. Read one way, band search steps only in lock and the PLL stays on the rail. Read the other way, the band steps with the code still at the top and the output jumps by about 0.5 GHz, past what a 1-LSB tracker can follow.
      - serious
      - On a rail, step the band whatever the lock flag, load the new band's code of equal frequency, keep ``hold`` closed and the counter frozen until ``vf`` settles, then run the geared acquisition.
-     - Rule written into the logic's description. Waits for ``band_search``, ``lock_detect`` and the logic bench (pending).
+     - Logic bench: ``rail_band_step``, where the ring slows in lock until the code reaches 1023 and the band steps up and the loop relocks. The built bands overlap by 33.7, 33.5 and 36.3 % at typical, slow and fast without mismatch and by at least 26.1 % over eight seeds at typical (``vco`` bench, schematic), so the step lands well inside the next band.
    * - 12
      - At cold start C1 sits at 0 V. Band search sets only the code, so acquisition starts with ``vf`` far below ``vdac``, the gears run out long before ``vf`` arrives, and the loop diverges with no loss of lock seen.
      - serious
      - After band search, load the starting code and keep ``hold`` closed, with the pump off and the counter frozen, until ``vf`` settles. Then start the gears.
-     - Rule written into the logic's description. The logic bench's cold-start case starts with ``vf`` at 0 V. Waits for the sequencer and the logic bench (pending).
+     - Logic bench: ``cold_start`` and ``cold_start_corner`` start with ``vf`` at 0 V, settle through ``hold`` and lock.
+   * - R11
+     - One ``pd`` net also switched off the DAC's bias, so in standby ``vdac`` fell to 0 V and the closed hold switch drained C1.
+     - serious
+     - Two power-down controls: ``sleep`` turns off the pump, PFD, comparators, ring, CML-to-CMOS buffer, dividers and corrector with their bias branches, while the DAC's compare copy, its bias and the reference stay on. ``pd`` turns off everything.
+     - ``dac`` bench at each corner: DAC, hold switch, filter and bias at code 512, 5 µs with ``hold`` closed and ``sleep`` high, ``standby_vf_lsb`` (the move of ``vf``) and ``standby_ua``. ``power`` bench: ``standby_mw`` after the whole deck enters standby. Model: ``relock_us`` from the retained code. Logic bench: ``standby`` in each mode and ``power_down``.
+   * - R12
+     - The comparator's sampling capacitor takes charge from ``vf`` every cycle in proportion to its offset, which adds to the static phase error.
+     - serious
+     - The static-phase-error bench loads ``vf`` with the tracking comparator and draws the pump's and the comparator's mismatch on the same seed. The rebuilt comparator (four auto-zeroed stages and a latch) cuts its offset and its charge on ``vf``.
+     - ``pfdcp`` bench over eight seeds at each corner (row ``static_phase_error``), schematic. Seeds that miss stand in ``signoff/pending``.
+   * - R13
+     - Band-leg mismatch was larger than the band overlap, so some dies had gaps or bands out of order.
+     - serious
+     - Band legs and the fine mirror degenerated like the DAC's sources, with a band step of 0.64 of the code's span.
+     - ``vco`` bench at typical over eight mismatch seeds: least overlap (project row ``band_overlap_seeds``, at least 10 %) and ``bands_in_order``. Band search counts neighbours (R3).
+   * - R14
+     - Comparator noise of one to two LSB makes the tracker wander, which adds jitter and breaks a narrow lock window.
+     - serious
+     - The comparator is rebuilt and sized for noise, its measured noise goes into the model's random jitter, and the lock window is set from it.
+     - ``comparator`` bench at each corner: ``offset_lsb`` and ``noise_lsb`` over eight seeds, schematic. The ``model`` bench lists the comparator's share of ``random_jitter_ps``. Logic bench: ``comparator_noise`` keeps lock asserted and held with the measured noise.
+   * - R15
+     - The measured ring gain is above the plan, so the pump's fixed steps left little bandwidth margin.
+     - serious
+     - The model fits the ring gain of each band at each corner, and the pump setting for each band and mode comes from its fit (``rtl/pump_table.svh``, written by ``make model-table``), as the register block's reset values.
+     - ``model`` bench at each corner: ``bandwidth_mhz`` and ``phase_margin_deg``, the worst over N = 12, 14 and 16 with the register's pump table (rows ``bandwidth`` and ``phase_margin``). Logic bench: ``pump_table`` reads the reset values. The ``loop`` and ``pfdcp`` benches read the same table.

@@ -86,7 +86,7 @@ fb is counted in its own domain by a binary counter with a registered Gray copy.
 
 ### Rail band step
 
-A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag says. The pump stops, `hold` closes and the neighbouring band (up from the top rail, down from the bottom) is counted at codes 0 and 1023. The start code of equal frequency follows from those counts as in a calibration, and the sequence continues as a cold start: settling through `hold` with the counter frozen, then the gears. If the neighbour does not reach the target, a full calibration runs. A step is needed because a warming die can push a locked code to the rail, and stepping the band with the code left at the rail would move the output by about half a band, far beyond what a 1-LSB tracker follows. Adjacent bands overlap by 19.26, 17.15 and 21.91 % of a band's span at typical, slow and fast (`vco` bench, schematic, CI run of 2026-12-21 on a clean clone of commit 7d0a296), so the step lands well inside the next band. The band override does not stop a rail step.
+A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag says. The pump stops, `hold` closes and the neighbouring band (up from the top rail, down from the bottom) is counted at codes 0 and 1023. The start code of equal frequency follows from those counts as in a calibration, and the sequence continues as a cold start: settling through `hold` with the counter frozen, then the gears. If the neighbour does not reach the target, a full calibration runs. A step is needed because a warming die can push a locked code to the rail, and stepping the band with the code left at the rail would move the output by about half a band, far beyond what a 1-LSB tracker follows. Adjacent bands overlap by 33.73, 33.53 and 36.32 % of a band's span at typical, slow and fast, and by at least 26.14 % over eight mismatch seeds at typical (`vco` bench, schematic, the runs in the ring's design note), so the step lands well inside the next band. The band override does not stop a rail step.
 
 ### Standby and power-down
 
