@@ -74,7 +74,7 @@ logic: all
 	signoff sim $(CONFIG) logic
 
 # TESTS
-kat:
+kat: model-kat
 	tclsh tests/all.tcl
 	tclsh tests/logic/run.tcl
 
