@@ -2,19 +2,14 @@ package require Tcl 8.6
 
 namespace eval dac {
     variable code_lines {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4}
+    namespace export levels
 }
 
 proc dac::fail {message} {
     return -code error -level 2 $message
 }
 
-proc dac::check_numbers {values what} {
-    foreach value $values {
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-            fail "$what holds '$value', which is not a finite number"
-        }
-    }
-}
+interp alias {} dac::check_numbers {} measure::check_numbers
 
 # CODE LINES
 # Levels of row0..row3, col0..col7 and lsb0..lsb4, as the logic decodes a code.

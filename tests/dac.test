@@ -124,4 +124,11 @@ test dac-change-pct {a rise and a fall of the same size, zero and text fail} -bo
     list [dac::change_pct 10 11] [dac::change_pct 10 9] [catch {dac::change_pct 0 1}] [catch {dac::change_pct 10 x}]
 } -match near -result {10 -10 1 1}
 
+# INPUT CHECKS
+test dac-check-numbers {numbers pass, text, NaN, Inf and an empty value fail with the name} -body {
+    list [catch {dac::check_numbers {0.3 -2e-3 7} "lsb"}] \
+        [lmap value {x NaN Inf {}} {catch {dac::check_numbers [list 1 $value] "nominal LSB"}}] \
+        [catch {dac::check_numbers {1 NaN} "nominal LSB"} message] $message
+} -result {0 {1 1 1 1} 1 {nominal LSB holds 'NaN', which is not a finite number}}
+
 cleanupTests
