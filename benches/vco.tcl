@@ -243,15 +243,16 @@ foreach band [lrange $bands 1 end] {
 set nominal_dc [dict merge $nominal_dc [run_nominal_dc $points klu $guesses]]
 
 # CURVE ENDS
-# The bias errors of a seed move its whole ring current by up to a quarter, so
-# its band 0 at code 0 and its bands 6 and 7 at code 1023 can lie past the
-# nominal curve. Two more points with the reference current at 0.8 and 1.3
-# times its value stretch the curve over them, and a seed beyond it fails.
-set ends [list [list $first $bottom 8u] [list $last $top 13u]]
+# The bias errors of a seed move its whole ring current, by 0.85 to 1.32 times
+# at the band edges at typical, so its band 0 at code 0 and its bands 6 and 7
+# at code 1023 can lie past the nominal curve. Two more points with the
+# reference current at 0.8 and 1.5 times its value stretch the curve over
+# them, and a seed beyond it fails.
+set ends [list [list $first $bottom 8u] [list $last $top 15u]]
 set end_dc [run_nominal_dc $ends "klu noopiter" {{} {}}]
 set curve_currents {}
 set curve_frequencies {}
-foreach point $ends scale {0.8 1.3} {
+foreach point $ends scale {0.8 1.5} {
     lassign $point band code reference
     set name end_b${band}_c$code
     lassign [run_points $band [dict create $code [expr {$scale * [ringdeck::first_guess $band $code]}]] $name $reference] \

@@ -4,7 +4,7 @@
 
 A transient for each band edge of eight seeds would add 128 oscillator runs to the `vco` bench, about an hour of CPU. At typical the bench reads the seeds from DC operating points instead:
 
-- Each nominal band at codes 0 and 1023 gets a DC operating point, and the ring's supply current there is paired with the frequency that the nominal transient of the same point measured. Two more points stretch this curve past both ends: band 0 at code 0 with the reference current at 8 uA, and band 7 at code 1023 with 13 uA, each with its own transient.
+- Each nominal band at codes 0 and 1023 gets a DC operating point, and the ring's supply current there is paired with the frequency that the nominal transient of the same point measured. Two more points stretch this curve past both ends: band 0 at code 0 with the reference current at 8 uA, and band 7 at code 1023 with 15 uA, each with its own transient. The top end was 13 uA until a seed passed it (note on the seed band overlap after the bias sleep branch).
 - Each seed's 16 band edges get a DC operating point of the same deck with `delvtrand` on every FinFET, and each supply current is read as a frequency off the curve by linear interpolation (`measure::frequency_at_current`). A current beyond the curve fails the bench.
 - The overlap and the order of the bands follow from those frequencies, as for the nominal die (`measure::band_overlap_pct`, `measure::bands_in_order`).
 
