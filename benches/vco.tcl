@@ -243,7 +243,7 @@ foreach band [lrange $bands 1 end] {
 set nominal_dc [dict merge $nominal_dc [run_nominal_dc $points klu $guesses]]
 
 # CURVE ENDS
-# The bias errors of a seed move its whole ring current, by 0.85 to 1.32 times
+# The bias errors of a seed move its whole ring current, by 0.78 to 1.37 times
 # at the band edges at typical, so its band 0 at code 0 and its bands 6 and 7
 # at code 1023 can lie past the nominal curve. Two more points with the
 # reference current at 0.8 and 1.5 times its value stretch the curve over

@@ -22,7 +22,7 @@ From the ring currents of the seeds' DC points, we took the mean step between ad
 | nominal | 91.5 | 140.2 | 0.653 |
 | seeds 1 to 8 | 65.0 to 128.6 | 116.8 to 180.6 | 0.360 to 0.936 |
 
-Overlap follows from one minus this ratio, so seeds 1 and 7 (0.936 and 0.926) have almost none left. The band step comes from the band legs on `ib_vco`, and the code span from `idac`, which the DAC draws from `ib_dac`. In the present bias cell `ib_vco` is mirrored from the sleep branch's own gates (`sleep_mirror_gate`, `sleep_cascode_gate`), while `ib_dac` stays on the main mirror, so a seed's reference-side offsets no longer move both currents together. At the band edges the seeds' ring currents lie at 0.85 to 1.32 times the nominal ones. We did not rerun the earlier bias cell on the same seeds, because a different device count draws different offsets, so the share of the split in this spread is not measured.
+Overlap follows from one minus this ratio, so seeds 1 and 7 (0.936 and 0.926) have almost none left. The band step comes from the band legs on `ib_vco`, and the code span from `idac`, which the DAC draws from `ib_dac`. In the present bias cell `ib_vco` is mirrored from the sleep branch's own gates (`sleep_mirror_gate`, `sleep_cascode_gate`), while `ib_dac` stays on the main mirror, so a seed's reference-side offsets no longer move both currents together. At the band edges the seeds' ring currents lie at 0.78 to 1.37 times the nominal ones, and at the curve's two ends (band 0 at code 0, band 7 at code 1023) at 0.84 to 1.32 times. We did not rerun the earlier bias cell on the same seeds, because a different device count draws different offsets, so the share of the split in this spread is not measured.
 
 ## Fix
 
