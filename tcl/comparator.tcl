@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] dac.tcl]
 
 namespace eval comparator {
     variable period 4e-9            ;# reference period
@@ -338,24 +339,7 @@ proc comparator::dac_deck {path codes} {
     return [dict create deck $path table [file join [file dirname $path] $table]]
 }
 
-# Levels of row0..row3, col0..col7, lsb0..lsb4 for a code, as the logic decodes it.
-proc comparator::code_levels {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 1023} {fail "code '$code' lies outside 0 to 1023"}
-    set unary [expr {$code >> 5}]
-    set rows [expr {$unary / 8}]
-    set columns [expr {$unary % 8}]
-    set levels {}
-    for {set r 0} {$r < 4} {incr r} {
-        lappend levels [expr {$rows >= $r}]
-    }
-    for {set c 0} {$c < 8} {incr c} {
-        lappend levels [expr {$columns > $c}]
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        lappend levels [expr {($code >> $k) & 1}]
-    }
-    return $levels
-}
+interp alias {} comparator::code_levels {} dac::levels
 
 # NOISE DECKS
 # A copy of the cell named comparator_noise, in which every node that floats
