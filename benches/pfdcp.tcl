@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. tcl spice.tcl]
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl static_phase.tcl]
+source [file join [file dirname [info script]] .. scripts pump_table.tcl]
 
 set dir [spice::run_dir]
 set vdd [spice::vdd]
@@ -14,16 +15,26 @@ set corner [spice::corner]
 # codes 0, 512 and 1023 and vdac at codes 0 and 1023 are the vco bench's
 # figures at each corner (schematic, no mismatch).
 set plan {
-    typical {ghz 3.5 band 3 icp 1 f_ghz {3.2708 3.6463 4.0093} vdac_mv {196.26 424.83}}
-    slow    {ghz 4.0 band 4 icp 1 f_ghz {3.8316 4.0790 4.2963} vdac_mv {231.64 477.03}}
-    fast    {ghz 3.0 band 2 icp 1 f_ghz {2.6094 2.9374 3.2714} vdac_mv {172.28 373.28}}
+    typical {ghz 3.5 band 3 f_ghz {3.2708 3.6463 4.0093} vdac_mv {196.26 424.83}}
+    slow    {ghz 4.0 band 4 f_ghz {3.8316 4.0790 4.2963} vdac_mv {231.64 477.03}}
+    fast    {ghz 3.0 band 2 f_ghz {2.6094 2.9374 3.2714} vdac_mv {172.28 373.28}}
 }
 if {![dict exists $plan $corner]} {
     puts stderr "pfdcp: no lock point for corner '$corner'"
     exit 1
 }
 set target [dict get $plan $corner]
-set icp [dict get $target icp]
+
+# The pump runs at the setting that the register block resets to for this
+# mode and band.
+if {[catch {
+    set table [spice::read_file [file join [file dirname [info script]] .. rtl pump_table.svh]]
+    set icp [static_phase::pump_setting [pump_table_values $table] [expr {1e9 * [dict get $target ghz]}] 250e6 \
+                 [dict get $target band]]
+} message]} {
+    puts stderr "pfdcp: pump table: $message"
+    exit 1
+}
 if {[catch {static_phase::lock_code {0 512 1023} [dict get $target f_ghz] [dict get $target ghz]} lock_code]} {
     puts stderr "pfdcp: $lock_code"
     exit 1
@@ -42,7 +53,7 @@ set period 4e-9
 set edge 20e-12
 set release 0.2e-9
 set first_fall 100e-9
-set warm_cycles 1                 ;# an auto-zero cycle before the PFD is enabled
+set warm_cycles 2                 ;# an auto-zero cycle, then the PFD enabled at zero skew
 set boundary_lead 1e-9            ;# a cycle's charge runs from 1 ns before its ref edge to 1 ns before the next
 set vdac_delay 0.5e-9             ;# vdac steps this long after the ref edge, as the DAC does
 set tmax 200e-12
@@ -76,7 +87,7 @@ proc deck {seed vf_lock} {
     set measured [llength $ladder_mv]
     set cycles [expr {$warm_cycles + $measured}]
     set stop [expr {[rise_time $cycles] - $boundary_lead + 0.2e-9}]
-    set enable_at [expr {[rise_time [expr {$warm_cycles - 1}]] + $period / 2 + 0.5e-9}]
+    set enable_at [expr {[rise_time 0] + $period / 2 + 0.5e-9}]
 
     # ref and fb start high and fall together at first_fall
     set ref_points [list 0 $vdd $first_fall $vdd [expr {$first_fall + $edge}] 0]

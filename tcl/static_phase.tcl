@@ -187,6 +187,23 @@ proc static_phase::seed_figures {cycles} {
                 comparator_residual [dict get $comparator_fit residual]]
 }
 
+# PUMP SETTING
+# The register block's pump setting for an output frequency and band. The 24
+# settings come in the pump table's order [mode][band], with modes 0, 1 and 2
+# for N = 12, 14 and 16.
+proc static_phase::pump_setting {settings output_hz reference_hz band} {
+    if {[llength $settings] != 24} {fail "the pump table holds [llength $settings] settings, not 24"}
+    foreach setting $settings {
+        if {$setting ni {0 1 2 3}} {fail "a pump setting must be 0 to 3, not '$setting'"}
+    }
+    measure::check_numbers [list $output_hz $reference_hz] "frequencies"
+    set ratio [expr {double($output_hz) / $reference_hz}]
+    set mode [lsearch -exact {12 14 16} [expr {round($ratio)}]]
+    if {$mode < 0 || abs($ratio - round($ratio)) > 1e-6} {fail "$output_hz Hz is not 12, 14 or 16 times the reference"}
+    if {![string is integer -strict $band] || $band < 0 || $band > 7} {fail "a band must be 0 to 7, not '$band'"}
+    return [lindex $settings [expr {8 * $mode + $band}]]
+}
+
 # LOCK CODE
 # Code at which a band reaches the target frequency, interpolated between the
 # band's frequencies at the listed codes, which must rise with the code.

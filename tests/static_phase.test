@@ -159,6 +159,26 @@ test lock-code-bad {a target outside the band, a falling band, unequal lists, te
     } {catch {static_phase::lock_code {*}$case}}
 } -result {1 1 1 1}
 
+# PUMP SETTING
+# The mixed table holds 0 1 2 3 3 2 1 0 for N = 12, 3 0 0 0 0 0 0 1 for N = 14
+# and 2 2 2 2 2 2 2 1 for N = 16.
+set mixed_settings {0 1 2 3 3 2 1 0 3 0 0 0 0 0 0 1 2 2 2 2 2 2 2 1}
+
+test pump-setting-known {mode and band pick their own entry} -body {
+    lmap case {{3.0e9 3} {3.0e9 4} {3.5e9 0} {3.5e9 7} {4.0e9 7} {4.0e9 0}} {
+        static_phase::pump_setting $::mixed_settings [lindex $case 0] 250e6 [lindex $case 1]
+    }
+} -result {3 3 3 1 1 2}
+
+test pump-setting-bad {a frequency off the modes, a band of 8, a short table, a setting of 4, text} -body {
+    set long [lreplace $::mixed_settings 5 5 4]
+    list [catch {static_phase::pump_setting $::mixed_settings 3.3e9 250e6 3}] \
+        [catch {static_phase::pump_setting $::mixed_settings 3.5e9 250e6 8}] \
+        [catch {static_phase::pump_setting [lrange $::mixed_settings 1 end] 3.5e9 250e6 3}] \
+        [catch {static_phase::pump_setting $long 3.0e9 250e6 0}] \
+        [catch {static_phase::pump_setting $::mixed_settings x 250e6 3}]
+} -result {1 1 1 1 1}
+
 # ONE SEED
 # Pump: 25 uA per second of skew and 0.05 fC at zero skew. Comparator: 2 aC of
 # its own, 10 fF times vf - vdac and 0.5 aC by decision, threshold at -3 mV.
