@@ -51,5 +51,24 @@ The `pfdcp` bench uses the procedures in tcl/static_phase.tcl, with known-answer
 | `threshold inputs decisions` | the input halfway between the last 0 and the first 1, which must change once |
 | `zero_skew skews charges other` | the skew at which the pump's charge curve cancels `other`, on the broken line through the points |
 | `seed_figures cycles` | static phase error, the comparator's and the other taps' shares, and the comparator's threshold for one seed |
+| `pump_setting settings output_hz reference_hz band` | the register block's pump setting for a mode and band, from the pump table's 24 settings |
 | `lock_code codes frequencies target` | code at which a band reaches the target frequency |
 | `worst_seed values` | seed and value of largest size |
+
+## Comparator offset, charge and noise
+
+tcl/comparator.tcl writes the decks of the `comparator` testbench and measures their results. The model bench can call the same procedures.
+
+| procedure | returns |
+|---|---|
+| `lsb vdac_low vdac_high` | one DAC step, the span over 1023 codes |
+| `steps first last ratio` | search steps, each `ratio` times the one before |
+| `schedule steps` | decision times and steps, the first decision only settling |
+| `offset_bracket inputs decisions` | the highest input decided 0, the lowest decided 1, their middle and width |
+| `decisions table schedule vdd` | each decision's input difference, decision, clk-to-q delay and charge into `inp` |
+| `search_result decisions` | the bracket and the mean charge of the last three cycles |
+| `cds_power freqs density dt` | power of a noise density with the weight 2 sin²(π f dt) |
+| `noise_parts dir` | input-referred noise powers of the chain and of each storage pair, the gain to the latch input and the switched input capacitance |
+| `searches dir jobs lsb steps wide ?extra?` | runs and evaluates a batch of seeded searches |
+
+An offset bracket fails when every decision agrees or when an input decided 0 lies above one decided 1, so a search never returns a bound in place of an offset. The charge window of a decision runs from 0.2 ns after the previous falling edge to 0.2 ns after its own, one full period. The weight of `cds_power` is 1 on average, so white noise counts once per sample, and it removes noise that changes slowly between the stored sample and the decision 2 ns later. Their known-answer tests are in tests/comparator.test.
