@@ -131,6 +131,39 @@ proc static_phase::zero_skew {skews charges other} {
     fail "the charge [expr {$level}] lies outside the measured skews"
 }
 
+# WINDOW GATE
+# Points of a piecewise-linear gate that is 1 inside the given spans and 0
+# outside, with ramps of the given length before each span starts and after
+# it ends. Spans come as a flat list of start and end times in any order, and
+# spans that overlap or touch within two ramps are merged.
+proc static_phase::window_gate {spans ramp} {
+    if {[llength $spans] % 2 != 0} {fail "spans come in pairs of start and end"}
+    measure::check_count $spans 2 "span list"
+    measure::check_numbers [concat $spans [list $ramp]] "spans"
+    if {$ramp <= 0} {fail "the ramp must be positive"}
+    set pairs {}
+    foreach {from to} $spans {
+        if {$to <= $from} {fail "a span ends at $to, not after its start $from"}
+        lappend pairs [list $from $to]
+    }
+    set merged {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair from to
+        if {[llength $merged] > 0 && $from <= [lindex $merged end 1] + 2 * $ramp} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $to)}]
+        } else {
+            lappend merged [list $from $to]
+        }
+    }
+    if {[lindex $merged 0 0] - $ramp < 0} {fail "the first span starts before the run"}
+    set points {0 0}
+    foreach pair $merged {
+        lassign $pair from to
+        lappend points [expr {$from - $ramp}] 0 $from 1 $to 1 [expr {$to + $ramp}] 0
+    }
+    return $points
+}
+
 # WORST SEED
 # Takes a dict of seed to value and returns the seed and value of largest size.
 # A tie keeps the first seed listed.

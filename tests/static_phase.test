@@ -130,6 +130,29 @@ test zero-skew-bad {a falling curve, a repeated skew, unequal lists, text} -body
     } {catch {static_phase::zero_skew {*}$case}}
 } -result {1 1 1 1}
 
+# WINDOW GATE
+test window-gate-known {two spans give two trapezoids with their ramps} -body {
+    static_phase::window_gate {10e-12 20e-12 50e-12 60e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 20e-12 1 22e-12 0 48e-12 0 50e-12 1 60e-12 1 62e-12 0}
+
+test window-gate-order {spans given late first come out in time order} -body {
+    static_phase::window_gate {50e-12 60e-12 10e-12 20e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 20e-12 1 22e-12 0 48e-12 0 50e-12 1 60e-12 1 62e-12 0}
+
+test window-gate-merge {spans closer than two ramps merge, and a span inside another adds nothing} -body {
+    static_phase::window_gate {10e-12 20e-12 23e-12 30e-12 12e-12 15e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 30e-12 1 32e-12 0}
+
+test window-gate-bad {an odd count, a reversed span, a ramp of zero, text, a start before the run} -body {
+    lmap case {
+        {{10e-12 20e-12 30e-12} 2e-12}
+        {{20e-12 10e-12} 2e-12}
+        {{10e-12 20e-12} 0}
+        {{10e-12 x} 2e-12}
+        {{1e-12 20e-12} 2e-12}
+    } {catch {static_phase::window_gate {*}$case}}
+} -result {1 1 1 1 1}
+
 # WORST SEED
 test worst-seed-orders {the largest size wins whichever seed comes first} -body {
     list [static_phase::worst_seed {1 3.5 2 -7.25 3 6}] [static_phase::worst_seed {3 6 2 -7.25 1 3.5}] \
