@@ -52,11 +52,11 @@ set seeds {1 2 3 4 5 6 7 8}
 set period 4e-9
 set edge 20e-12
 set release 0.2e-9
-set first_fall 150e-9
-set warm_cycles 3                 ;# the comparator settles, then the PFD runs at the first skew
+set first_fall 400e-9
+set warm_cycles 2                 ;# one decision settles the comparator, then the PFD runs at the first skew
 set boundary_lead 1e-9            ;# a cycle's charge runs from 1 ns before its ref edge to 1 ns before the next
 set vdac_delay 0.5e-9             ;# vdac steps this long after the ref edge, as the DAC does
-set tmax 200e-12
+set tmax 1e-9                     ;# the wake only, the cycles are paced at 200 ps
 
 # Each measured cycle has its own fb skew and its own vf - vdac. The pump's
 # charge in a cycle depends a little on the skew of the cycle before, so the
@@ -72,7 +72,8 @@ set ladder_mv {2 0.6 -0.2 -2 0.2 -0.6}
 # breakpoint windows scale with the PFD's reset pulse from the pfd bench (41.2,
 # 56.6 and 31.8 ps).
 set pfd_scale [dict get {typical 1.0 slow 1.4 fast 0.8} $corner]
-set spacing {pump {pace 1e-12} decision {break 3e-12} phases {pace 4e-12} wake {break 4e-12} start {pace 50e-12}}
+set spacing {pump {pace 1e-12} decision {break 3e-12} phases {pace 4e-12} wake {break 4e-12} start {pace 50e-12}
+    cycles {pace 200e-12}}
 
 proc pwl {points} {
     return [join [lmap value $points {format %.6g $value}]]
@@ -184,7 +185,7 @@ proc deck {seed vf_lock} {
     # each class of window gets a dummy capacitor driven by a sine that is
     # gated on inside its windows. Its truncation error holds the step near
     # 0.14 periods of the sine there and leaves it free elsewhere.
-    set windows [dict create pump {} decision {} phases {} wake {} start {}]
+    set windows [dict create pump {} decision {} phases {} wake {} start {} cycles {}]
     for {set k -1} {$k < $cycles} {incr k} {
         set ref [rise_time $k]
         set index [expr {max($k - $warm_cycles, 0)}]
@@ -209,6 +210,7 @@ proc deck {seed vf_lock} {
     # The bias outputs take about a nanosecond to wake, and a wide step across
     # it stops some seeds.
     dict lappend windows start $release [expr {$release + 5e-9}]
+    dict lappend windows cycles [expr {$first_fall - 10e-9}] $stop
 
     set marks {}
     dict for {name spans} $windows {
@@ -239,7 +241,7 @@ proc deck {seed vf_lock} {
     # Newton and gmin stepping never find this deck's operating point, and
     # source stepping does, so the others are skipped.
     lappend lines ".option rshunt=1e9 gminsteps=0"
-    set saved {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) i(vprobe_pump)
+    set saved {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) v(xtrack.vb) i(vprobe_pump)
         i(vprobe_buffer) i(vprobe_comparator) i(vprobe_hold) i(vprobe_filter)}
     lappend lines ".tran 1p [pwl [list $stop]] 0 [pwl [list $tmax]]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run"
@@ -258,8 +260,18 @@ proc analyse {seed} {
     set table [spice::read_table [file join $dir seed$seed cycles.txt]]
     set times [spice::column $table time]
     set column {}
-    foreach name {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate)} key {ref fb vf vdac q dump steer sink} {
+    foreach name {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) v(xtrack.vb)} \
+        key {ref fb vf vdac q dump steer sink vb} {
         dict set column $key [spice::column $table $name]
+    }
+
+    # The comparator's reset level vb charges 2 pF from a copy of its bias
+    # current after sleep falls, and a comparator that starts before vb has
+    # settled decides one way only.
+    set vb_drift [expr {[measure::value_at $times [dict get $column vb] $first_fall] \
+                            - [measure::value_at $times [dict get $column vb] [expr {$first_fall - 20e-9}]]}]
+    if {abs($vb_drift) > 1e-3} {
+        error "seed $seed: the comparator's vb moved [format %.2f [expr {1e3 * $vb_drift}]] mV in the 20 ns before ref started"
     }
     set level [expr {$vdd / 2}]
     set hysteresis [expr {0.1 * $vdd}]
@@ -312,6 +324,7 @@ proc analyse {seed} {
     # node's mean current.
     set sink [dict get $column sink]
     set first [lindex $boundaries 0]
+    dict set figures vb_drift $vb_drift
     dict set figures sink_drift [expr {[measure::value_at $times $sink $first_fall] \
                                            - [measure::value_at $times $sink [expr {$first_fall - 20e-9}]]}]
     foreach name {dump steer} {
@@ -373,7 +386,7 @@ if {[catch {
     }
 
     # Pump state, worst over the seeds
-    foreach key {sink_drift dump_error steer_error} {
+    foreach key {vb_drift sink_drift dump_error steer_error} {
         set values [dict create]
         dict for {seed values_of_seed} $figures {
             dict set values $seed [expr {1e3 * [dict get $values_of_seed $key]}]
@@ -383,6 +396,7 @@ if {[catch {
     if {abs($sink_drift) > 0.1} {error "the pump's sink gate moved $sink_drift mV in the 20 ns before ref started: the servo has not settled"}
     if {abs($steer_error) > 20.0} {error "the steering node sits $steer_error mV from vf: the pump's servo has not settled"}
     if {abs($dump_error) > 30.0} {error "dump sits $dump_error mV from vf: the pump buffer is out of its range"}
+    spice::figure vb_drift_mv [format %.3f $vb_drift]
     spice::figure sink_drift_mv [format %.3f $sink_drift]
     spice::figure steer_error_mv [format %.2f $steer_error]
     spice::figure dump_error_mv [format %.2f $dump_error]
