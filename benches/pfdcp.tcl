@@ -66,14 +66,16 @@ set tmax 1e-9                     ;# the wake only, the cycles are paced at 200 
 # in an order that keeps the input before a cycle apart from its decision, so
 # that the fit can tell the two terms apart.
 set skews_ps {-16 -6 -2 2 6 16}
-set ladder_mv {2 0.6 -0.2 -2 0.2 -0.6}
+set ladder_mv {4 0.6 -0.2 -4 2 -0.6}
 
 # The edges of the PFD and the comparator come later at slow, and the
-# breakpoint windows scale with the PFD's reset pulse from the pfd bench (41.2,
-# 56.6 and 31.8 ps).
+# step windows scale with the PFD's reset pulse from the pfd bench (41.2,
+# 56.6 and 31.8 ps). Steps of 8 ps through the comparator's phase changes
+# stopped two seeds at fast, so only slow takes them.
 set pfd_scale [dict get {typical 1.0 slow 1.4 fast 0.8} $corner]
-set spacing {pump {pace 1e-12} decision {break 3e-12} phases {pace 4e-12} wake {break 4e-12} start {pace 50e-12}
-    cycles {pace 200e-12}}
+set phase_step [dict get {typical 4e-12 slow 8e-12 fast 4e-12} $corner]
+set spacing [list pump {pace 1e-12} decision {break 3e-12} phases [list pace $phase_step] wake {break 4e-12} \
+                 start {pace 50e-12} cycles {pace 200e-12}]
 
 proc pwl {points} {
     return [join [lmap value $points {format %.6g $value}]]
@@ -176,15 +178,16 @@ proc deck {seed vf_lock} {
 
     # STEP CONTROL
     # The pump's charge follows the edges that start and end its pulses to
-    # within a picosecond only with steps of a few picoseconds there: after the
+    # within a picosecond only with steps of a picosecond there: after the
     # ref and fb edges, where the pulses start, and after the later of the
     # two, where the reset ends them. The comparator's latch may fall the wrong
-    # way if a step spans its regeneration, so its decisions need steps of
-    # 2 ps, and its phase changes and timer steps of 10 ps, as in the
-    # comparator bench. Breakpoints would cost about four points each, so
-    # each class of window gets a dummy capacitor driven by a sine that is
-    # gated on inside its windows. Its truncation error holds the step near
-    # 0.14 periods of the sine there and leaves it free elsewhere.
+    # way if a step spans its regeneration, so its decisions take a
+    # breakpoint every 3 ps. Breakpoints cost about four points each, so the
+    # other classes of window get a dummy capacitor driven by a sine that is
+    # gated on inside their windows. Its truncation error holds the step near
+    # 0.14 periods of the sine there and leaves it free elsewhere. The
+    # decisions and the first falling edge after the wake keep breakpoints,
+    # because paced steps stopped a seed at typical in each.
     set windows [dict create pump {} decision {} phases {} wake {} start {} cycles {}]
     for {set k -1} {$k < $cycles} {incr k} {
         set ref [rise_time $k]
