@@ -64,9 +64,10 @@ set tmax 1e-9                     ;# the wake only, the cycles are paced at 200 
 # far, with one point further out on each side so that a seed beyond them
 # still gets a figure. The ladder of vf - vdac spans the comparator's offset
 # in an order that keeps the input before a cycle apart from its decision, so
-# that the fit can tell the two terms apart.
+# that the fit can tell the two terms apart. No step of vdac exceeds 4 mV,
+# because a step of 6 mV stopped a seed at fast.
 set skews_ps {-16 -6 -2 2 6 16}
-set ladder_mv {4 0.6 -0.2 -4 2 -0.6}
+set ladder_mv {4 0.6 -0.2 -4 -0.6 2}
 
 # The edges of the PFD and the comparator come later at slow, and the
 # step windows scale with the PFD's reset pulse from the pfd bench (41.2,
