@@ -31,4 +31,4 @@ In lock the servo nulls the mean current into `steer`, which is the UP current o
 | slow | -5.85 ps (seed 1) | -4.27 to +4.61 ps |
 | fast | +3.97 ps (seed 5) over seeds 2 to 8 | -1.60 to +5.85 ps over seeds 2 to 8 |
 
-At fast seed 1 gives no figure because its tracking comparator does not decide with its input (see the note "Comparator decided one way only on seed 1"). Seeds 4 and 8, the two that failed before, now give -0.31 and +2.62 ps at typical.
+At fast seed 1 gives no figure because its tracking comparator does not decide with its input (see the note "Comparator decided one way only on seed 1"). A seed number names a draw for the whole deck in device order, so after the cells changed, seeds 4 and 8 no longer hold the device values that failed before.
