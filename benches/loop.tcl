@@ -42,7 +42,10 @@ if {[catch {loopdeck::setup $target $swaps} message]} {
 # Two codes at the planned band give the gain and the code of the target; a
 # target beyond the band's middle three quarters moves the fit one band over.
 set band [dict get $target band]
-operating_point $band
+if {[catch {operating_point $band} message]} {
+    puts stderr "loop: no operating point at the $corner corner: $message"
+    exit 1
+}
 set fit_low 384
 set fit_high 640
 set fit_vf 0.3                    ;# near vdac at mid code: the plan's range is 0.2 to 0.43 V
@@ -71,7 +74,11 @@ if {$preset < 16 || $preset > 1007} {
     puts stderr "loop: band $band needs code $preset for $ghz GHz"
     exit 1
 }
+# The pump runs at the register block's reset setting for the fitted band.
+set icp [pump_setting [dict get $target nsel] $band]
+set loopdeck::icp $icp
 spice::figure band $band
+spice::figure icp $icp
 spice::figure fit_mhz_per_lsb [format %.4f [expr {$hz_per_lsb / 1e6}]]
 spice::figure preset_code $preset
 
@@ -158,7 +165,7 @@ spice::figure settle_window_pp_ps [format %.2f [expr {[measure::peak_to_peak $re
 # the model's comparison and for make loop-trace.
 set trace_file [file join [spice::run_dir] settle_trace.txt]
 set header [list start_error_ps [format %.4f [expr {[lindex $values 0] * 1e12}]] start_code $preset band $band n $n \
-                icp [dict get $target icp] gear 0 start_vf_v [format %.6f $vf]]
+                icp $icp gear 0 start_vf_v [format %.6f $vf]]
 if {[llength $swaps] > 0} {
     set what "settling trace of the loop bench with behavioural [join $swaps {, }]"
 } else {
@@ -198,7 +205,7 @@ foreach code $ringdeck::codes {
     dict set fit $code [expr {$low + $hz_per_lsb * ($code - $fit_low)}]
 }
 set comparison [catch {
-    set step_error [modelrun::loop_comparison $blocks_file $blocks_status $fit $band $ghz [dict get $target icp] \
+    set step_error [modelrun::loop_comparison $blocks_file $blocks_status $fit $band $ghz $icp \
                         $trace_file [file join [spice::run_dir] model_parameters.json] \
                         "loop bench (benches/loop.tcl) at the $corner corner, block measurements without noise runs,\
                          [modelrun::source_revision]" loopdeck::statistics]

@@ -246,6 +246,43 @@ proc comparator::step_guide {schedule stop} {
     return [list "Vstep_guide step_guide 0 [pwl $points]" "Rstep_guide step_guide 0 1meg"]
 }
 
+# Windows of the same kind for a deck whose cell clock follows the source
+# edges (rises, falls) through a driver and a clock path. Each window opens at
+# the shortest delay (early) and closes at the longest (late), so one deck
+# covers the cell's events at every corner.
+proc comparator::edge_windows {rises falls early late} {
+    check_numbers [list {*}$rises {*}$falls $early $late] "clock edges and delays"
+    if {$early > $late} {fail "the shortest clock delay $early exceeds the longest $late"}
+    set windows {}
+    foreach rise $rises {
+        lappend windows [list [expr {$rise + $early - 10e-12}] [expr {$rise + $late + 150e-12}] 10e-12]
+    }
+    foreach fall $falls {
+        lappend windows [list [expr {$fall + $early - 10e-12}] [expr {$fall + $late + 60e-12}] 2e-12]
+        lappend windows [list [expr {$fall + $late + 60e-12}] [expr {$fall + $late + 300e-12}] 10e-12]
+    }
+    return $windows
+}
+
+# Breakpoint times of the windows before stop, on a 1 fs grid. A window whose
+# spacing is not below the deck's own step cap (coarsest) only adds points, so
+# it is left out.
+proc comparator::breakpoints {windows stop {coarsest Inf}} {
+    set marks {}
+    foreach window $windows {
+        if {[llength $window] != 3} {fail "a window needs a start, an end and a spacing: $window"}
+        check_numbers $window "window"
+        lassign $window from to spacing
+        if {$spacing <= 0} {fail "a window spacing of $spacing"}
+        if {$spacing >= $coarsest} continue
+        for {set k 0} {$from + $k * $spacing < min($to, $stop)} {incr k} {
+            set mark [expr {round(($from + $k * $spacing) * 1e15)}]
+            if {$mark >= 0} {lappend marks $mark}
+        }
+    }
+    return [lmap mark [lsort -integer -unique $marks] {expr {$mark * 1e-15}}]
+}
+
 # OFFSET SEARCH DECK
 # The testbench drives vf through the filter's C2 and a series resistor, and
 # vdac through the DAC's output resistance, both from the common mode, vf

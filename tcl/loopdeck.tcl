@@ -10,27 +10,31 @@ namespace eval loopdeck {
     variable n 14
     variable tring {}
     variable nsel 1
-    variable icp 1
+    variable icp 0
     variable swaps {}
     variable nodeset {}
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
     variable plan {
-        typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
-        slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
-        fast    {ghz 3.0 nsel 0 n 12 band 2 icp 1}
+        typical {ghz 3.5 nsel 1 n 14 band 3}
+        slow    {ghz 4.0 nsel 2 n 16 band 4}
+        fast    {ghz 3.0 nsel 0 n 12 band 3}
     }                                 ;# output frequency, divider setting and preset band of each corner
+    variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
-        alignment closed_options
+        alignment closed_options pump_setting
 }
 
+source [file join $loopdeck::root tcl comparator.tcl]
+source [file join $loopdeck::root scripts pump_table.tcl]
+
 # SETUP
-# target holds the output frequency (ghz), the divider (n, nsel) and the pump
-# setting (icp) of the runs. Blocks named in swaps run as behavioural stand-ins.
+# target holds the output frequency (ghz) and the divider (n, nsel) of the
+# runs. Blocks named in swaps run as behavioural stand-ins.
 proc loopdeck::setup {target swaps} {
     variable root
-    foreach key {ghz n nsel icp} {
+    foreach key {ghz n nsel band} {
         if {![dict exists $target $key]} {
             return -code error "the loop target has no $key"
         }
@@ -44,7 +48,7 @@ proc loopdeck::setup {target swaps} {
     set loopdeck::dir [spice::run_dir]
     set loopdeck::n $n
     set loopdeck::nsel $nsel
-    set loopdeck::icp $icp
+    set loopdeck::icp [pump_setting $nsel [dict get $target band]]
     set loopdeck::tring [expr {1e-9 / $ghz}]
     set loopdeck::swaps $swaps
     set loopdeck::statistics {}
@@ -119,7 +123,7 @@ proc loopdeck::write_deck {name options} {
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
-    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop])" "Rstrobe strobe 0 1k"
+    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
     # A 10 GOhm shunt on every node lets the operating point converge with the
@@ -157,7 +161,7 @@ proc loopdeck::write_deck {name options} {
         spice::write_file $deck [join $lines \n]
         return $deck
     }
-    set saved {ref xpll.xcore.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
+    set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
     foreach line [code_lines] {
         lappend saved xpll.$line
     }
@@ -178,21 +182,49 @@ proc loopdeck::write_deck {name options} {
     return $deck
 }
 
-# The comparators regenerate within about 100 ps of the falling ref edge. A
-# step over 2.5 ps there can make a latch fall the wrong way without any error,
-# or stop the run with "timestep too small", so a dummy source puts a breakpoint
-# every 2.5 ps across that window.
-proc loopdeck::strobe_points {delay stop} {
+# A dummy source puts breakpoints where the comparators need a fine step: 2 ps
+# around each decision and 10 ps through the phase changes, as in their own
+# bench. A coarser step across the latch's regeneration can make it fall the
+# wrong way without any error, or stop the run with "timestep too small". The
+# windows are placed from the source edges and stretched over the delay to the
+# cells' clock pin (about 12 ps at typical through the kit driver), with room
+# for the slow corner.
+proc loopdeck::strobe_points {delay stop tmax} {
     variable tref
-    set rows {"0 0"}
-    for {set fall [expr {$delay + $tref / 2}]} {$fall < $stop} {set fall [expr {$fall + $tref}]} {
-        set points {}
-        for {set index 0} {$index <= 44} {incr index} {
-            lappend points [format %.6e [expr {$fall + 10e-12 + $index * 2.5e-12}]] [expr {$index % 2}]
-        }
-        lappend rows [join $points " "]
+    variable clock_delay
+    set rises {}
+    set falls {}
+    for {set rise [expr {$delay + 7.5e-12}]} {$rise < $stop} {set rise [expr {$rise + $tref}]} {
+        lappend rises $rise
+        lappend falls [expr {$rise + $tref / 2}]
+    }
+    set windows [comparator::edge_windows $rises $falls {*}$clock_delay]
+    set points {0 0}
+    set level 1
+    foreach time [comparator::breakpoints $windows $stop $tmax] {
+        if {$time == 0} continue
+        lappend points [format %.6e $time] $level
+        set level [expr {1 - $level}]
+    }
+    set rows {}
+    for {set index 0} {$index < [llength $points]} {incr index 40} {
+        lappend rows [join [lrange $points $index [expr {$index + 39}]] " "]
     }
     return [join $rows "\n+ "]
+}
+
+# Pump setting of the register block's reset table for divider setting nsel
+# (mode 0, 1, 2 for N = 12, 14, 16) and band.
+proc loopdeck::pump_setting {nsel band} {
+    variable root
+    if {$nsel ni {0 1 2} || $band ni {0 1 2 3 4 5 6 7}} {
+        return -code error "no pump table entry for mode $nsel and band $band"
+    }
+    set file [file join $root rtl pump_table.svh]
+    if {[catch {pump_table_values [spice::read_file $file]} values]} {
+        return -code error "$file: $values"
+    }
+    return [lindex $values [expr {8 * $nsel + $band}]]
 }
 
 proc loopdeck::code_lines {} {
@@ -287,7 +319,7 @@ proc loopdeck::ring_frequency {table} {
 
 proc loopdeck::errors_after {table from} {
     set ref [from_time [edges_of $table ref] [expr {$from - 1e-12}]]
-    return [measure::phase_errors $ref [edges_of $table xpll.xcore.fb]]
+    return [measure::phase_errors $ref [edges_of $table xpll.fb]]
 }
 
 # START STATE
@@ -356,7 +388,7 @@ proc loopdeck::open_options {code band stop vf {steps 50}} {
 proc loopdeck::alignment {table error ratio} {
     variable tref
     variable reset_release
-    set fb_edges [from_time [edges_of $table xpll.xcore.fb] $reset_release]
+    set fb_edges [from_time [edges_of $table xpll.fb] $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"

@@ -241,4 +241,40 @@ test vdac-missing {a code that was not printed fails} -body {
     comparator::read_vdac [case_file comparator_vdac_missing.txt] {0 329 1023}
 } -returnCodes error -match glob -result {no printed value of vdac_329}
 
+# BREAKPOINT WINDOWS
+test edge-windows-known {windows open at the shortest delay and close at the longest} -body {
+    concat {*}[comparator::edge_windows {1e-9} {3e-9} 10e-12 40e-12]
+} -match near -result {1e-9 1.19e-9 10e-12 3e-9 3.1e-9 2e-12 3.1e-9 3.34e-9 10e-12}
+
+test edge-windows-count {a window after every rise and two after every fall} -body {
+    llength [comparator::edge_windows {1e-9 5e-9} {3e-9 7e-9 11e-9} 0 0]
+} -result 8
+
+test edge-windows-delays {the shortest delay above the longest fails, in either place} -body {
+    list [catch {comparator::edge_windows {1e-9} {3e-9} 40e-12 10e-12} message] $message \
+        [catch {comparator::edge_windows {1e-9} {3e-9} 10e-12 40e-12}]
+} -result {1 {the shortest clock delay 40e-12 exceeds the longest 10e-12} 0}
+
+test edge-windows-bad-input {a clock edge that is not a number fails} -body {
+    comparator::edge_windows {1e-9} {3e-9 late} 0 40e-12
+} -returnCodes error -match glob -result {*'late', which is not a finite number}
+
+test breakpoints-known {overlapping windows merge onto one sorted grid} -body {
+    comparator::breakpoints {{5e-12 30e-12 10e-12} {0 10e-12 2e-12}} 1e-9
+} -match near -result {0 2e-12 4e-12 5e-12 6e-12 8e-12 15e-12 25e-12}
+
+test breakpoints-coarse {a window no finer than the step cap is left out} -body {
+    comparator::breakpoints {{0 10e-12 2e-12} {5e-12 30e-12 10e-12}} 1e-9 10e-12
+} -match near -result {0 2e-12 4e-12 6e-12 8e-12}
+
+test breakpoints-stop {no breakpoint at or after the stop time, none below zero} -body {
+    comparator::breakpoints {{-4e-12 10e-12 2e-12}} 5e-12
+} -match near -result {0 2e-12 4e-12}
+
+test breakpoints-bad-window {a window of two numbers, a zero spacing and text fail} -body {
+    list [catch {comparator::breakpoints {{0 10e-12}} 1e-9} first] $first \
+        [catch {comparator::breakpoints {{0 10e-12 0}} 1e-9} second] $second \
+        [catch {comparator::breakpoints {{0 soon 2e-12}} 1e-9}]
+} -result {1 {a window needs a start, an end and a spacing: 0 10e-12} 1 {a window spacing of 0} 1}
+
 cleanupTests
