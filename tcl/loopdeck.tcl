@@ -30,11 +30,11 @@ source [file join $loopdeck::root tcl comparator.tcl]
 source [file join $loopdeck::root scripts pump_table.tcl]
 
 # SETUP
-# target holds the output frequency (ghz) and the divider (n, nsel) of the
-# runs. Blocks named in swaps run as behavioural stand-ins.
+# target holds the output frequency (ghz), the divider (n, nsel) and the pump
+# setting (icp) of the runs. Blocks named in swaps run as behavioural stand-ins.
 proc loopdeck::setup {target swaps} {
     variable root
-    foreach key {ghz n nsel band} {
+    foreach key {ghz n nsel icp} {
         if {![dict exists $target $key]} {
             return -code error "the loop target has no $key"
         }
@@ -48,7 +48,7 @@ proc loopdeck::setup {target swaps} {
     set loopdeck::dir [spice::run_dir]
     set loopdeck::n $n
     set loopdeck::nsel $nsel
-    set loopdeck::icp [pump_setting $nsel [dict get $target band]]
+    set loopdeck::icp $icp
     set loopdeck::tring [expr {1e-9 / $ghz}]
     set loopdeck::swaps $swaps
     set loopdeck::statistics {}
@@ -215,12 +215,14 @@ proc loopdeck::strobe_points {delay stop tmax} {
 
 # Pump setting of the register block's reset table for divider setting nsel
 # (mode 0, 1, 2 for N = 12, 14, 16) and band.
-proc loopdeck::pump_setting {nsel band} {
+proc loopdeck::pump_setting {nsel band {file {}}} {
     variable root
     if {$nsel ni {0 1 2} || $band ni {0 1 2 3 4 5 6 7}} {
         return -code error "no pump table entry for mode $nsel and band $band"
     }
-    set file [file join $root rtl pump_table.svh]
+    if {$file eq ""} {
+        set file [file join $root rtl pump_table.svh]
+    }
     if {[catch {pump_table_values [spice::read_file $file]} values]} {
         return -code error "$file: $values"
     }
@@ -405,4 +407,10 @@ proc loopdeck::closed_options {code band vf align stop steps} {
                 ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
                 nsel $nsel icp $icp vf $vf kick [ring_kick] \
                 nodeset $nodeset]
+}
+
+# Each corner's plan runs the pump at the register block's reset setting for
+# its band.
+dict for {corner target} $loopdeck::plan {
+    dict set loopdeck::plan $corner icp [loopdeck::pump_setting [dict get $target nsel] [dict get $target band]]
 }
