@@ -169,9 +169,10 @@ proc loopdeck::write_deck {name options} {
     lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
-    # but the step-like behavioural stand-ins do.
+    # but the step-like behavioural stand-ins do, and so does a run repeated
+    # after it stopped on its step (collect).
     lappend lines ".control"
-    if {[llength $swaps] == 0} {
+    if {[llength $swaps] == 0 && ![dict exists $options retry]} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -260,19 +261,43 @@ proc loopdeck::launch {runs} {
 }
 
 # Waits for jobs of launch and returns their waveform tables in the same order.
+# With trtol at 7 a fast edge into one of the logic's bridges can still stop a
+# run with "timestep too small" (see the note on the fb edge at the bridge), so
+# such a run is repeated once at the trtol of 1 that XSPICE asks for. The
+# stopped run's log is kept and its CPU counted.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
     set tables {}
     foreach job $jobs {
         set name [dict get $job name]
-        set result [spice::finish [dict get $job job]]
+        set options [dict get $job options]
+        if {[catch {spice::finish [dict get $job job]} result]} {
+            set log [dict get $job job log]
+            if {[dict exists $options retry] || ![file exists $log]
+                || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
+                return -code error $result
+            }
+            file rename -force $log [file join $dir ${name}_stopped.log]
+            lappend statistics ${name}_stopped 0 [stopped_cpu [dict get $job job timing]]
+            dict set options retry 1
+            set job [lindex [launch [list $name $options]] 0]
+            set result [spice::finish [dict get $job job]]
+        }
         lappend statistics $name [dict get $result points] [dict get $result cpu]
         if {![dict exists [dict get $job options] operating_point]} {
             lappend tables [spice::read_table [file join $dir $name.txt]]
         }
     }
     return $tables
+}
+
+proc loopdeck::stopped_cpu {timing} {
+    if {![file exists $timing]
+        || ![regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file $timing] -> user system]} {
+        return -code error "no timing in $timing"
+    }
+    return [expr {$user + $system}]
 }
 
 proc loopdeck::simulate {runs} {
