@@ -1,0 +1,22 @@
+# An fb edge at the logic's bridge stopped a gain-fit run
+
+With the rebuilt comparator and the loop deck's old step windows (a breakpoint every 2.5 ps from 10 to 120 ps after each falling edge of the `ref` source), a scratch run of the `loop` bench at typical stopped with "timestep too small" in the open run `fit_b3_640` at 9.306 ns. That is 0.8 ns after a falling edge of the source. The other gain-fit run (`fit_b3_384`) ran its 14 ns.
+
+## Cause
+
+We ran a copy of the failing deck to 9.4 ns with every node saved. It stopped at the same time and step. In its last accepted step of 5.7 ps (the cap at 50 steps a ring cycle), `fb_buffered`, the output of the logic's kit input buffer on `fb` and the input of its bridge, fell from 0.73 to 0.27 V. That was the falling edge of `fb` crossing the bridge's threshold. The nodes that moved most in that step were all in the divider, the duty corrector and its detector, which follow the same ring edge. No node of either comparator was among them, and the comparator's gate reset ends about 0.5 ns after the falling edge, so the comparator did not cause the stop. It is the same kind of event as the comparator output latches' crossing in the note on the latches left metastable. With the truncation tolerance at 7 (`xtrtol`), a fast edge into a bridge can collapse the step.
+
+Three copies of the deck, each changed in one way, ran through the same edge:
+
+| Change | Result | Points |
+|---|---|---|
+| breakpoints every 2 ps from 10 ps before to 130 ps after each falling source edge | ran to 10.2 ns | 2,452 to 10.2 ns |
+| `xtrtol` 3 in place of 7 | ran to 9.4 ns | 2,070 to 9.4 ns |
+| no `xtrtol`, so the trtol of 1 that XSPICE asks for | ran to 9.4 ns | 2,210 to 9.4 ns |
+
+The failing copy took 2,066 points and 18,392 Newton iterations to 9.306 ns. The new windows do not touch the `fb` edge, so the stop depends on the step history that leads up to the edge. A change of the windows can hide it in one run and leave it in another.
+
+## Fix
+
+- The deck takes the comparator's own step windows (see the note on the comparator step), placed from the source edges over the delay to the cells' clock pin.
+- A run that stops with "timestep too small" is repeated once without `xtrtol`, at a trtol of 1. The stopped run's log is kept as `NAME_stopped.log`, and its CPU is printed as `cpu_s_NAME_stopped`. This costs about 7 % more points in the repeated run, against a third for every run if `xtrtol` were dropped from the bench.
