@@ -8,4 +8,4 @@ Fix: the loop bench adds a dummy PWL source, not connected to the circuit, with 
 
 The rebuilt comparator (four auto-zeroed stages and a StrongARM latch) needs a step of 2 ps from 10 ps before to 60 ps after each falling edge of its `clk`, and 10 ps through its phase changes up to 150 ps after the rising edge and 300 ps after the falling edge (see the note on the comparator step cap). Its own bench places these windows from its clock source. In the loop deck the clock of both comparators is `ref`, which follows the source through the kit driver, about 12 ps later at typical. The deck now places the same windows from the source edges and stretches each one over a clock delay of 0 to 60 ps, which leaves room for a slower driver at the slow corner. A window no finer than the run's own step cap (5.7 ps at 50 steps a ring cycle, 1.4 ps at 200) is left out, so the loop runs keep only the 2 ps windows from 10 ps before to 120 ps after each falling source edge, 65 breakpoints a reference cycle. The runs at 200 steps a cycle are finer than the windows throughout.
 
-The first-stage gates of both comparators float in the whole deck's operating point, at 0.153 V against a `vb` of 0.382 V at typical. We did not start them at `vb` as the `dcc` bench does. The plus plate sits on `vdac` while the cell auto-zeroes, so the charge of the first gate reset is drawn from `vdac` and not from `vf`, and the DAC restores `vdac` within the cycle.
+The first-stage gates of both comparators float in the whole deck's operating point, at 0.153 V against a `vb` of 0.382 V at typical. We did not start them at `vb` as the `dcc` bench does. The plus plate sits on `vdac` while the cell auto-zeroes, so the charge of the first gate reset is drawn from `vdac` and not from `vf`. In the gain-fit run at code 384 of the bench's run at typical (schematic), `vdac` read 46 mV high 0.4 ns after the first falling source edge against 34 to 39 mV after the later ones, it was back within 0.7 mV of its level 1 ns after each edge, and `vf` moved by less than 0.1 mV.
