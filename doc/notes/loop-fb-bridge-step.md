@@ -19,4 +19,18 @@ The failing copy took 2,066 points and 18,392 Newton iterations to 9.306 ns. The
 ## Fix
 
 - The deck takes the comparator's own step windows (see the note on the comparator step), placed from the source edges over the delay to the cells' clock pin.
-- A run that stops with "timestep too small" is repeated once without `xtrtol`, at a trtol of 1. The stopped run's log is kept as `NAME_stopped.log`, and its CPU is printed as `cpu_s_NAME_stopped`. This costs about 7 % more points in the repeated run, against a third for every run if `xtrtol` were dropped from the bench.
+- A run that stops with "timestep too small" is repeated once without `xtrtol`, at a trtol of 1. The stopped run's log is kept as `NAME_stopped.log`, and its CPU is printed as `cpu_s_NAME_stopped`.
+
+## The bench run at typical
+
+With both changes the bench's own run at typical stopped in five of its first seven transient runs, each one step of 5.7 ps after a falling edge of `fb`:
+
+| Run | Steps a ring cycle | Stopped at | Points before the stop |
+|---|---|---|---|
+| `fit_b3_640` (open, code 640) | 50 | 13.394 ns | 3,258 |
+| `open_preset` (open, code 741) | 50 | 9.178 ns | 2,237 |
+| `settle` (closed) | 50 | 17.228 ns | 3,959 |
+| `sign_plus` (closed) | 50 | 17.231 ns | 3,954 |
+| `sign_minus` (closed) | 50 | 5.229 ns | 982 |
+
+The open run `fit_b3_384` and the open run `fine_preset` at 200 steps a ring cycle ran through. The repeat of `fit_b3_640` at a trtol of 1 ran its 14 ns in 3,558 points, and that of `open_preset` in 3,529, against 3,351 for `fit_b3_384` at `xtrtol` 7. The logic has taken `fb` through this bridge since the sequencer was built, and the loop runs before that, which passed every `fb` edge at `xtrtol` 7, did not have it.
