@@ -33,4 +33,4 @@ With both changes the bench's own run at typical stopped in five of its first se
 | `sign_plus` (closed) | 50 | 17.231 ns | 3,954 |
 | `sign_minus` (closed) | 50 | 5.229 ns | 982 |
 
-The open run `fit_b3_384` and the open run `fine_preset` at 200 steps a ring cycle ran through. The repeat of `fit_b3_640` at a trtol of 1 ran its 14 ns in 3,558 points, and that of `open_preset` in 3,529, against 3,351 for `fit_b3_384` at `xtrtol` 7. The logic has taken `fb` through this bridge since the sequencer was built, and the loop runs before that, which passed every `fb` edge at `xtrtol` 7, did not have it.
+The open run `fit_b3_384` and the open run `fine_preset` at 200 steps a ring cycle ran through. The repeat of `fit_b3_640` at a trtol of 1 ran its 14 ns in 3,558 points, and that of `open_preset` in 3,529, against 3,351 for `fit_b3_384` at `xtrtol` 7. The logic has taken `fb` through this bridge since the sequencer was built. The loop runs recorded in the README come from a commit before that, so their `fb` reached no bridge. Every stop so far followed a falling edge of `fb`, and none a rising one.
