@@ -35,4 +35,4 @@ With both changes the bench's own run at typical stopped in five of its first se
 
 The open run `fit_b3_384` and the open run `fine_preset` at 200 steps a ring cycle ran through. The repeat of `fit_b3_640` at a trtol of 1 ran its 14 ns in 3,558 points, and that of `open_preset` in 3,529, against 3,351 for `fit_b3_384` at `xtrtol` 7. The logic has taken `fb` through this bridge since the sequencer was built. The loop runs recorded in the README come from a commit before that, so their `fb` reached no bridge. Every stop so far followed a falling edge of `fb`, and none a rising one.
 
-The locked run, at 200 steps a ring cycle, stopped in another way. It ran 31.468 ns of its 107.5 ns in 22,174 points and 1,101 s of CPU, and stopped with "timestep too small" and "trouble with node vreset#branch" exactly at a rising edge of the `ref` source, where the source puts a breakpoint. No `fb` edge was near, and the three rising edges before it had passed. The bench repeats it at a trtol of 1 only after the settling chain's repeats, so in this run that repeat could not finish before the run was stopped.
+The locked run, at 200 steps a ring cycle, stopped in another way. It ran 31.468 ns of its 107.5 ns in 22,174 points and 1,101 s of CPU, and stopped with "timestep too small" and "trouble with node vreset#branch" exactly at a rising edge of the `ref` source, where the source puts a breakpoint. No `fb` edge was near, and the three rising edges before it had passed. The bench repeats it at a trtol of 1 only after the settling chain's repeats. We ended the bench while that repeat was going, so this run has no locked figures.
