@@ -12,6 +12,8 @@ The `loop` bench at typical ran with the rebuilt comparator and with the pump at
 | 48 | 55.8 | 745 |
 | 60 | 43.1 | 745 |
 
+The bench printed `locked` = 0, `settle_error_ps` = 60.56 (mean over the last 32 cycles), `settle_window_pp_ps` = 31.34 and `settle_code` = 744. The runs started at +10 ps and -10 ps (each repeated at a trtol of 1) both moved the code down, `code_move_plus` = -2 and `code_move_minus` = -2, so the correction sign was not shown either.
+
 The phase error is `fb` minus `ref` at each rising reference edge, so `fb` stayed late throughout, and the loop pulled it back by about 1 ps a cycle over the last 30 cycles. In the first five cycles the code fell by 3 LSB although `fb` was late. The open-run `vf` note describes the same start with the old comparator, where the open run read `vdac` low. The loop runs recorded in the README settled at 25 µA.
 
 ## Cause
