@@ -10,20 +10,24 @@ namespace eval loopdeck {
     variable n 14
     variable tring {}
     variable nsel 1
-    variable icp 1
+    variable icp 0
     variable swaps {}
     variable nodeset {}
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
     variable plan {
-        typical {ghz 3.5 nsel 1 n 14 band 3 icp 1}
-        slow    {ghz 4.0 nsel 2 n 16 band 4 icp 1}
-        fast    {ghz 3.0 nsel 0 n 12 band 2 icp 1}
+        typical {ghz 3.5 nsel 1 n 14 band 3}
+        slow    {ghz 4.0 nsel 2 n 16 band 4}
+        fast    {ghz 3.0 nsel 0 n 12 band 3}
     }                                 ;# output frequency, divider setting and preset band of each corner
+    variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
-        alignment closed_options
+        alignment closed_options pump_setting
 }
+
+source [file join $loopdeck::root tcl comparator.tcl]
+source [file join $loopdeck::root scripts pump_table.tcl]
 
 # SETUP
 # target holds the output frequency (ghz), the divider (n, nsel) and the pump
@@ -119,7 +123,7 @@ proc loopdeck::write_deck {name options} {
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
-    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop])" "Rstrobe strobe 0 1k"
+    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
     # A 10 GOhm shunt on every node lets the operating point converge with the
@@ -157,7 +161,7 @@ proc loopdeck::write_deck {name options} {
         spice::write_file $deck [join $lines \n]
         return $deck
     }
-    set saved {ref xpll.xcore.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
+    set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
     foreach line [code_lines] {
         lappend saved xpll.$line
     }
@@ -165,9 +169,10 @@ proc loopdeck::write_deck {name options} {
     lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
-    # but the step-like behavioural stand-ins do.
+    # but the step-like behavioural stand-ins do, and so does a run repeated
+    # after it stopped on its step (collect).
     lappend lines ".control"
-    if {[llength $swaps] == 0} {
+    if {[llength $swaps] == 0 && ![dict exists $options retry]} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -178,21 +183,51 @@ proc loopdeck::write_deck {name options} {
     return $deck
 }
 
-# The comparators regenerate within about 100 ps of the falling ref edge. A
-# step over 2.5 ps there can make a latch fall the wrong way without any error,
-# or stop the run with "timestep too small", so a dummy source puts a breakpoint
-# every 2.5 ps across that window.
-proc loopdeck::strobe_points {delay stop} {
+# A dummy source puts breakpoints where the comparators need a fine step: 2 ps
+# around each decision and 10 ps through the phase changes, as in their own
+# bench. A coarser step across the latch's regeneration can make it fall the
+# wrong way without any error, or stop the run with "timestep too small". The
+# windows are placed from the source edges and stretched over the delay to the
+# cells' clock pin (about 12 ps at typical through the kit driver), with room
+# for the slow corner.
+proc loopdeck::strobe_points {delay stop tmax} {
     variable tref
-    set rows {"0 0"}
-    for {set fall [expr {$delay + $tref / 2}]} {$fall < $stop} {set fall [expr {$fall + $tref}]} {
-        set points {}
-        for {set index 0} {$index <= 44} {incr index} {
-            lappend points [format %.6e [expr {$fall + 10e-12 + $index * 2.5e-12}]] [expr {$index % 2}]
-        }
-        lappend rows [join $points " "]
+    variable clock_delay
+    set rises {}
+    set falls {}
+    for {set rise [expr {$delay + 7.5e-12}]} {$rise < $stop} {set rise [expr {$rise + $tref}]} {
+        lappend rises $rise
+        lappend falls [expr {$rise + $tref / 2}]
+    }
+    set windows [comparator::edge_windows $rises $falls {*}$clock_delay]
+    set points {0 0}
+    set level 1
+    foreach time [comparator::breakpoints $windows $stop $tmax] {
+        if {$time == 0} continue
+        lappend points [format %.6e $time] $level
+        set level [expr {1 - $level}]
+    }
+    set rows {}
+    for {set index 0} {$index < [llength $points]} {incr index 40} {
+        lappend rows [join [lrange $points $index [expr {$index + 39}]] " "]
     }
     return [join $rows "\n+ "]
+}
+
+# Pump setting of the register block's reset table for divider setting nsel
+# (mode 0, 1, 2 for N = 12, 14, 16) and band.
+proc loopdeck::pump_setting {nsel band {file {}}} {
+    variable root
+    if {$nsel ni {0 1 2} || $band ni {0 1 2 3 4 5 6 7}} {
+        return -code error "no pump table entry for mode $nsel and band $band"
+    }
+    if {$file eq ""} {
+        set file [file join $root rtl pump_table.svh]
+    }
+    if {[catch {pump_table_values [spice::read_file $file]} values]} {
+        return -code error "$file: $values"
+    }
+    return [lindex $values [expr {8 * $nsel + $band}]]
 }
 
 proc loopdeck::code_lines {} {
@@ -226,19 +261,43 @@ proc loopdeck::launch {runs} {
 }
 
 # Waits for jobs of launch and returns their waveform tables in the same order.
+# With trtol at 7 a fast edge into one of the logic's bridges can still stop a
+# run with "timestep too small" (see the note on the fb edge at the bridge), so
+# such a run is repeated once at the trtol of 1 that XSPICE asks for. The
+# stopped run's log is kept and its CPU counted.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
     set tables {}
     foreach job $jobs {
         set name [dict get $job name]
-        set result [spice::finish [dict get $job job]]
+        set options [dict get $job options]
+        if {[catch {spice::finish [dict get $job job]} result]} {
+            set log [dict get $job job log]
+            if {[dict exists $options retry] || ![file exists $log]
+                || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
+                return -code error $result
+            }
+            file rename -force $log [file join $dir ${name}_stopped.log]
+            lappend statistics ${name}_stopped 0 [stopped_cpu [dict get $job job timing]]
+            dict set options retry 1
+            set job [lindex [launch [list $name $options]] 0]
+            set result [spice::finish [dict get $job job]]
+        }
         lappend statistics $name [dict get $result points] [dict get $result cpu]
         if {![dict exists [dict get $job options] operating_point]} {
             lappend tables [spice::read_table [file join $dir $name.txt]]
         }
     }
     return $tables
+}
+
+proc loopdeck::stopped_cpu {timing} {
+    if {![file exists $timing]
+        || ![regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file $timing] -> user system]} {
+        return -code error "no timing in $timing"
+    }
+    return [expr {$user + $system}]
 }
 
 proc loopdeck::simulate {runs} {
@@ -287,7 +346,7 @@ proc loopdeck::ring_frequency {table} {
 
 proc loopdeck::errors_after {table from} {
     set ref [from_time [edges_of $table ref] [expr {$from - 1e-12}]]
-    return [measure::phase_errors $ref [edges_of $table xpll.xcore.fb]]
+    return [measure::phase_errors $ref [edges_of $table xpll.fb]]
 }
 
 # START STATE
@@ -356,7 +415,7 @@ proc loopdeck::open_options {code band stop vf {steps 50}} {
 proc loopdeck::alignment {table error ratio} {
     variable tref
     variable reset_release
-    set fb_edges [from_time [edges_of $table xpll.xcore.fb] $reset_release]
+    set fb_edges [from_time [edges_of $table xpll.fb] $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
@@ -373,4 +432,10 @@ proc loopdeck::closed_options {code band vf align stop steps} {
                 ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
                 nsel $nsel icp $icp vf $vf kick [ring_kick] \
                 nodeset $nodeset]
+}
+
+# Each corner's plan runs the pump at the register block's reset setting for
+# its band.
+dict for {corner target} $loopdeck::plan {
+    dict set loopdeck::plan $corner icp [loopdeck::pump_setting [dict get $target nsel] [dict get $target band]]
 }
