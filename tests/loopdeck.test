@@ -13,7 +13,7 @@ proc case_file {name} {
 # PUMP SETTING
 # The mixed table reads 0 1 2 3 3 2 1 0 for N = 12, 3 0 0 0 0 0 0 1 for N = 14
 # and 2 2 2 2 2 2 2 1 for N = 16.
-test pump-setting-known {mode selects the row and band the column} -body {
+test loopdeck-pump-setting-known {mode selects the row and band the column} -body {
     lmap {nsel band} {0 3 1 0 1 7 2 7 2 0} {loopdeck::pump_setting $nsel $band [case_file pump_table_mixed.svh]}
 } -result {3 3 1 1 2}
 
