@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The loop run did not fit its CPU time.
      - serious
      - A settling run at 50 steps a cycle and a 25-cycle run at 200 steps a cycle, and a CPU budget for every bench.
-     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time.
+     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time. With the rebuilt comparator and the logic's ``fb`` bridge, runs stopped by an ``fb`` edge are repeated at a trtol of 1, and the typical corner took at least 7,870 s of CPU and 110 minutes, over its budget (``loop_cpu_budget`` in ``signoff/pending``).
    * - R9
      - DAC DNL at a unary carry multiplies the tracker dither, and no run saw it.
      - serious
