@@ -695,10 +695,10 @@ proc blocks::write_code_path {band nsel} {
     lappend lines "Xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 2.1e-9 0 2.115e-9 {vdd})"
     lappend lines "Xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
-    lappend lines {*}[driven q1 {{vdd}}] {*}[driven q2 0]
+    lappend lines {*}[driven q1 {{vdd}}] {*}[driven q2 0] {*}[driven fb 0]
     set outputs {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4
         band0 band1 band2 trim0 trim1 trim2 trim3 trim4 icp0 icp1 sel0 sel1 sleep pd pfd_en hold az_en div_rst}
-    lappend lines "Xlogic ref rst_n q1 q2 [join $outputs] vdd 0 logic"
+    lappend lines "Xlogic ref rst_n q1 q2 fb [join $outputs] vdd 0 logic"
     foreach name $outputs {
         lappend lines "Cw_$name $name 0 {wire_cap}"
     }
