@@ -8,7 +8,7 @@ namespace eval blocks {
     variable parent {}                    ;# process whose end stops new runs, when set
     variable kick_current 10e-6           ;# for 12 ps, about 1 % of a ring node's charge swing
     variable kick_count 22                ;# a little over one cycle in steps of 1/20
-    variable ring_settings {fine {steps 36 cycles 3} coarse {steps 25 cycles 2.5}}
+    variable ring_settings {fine {steps 36 cycles 3} coarse {steps 42 cycles 2.5}}
     variable kick_spacing 2               ;# ring cycles between kicks
     variable noise_phases 16
     variable searches [dict create]      ;# comparator search decks by job name
@@ -175,9 +175,9 @@ proc blocks::noise_spectrum {file} {
 # One band's deck at codes 0, 512 and 1023, each a transient of its own after
 # the ring's 1 ns start. The loop's band, which sets the loop's gain and
 # carries the kicks, runs at 36 steps a cycle and three cycles; the other bands
-# at 25 and two and a half, which puts them about 0.3 % lower in frequency by
-# the trapezoidal rule's warping. Band extra also keeps the first stage's
-# outputs for the kick plan.
+# at 42 and two and a half. At 25 steps band 0 at the fast corner stopped with
+# "timestep too small" at the bias block's iref as the ring started. Band extra
+# also keeps the first stage's outputs for the kick plan.
 proc blocks::with_ring_settings {precision script} {
     set saved [list $ringdeck::steps $ringdeck::cycles]
     set ringdeck::steps [dict get $blocks::ring_settings $precision steps]

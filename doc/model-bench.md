@@ -10,7 +10,7 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 
 | Parameter | Deck | How it is read |
 |---|---|---|
-| ring gain, 8 bands | the vco bench's deck (`tcl/ringdeck.tcl`): DAC, ring with replica bias, CML-to-CMOS buffer and its loads, one transient a code | mean frequency of the buffer output after a 1 ns start, at codes 0, 512 and 1023; the loop's band over three cycles at 36 steps a cycle, the others over two and a half at 25, which puts them about 0.3 % lower by the trapezoidal rule's warping |
+| ring gain, 8 bands | the vco bench's deck (`tcl/ringdeck.tcl`): DAC, ring with replica bias, CML-to-CMOS buffer and its loads, one transient a code | mean frequency of the buffer output after a 1 ns start, at codes 0, 512 and 1023; the loop's band over three cycles at 36 steps a cycle, the others over two and a half at 42, because at 25 band 0 at the fast corner stopped with "timestep too small" at the bias block's `iref` while the ring started |
 | DAC | the same circuit at codes 0, 1023 and 512, operating points, with a 0 V source in front of the ring's replica bias | `vdac` and `idac` at each code |
 | DAC settling, ref to DAC line | the co-simulated logic leaving its reset code 512 for the preset 511 at the first ref edge, the DAC on its lines | ref edge to the last DAC line of that step, then `vdac` to within 0.1 of the step |
 | DAC step to ring | the ring deck at code 512, `col0` rising to give 544 | time from `col0` until the ring's period has made half its change |
