@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The comparator's sampling capacitor takes charge from ``vf`` every cycle in proportion to its offset, which adds to the static phase error.
      - serious
      - The static-phase-error bench loads ``vf`` with the tracking comparator and draws the pump's and the comparator's mismatch on the same seed. The rebuilt comparator (four auto-zeroed stages and a latch) cuts its offset and its charge on ``vf``.
-     - ``pfdcp`` bench over eight seeds at each corner (row ``static_phase_error``), schematic. Two seeds of the pump cell miss, so the row stands in ``signoff/pending`` with its attempt.
+     - ``pfdcp`` bench over eight seeds at each corner (row ``static_phase_error``), schematic. The bench stops at every corner where the PFD and comparator wake, and two seeds of the pump cell missed before that, so the row stands in ``signoff/pending`` with its attempt.
    * - R13
      - Band-leg mismatch was larger than the band overlap, so some dies had gaps or bands out of order.
      - serious
