@@ -30,7 +30,7 @@ if {[lindex $argv 0] eq "--for-loop"} {
             lappend jobs [blocks::ring_gain_job $other {}]
         }
     }
-    lappend jobs [blocks::dac_job $band] [blocks::pump_job {} [list expr $vf] [dict get $plan icp]] \
+    lappend jobs [blocks::dac_job $band] [blocks::pump_idle_job] [blocks::pump_job {} [list expr $vf] [dict get $plan icp]] \
         [blocks::comparator_job comparator1 dac [list expr $vf] modelrun::dac_lsb] \
         [blocks::step_job $band] \
         [blocks::code_path_job $band [dict get $plan nsel]] \
@@ -55,7 +55,8 @@ if {[lindex $argv 0] eq "--for-loop"} {
 # its band is done.
 set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
 set jobs [list [blocks::ring_gain_job $band $band] [blocks::dac_job $band] [blocks::isf_job $band] \
-              [blocks::ring_noise_job] [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]]]
+              [blocks::ring_noise_job] [blocks::pump_idle_job] \
+              [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]]]
 foreach other {0 1 2 3 4 5 6 7} {
     if {$other != $band} {
         lappend jobs [blocks::ring_gain_job $other $band]

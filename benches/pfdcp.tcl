@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] .. tcl spice.tcl]
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl static_phase.tcl]
+source [file join [file dirname [info script]] .. scripts pump_table.tcl]
 
 set dir [spice::run_dir]
 set vdd [spice::vdd]
@@ -14,16 +15,26 @@ set corner [spice::corner]
 # codes 0, 512 and 1023 and vdac at codes 0 and 1023 are the vco bench's
 # figures at each corner (schematic, no mismatch).
 set plan {
-    typical {ghz 3.5 band 3 icp 1 f_ghz {3.2708 3.6463 4.0093} vdac_mv {196.26 424.83}}
-    slow    {ghz 4.0 band 4 icp 1 f_ghz {3.8316 4.0790 4.2963} vdac_mv {231.64 477.03}}
-    fast    {ghz 3.0 band 2 icp 1 f_ghz {2.6094 2.9374 3.2714} vdac_mv {172.28 373.28}}
+    typical {ghz 3.5 band 3 f_ghz {3.2708 3.6463 4.0093} vdac_mv {196.26 424.83}}
+    slow    {ghz 4.0 band 4 f_ghz {3.8316 4.0790 4.2963} vdac_mv {231.64 477.03}}
+    fast    {ghz 3.0 band 2 f_ghz {2.6094 2.9374 3.2714} vdac_mv {172.28 373.28}}
 }
 if {![dict exists $plan $corner]} {
     puts stderr "pfdcp: no lock point for corner '$corner'"
     exit 1
 }
 set target [dict get $plan $corner]
-set icp [dict get $target icp]
+
+# The pump runs at the setting that the register block resets to for this
+# mode and band.
+if {[catch {
+    set table [spice::read_file [file join [file dirname [info script]] .. rtl pump_table.svh]]
+    set icp [static_phase::pump_setting [pump_table_values $table] [expr {1e9 * [dict get $target ghz]}] 250e6 \
+                 [dict get $target band]]
+} message]} {
+    puts stderr "pfdcp: pump table: $message"
+    exit 1
+}
 if {[catch {static_phase::lock_code {0 512 1023} [dict get $target f_ghz] [dict get $target ghz]} lock_code]} {
     puts stderr "pfdcp: $lock_code"
     exit 1
@@ -41,19 +52,31 @@ set seeds {1 2 3 4 5 6 7 8}
 set period 4e-9
 set edge 20e-12
 set release 0.2e-9
-set first_fall 100e-9
-set warm_cycles 1                 ;# an auto-zero cycle before the PFD is enabled
+set first_fall 400e-9
+set warm_cycles 2                 ;# one decision settles the comparator, then the PFD runs at the first skew
 set boundary_lead 1e-9            ;# a cycle's charge runs from 1 ns before its ref edge to 1 ns before the next
 set vdac_delay 0.5e-9             ;# vdac steps this long after the ref edge, as the DAC does
-set tmax 200e-12
+set tmax 1e-9                     ;# the wake only, the cycles are paced at 200 ps
 
 # Each measured cycle has its own fb skew and its own vf - vdac. The pump's
 # charge in a cycle depends a little on the skew of the cycle before, so the
-# skews rise in small steps, as a locked loop's would, across the zero-charge
-# point of every seed so far. The ladder of vf - vdac spans the comparator's
-# offset, finer where offsets are most likely, in an order of its own.
-set skews_ps {-21 -18 -15 -12 -9 -6 -3 0 3 6 9 12 15 18 21}
-set ladder_mv {15 12 9 -6 -4.5 -3 -1.5 0 1.5 3 4.5 6 -9 -12 -15}
+# skews rise in steps of 4 ps across the zero-charge point of every seed so
+# far, with one point further out on each side so that a seed beyond them
+# still gets a figure. The ladder of vf - vdac spans the comparator's offset
+# in an order that keeps the input before a cycle apart from its decision, so
+# that the fit can tell the two terms apart. No step of vdac exceeds 4 mV,
+# because a step of 6 mV stopped a seed at fast.
+set skews_ps {-16 -6 -2 2 6 16}
+set ladder_mv {4 0.6 -0.2 -4 -0.6 2}
+
+# The edges of the PFD and the comparator come later at slow, and the
+# step windows scale with the PFD's reset pulse from the pfd bench (41.2,
+# 56.6 and 31.8 ps). Steps of 8 ps through the comparator's phase changes
+# stopped two seeds at fast, so only slow takes them.
+set pfd_scale [dict get {typical 1.0 slow 1.4 fast 0.8} $corner]
+set phase_step [dict get {typical 4e-12 slow 8e-12 fast 4e-12} $corner]
+set spacing [list pump {pace 1e-12} decision {break 3e-12} phases [list pace $phase_step] wake {break 4e-12} \
+                 start {pace 50e-12} cycles {pace 200e-12}]
 
 proc pwl {points} {
     return [join [lmap value $points {format %.6g $value}]]
@@ -71,12 +94,12 @@ proc rise_time {cycle} {
 
 # DECK
 proc deck {seed vf_lock} {
-    global dir vdd period edge release first_fall warm_cycles vdac_delay skews_ps ladder_mv icp boundary_lead tmax
+    global dir vdd period edge release first_fall warm_cycles vdac_delay skews_ps ladder_mv icp boundary_lead tmax pfd_scale spacing
 
     set measured [llength $ladder_mv]
     set cycles [expr {$warm_cycles + $measured}]
     set stop [expr {[rise_time $cycles] - $boundary_lead + 0.2e-9}]
-    set enable_at [expr {[rise_time [expr {$warm_cycles - 1}]] + $period / 2 + 0.5e-9}]
+    set enable_at [expr {[rise_time [expr {$warm_cycles - 2}]] + $period / 2 + 0.5e-9}]
 
     # ref and fb start high and fall together at first_fall
     set ref_points [list 0 $vdd $first_fall $vdd [expr {$first_fall + $edge}] 0]
@@ -84,13 +107,9 @@ proc deck {seed vf_lock} {
     set vdac_points [list 0 $vf_lock]
     for {set k 0} {$k < $cycles} {incr k} {
         set start [rise_time $k]
-        set skew 0.0
-        set step 0.0
-        set index [expr {$k - $warm_cycles}]
-        if {$index >= 0} {
-            set skew [expr {1e-12 * [lindex $skews_ps $index]}]
-            set step [expr {1e-3 * [lindex $ladder_mv $index]}]
-        }
+        set index [expr {max($k - $warm_cycles, 0)}]
+        set skew [expr {1e-12 * [lindex $skews_ps $index]}]
+        set step [expr {$k < $warm_cycles ? 0.0 : 1e-3 * [lindex $ladder_mv $index]}]
         foreach name {ref fb} offset [list 0 $skew] {
             set rise [expr {$start + $offset}]
             set fall [expr {$rise + $period / 2}]
@@ -158,48 +177,76 @@ proc deck {seed vf_lock} {
         lappend lines "Bcharge_$label 0 $node I = (time < [pwl [list $release]]) ? 1.0 * ($vf_lock - V($node)) : 0"
     }
 
-    # A step over 5 ps across a latch decision can let the latch fall the wrong
-    # way or stop the run, and the pump's charge follows the edges that start
-    # and end its pulses to within a picosecond only at steps of 1 ps, while at
-    # 2.5 ps it strays by half a picosecond of skew from cycle to cycle. A
-    # dummy source therefore puts a breakpoint every picosecond across the
-    # pump pulse, every 5 ps across each decision and every 10 ps across the
-    # comparator's phase changes.
-    set windows {-10e-12 130e-12 1e-12  2.01e-9 2.16e-9 5e-12  2.16e-9 2.26e-9 10e-12}
-    set marks {}
+    # STEP CONTROL
+    # The pump's charge follows the edges that start and end its pulses to
+    # within a picosecond only with steps of a picosecond there: after the
+    # ref and fb edges, where the pulses start, and after the later of the
+    # two, where the reset ends them. The comparator's latch may fall the wrong
+    # way if a step spans its regeneration, so its decisions take a
+    # breakpoint every 3 ps. Breakpoints cost about four points each, so the
+    # other classes of window get a dummy capacitor driven by a sine that is
+    # gated on inside their windows. Its truncation error holds the step near
+    # 0.14 periods of the sine there and leaves it free elsewhere. The
+    # decisions and the first falling edge after the wake keep breakpoints,
+    # because paced steps stopped a seed at typical in each.
+    set windows [dict create pump {} decision {} phases {} wake {} start {} cycles {}]
     for {set k -1} {$k < $cycles} {incr k} {
-        foreach {from to spacing} $windows {
-            if {$k < 0 && $from < 0.5 * $period} continue
-            for {set t [expr {[rise_time $k] + $from}]} {$t < [rise_time $k] + $to} {set t [expr {$t + $spacing}]} {
-                lappend marks $t
-            }
+        set ref [rise_time $k]
+        set index [expr {max($k - $warm_cycles, 0)}]
+        set fb [expr {$ref + 1e-12 * [lindex $skews_ps $index]}]
+        set early [expr {min($ref, $fb)}]
+        set late [expr {max($ref, $fb)}]
+        set fall [expr {$ref + $period / 2}]
+        dict lappend windows decision [expr {$fall + $pfd_scale * 10e-12}] [expr {$fall + $pfd_scale * 95e-12}]
+        dict lappend windows [expr {$k < 0 ? "wake" : "phases"}] \
+            [expr {$fall + $pfd_scale * 95e-12}] [expr {$fall + $pfd_scale * 260e-12}] \
+            [expr {$fall + $pfd_scale * 440e-12}] [expr {$fall + $pfd_scale * 600e-12}]
+        if {$k >= 0} {
+            dict lappend windows phases [expr {$ref + $pfd_scale * 40e-12}] [expr {$ref + $pfd_scale * 160e-12}] \
+                [expr {$ref + $pfd_scale * 440e-12}] [expr {$ref + $pfd_scale * 620e-12}]
+        }
+        if {$k >= $warm_cycles - 1} {
+            dict lappend windows pump [expr {$early + $pfd_scale * 45e-12}] [expr {$late + $pfd_scale * 125e-12}]
         }
     }
-    for {set t [expr {$enable_at - 10e-12}]} {$t < $enable_at + 150e-12} {set t [expr {$t + 5e-12}]} {
-        lappend marks $t
-    }
+    dict lappend windows phases [expr {$enable_at - 10e-12}] [expr {$enable_at + 150e-12}]
 
     # The bias outputs take about a nanosecond to wake, and a wide step across
     # it stops some seeds.
-    foreach {from to spacing} {0 2e-9 20e-12  2e-9 5e-9 50e-12} {
-        for {set t [expr {$release + $from}]} {$t < $release + $to} {set t [expr {$t + $spacing}]} {
-            lappend marks $t
+    dict lappend windows start $release [expr {$release + 5e-9}]
+    dict lappend windows cycles [expr {$first_fall - 10e-9}] $stop
+
+    set marks {}
+    dict for {name spans} $windows {
+        lassign [dict get $spacing $name] how step
+        if {$how eq "pace"} {
+            set gate [static_phase::window_gate $spans 2e-12]
+            set omega [expr {2 * acos(-1) * 0.14 / $step}]
+            lappend lines "Vpace_$name pace_gate_$name 0 pwl([pwl $gate])"
+            lappend lines "Bpace_$name pace_$name 0 V = v(pace_gate_$name) * sin([format %.8g $omega] * time)"
+            lappend lines "Cpace_$name pace_$name 0 1p"
+        } else {
+            foreach {from to} $spans {
+                for {set t $from} {$t < $to} {set t [expr {$t + $step}]} {
+                    lappend marks $t
+                }
+            }
         }
     }
     set strobe {0 0}
     set level 0
     foreach t [lsort -real -unique $marks] {
-        if {$t > [lindex $strobe end-1] + 1e-13} {
+        if {$t > [lindex $strobe end-1] + 0.5e-12} {
             lappend strobe $t [set level [expr {1 - $level}]]
         }
     }
     lappend lines "Vstrobe strobe 0 pwl([pwl $strobe])" "Rstrobe strobe 0 1k"
 
-    # Gear integration, because the trapezoidal rule rings on the bias
-    # reference's node at the wide steps between the edges.
-    lappend lines ".option rshunt=1e9"
-    set saved {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.sink_gate) i(vprobe_pump) i(vprobe_buffer)
-        i(vprobe_comparator) i(vprobe_hold) i(vprobe_filter)}
+    # Newton and gmin stepping never find this deck's operating point, and
+    # source stepping does, so the others are skipped.
+    lappend lines ".option rshunt=1e9 gminsteps=0"
+    set saved {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) v(xtrack.vb) i(vprobe_pump)
+        i(vprobe_buffer) i(vprobe_comparator) i(vprobe_hold) i(vprobe_filter)}
     lappend lines ".tran 1p [pwl [list $stop]] 0 [pwl [list $tmax]]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run"
     lappend lines {*}[split [spice::statistics_lines] \n]
@@ -213,12 +260,22 @@ proc deck {seed vf_lock} {
 
 # ANALYSIS
 proc analyse {seed} {
-    global dir vdd warm_cycles ladder_mv boundary_lead period
+    global dir vdd warm_cycles ladder_mv boundary_lead period first_fall
     set table [spice::read_table [file join $dir seed$seed cycles.txt]]
     set times [spice::column $table time]
     set column {}
-    foreach name {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.sink_gate)} key {ref fb vf vdac q dump sink} {
+    foreach name {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) v(xtrack.vb)} \
+        key {ref fb vf vdac q dump steer sink vb} {
         dict set column $key [spice::column $table $name]
+    }
+
+    # The comparator's reset level vb charges 2 pF from a copy of its bias
+    # current after sleep falls, and a comparator that starts before vb has
+    # settled decides one way only.
+    set vb_drift [expr {[measure::value_at $times [dict get $column vb] $first_fall] \
+                            - [measure::value_at $times [dict get $column vb] [expr {$first_fall - 20e-9}]]}]
+    if {abs($vb_drift) > 1e-3} {
+        error "seed $seed: the comparator's vb moved [format %.2f [expr {1e3 * $vb_drift}]] mV in the 20 ns before ref started"
     }
     set level [expr {$vdd / 2}]
     set hysteresis [expr {0.1 * $vdd}]
@@ -266,13 +323,18 @@ proc analyse {seed} {
     dict set cycle_lists other [lmap buffer [dict get $charges buffer] hold [dict get $charges hold] {expr {$buffer + $hold}}]
     set figures [static_phase::seed_figures $cycle_lists]
 
-    # The servo must have settled before the first measured cycle.
+    # The pump's servo must have settled before ref starts. Over the measured
+    # cycles it follows the skews a little, because it balances the steering
+    # node's mean current.
     set sink [dict get $column sink]
     set first [lindex $boundaries 0]
-    set last [lindex $boundaries end]
-    dict set figures sink_drift [expr {[measure::value_at $times $sink $last] - [measure::value_at $times $sink $first]}]
-    dict set figures dump_error [expr {[measure::value_at $times [dict get $column dump] $first] \
-                                           - [measure::value_at $times $vf $first]}]
+    dict set figures vb_drift $vb_drift
+    dict set figures sink_drift [expr {[measure::value_at $times $sink $first_fall] \
+                                           - [measure::value_at $times $sink [expr {$first_fall - 20e-9}]]}]
+    foreach name {dump steer} {
+        dict set figures ${name}_error [expr {[measure::value_at $times [dict get $column $name] $first] \
+                                                  - [measure::value_at $times $vf $first]}]
+    }
     return $figures
 }
 
@@ -328,18 +390,20 @@ if {[catch {
     }
 
     # Pump state, worst over the seeds
-    set drift [dict create]
-    set dump [dict create]
-    dict for {seed values_of_seed} $figures {
-        dict set drift $seed [expr {1e3 * [dict get $values_of_seed sink_drift]}]
-        dict set dump $seed [expr {1e3 * [dict get $values_of_seed dump_error]}]
+    foreach key {vb_drift sink_drift dump_error steer_error} {
+        set values [dict create]
+        dict for {seed values_of_seed} $figures {
+            dict set values $seed [expr {1e3 * [dict get $values_of_seed $key]}]
+        }
+        set $key [lindex [static_phase::worst_seed $values] 1]
     }
-    set drift [lindex [static_phase::worst_seed $drift] 1]
-    set dump [lindex [static_phase::worst_seed $dump] 1]
-    if {abs($drift) > 1.0} {error "the pump's servo moved $drift mV over the measured cycles: it has not settled"}
-    if {abs($dump) > 30.0} {error "dump sits $dump mV from vf: the pump's servo is in a false state"}
-    spice::figure sink_drift_mv [format %.3f $drift]
-    spice::figure dump_error_mv [format %.2f $dump]
+    if {abs($sink_drift) > 0.1} {error "the pump's sink gate moved $sink_drift mV in the 20 ns before ref started: the servo has not settled"}
+    if {abs($steer_error) > 20.0} {error "the steering node sits $steer_error mV from vf: the pump's servo has not settled"}
+    if {abs($dump_error) > 30.0} {error "dump sits $dump_error mV from vf: the pump buffer is out of its range"}
+    spice::figure vb_drift_mv [format %.3f $vb_drift]
+    spice::figure sink_drift_mv [format %.3f $sink_drift]
+    spice::figure steer_error_mv [format %.2f $steer_error]
+    spice::figure dump_error_mv [format %.2f $dump_error]
 
     spice::figure lock_code [format %.1f $lock_code]
     spice::figure vf_mv [format %.2f [expr {1e3 * $vf_lock}]]

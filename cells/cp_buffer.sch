@@ -36,25 +36,25 @@ C {lab_pin.sym} 620 330 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 580 300 0 0 {name=l15 lab=ib}
 C {lab_pin.sym} 620 300 0 1 {name=l16 lab=vss}
 T {20 uA tail} 560 342 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 600 100 0 0 {name=Ninput_n_plus model=nmos_slvt l=40n nfin=8}
+C {devices/nfet.sym} 600 100 0 0 {name=Ninput_n_plus model=nmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 620 70 0 1 {name=l17 lab=mirror_p}
 C {lab_pin.sym} 620 130 0 1 {name=l18 lab=tail_n}
 C {lab_pin.sym} 580 100 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 620 100 0 1 {name=l20 lab=vss}
-T {slvt: works from 0.28 V} 560 142 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 900 100 0 0 {name=Ninput_n_minus model=nmos_slvt l=40n nfin=8}
+T {slvt 32 fins: works from 0.28 V} 560 142 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 900 100 0 0 {name=Ninput_n_minus model=nmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 920 70 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 920 130 0 1 {name=l22 lab=tail_n}
 C {lab_pin.sym} 880 100 0 0 {name=l23 lab=out}
 C {lab_pin.sym} 920 100 0 1 {name=l24 lab=vss}
 T {matches Ninput_n_plus} 860 142 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 600 -400 0 0 {name=Nload_p_diode model=pmos_slvt l=40n nfin=32}
+C {devices/pfet.sym} 600 -400 0 0 {name=Nload_p_diode model=pmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 620 -430 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 620 -370 0 1 {name=l26 lab=mirror_p}
 C {lab_pin.sym} 580 -400 0 0 {name=l27 lab=mirror_p}
 C {lab_pin.sym} 620 -400 0 1 {name=l28 lab=vdd}
-T {slvt 32 fins: low Vsg} 560 -358 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 900 -400 0 0 {name=Nload_p_out model=pmos_slvt l=40n nfin=32}
+T {slvt 64 fins: low Vsg} 560 -358 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 900 -400 0 0 {name=Nload_p_out model=pmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 920 -430 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l30 lab=out}
 C {lab_pin.sym} 880 -400 0 0 {name=l31 lab=mirror_p}
@@ -67,25 +67,25 @@ C {lab_pin.sym} 1220 -370 0 1 {name=l34 lab=tail_p}
 C {lab_pin.sym} 1180 -400 0 0 {name=l35 lab=bias_p}
 C {lab_pin.sym} 1220 -400 0 1 {name=l36 lab=vdd}
 T {20 uA tail} 1160 -358 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1200 -150 0 0 {name=Ninput_p_plus model=pmos_slvt l=40n nfin=8}
+C {devices/pfet.sym} 1200 -150 0 0 {name=Ninput_p_plus model=pmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 1220 -180 0 1 {name=l37 lab=tail_p}
 C {lab_pin.sym} 1220 -120 0 1 {name=l38 lab=mirror_n}
 C {lab_pin.sym} 1180 -150 0 0 {name=l39 lab=inp}
 C {lab_pin.sym} 1220 -150 0 1 {name=l40 lab=vdd}
-T {slvt: works up to 0.42 V} 1160 -108 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1500 -150 0 0 {name=Ninput_p_minus model=pmos_slvt l=40n nfin=8}
+T {slvt 32 fins: works up to 0.42 V} 1160 -108 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1500 -150 0 0 {name=Ninput_p_minus model=pmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 1520 -180 0 1 {name=l41 lab=tail_p}
 C {lab_pin.sym} 1520 -120 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 1480 -150 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 1520 -150 0 1 {name=l44 lab=vdd}
 T {matches Ninput_p_plus} 1460 -108 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1200 300 0 0 {name=Nload_n_diode model=nmos_slvt l=40n nfin=32}
+C {devices/nfet.sym} 1200 300 0 0 {name=Nload_n_diode model=nmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=mirror_n}
 C {lab_pin.sym} 1220 330 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1180 300 0 0 {name=l47 lab=mirror_n}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=vss}
-T {slvt 32 fins: low Vgs} 1160 342 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1500 300 0 0 {name=Nload_n_out model=nmos_slvt l=40n nfin=32}
+T {slvt 64 fins: low Vgs} 1160 342 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1500 300 0 0 {name=Nload_n_out model=nmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 1520 270 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 1520 330 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1480 300 0 0 {name=l51 lab=mirror_n}

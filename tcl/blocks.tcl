@@ -481,21 +481,24 @@ proc blocks::vdac_at {dac code} {
 }
 
 # PUMP
-# DC sweeps of vf for each setting with UP on, DN on and both off, then .noise
+# Sweeps of vf for each setting with UP on, DN on and both off, then .noise
 # of the current into vf with one branch on, at the vf where the loop locks.
 # No filter: vf is held by a source, so the filter carries no DC current.
 proc blocks::pump_job {after vf_script icp} {
-    return [dict create name pump after $after write [list blocks::write_pump $vf_script $icp] read blocks::read_pump]
+    return [dict create name pump after [concat $after pump_idle] \
+                write [list blocks::write_pump $vf_script $icp] read blocks::read_pump]
+}
+
+proc blocks::pump_idle_job {} {
+    return [dict create name pump_idle after {} write blocks::write_pump_idle read blocks::read_pump_idle]
 }
 
 proc blocks::pump_states {} {
     return {up {1 0} dn {0 1} idle {0 0}}
 }
 
-proc blocks::write_pump {vf_script icp} {
-    set vf [uplevel #0 $vf_script]
-    set shunt 1e9
-    set lines [list "pump current and noise" [spice::preamble]]
+proc blocks::pump_circuit {title} {
+    set lines [list $title [spice::preamble]]
     lappend lines "Vsupply vdd 0 {vdd}" {*}[bias_lines {ib_cp ib_buf}]
     foreach name {up upb dn dnb icp0 icp1 sleep} {
         lappend lines {*}[driven $name 0]
@@ -503,44 +506,109 @@ proc blocks::write_pump {vf_script icp} {
     lappend lines "Xpump up upb dn dnb icp0 icp1 sleep ib_cp vf dump vdd 0 cp"
     lappend lines "Xbuffer vf dump sleep ib_buf vdd 0 cp_buffer"
     lappend lines "Cwire_dump dump 0 {wire_cap}"
-    lappend lines "Vvf vf 0 DC [format %.6g $vf]" "Hsense sense 0 Vvf 1" {*}[noise_input]
-    # The first operating point needs a shunt on every node, as in the pump
-    # bench. The shunt's current at vf is added back.
+    return $lines
+}
+
+proc blocks::setting_lines {setting} {
+    return [list "alter Vicp0 dc = [level [expr {$setting & 1}]]" "alter Vicp1 dc = [level [expr {$setting >> 1}]]"]
+}
+
+proc blocks::state_lines {up dn} {
+    return [list "alter Vup dc = [level $up]" "alter Vupb dc = [level [expr {!$up}]]" \
+                "alter Vdn dc = [level $dn]" "alter Vdnb dc = [level [expr {!$dn}]]"]
+}
+
+# IDLE SWEEP
+# Between pulses the servo sets the sink gate, so the idle sweep gives both
+# the leak into vf and the gate level that a pulse sees at each vf.
+proc blocks::write_pump_idle {} {
+    set shunt 1e9
+    set lines [pump_circuit "pump idle sweep"]
+    lappend lines "Vvf vf 0 DC 0.3"
     lappend lines ".option sparse rshunt=$shunt"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
     foreach setting {0 1 2 3} {
-        lappend lines "alter Vicp0 dc = [level [expr {$setting & 1}]]" "alter Vicp1 dc = [level [expr {$setting >> 1}]]"
-        foreach {state bits} [pump_states] {
-            lassign $bits up dn
-            lappend lines "alter Vup dc = [level $up]" "alter Vupb dc = [level [expr {!$up}]]"
-            lappend lines "alter Vdn dc = [level $dn]" "alter Vdnb dc = [level [expr {!$dn}]]"
-            lappend lines "dc Vvf 0.15 0.55 0.025" "let pump_current = i(Vvf) + v(vf) / $shunt"
-            lappend lines "wrdata pump_${setting}_$state.txt pump_current"
+        lappend lines {*}[setting_lines $setting] {*}[state_lines 0 0]
+        lappend lines "dc Vvf 0.15 0.55 0.025" "let pump_current = i(Vvf) + v(vf) / $shunt"
+        lappend lines "let sink_gate = v(xpump.sink_gate)"
+        lappend lines "wrdata pump_${setting}_idle.txt pump_current sink_gate"
+    }
+    lappend lines ".endc" ".end"
+    return [write_deck pump_idle $lines]
+}
+
+proc blocks::read_pump_idle {result} {
+    set value [dict create]
+    foreach setting {0 1 2 3} {
+        set table [table pump_${setting}_idle.txt]
+        set sweep [spice::column $table v-sweep]
+        foreach name {pump_current sink_gate} {
+            set column [spice::column $table $name]
+            if {[llength $column] != 17} {
+                return -code error "the idle pump sweep of setting $setting holds [llength $column] points of $name, not 17"
+            }
+            modelfit::check_numbers $column "idle pump sweep $name"
+            dict set value $setting $name $column
+        }
+        dict set value $setting sweep $sweep
+    }
+    return $value
+}
+
+# PULSE CURRENTS AND NOISE
+# A pulse lasts tens of picoseconds and the servo settles in tens of
+# nanoseconds, so a pulse sees the idle sink gate. Each UP and DN current is
+# an operating point with the sink gate held at its idle level for that
+# setting and vf; left free, the servo drives the gate to a rail.
+proc blocks::write_pump {vf_script icp} {
+    set vf [uplevel #0 $vf_script]
+    set idle [value pump_idle]
+    file delete [file join [spice::run_dir] pump_points.txt]
+    set shunt 1e9
+    set lines [pump_circuit "pump current and noise"]
+    lappend lines "Vvf vf 0 DC [format %.6g $vf]" "Hsense sense 0 Vvf 1" {*}[noise_input]
+    lappend lines "Vhold_gate xpump.sink_gate 0 DC 0.2"
+    lappend lines ".option sparse rshunt=$shunt"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
+    foreach setting {0 1 2 3} {
+        lappend lines {*}[setting_lines $setting]
+        set index 0
+        foreach point [dict get $idle $setting sweep] gate [dict get $idle $setting sink_gate] {
+            lappend lines "alter Vvf dc = [format %.6g $point]" "alter Vhold_gate dc = [format %.9g $gate]"
+            foreach {state bits} {up {1 0} dn {0 1}} {
+                lappend lines {*}[state_lines {*}$bits] "op" "let pump_current = i(Vvf) + v(vf) / $shunt"
+                lappend lines "echo pump_point $setting $state $index \$&pump_current >> pump_points.txt" "destroy all"
+            }
+            incr index
         }
     }
-    lappend lines "alter Vicp0 dc = [level [expr {$icp & 1}]]" "alter Vicp1 dc = [level [expr {$icp >> 1}]]"
+    set gate [modelfit::interpolate [dict get $idle $icp sweep] [dict get $idle $icp sink_gate] $vf]
+    lappend lines {*}[setting_lines $icp] "alter Vvf dc = [format %.6g $vf]" "alter Vhold_gate dc = [format %.9g $gate]"
     foreach {state bits} {up {1 0} dn {0 1}} {
-        lassign $bits up dn
-        lappend lines "alter Vup dc = [level $up]" "alter Vupb dc = [level [expr {!$up}]]"
-        lappend lines "alter Vdn dc = [level $dn]" "alter Vdnb dc = [level [expr {!$dn}]]"
-        lappend lines {*}[noise_lines v(sense) pump_noise_$state.txt]
+        lappend lines {*}[state_lines {*}$bits] {*}[noise_lines v(sense) pump_noise_$state.txt]
     }
     lappend lines ".endc" ".end"
     return [write_deck pump $lines]
 }
 
 proc blocks::read_pump {result} {
+    set idle [value pump_idle]
+    set points [spice::read_file [file join [spice::run_dir] pump_points.txt]]
     set value [dict create]
     foreach setting {0 1 2 3} {
-        foreach state [dict keys [pump_states]] {
-            set table [table pump_${setting}_$state.txt]
-            set sweep [spice::column $table v-sweep]
-            set current [spice::column $table pump_current]
-            if {[llength $current] != 17} {
-                return -code error "the pump sweep of setting $setting, $state, holds [llength $current] points, not 17"
+        set sweep [dict get $idle $setting sweep]
+        foreach state {up dn} {
+            set current {}
+            for {set index 0} {$index < 17} {incr index} {
+                set found [regexp -all -inline -line "^pump_point $setting $state $index (\\S+)\$" $points]
+                if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+                    return -code error "no single $state current at pump setting $setting, point $index"
+                }
+                lappend current [lindex $found 1]
             }
             dict set value sweep $setting $state [list $sweep $current]
         }
+        dict set value sweep $setting idle [list $sweep [dict get $idle $setting pump_current]]
     }
     foreach state {up dn} {
         lassign [noise_spectrum pump_noise_$state.txt] frequencies densities

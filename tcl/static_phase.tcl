@@ -131,6 +131,39 @@ proc static_phase::zero_skew {skews charges other} {
     fail "the charge [expr {$level}] lies outside the measured skews"
 }
 
+# WINDOW GATE
+# Points of a piecewise-linear gate that is 1 inside the given spans and 0
+# outside, with ramps of the given length before each span starts and after
+# it ends. Spans come as a flat list of start and end times in any order, and
+# spans that overlap or touch within two ramps are merged.
+proc static_phase::window_gate {spans ramp} {
+    if {[llength $spans] % 2 != 0} {fail "spans come in pairs of start and end"}
+    measure::check_count $spans 2 "span list"
+    measure::check_numbers [concat $spans [list $ramp]] "spans"
+    if {$ramp <= 0} {fail "the ramp must be positive"}
+    set pairs {}
+    foreach {from to} $spans {
+        if {$to <= $from} {fail "a span ends at $to, not after its start $from"}
+        lappend pairs [list $from $to]
+    }
+    set merged {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair from to
+        if {[llength $merged] > 0 && $from <= [lindex $merged end 1] + 2 * $ramp} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $to)}]
+        } else {
+            lappend merged [list $from $to]
+        }
+    }
+    if {[lindex $merged 0 0] - $ramp < 0} {fail "the first span starts before the run"}
+    set points {0 0}
+    foreach pair $merged {
+        lassign $pair from to
+        lappend points [expr {$from - $ramp}] 0 $from 1 $to 1 [expr {$to + $ramp}] 0
+    }
+    return $points
+}
+
 # WORST SEED
 # Takes a dict of seed to value and returns the seed and value of largest size.
 # A tie keeps the first seed listed.
@@ -185,6 +218,23 @@ proc static_phase::seed_figures {cycles} {
                 comparator_per_volt $per_volt \
                 comparator_per_decision $per_decision \
                 comparator_residual [dict get $comparator_fit residual]]
+}
+
+# PUMP SETTING
+# The register block's pump setting for an output frequency and band. The 24
+# settings come in the pump table's order [mode][band], with modes 0, 1 and 2
+# for N = 12, 14 and 16.
+proc static_phase::pump_setting {settings output_hz reference_hz band} {
+    if {[llength $settings] != 24} {fail "the pump table holds [llength $settings] settings, not 24"}
+    foreach setting $settings {
+        if {$setting ni {0 1 2 3}} {fail "a pump setting must be 0 to 3, not '$setting'"}
+    }
+    measure::check_numbers [list $output_hz $reference_hz] "frequencies"
+    set ratio [expr {double($output_hz) / $reference_hz}]
+    set mode [lsearch -exact {12 14 16} [expr {round($ratio)}]]
+    if {$mode < 0 || abs($ratio - round($ratio)) > 1e-6} {fail "$output_hz Hz is not 12, 14 or 16 times the reference"}
+    if {![string is integer -strict $band] || $band < 0 || $band > 7} {fail "a band must be 0 to 7, not '$band'"}
+    return [lindex $settings [expr {8 * $mode + $band}]]
 }
 
 # LOCK CODE

@@ -130,6 +130,29 @@ test zero-skew-bad {a falling curve, a repeated skew, unequal lists, text} -body
     } {catch {static_phase::zero_skew {*}$case}}
 } -result {1 1 1 1}
 
+# WINDOW GATE
+test window-gate-known {two spans give two trapezoids with their ramps} -body {
+    static_phase::window_gate {10e-12 20e-12 50e-12 60e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 20e-12 1 22e-12 0 48e-12 0 50e-12 1 60e-12 1 62e-12 0}
+
+test window-gate-order {spans given late first come out in time order} -body {
+    static_phase::window_gate {50e-12 60e-12 10e-12 20e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 20e-12 1 22e-12 0 48e-12 0 50e-12 1 60e-12 1 62e-12 0}
+
+test window-gate-merge {spans closer than two ramps merge, and a span inside another adds nothing} -body {
+    static_phase::window_gate {10e-12 20e-12 23e-12 30e-12 12e-12 15e-12} 2e-12
+} -match near -result {0 0 8e-12 0 10e-12 1 30e-12 1 32e-12 0}
+
+test window-gate-bad {an odd count, a reversed span, a ramp of zero, text, a start before the run} -body {
+    lmap case {
+        {{10e-12 20e-12 30e-12} 2e-12}
+        {{20e-12 10e-12} 2e-12}
+        {{10e-12 20e-12} 0}
+        {{10e-12 x} 2e-12}
+        {{1e-12 20e-12} 2e-12}
+    } {catch {static_phase::window_gate {*}$case}}
+} -result {1 1 1 1 1}
+
 # WORST SEED
 test worst-seed-orders {the largest size wins whichever seed comes first} -body {
     list [static_phase::worst_seed {1 3.5 2 -7.25 3 6}] [static_phase::worst_seed {3 6 2 -7.25 1 3.5}] \
@@ -158,6 +181,26 @@ test lock-code-bad {a target outside the band, a falling band, unequal lists, te
         {{0 512 1023} {3.2 x 4.0} 3.5}
     } {catch {static_phase::lock_code {*}$case}}
 } -result {1 1 1 1}
+
+# PUMP SETTING
+# The mixed table holds 0 1 2 3 3 2 1 0 for N = 12, 3 0 0 0 0 0 0 1 for N = 14
+# and 2 2 2 2 2 2 2 1 for N = 16.
+set mixed_settings {0 1 2 3 3 2 1 0 3 0 0 0 0 0 0 1 2 2 2 2 2 2 2 1}
+
+test pump-setting-known {mode and band pick their own entry} -body {
+    lmap case {{3.0e9 3} {3.0e9 4} {3.5e9 0} {3.5e9 7} {4.0e9 7} {4.0e9 0}} {
+        static_phase::pump_setting $::mixed_settings [lindex $case 0] 250e6 [lindex $case 1]
+    }
+} -result {3 3 3 1 1 2}
+
+test pump-setting-bad {a frequency off the modes, a band of 8, a short table, a setting of 4, text} -body {
+    set long [lreplace $::mixed_settings 5 5 4]
+    list [catch {static_phase::pump_setting $::mixed_settings 3.3e9 250e6 3}] \
+        [catch {static_phase::pump_setting $::mixed_settings 3.5e9 250e6 8}] \
+        [catch {static_phase::pump_setting [lrange $::mixed_settings 1 end] 3.5e9 250e6 3}] \
+        [catch {static_phase::pump_setting $long 3.0e9 250e6 0}] \
+        [catch {static_phase::pump_setting $::mixed_settings x 250e6 3}]
+} -result {1 1 1 1 1}
 
 # ONE SEED
 # Pump: 25 uA per second of skew and 0.05 fC at zero skew. Comparator: 2 aC of

@@ -71,6 +71,7 @@ The `pfdcp` bench uses the procedures in tcl/static_phase.tcl, with known-answer
 | `threshold inputs decisions` | the input halfway between the last 0 and the first 1, which must change once |
 | `zero_skew skews charges other` | the skew at which the pump's charge curve cancels `other`, on the broken line through the points |
 | `seed_figures cycles` | static phase error, the comparator's and the other taps' shares, and the comparator's threshold for one seed |
+| `pump_setting settings output_hz reference_hz band` | the register block's pump setting for a mode and band, from the pump table's 24 settings |
 | `lock_code codes frequencies target` | code at which a band reaches the target frequency |
 | `worst_seed values` | seed and value of largest size |
 

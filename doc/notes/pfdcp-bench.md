@@ -12,34 +12,40 @@ The loop locks where the code brings the mode's band to its target, so the ring'
 | slow | 4.0 GHz, N = 16 | 4 | 348.5 | 315.2 mV |
 | fast | 3.0 GHz, N = 12 | 2 | 607.8 | 291.7 mV |
 
-The band figures come from `signoff sim signoff/giga_retain.toml vco` at each corner on this branch (schematic, no mismatch). The pump runs at `icp` = 1 (25 µA), as the loop bench does.
+The band figures come from `signoff sim signoff/giga_retain.toml vco` at each corner on this branch (schematic, no mismatch). The pump runs at the setting that the register block resets to for that mode and band, read from the pump table (`rtl/pump_table.svh`). It is `icp` = 0 (12.5 µA) at all three.
 
 ## Method
 
-- The operating point is taken asleep and the pump's servo settles from power-down for 100 ns with `ref` held high (see pump-operating-point.md).
-- One auto-zero cycle follows, then fifteen measured cycles. Each has its own `fb` skew, from -21 to +21 ps in 3 ps steps, and its own `vf - vdac`, from +15 to -15 mV with 1.5 mV steps within ±6 mV.
+- The operating point is taken asleep, and the pump's servo and the comparator's `vb` settle from power-down for 400 ns with `ref` held high (see the notes "Pump operating point did not converge" and "Comparator decided one way only on seed 1").
+- One cycle settles the comparator's first decision and the next runs the PFD at the first skew. Six measured cycles follow. Each has its own `fb` skew (-16, -6, -2, 2, 6 and 16 ps) and its own `vf - vdac` (4, 0.6, -0.2, -4, -0.6 and 2 mV).
 - Zero-volt probes in each tap of `vf` give the charge that the pump, the comparator and the other taps (pump buffer input and hold switch) put into `vf` in each cycle, from 1 ns before a `ref` edge to 1 ns before the next. A cycle whose tap charges do not add up to the filter's charge fails the seed.
-- The comparator's threshold lies halfway between the two ladder inputs where its decisions change. Its charge per cycle is fitted as a constant, a term in the `vf - vdac` that its sampling capacitor saw before the cycle and a term in its decision. In lock the tracker dithers around the threshold, so the comparator's charge is the fit at the threshold with the decision term averaged out.
-- The pump's charge against the skew is the broken line through the fifteen points. The static phase error is the skew at which it cancels the comparator's and the other taps' charge. The comparator's share is the change of that skew when the comparator's charge is left out.
+- The comparator's threshold lies halfway between the two ladder inputs where its decisions change. Its charge per cycle is fitted as a constant, a term in the `vf - vdac` that its sampling capacitor saw before the cycle and a term in its decision. In lock the tracker dithers around the threshold, so the comparator's charge is the fit at the threshold with the decision term averaged out. The ladder's order keeps the input before a cycle apart from its decision, so the fit can tell the two terms apart.
+- The pump's charge against the skew is the broken line through the six points. The static phase error is the skew at which it cancels the comparator's and the other taps' charge. The comparator's share is the change of that skew when the comparator's charge is left out.
+- A seed fails when its `vb` moves by more than 1 mV in the 20 ns before `ref` starts. The run fails when a seed's `sink_gate` moves by more than 0.1 mV in that time, when `steer` sits more than 20 mV from `vf`, or when `dump` sits more than 30 mV from `vf` at the first measured cycle.
 
 The procedures are in `tcl/static_phase.tcl` with known-answer tests in `tests/static_phase.test`. The skew is measured at the PFD's `ref` and `fb` pins at `vdd`/2, and a positive error means `fb` is late.
 
 ## Results
 
-Figures from the schematic (transistors) with mismatch. The typical column comes from the bench run in the scratch environment of this branch before the release window was added, which changes no measured cycle. The slow column comes from `signoff sim signoff/giga_retain.toml pfdcp --corner slow`. In the same run at fast, seed 6 stopped with "timestep too small" 67 ps after a falling `ref` edge, inside the 5 ps window of a latch decision, so the bench gave no figure and seeds 7 and 8 did not run. The fast column holds the bench's own analysis of seeds 1 to 5 from that run's tables.
+Figures from the schematic (transistors) with mismatch, from `signoff sim signoff/giga_retain.toml pfdcp --corner NAME` on this branch with the bench and cells as committed with this note, `icp` = 0.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| static_phase_error_ps, seeds 1, 2, 3, 5, 6, 7 | 2.89, -6.17, 8.64, 3.75, -6.65, -4.75 | 1.43, -5.34, 11.40, 4.93, -7.61, -8.03 | 1.03, -6.36, 6.82, 3.40, not run, not run |
-| seeds 4 and 8 | beyond +21 and -21 ps | charge not rising between +14 and +17 ps, and beyond the measured skews | 4 beyond the measured skews, 8 not run |
-| comparator_share_ps, worst of the six | -3.06 | -4.86 | -2.45 (seeds 1, 2, 3, 5) |
-| comparator_offset_mv, range of the six | -7.58 to +7.67 | -9.86 to +7.71 | -5.81 to +0.26 (seeds 1, 2, 3, 5) |
-| pump_error_ps (pump alone), range of the six | -9.54 to +8.41 | -11.41 to +11.31 | -4.16 to +6.57 (seeds 1, 2, 3, 5) |
-| leakage_share_ps, worst of the six | 0.22 | 0.24 | 0.25 (seeds 1, 2, 3, 5) |
-| cpu_s, eight seeds | 828 | 770 | 406 for seeds 1 to 5 and 39 for seed 6 until it stopped |
+| static_phase_error_ps, seeds 1 to 4 | -3.830, 1.477, -3.355, -0.312 | -5.849, 0.571, -5.333, -1.578 | no figure, 1.459, -2.420, 0.052 |
+| static_phase_error_ps, seeds 5 to 8 | 3.751, -0.209, -2.291, 2.621 | 2.369, -2.739, -3.949, 1.491 | 3.973, -0.214, -1.699, 3.606 |
+| static_phase_error_ps, worst | -3.830 (seed 1) | -5.849 (seed 1) | 3.973 (seed 5), seed 1 gives none |
+| pump_error_ps (pump alone), range | -3.244 to 5.518 | -4.269 to 4.613 | -1.596 to 5.845 (seeds 2 to 8) |
+| comparator_share_ps, worst | -2.119 | -2.560 | -2.224 |
+| comparator_offset_mv, range | -0.068 to 1.389 | -0.028 to 1.523 | -0.088 to 0.040 (seeds 2 to 8) |
+| leakage_share_ps, worst | 0.352 | 0.316 | 0.353 |
+| vb_drift_mv, worst | 0.186 | 0.572 | 0.005 |
+| steer_error_mv, worst | 5.04 | 5.50 | 6.64 |
+| dump_error_mv, worst | 10.63 | 10.62 | 10.32 |
+| tran_points, eight seeds | 50,592 | 54,424 | 44,411 |
+| cpu_s, eight seeds | 555.8 | 586.0 | 497.1 |
 
-The row misses at typical and slow on seeds 4 and 8, and at fast on seed 4. The comparator's share stays within 5 ps on every seed measured, and the leakage share within 0.3 ps. The pump alone puts -0.47 fC into `vf` at zero skew on seed 4, so `fb` would have to lag by about 19 ps. A rerun of seed 4 with the mismatch of the `cp` cell set to zero (each draw kept but multiplied by 0, so every other device keeps its own value) gave a pump-alone error of 1.4 ps, and the same with the PFD's mismatch set to zero gave 18.4 ps. The error therefore lies in the pump cell itself and not in the PFD. A pump buffer with four times the fins in its input pairs and loads cut the seed's `dump` offset from -16.4 to -9.9 mV but left the error at 18.5 ps, so the buffer's offset is not the cause either. That change was not kept. The charge is far more than the 7.4 % current sigma of the earlier scratch Monte Carlo times the 41 ps reset pulse would give, and the cause inside the pump is not found yet.
+The row is met at typical and slow on every seed, with the worst seed at -5.9 ps against ±15 ps. At fast seeds 2 to 8 stay within 4 ps, but seed 1 gives no figure, so the bench fails there. Its tracking comparator decided 0, 0, 0, 0, 1, 0 for the inputs 4, 0.6, -0.2, -4, -0.6 and 2 mV, which no threshold explains (see the note "Comparator decided one way only on seed 1"). The pump alone stays within ±5.9 ps, the comparator adds -0.7 to -2.6 ps and the leakage of the other taps under 0.4 ps. Seed 1 carries the largest comparator offset at typical and slow, because its comparator's `vb` sits lowest (see the note "Comparator decided one way only on seed 1"). Its threshold lies between the ladder's 0.6 and 2 mV inputs, so the offset figure is known only to within ±0.7 mV, which moves its error by about 0.3 ps.
 
 ## CPU
 
-The pump's charge needs a breakpoint every picosecond across each pulse (see pfdcp-timestep.md), and that window costs about two thirds of the 14,400 points of a seed. A seed takes 95 to 111 s of CPU at typical, so eight seeds take about 14 minutes, over the 10 minutes that the bench is given. In CI the seeds run side by side in eight processes.
+The bench takes 44,000 to 55,000 points and 497 to 586 s of CPU a corner for the eight seeds, within the 10 minutes that it is given but with little margin at slow. The same slow deck took 557 s in an earlier run, so the CPU of one run varies by about 5 % with the load on the machine. The first version took 770 to 828 s. The cut came from six measured cycles in place of fifteen, one settling cycle less, and paced steps in place of most breakpoints (see the note "Pump charge strayed with the time step"). The 400 ns wake costs about 600 points a seed, because the step may grow to 1 ns there. In CI the seeds run side by side in eight processes.

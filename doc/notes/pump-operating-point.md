@@ -8,11 +8,11 @@ The first version of the `pump` bench, with a 1 TΩ shunt, aborted its DC sweeps
 
 ## Seeded bench
 
-In the `pfdcp` bench every device carries its own `delvtrand`, and the whole phase path with the tracking comparator and the bias shares one deck. With the core awake in the operating point, 20 of 24 seeded decks (eight seeds at each corner) found no operating point, the same failure as above. The pump's servo is a high-gain loop with more than one state at DC (see pump-servo-false-state.md), and Newton does not settle on one.
+In the `pfdcp` bench every device carries its own `delvtrand`, and the whole phase path with the tracking comparator and the bias shares one deck. With the core awake in the operating point, 20 of 24 seeded decks (eight seeds at each corner) found no operating point, the same failure as above. The pump's servo is a high-gain loop with more than one state at DC (see the note "Pump servo stalled or settled in a false state"), and Newton does not settle on one.
 
 The bench therefore takes its operating point with `sleep` high. The bias diodes of the pump, the buffer and the comparator are then shorted, no loop is closed, and all 24 decks converged. `sleep` falls 0.2 ns into the transient, and the servo starts from its too-strong side as it does at standby exit. Two more measures keep that start clean.
 
 - `ref` is held high until the servo has settled, so the comparator's latch stays in precharge when it wakes.
-- The comparator's SR output latch balances at its metastable point in the operating point, as in the loop (see loop-latch-start.md). A 10 kΩ pull-up on `qb`, acting only until the release, settles it with `q` low. Without it two of eight seeds at typical stopped with "timestep too small" a few picoseconds after the release, where ngspice named `iref` and the latch was resolving.
+- The comparator's SR output latch balances at its metastable point in the operating point, as in the loop (see the note "Comparator latches left metastable by the operating point"). A 10 kΩ pull-up on `qb`, acting only until the release, settles it with `q` low. Without it two of eight seeds at typical stopped with "timestep too small" a few picoseconds after the release, where ngspice named `iref` and the latch was resolving.
 
-The servo needs up to about 60 ns from the release at typical (seed 2), so `ref` starts at 100 ns. The bench fails a seed whose `sink_gate` moves by more than 1 mV over the measured cycles or whose `dump` sits more than 30 mV from `vf`.
+The servo of the present pump settles within 44 ns of the release in the `pump` bench (no mismatch, every corner), and `ref` starts at 400 ns, which the comparator's `vb` needs (see the note "Comparator decided one way only on seed 1"). The bench fails the run when a seed's `sink_gate` moves by more than 0.1 mV in the 20 ns before `ref` starts, when `steer` sits more than 20 mV from `vf`, or when `dump` sits more than 30 mV from `vf`.

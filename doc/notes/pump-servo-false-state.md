@@ -1,6 +1,6 @@
 # Pump servo stalled or settled in a false state
 
-Three versions of the servo failed before the present one.
+Three versions of the replica servo failed before the one that the steering-node servo later replaced (see the note "Pump matched DN to a replica, not to UP").
 
 - With 64-fin sinks and `sink_gate` pulled to `vss` in power-down, a release at `vf` = 0.55 V hardly started. In a scratch transient at typical, `sink_gate` rose by only 15 mV in 200 ns. With the sink off, the UP current floods `dump` beyond what the buffer can sink, `dump` rose to 0.64 V, and both servo inputs sat above the 0.42 V that the pmos pair can take. The starved servo then hardly drove its output.
 - With 256-fin sinks, power-down lifting `sink_gate`, and a weak pmos pull-up on `sink_gate` (160 nm, 1 fin) to lift it out of the flooded state, the typical sweep settled in the opposite state, with a `dump` error of -286 mV. With the sink far too strong, `dump` collapses to `vss` and both servo inputs sit near 0 V with no difference between them.
