@@ -70,7 +70,7 @@ foreach setting $settings {
     lappend lines {*}[setting_lines $setting] {*}[state_lines 0 0]
     lappend lines "dc Vvf [lindex $sweep_mv 0]m [lindex $sweep_mv end]m 50m"
     lappend lines "let pump_current = i(Vvf) + (v(vf) + v(Xfilter.zero)) / $shunt"
-    lappend lines "let dump_error = v(dump) - v(vf)" "let servo_error = v(xpump.steer) - v(vf)"
+    lappend lines "let dump_error = v(dump) - v(vf)" "let servo_error = v(xpump.steer) - v(dump)"
     lappend lines "let sink_gate = v(xpump.sink_gate)"
     lappend lines "let pump_supply = i(Vpump_supply)" "let buffer_supply = i(Vbuffer_supply)"
     lappend lines "wrdata icp${setting}_idle.txt pump_current dump_error servo_error sink_gate pump_supply buffer_supply"

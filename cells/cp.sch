@@ -139,10 +139,10 @@ C {lab_pin.sym} 20 1400 0 1 {name=l76 lab=mirror_n}
 C {lab_pin.sym} -20 1370 0 0 {name=l77 lab=steer}
 C {lab_pin.sym} 20 1370 0 1 {name=l78 lab=vdd}
 T {lvt: drain room down to vf = 0.15 V} -40 1412 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 300 1370 0 0 {name=Nservo_p_vf model=pmos_lvt l=40n nfin=128}
+C {devices/pfet.sym} 300 1370 0 0 {name=Nservo_p_dump model=pmos_lvt l=40n nfin=128}
 C {lab_pin.sym} 320 1340 0 1 {name=l79 lab=tail_p}
 C {lab_pin.sym} 320 1400 0 1 {name=l80 lab=sink_gate}
-C {lab_pin.sym} 280 1370 0 0 {name=l81 lab=vf}
+C {lab_pin.sym} 280 1370 0 0 {name=l81 lab=dump}
 C {lab_pin.sym} 320 1370 0 1 {name=l82 lab=vdd}
 T {matches Nservo_p_steer} 260 1412 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 600 1370 0 0 {name=Nservo_mirror_n model=nmos_rvt l=40n nfin=256}
@@ -163,10 +163,10 @@ C {lab_pin.sym} 20 1650 0 1 {name=l92 lab=tail_n}
 C {lab_pin.sym} -20 1620 0 0 {name=l93 lab=steer}
 C {lab_pin.sym} 20 1620 0 1 {name=l94 lab=vss}
 T {slvt: works from vf = 0.28 V} -40 1662 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 300 1620 0 0 {name=Nservo_n_vf model=nmos_slvt l=40n nfin=128}
-C {lab_pin.sym} 320 1590 0 1 {name=l95 lab=fold_vf}
+C {devices/nfet.sym} 300 1620 0 0 {name=Nservo_n_dump model=nmos_slvt l=40n nfin=128}
+C {lab_pin.sym} 320 1590 0 1 {name=l95 lab=fold_dump}
 C {lab_pin.sym} 320 1650 0 1 {name=l96 lab=tail_n}
-C {lab_pin.sym} 280 1620 0 0 {name=l97 lab=vf}
+C {lab_pin.sym} 280 1620 0 0 {name=l97 lab=dump}
 C {lab_pin.sym} 320 1620 0 1 {name=l98 lab=vss}
 T {matches Nservo_n_steer} 260 1662 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 600 1620 0 0 {name=Nservo_fold_steer model=pmos_rvt l=40n nfin=256}
@@ -181,16 +181,16 @@ C {lab_pin.sym} 920 1650 0 1 {name=l104 lab=sink_gate}
 C {lab_pin.sym} 880 1620 0 0 {name=l105 lab=fold_steer}
 C {lab_pin.sym} 920 1620 0 1 {name=l106 lab=vdd}
 T {256 fins: offset} 860 1662 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 0 1870 0 0 {name=Nservo_fold_vf model=pmos_rvt l=40n nfin=256}
+C {devices/pfet.sym} 0 1870 0 0 {name=Nservo_fold_dump model=pmos_rvt l=40n nfin=256}
 C {lab_pin.sym} 20 1840 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 20 1900 0 1 {name=l108 lab=fold_vf}
-C {lab_pin.sym} -20 1870 0 0 {name=l109 lab=fold_vf}
+C {lab_pin.sym} 20 1900 0 1 {name=l108 lab=fold_dump}
+C {lab_pin.sym} -20 1870 0 0 {name=l109 lab=fold_dump}
 C {lab_pin.sym} 20 1870 0 1 {name=l110 lab=vdd}
 T {matches Nservo_fold_steer} -40 1912 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 300 1870 0 0 {name=Nservo_turn model=pmos_rvt l=40n nfin=256}
 C {lab_pin.sym} 320 1840 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 320 1900 0 1 {name=l112 lab=turn}
-C {lab_pin.sym} 280 1870 0 0 {name=l113 lab=fold_vf}
+C {lab_pin.sym} 280 1870 0 0 {name=l113 lab=fold_dump}
 C {lab_pin.sym} 320 1870 0 1 {name=l114 lab=vdd}
 T {matches Nservo_push} 260 1912 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 600 1870 0 0 {name=Nservo_turn_diode model=nmos_rvt l=40n nfin=256}
