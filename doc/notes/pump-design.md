@@ -1,6 +1,6 @@
 # Charge pump, pump buffer and loop filter
 
-The pump follows the current-steering pump with a unity-gain buffer in the thesis "Phase-locked loop with reduced spur size using a delta-sigma modulator and a spur reduction circuit", section 3.3.2. A pmos UP source and an nmos DN sink conduct all the time. Each is steered by a differential switch pair either into `vf` or into a steering node (`steer`), and `cp_buffer` holds `dump` at `vf`, with 30 kΩ between `dump` and `steer`. A servo amplifier compares `steer` with `vf` and sets the DN sink until no current flows through that resistor, so DN matches UP at the present `vf`. The filter is the second-order RC of the architecture.
+The pump follows the current-steering pump with a unity-gain buffer in the thesis "Phase-locked loop with reduced spur size using a delta-sigma modulator and a spur reduction circuit", section 3.3.2. A pmos UP source and an nmos DN sink conduct all the time. Each is steered by a differential switch pair either into `vf` or into a steering node (`steer`), and `cp_buffer` holds `dump` at `vf`, with 30 kΩ between `dump` and `steer`. A servo amplifier compares `steer` with `dump` and sets the DN sink until no current flows through that resistor, so DN matches UP at the present `vf`. The filter is the second-order RC of the architecture.
 
 | Cell | File | FinFETs | Passives |
 |---|---|---|---|
@@ -35,8 +35,9 @@ Each of `up` and `upb` drives the gate of one 32-fin pmos lvt switch and each of
 - `ib` ends in a 16-fin nmos diode. Legs of 9, 9 and 18 fins pull 6.25 µA, 6.25 µA (when `icp0` = 1) and 12.5 µA (when `icp1` = 1) from a 32-fin pmos diode, so the diode carries half the pump current at the UP source's current density. The leg switches sit in the drains, so they add no source degeneration. The leg ratio is 0.5625, 10 % below the nominal 0.625, because the legs' drains sit about 0.15 V above the diode's and the UP source works at more drain voltage than its diode.
 - 2 kΩ between the pmos diode's drain and its gate lowers the diode's source-drain voltage and puts it nearer the middle of the UP source's drain range.
 - The UP source and the DN sink have 64 fins each. Their matching is left to the servo, so they are sized for drain capacitance and compliance.
-- Between pulses both branches steer into `steer`. A difference between the UP and DN currents flows through the 30 kΩ to `dump`, which the buffer holds at `vf`, so `steer - vf` moves by 3.75 mV for each percent of difference at 12.5 µA.
+- Between pulses both branches steer into `steer`. A difference between the UP and DN currents flows through the 30 kΩ to `dump`, which the buffer holds at `vf`, so `steer - dump` moves by 3.75 mV for each percent of difference at 12.5 µA.
 - The servo is a folded amplifier with both input pairs, so it works over the whole `vf` range. The lvt pmos pair (128 fins) keeps drain room down to `vf` = 0.15 V and the slvt nmos pair (128 fins) works from 0.28 V. Each tail carries 3.6 µA from a 6-fin leg off the `ib` diode. The mirrors that fold the pair currents onto `sink_gate` are rvt with 256 fins, so they stay saturated at 110 °C and add little offset. 800 fF on `sink_gate` sets the dominant pole.
+- The servo's reference input is `dump`, not `vf`. `steer - dump` is the resistor's drop alone, so the buffer's offset does not enter the match, and below the buffer's range the servo still sees only the current difference (see the note "Whole deck had no operating point with the steering-node servo").
 - The servo nulls the mean current into `steer`. In lock the loop nulls the mean current into `vf`, and together they hold UP and DN equal whatever the pulse widths.
 
 ## Pump buffer
@@ -49,7 +50,7 @@ Two 5-transistor amplifiers share the output, an slvt nmos pair for the upper pa
 
 ## Results
 
-The `pump` bench sweeps `vf` from 0.15 to 0.55 V in 50 mV steps with a voltage source, with bias, pump, buffer and filter as transistors and every digital input through a kit buffer. The idle sweep gives the servo's state at each `vf`. A pulse lasts tens of picoseconds while the servo takes tens of nanoseconds, so each UP and DN current is an operating point with `sink_gate` held at its idle level for that setting and `vf`. The bench also runs an ac run of the buffer at 0.15, 0.35 and 0.55 V, the power-down state, a sweep of one bias output and a release from `pd` at `icp` = 0 and 3 with `vf` at 0.15 and 0.55 V. Mismatch is (UP - DN) over their mean, and `servo_error_mv` is `steer - vf` in the idle state. The figures come from the schematic (transistors) without mismatch, run with `signoff sim signoff/giga_retain.toml pump --corner NAME` on this branch.
+The `pump` bench sweeps `vf` from 0.15 to 0.55 V in 50 mV steps with a voltage source, with bias, pump, buffer and filter as transistors and every digital input through a kit buffer. The idle sweep gives the servo's state at each `vf`. A pulse lasts tens of picoseconds while the servo takes tens of nanoseconds, so each UP and DN current is an operating point with `sink_gate` held at its idle level for that setting and `vf`. The bench also runs an ac run of the buffer at 0.15, 0.35 and 0.55 V, the power-down state, a sweep of one bias output and a release from `pd` at `icp` = 0 and 3 with `vf` at 0.15 and 0.55 V. Mismatch is (UP - DN) over their mean, and `servo_error_mv` is `steer - dump` in the idle state. The figures come from the schematic (transistors) without mismatch, run with `signoff sim signoff/giga_retain.toml pump --corner NAME` on this branch.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
