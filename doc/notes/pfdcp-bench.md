@@ -27,25 +27,25 @@ The procedures are in `tcl/static_phase.tcl` with known-answer tests in `tests/s
 
 ## Results
 
-Figures from the schematic (transistors) with mismatch, from `signoff sim signoff/giga_retain.toml pfdcp --corner NAME` on this branch with the bench and cells as committed with this note, `icp` = 0.
+Figures from the schematic (transistors) with mismatch, from `signoff sim signoff/giga_retain.toml pfdcp --corner NAME` on this branch with the bench and cells as committed with this note, `icp` = 0. The pump's servo compares `steer` with `dump` (see the note "Whole deck had no operating point with the steering-node servo").
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| static_phase_error_ps, seeds 1 to 4 | -3.830, 1.477, -3.355, -0.312 | -5.849, 0.571, -5.333, -1.578 | no figure, 1.459, -2.420, 0.052 |
-| static_phase_error_ps, seeds 5 to 8 | 3.751, -0.209, -2.291, 2.621 | 2.369, -2.739, -3.949, 1.491 | 3.973, -0.214, -1.699, 3.606 |
-| static_phase_error_ps, worst | -3.830 (seed 1) | -5.849 (seed 1) | 3.973 (seed 5), seed 1 gives none |
-| pump_error_ps (pump alone), range | -3.244 to 5.518 | -4.269 to 4.613 | -1.596 to 5.845 (seeds 2 to 8) |
-| comparator_share_ps, worst | -2.119 | -2.560 | -2.224 |
-| comparator_offset_mv, range | -0.068 to 1.389 | -0.028 to 1.523 | -0.088 to 0.040 (seeds 2 to 8) |
-| leakage_share_ps, worst | 0.352 | 0.316 | 0.353 |
+| static_phase_error_ps, seeds 1 to 4 | -3.070, -0.119, -3.237, -2.991 | -4.416, -1.086, -4.493, -3.922 | no figure, -0.096, -2.303, -2.426 |
+| static_phase_error_ps, seeds 5 to 8 | 2.375, -4.318, -0.124, 1.916 | 1.103, -8.428, -1.653, 0.813 | 2.672, -4.149, 0.171, 2.790 |
+| static_phase_error_ps, worst | -4.318 (seed 6) | -8.428 (seed 6) | -4.149 (seed 6), seed 1 gives none |
+| pump_error_ps (pump alone), range | -3.709 to 3.453 | -6.760 to 3.263 | -3.475 to 3.820 (seeds 2 to 8) |
+| comparator_share_ps, worst | -1.375 | -2.457 | -1.395 |
+| comparator_offset_mv, range | -0.005 to 1.375 | 0.032 to 1.492 | -0.035 to 0.109 (seeds 2 to 8) |
+| leakage_share_ps, worst | 0.297 | 0.297 | 0.264 |
 | vb_drift_mv, worst | 0.186 | 0.572 | 0.005 |
-| steer_error_mv, worst | 5.04 | 5.50 | 6.64 |
-| dump_error_mv, worst | 10.63 | 10.62 | 10.32 |
-| tran_points, eight seeds | 50,592 | 54,424 | 44,411 |
-| cpu_s, eight seeds | 555.8 | 586.0 | 497.1 |
+| steer_error_mv, worst | 13.90 | 15.62 | 9.24 |
+| dump_error_mv, worst | 11.45 | 11.37 | 11.26 |
+| tran_points, eight seeds | 50,592 | 54,424 | 44,416 |
+| cpu_s, eight seeds | 415.7 | 498.2 | 374.1 |
 
-The row is met at typical and slow on every seed, with the worst seed at -5.9 ps against ±15 ps. At fast seeds 2 to 8 stay within 4 ps, but seed 1 gives no figure, so the bench fails there. Its tracking comparator decided 0, 0, 0, 0, 1, 0 for the inputs 4, 0.6, -0.2, -4, -0.6 and 2 mV, which no threshold explains (see the note "Comparator decided one way only on seed 1"). The pump alone stays within ±5.9 ps, the comparator adds -0.7 to -2.6 ps and the leakage of the other taps under 0.4 ps. Seed 1 carries the largest comparator offset at typical and slow, because its comparator's `vb` sits lowest (see the note "Comparator decided one way only on seed 1"). Its threshold lies between the ladder's 0.6 and 2 mV inputs, so the offset figure is known only to within ±0.7 mV, which moves its error by about 0.3 ps.
+The row is met at typical and slow on every seed, with the worst seed at -8.4 ps against ±15 ps. At fast seeds 2 to 8 stay within 4.2 ps, but seed 1 gives no figure, so the bench fails there. Sorted by input from -4 to 4 mV, its tracking comparator's decisions read 0, 0, 0, 0, 1, 0, which no threshold explains. Its `vb` had settled at 215.4 mV before `ref` started and sagged to 187 mV in the first cycle, against 332 and 286 mV on seed 2 (see the note "Comparator decided one way only on seed 1"). The pump alone stays within ±6.8 ps, the comparator adds -0.7 to -2.5 ps and the leakage of the other taps under 0.3 ps. With the servo on `dump`, `steer` carries the buffer's offset, so `steer_error_mv` now follows `dump_error_mv`. Seed 1 carries the largest comparator offset at typical and slow, because its comparator's `vb` sits lowest. Its threshold lies between the ladder's 0.6 and 2 mV inputs, so the offset figure is known only to within ±0.7 mV, which moves its error by about 0.3 ps.
 
 ## CPU
 
-The bench takes 44,000 to 55,000 points and 497 to 586 s of CPU a corner for the eight seeds, within the 10 minutes that it is given but with little margin at slow. The same slow deck took 557 s in an earlier run, so the CPU of one run varies by about 5 % with the load on the machine. The first version took 770 to 828 s. The cut came from six measured cycles in place of fifteen, one settling cycle less, and paced steps in place of most breakpoints (see the note "Pump charge strayed with the time step"). The 400 ns wake costs about 600 points a seed, because the step may grow to 1 ns there. In CI the seeds run side by side in eight processes.
+The bench takes 44,000 to 55,000 points and 374 to 498 s of CPU a corner for the eight seeds, within the 10 minutes that it is given. The CPU of one run varies by about 5 % with the load on the machine. The first version took 770 to 828 s. The cut came from six measured cycles in place of fifteen, one settling cycle less, and paced steps in place of most breakpoints (see the note "Pump charge strayed with the time step"). The 400 ns wake costs about 600 points a seed, because the step may grow to 1 ns there. In CI the seeds run side by side in eight processes.

@@ -6,8 +6,8 @@ In the CI run of commit f24e23e the `pfdcp` bench stopped on seed 1 at every cor
 
 ## Cause
 
-Not measured on this bench. The stop falls where the deck releases the bias block's sleep and the comparator starts clocking, and it came in with the bias block's own reference branch for the sleeping outputs and the rebuilt comparator. On the pump's branch a 400 ns wake, with a check that the comparator's `vb` has settled, and paced steps through the wake ran every seed (note on the pump's steering-node servo), but that bench goes with the pump cell that is not merged.
+Not measured on that bench. The stop falls where the deck releases the bias block's sleep and the comparator starts clocking, and it came in with the bias block's own reference branch for the sleeping outputs and the rebuilt comparator.
 
 ## Fix
 
-None on the main line yet. The row stands in `signoff/pending`. The next step is to take the wake and step pacing of the pump branch's bench for the present pump cell and rerun the three corners.
+The bench from the pump's steering-node branch came back with its pump cell: a 400 ns wake, a check that the comparator's `vb` has settled, and paced steps through the wake (see the note "Pump charge strayed with the time step"). With them no seed stopped at any corner. Seven seeds at fast and all eight at typical and slow gave figures, and fast seed 1 fails on its comparator's decisions, not on the time step (see the note "Static phase error over mismatch seeds").
