@@ -55,30 +55,30 @@ The `pump` bench sweeps `vf` from 0.15 to 0.55 V in 50 mV steps with a voltage s
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | up_ua_150mv (icp 1) | 24.923 | 25.501 | 25.605 |
-| dn_ua_150mv | 24.897 | 24.917 | 25.644 |
+| dn_ua_150mv | 24.758 | 24.730 | 25.515 |
 | up_ua_350mv | 24.251 | 24.674 | 24.930 |
-| dn_ua_350mv | 24.213 | 24.556 | 24.913 |
+| dn_ua_350mv | 24.207 | 24.543 | 24.899 |
 | up_ua_550mv | 22.399 | 21.334 | 23.199 |
-| dn_ua_550mv | 22.279 | 21.003 | 23.101 |
-| mismatch_pct (icp 1, worst) | 0.538 | 2.314 | 0.420 |
-| mismatch_pct_icp0 | 0.788 | 1.956 | 0.659 |
-| mismatch_pct_icp3 | 0.588 | 4.672 | 0.287 |
-| current_error_pct (icp 1, worst of UP and DN) | -10.88 | -15.99 | -7.59 |
-| current_error_pct_icp0 | -8.93 | -11.44 | 6.61 |
-| current_error_pct_icp3 | -13.05 | -22.51 | -8.53 |
-| servo_error_mv (icp 1, worst) | 2.08 | 12.43 | 0.81 |
-| servo_error_mv_icp0 | 0.90 | 5.61 | 0.28 |
-| servo_error_mv_icp3 | 4.57 | 26.02 | 1.57 |
-| dump_error_mv (idle, worst) | 2.63 | 4.88 | 2.25 |
-| buffer_bw_mhz (worst of three `vf`) | 4445 | 4009 | 5102 |
-| wake_ns (worst of four releases) | 40.6 | 36.5 | 43.3 |
-| vf_leak_na (idle, worst) | -1.14 | -0.84 | -1.16 |
-| pump_off_na (`pd` = 1, worst) | -3.0 | -26.8 | -1.5 |
+| dn_ua_550mv | 22.386 | 21.283 | 23.196 |
+| mismatch_pct (icp 1, worst) | 0.665 | 3.070 | 0.354 |
+| mismatch_pct_icp0 | 0.493 | 2.014 | 0.261 |
+| mismatch_pct_icp3 | 1.020 | 5.163 | 0.452 |
+| current_error_pct (icp 1, worst of UP and DN) | -10.45 | -14.87 | -7.22 |
+| current_error_pct_icp0 | -8.24 | -10.06 | 6.05 |
+| current_error_pct_icp3 | -12.71 | -21.32 | -8.29 |
+| servo_error_mv (icp 1, worst) | 1.96 | 10.97 | 0.78 |
+| servo_error_mv_icp0 | 0.85 | 4.98 | 0.27 |
+| servo_error_mv_icp3 | 4.21 | 22.88 | 1.51 |
+| dump_error_mv (idle, worst) | 2.86 | 5.19 | 2.41 |
+| buffer_bw_mhz (worst of three `vf`) | 3177 | 2859 | 3510 |
+| wake_ns (worst of four releases) | 12.5 | 14.9 | 16.7 |
+| vf_leak_na (idle, worst) | -1.14 | -0.85 | -1.16 |
+| pump_off_na (`pd` = 1, worst) | -3.0 | -25.1 | -1.5 |
 | pump_uw (icp 1, 0.35 V) | 36.18 | 35.01 | 38.82 |
-| buffer_uw | 33.62 | 31.94 | 36.53 |
-| cpu_s | 52.8 | 52.1 | 55.3 |
+| buffer_uw | 33.61 | 31.94 | 36.53 |
+| cpu_s | 50.0 | 47.9 | 53.2 |
 
-At typical and fast UP and DN match within 0.8 % at every setting. At slow the servo's error grows with the current, to 26 mV at `icp` = 3, and the mismatch to 4.7 %. The current falls 9 to 23 % below nominal at 0.55 V, where the UP source runs out of drain room. The register block uses `icp` = 0 at every mode and band.
+At typical and fast UP and DN match within 1.1 % at every setting. At slow the servo's error grows with the current, to 23 mV at `icp` = 3, and the mismatch to 5.2 %. The current falls 8 to 21 % below nominal at 0.55 V, where the UP source runs out of drain room. The register block uses `icp` = 0 at every mode and band but two of N = 16. Since the servo's reference pair sits on `dump`, the buffer drives two more 128-fin gates, and its bandwidth fell from 4.0 to 5.1 GHz to 2.9 to 3.5 GHz. The servo now settles from power-down within 17 ns, against 44 ns when it compared `steer` with `vf`.
 
 The operating point needs a 1 GΩ shunt on every node (see the note "Pump operating point did not converge"). The bench adds the shunt currents of the forced nodes back into the figures, but the leakage figures still carry about 1 nA of shunt current from inner nodes.
 

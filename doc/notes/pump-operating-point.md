@@ -15,4 +15,4 @@ The bench therefore takes its operating point with `sleep` high. The bias diodes
 - `ref` is held high until the servo has settled, so the comparator's latch stays in precharge when it wakes.
 - The comparator's SR output latch balances at its metastable point in the operating point, as in the loop (see the note "Comparator latches left metastable by the operating point"). A 10 kΩ pull-up on `qb`, acting only until the release, settles it with `q` low. Without it two of eight seeds at typical stopped with "timestep too small" a few picoseconds after the release, where ngspice named `iref` and the latch was resolving.
 
-The servo of the present pump settles within 44 ns of the release in the `pump` bench (no mismatch, every corner), and `ref` starts at 400 ns, which the comparator's `vb` needs (see the note "Comparator decided one way only on seed 1"). The bench fails the run when a seed's `sink_gate` moves by more than 0.1 mV in the 20 ns before `ref` starts, when `steer` sits more than 20 mV from `vf`, or when `dump` sits more than 30 mV from `vf`.
+The servo of the present pump settles within 17 ns of the release in the `pump` bench (no mismatch, every corner), and `ref` starts at 400 ns, which the comparator's `vb` needs (see the note "Comparator decided one way only on seed 1"). The bench fails the run when a seed's `sink_gate` moves by more than 0.1 mV in the 20 ns before `ref` starts, when `steer` sits more than 20 mV from `vf`, or when `dump` sits more than 30 mV from `vf`.
