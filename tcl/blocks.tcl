@@ -606,6 +606,7 @@ proc blocks::read_pump {result} {
                 }
                 lappend current [lindex $found 1]
             }
+            modelfit::check_numbers $current "the $state current sweep of pump setting $setting"
             dict set value sweep $setting $state [list $sweep $current]
         }
         dict set value sweep $setting idle [list $sweep [dict get $idle $setting pump_current]]

@@ -78,7 +78,7 @@ The `pump` bench sweeps `vf` from 0.15 to 0.55 V in 50 mV steps with a voltage s
 | buffer_uw | 33.61 | 31.94 | 36.53 |
 | cpu_s | 50.0 | 47.9 | 53.2 |
 
-At typical and fast UP and DN match within 1.1 % at every setting. At slow the servo's error grows with the current, to 23 mV at `icp` = 3, and the mismatch to 5.2 %. The current falls 8 to 21 % below nominal at 0.55 V, where the UP source runs out of drain room. The register block uses `icp` = 0 at every mode and band but two of N = 16. Since the servo's reference pair sits on `dump`, the buffer drives two more 128-fin gates, and its bandwidth fell from 4.0 to 5.1 GHz to 2.9 to 3.5 GHz. The servo now settles from power-down within 17 ns, against 44 ns when it compared `steer` with `vf`.
+At typical and fast UP and DN match within 1.1 % at every setting. At slow the servo's error grows with the current, to 23 mV at `icp` = 3, and the mismatch to 5.2 %. The current falls 8 to 21 % below nominal at 0.55 V, where the UP source runs out of drain room. The register block uses `icp` = 0 at every mode and band but two of N = 16. Since the servo's reference pair sits on `dump`, the buffer drives two more 128-fin gates, and its bandwidth fell from 4.0 to 5.1 GHz to 2.9 to 3.5 GHz. The servo now settles from power-down within 17 ns, against 43 ns when it compared `steer` with `vf`.
 
 The operating point needs a 1 GΩ shunt on every node (see the note "Pump operating point did not converge"). The bench adds the shunt currents of the forced nodes back into the figures, but the leakage figures still carry about 1 nA of shunt current from inner nodes.
 
