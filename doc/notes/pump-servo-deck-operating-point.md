@@ -39,3 +39,16 @@ The servo's reference pair now takes `dump` in place of `vf` (`Nservo_p_dump` an
 | `power` operating-point deck, typical | converges by source stepping, `vf` 0.113 V, `steer - dump` 1.95 mV |
 | `power` operating-point deck, slow | converges by source stepping, `vf` 0.185 V, `steer - dump` 2.65 mV |
 | `power` operating-point deck, fast | fails, as with the main-line pump (see the note "No operating point for the whole deck at the fast corner") |
+
+The benches with this cell, schematic, `signoff sim` on this branch:
+
+| Bench | Corner | Figures | CPU |
+|---|---|---|---|
+| `power` | typical | `active_mw` 1.418, `standby_mw` 0.1817, start code 771 at 4.0103 GHz | 951.1 s |
+| `power` | slow | `standby_mw` 0.1726 | 346.5 s |
+| `model` | typical | pulse currents 12.384, 24.17, 35.919 and 47.651 µA, `pump_mismatch_pct` 0.136, `vf_leak_na` -0.7225, bandwidth 3.844 MHz, phase margin 59.1° | 968.6 s |
+| `pfdcp` | typical, slow, fast | see the note "Static phase error over mismatch seeds" | 374 to 498 s |
+
+With the sense resistor written as 30 Ω in place of 30 kΩ (the patch `tests/faults/pump_sense_resistor.patch`), the `pfdcp` bench at typical fails, because `sink_gate` still moved by 0.38 mV in the 20 ns before `ref` started. Only seeds 1 and 4 gave figures (-9.86 and 0.64 ps).
+
+The `power` bench at typical also printed `active_phase_error_ps` = -20.78 over its two active cycles. It has no row, and we have no figure from the main-line pump in the same run to compare it with.
