@@ -51,4 +51,4 @@ The benches with this cell, schematic, `signoff sim` on this branch:
 
 With the sense resistor written as 30 Ω in place of 30 kΩ (the patch `tests/faults/pump_sense_resistor.patch`), the `pfdcp` bench at typical fails, because `sink_gate` still moved by 0.38 mV in the 20 ns before `ref` started. Only seeds 1 and 4 gave figures (-9.86 and 0.64 ps).
 
-The `power` bench at typical also printed `active_phase_error_ps` = -20.78 over its two active cycles. It has no row. The start code ran the ring 0.26 % above 4.0 GHz, within the bench's 0.25 % tolerance after rounding, and that alone moves `fb` by 10.3 ps a reference cycle, or 20.6 ps over the two cycles.
+The `power` bench at typical also printed `active_phase_error_ps` = -20.78 over its two active cycles. It has no row. The code from the second open run left the ring 0.26 % above 4.0 GHz, and the bench takes no third run. That alone moves `fb` by 10.3 ps a reference cycle, or 20.6 ps over the two cycles.
