@@ -17,7 +17,7 @@ The old servo set `sink_gate` so that the DN sink's drain matched its replica's 
 
 ## Fix
 
-The replica is gone, and the servo compares the real source with the real sink. Between pulses both branches steer into a node of their own (`steer`), which reaches `dump` through 30 kΩ, and the buffer holds `dump` at `vf`. Any difference between the UP and DN currents flows through the resistor, so `steer - vf` moves by 3.75 mV for each percent of difference at 12.5 µA. A rail-to-rail servo (an lvt pmos pair and an slvt nmos pair of 128 fins each, with 256-fin rvt mirrors) drives `sink_gate` until `steer` equals `vf`. An offset of 2 mV in the servo is then 0.5 % of the pump current. Source and sink went from 256 to 64 fins, since their matching no longer matters, and the pump buffer's pairs and loads were widened to 32 and 64 fins.
+The replica is gone, and the servo compares the real source with the real sink. Between pulses both branches steer into a node of their own (`steer`), which reaches `dump` through 30 kΩ, and the buffer holds `dump` at `vf`. Any difference between the UP and DN currents flows through the resistor, so `steer - vf` moves by 3.75 mV for each percent of difference at 12.5 µA. A rail-to-rail servo (an lvt pmos pair and an slvt nmos pair of 128 fins each, with 256-fin rvt mirrors) drives `sink_gate` until `steer` equals `vf`. Its reference later moved from `vf` to `dump` (see the note "Whole deck had no operating point with the steering-node servo"). An offset of 2 mV in the servo is then 0.5 % of the pump current. Source and sink went from 256 to 64 fins, since their matching no longer matters, and the pump buffer's pairs and loads were widened to 32 and 64 fins.
 
 In lock the servo nulls the mean current into `steer`, which is the UP current outside its pulses less the DN current outside its pulses. The loop nulls the mean current into `vf`. Both together hold the two currents equal.
 
