@@ -115,13 +115,13 @@ T {holds source drain} 2060 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2400 -400 0 0 {name=Nsource_vco model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 2420 -430 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 2420 -370 0 1 {name=l60 lab=drain_vco}
-C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=sleep_mirror_gate}
+C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=mirror_gate}
 C {lab_pin.sym} 2420 -400 0 1 {name=l62 lab=vdd}
-T {64 fins: matching} 2360 -358 0 0 0.15 0.15 {}
+T {on the DAC's branch: band step tracks idac} 2360 -358 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2400 -200 0 0 {name=Ncascode_vco model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 2420 -230 0 1 {name=l63 lab=drain_vco}
-C {lab_pin.sym} 2420 -170 0 1 {name=l64 lab=ib_vco}
-C {lab_pin.sym} 2380 -200 0 0 {name=l65 lab=sleep_cascode_gate}
+C {lab_pin.sym} 2420 -170 0 1 {name=l64 lab=steer_vco}
+C {lab_pin.sym} 2380 -200 0 0 {name=l65 lab=cascode_gate}
 C {lab_pin.sym} 2420 -200 0 1 {name=l66 lab=vdd}
 T {holds source drain} 2360 -158 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2700 -400 0 0 {name=Nsource_cml model=pmos_lvt l=40n nfin=64}
@@ -226,3 +226,15 @@ C {lab_pin.sym} 2120 630 0 1 {name=l108 lab=sleep_mirror_gate}
 C {lab_pin.sym} 2080 600 0 0 {name=l109 lab=awake}
 C {lab_pin.sym} 2120 600 0 1 {name=l110 lab=vdd}
 T {1 fin: lifts the group's gates} 2060 642 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2400 0 0 0 {name=Nvco_pass model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2420 -30 0 1 {name=l137 lab=steer_vco}
+C {lab_pin.sym} 2420 30 0 1 {name=l138 lab=ib_vco}
+C {lab_pin.sym} 2380 0 0 0 {name=l139 lab=awake}
+C {lab_pin.sym} 2420 0 0 1 {name=l140 lab=vss}
+T {4 fins: passes ib_vco while awake} 2360 42 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2400 200 0 0 {name=Nvco_dump model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2420 170 0 1 {name=l141 lab=steer_vco}
+C {lab_pin.sym} 2420 230 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 2380 200 0 0 {name=l143 lab=awake}
+C {lab_pin.sym} 2420 200 0 1 {name=l144 lab=vdd}
+T {4 fins: asleep it sits within 15 mV of awake} 2360 242 0 0 0.15 0.15 {}
