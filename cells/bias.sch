@@ -226,15 +226,43 @@ C {lab_pin.sym} 2120 630 0 1 {name=l108 lab=sleep_mirror_gate}
 C {lab_pin.sym} 2080 600 0 0 {name=l109 lab=awake}
 C {lab_pin.sym} 2120 600 0 1 {name=l110 lab=vdd}
 T {1 fin: lifts the group's gates} 2060 642 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 2400 0 0 0 {name=Nvco_pass model=nmos_lvt l=20n nfin=4}
+C {devices/pfet.sym} 2400 0 0 0 {name=Nvco_pass model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 -30 0 1 {name=l137 lab=steer_vco}
 C {lab_pin.sym} 2420 30 0 1 {name=l138 lab=ib_vco}
-C {lab_pin.sym} 2380 0 0 0 {name=l139 lab=awake}
-C {lab_pin.sym} 2420 0 0 1 {name=l140 lab=vss}
-T {4 fins: passes ib_vco while awake} 2360 42 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2380 0 0 0 {name=l139 lab=asleep}
+C {lab_pin.sym} 2420 0 0 1 {name=l140 lab=vdd}
+T {pmos: holds steer_vco up while ib_vco starts from 0 V} 2360 42 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 2400 200 0 0 {name=Nvco_dump model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2420 170 0 1 {name=l141 lab=steer_vco}
 C {lab_pin.sym} 2420 230 0 1 {name=l142 lab=vss}
-C {lab_pin.sym} 2380 200 0 0 {name=l143 lab=awake}
+C {lab_pin.sym} 2380 200 0 0 {name=l143 lab=awake_buffered}
 C {lab_pin.sym} 2420 200 0 1 {name=l144 lab=vdd}
-T {4 fins: asleep it sits within 15 mV of awake} 2360 242 0 0 0.15 0.15 {}
+T {4 fins: steer_vco within 15 mV of awake} 2360 242 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2100 800 0 0 {name=Nasleep_up model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2120 770 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 2120 830 0 1 {name=l146 lab=asleep}
+C {lab_pin.sym} 2080 800 0 0 {name=l147 lab=awake}
+C {lab_pin.sym} 2120 800 0 1 {name=l148 lab=vdd}
+T {2 fins: fast edges, short steering gap} 2060 842 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2100 900 0 0 {name=Nasleep_down model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2120 870 0 1 {name=l149 lab=asleep}
+C {lab_pin.sym} 2120 930 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 2080 900 0 0 {name=l151 lab=awake}
+C {lab_pin.sym} 2120 900 0 1 {name=l152 lab=vss}
+T {2 fins: fast edges, short steering gap} 2060 942 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2400 800 0 0 {name=Nawake_buffered_up model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 770 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2420 830 0 1 {name=l154 lab=awake_buffered}
+C {lab_pin.sym} 2380 800 0 0 {name=l155 lab=asleep}
+C {lab_pin.sym} 2420 800 0 1 {name=l156 lab=vdd}
+T {2 fins: fast edges, short steering gap} 2360 842 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2400 900 0 0 {name=Nawake_buffered_down model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 870 0 1 {name=l157 lab=awake_buffered}
+C {lab_pin.sym} 2420 930 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 2380 900 0 0 {name=l159 lab=asleep}
+C {lab_pin.sym} 2420 900 0 1 {name=l160 lab=vss}
+T {2 fins: fast edges, short steering gap} 2360 942 0 0 0.15 0.15 {}
+C {capa.sym} 2700 100 0 0 {name=Csteer value=\{50f*cap_scale\} footprint=1206 device="ceramic capacitor" m=1}
+C {lab_pin.sym} 2700 70 0 1 {name=l161 lab=steer_vco}
+C {lab_pin.sym} 2700 130 0 1 {name=l162 lab=vss}
+T {holds steer_vco through the gap between pass and dump} 2660 150 0 0 0.15 0.15 {}
