@@ -35,3 +35,5 @@ The `dac` testbench runs the same circuit at each corner, with 5 µs of sleep. T
 | Exit: sleeping outputs within 1 % of their current | 1.46 ns | 1.42 ns | 1.47 ns |
 
 The sleeping current at the slow corner is the leakage of the 64-fin sources at 110 °C. The largest move of `vf` in standby is now 0.41 LSB at typical, and it comes from the replica bias pulling `idac` down at entry, not from the bias block (see "DAC: segmented current-steering array", section Mismatch and standby).
+
+The split later cost the ring its band overlap on some mismatch seeds, because `ib_vco` and `ib_dac` no longer shared a reference copy. `ib_vco` is now back on `mirror_gate` and `cascode_gate` and is steered off at its cascode drain, so the sleep branch serves five outputs (see "Bias block: ib_vco back on the DAC's branch"). The figures above predate that change.
