@@ -10,6 +10,7 @@ set band 3
 set hold_code 512
 set dwell 2e-9
 set step_limit 500p
+set shunt 1e12
 set edge 20e-12
 set entry_time 20e-9
 set standby_time 5e-6
@@ -74,7 +75,7 @@ proc wrdata_line {file vectors} {
 # codes come from one transient. Gear keeps trap ringing off the currents, and
 # trtol=1 holds every carry within 0.02 LSB of a 4 ns dwell.
 proc staircase_deck {title preamble codes start table before after} {
-    global dwell edge vdd step_limit band_levels
+    global dwell edge vdd step_limit band_levels shunt
     set states [lmap code $codes {dac::levels $code}]
     set drives [static_drives {hold sleep pd band0 band1 band2} [concat 0 0 0 $band_levels]]
     foreach name $dac::code_lines points [dac::staircase $states $dwell $edge $vdd] {
@@ -82,7 +83,7 @@ proc staircase_deck {title preamble codes start table before after} {
     }
     set lines [list $title]
     lappend lines {*}[circuit $preamble $drives {"Vvf vf 0 0.3"}]
-    lappend lines ".option klu method=gear trtol=1" $start
+    lappend lines ".option klu method=gear trtol=1 rshunt=$shunt" $start
     lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
     lappend lines {*}$before
     lappend lines "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit" {*}[split [spice::statistics_lines] \n]
@@ -119,6 +120,9 @@ proc nodesets {file} {
 # starts from that point, because some seeds find no operating point of their
 # own at the fast corner. The nominal point itself needs nodesets on the bias
 # block's gate lines there.
+# At the fast corner each unary cell's pulldown node sits between two off
+# 1-fin nmos and is held by tens of picosiemens, and Newton lost some decks on it. Every
+# deck puts 1 TOhm on every node, which defines that node and adds under 1 pA.
 set cpu 0.0
 set deck [file join $dir nominal.sp]
 spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preamble] [list 0 1023 $hold_code] \
@@ -158,7 +162,7 @@ dict set drives sleep "Vsleep sleep_drive 0 pwl($points)"
 
 set lines [list "dac standby"]
 lappend lines {*}[circuit [spice::preamble] $drives {"Xfilter vf 0 loop_filter"}]
-lappend lines ".option klu method=gear" [nodesets end_nodes.txt]
+lappend lines ".option klu method=gear rshunt=$shunt" [nodesets end_nodes.txt]
 lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
 lappend lines "tran 1p $stop 0 50n" {*}[split [spice::statistics_lines] \n]
 lappend lines "let supply = -i(Vsupply)" [wrdata_line standby.txt "v(vf) v(sleep) supply"] ".endc" ".end"
