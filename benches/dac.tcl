@@ -151,11 +151,12 @@ set stop [expr {$exit_time + $exit_watch}]
 set drives [static_drives [concat $dac::code_lines {hold pd band0 band1 band2}] \
     [concat [dac::levels $hold_code] 1 0 $band_levels]]
 
-# The sleep source carries a corner every 50 ps for 5 ns after the wake edge.
+# The sleep source carries a corner every 50 ps for 10 ns after the wake edge.
 # They hold the time step down while the sleeping branches restart, because
-# longer steps there end in "timestep too small".
+# longer steps there end in "timestep too small". ib_vco takes up to 6 ns to
+# come back, and the settling check needs ten samples after it.
 set points [list 0 0 $entry_time 0 [expr {$entry_time + $edge}] $vdd $exit_time $vdd [expr {$exit_time + $edge}] 0]
-for {set k 1} {$k <= 100} {incr k} {
+for {set k 1} {$k <= 200} {incr k} {
     lappend points [expr {$exit_time + $edge + $k * 50e-12}] 0
 }
 dict set drives sleep "Vsleep sleep_drive 0 pwl($points)"
