@@ -36,4 +36,4 @@ The `dac` testbench runs the same circuit at each corner, with 5 µs of sleep. T
 
 The sleeping current at the slow corner is the leakage of the 64-fin sources at 110 °C. The largest move of `vf` in standby is now 0.41 LSB at typical, and it comes from the replica bias pulling `idac` down at entry, not from the bias block (see "DAC: segmented current-steering array", section Mismatch and standby).
 
-The split later cost the ring its band overlap on some mismatch seeds, because `ib_vco` and `ib_dac` no longer shared a reference copy. `ib_vco` is now back on `mirror_gate` and `cascode_gate` and is steered off at its cascode drain, so the sleep branch serves five outputs (see "Bias block: ib_vco back on the DAC's branch"). The figures above predate that change.
+The split later cost the ring its band overlap on some mismatch seeds, because `ib_vco` and `ib_dac` no longer shared a reference copy. `ib_vco` is now back on `mirror_gate` and `cascode_gate` and is steered off at its cascode drain, so the sleep branch serves five outputs (see "Bias block: ib_vco back on the DAC's branch"). The figures above predate that change, and those after it are in "DAC testbench: lost operating points at fast and a short wake window at slow".

@@ -72,12 +72,6 @@ The `vco` bench at typical (759.1 s of CPU) gave 1.6311 to 5.4981 GHz with 33.84
 
 ## Open points
 
-The `dac` bench stops at the fast corner. Seed 4's operating point fails (gmin stepping, source stepping and the transient operating point, "trouble with node iref"), and so does the nominal standby deck. Scratch runs of those two decks at fast gave:
-
-- The standby deck with the previous cell converges by gmin stepping, and so does the new cell with `ib_vco` wired straight to its cascode as before the split.
-- With the steering switches, either the pmos pair or the first nmos form, it fails.
-- The same deck and seed 4 converge by gmin stepping once the bias block's nodesets from the nominal run are left out, and seed 4 also with a 1 TΩ shunt on every node.
-
-So the cell's operating point exists, but the bench's nodesets no longer lead Newton to it at fast. Until that is settled in the cell or in the bench's start-up, the `dac` bench fails at fast with this cell.
+The `dac` testbench then stopped at fast, where seed 4 and the standby deck found no operating point ("trouble with node iref"), and at slow, where its standby figures found `ib_vco` still settling. The first came from a weakly held stack node in the DAC's unary cells, not from this cell. The second came from a wake window in the testbench shorter than the 5.75 ns that `ib_vco` now takes to return at slow. Both are fixed in the testbench, with figures at the three corners, in "DAC testbench: lost operating points at fast and a short wake window at slow".
 
 The ratio still spreads by -29 % to +17 % of nominal. Part of it is the bias outputs' own sources. A scratch operating-point run of the cell at typical, with `delvtrand` on the bias devices alone and the replica bias on `ib_vco`, gave a spread of 11.6 % (one sigma) in `ib_vco` / `ib_dac` over 30 seeds. Each 64-fin source at 40 nm carries 156 nA a fin with about 0.22 V of gate drive, near threshold, where an offset moves the current most. Longer output sources would reduce this at some cost in output headroom, which has not been tried.

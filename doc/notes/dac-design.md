@@ -77,14 +77,16 @@ The vdac carry DNL without mismatch is a gain slope, not a carry error. The comp
 
 The `dac` testbench (`benches/dac.tcl`) carries the specification's `dac_dnl` row. It draws the mismatch of every FinFET for seeds 1 to 8, walks the 31 unary carries through the same kit buffers as `dacsweep`, and prints the worst carry DNL of the `vdac` and `idac` copies over the seeds as `dnl_lsb`. The DAC takes `ib` from the bias block and drives the oscillator's replica bias from `idac`, as in the core. The seeds' figures are in "DAC unit cells: matching at a 39 nA LSB".
 
-The same testbench then holds code 512 with `hold` closed and the loop filter on `vf`, asserts `sleep` for 5 µs and releases it. These figures come from the schematic (transistors), without mismatch, in the runs named in "DAC unit cells: matching at a 39 nA LSB":
+The same testbench then holds code 512 with `hold` closed and the loop filter on `vf`, asserts `sleep` for 5 µs and releases it. These figures come from the schematic (transistors), without mismatch, with `ib_vco` steered on the DAC's branch of the bias block, in the runs named in "DAC testbench: lost operating points at fast and a short wake window at slow":
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Largest move of `vf` from its entry value in 5 µs (LSB) | +0.41 | +0.16 | +0.85 |
-| `vf` at the end of the 5 µs against entry (LSB) | +0.000 | +0.000 | -0.004 |
-| Current of DAC, hold switch, filter, bias and replica bias in standby (µA) | 183.4 | 189.7 | 187.2 |
-| The same circuit awake (µA) | 365.3 | 365.6 | 374.5 |
+| Largest move of `vf` from its entry value in 5 µs (LSB) | +0.30 | +0.14 | +0.65 |
+| `vf` at the end of the 5 µs against entry (LSB) | +0.000 | +0.001 | -0.001 |
+| Current of DAC, hold switch, filter, bias and replica bias in standby (µA) | 195.2 | 205.5 | 197.4 |
+| The same circuit awake (µA) | 359.7 | 362.2 | 367.4 |
+
+The standby current includes the 10 µA that the bias block's ring output now steers to vss.
 
 The largest move is a short bump at entry, when the replica bias pulls `idac` down and the ring copy's drain kicks the output mirror. It decays into C1 within tens of nanoseconds. In standby the DAC still sources about 52 µA into the replica's shorted `idac` input, which is a third of the standby current above. The bias block's side of the entry and exit is in "Bias block: sleeping outputs disturbed the DAC's current".
 
