@@ -70,6 +70,16 @@ The `vco` bench at typical (759.1 s of CPU) gave 1.6311 to 5.4981 GHz with 33.84
 
 `overlap_seeds_pct` is 19.95 % against the row's 10 %, and `bands_in_order` is 1. The ratio is the mean step between adjacent bands at code 0 over the mean span of a band, both in the ring current of the bench's DC points.
 
+The same cell was then run on commit 53942ac, with the `dac` testbench's fixes below. The `vco` bench at typical gave the same figures as above (19.95 % least seed overlap, bands in order on every seed, 1.6311 to 5.4981 GHz, 620.4 s of CPU). The `power` bench at typical found the whole deck's operating point by source stepping, as before, and gave these figures.
+
+| Figure | `power`, typical | CI run of commit f24e23e, previous cell |
+|---|---|---|
+| active_mw | 1.4141 | 1.414 |
+| standby_mw | 0.1841 | 0.177 |
+| cpu_s | 1021.8 | 1,145 |
+
+The 7 µW more in standby is the ring's copy, which now draws its 10 µA to vss.
+
 ## Open points
 
 The `dac` testbench then stopped at fast, where seed 4 and the standby deck found no operating point ("trouble with node iref"), and at slow, where its standby figures found `ib_vco` still settling. The first came from a weakly held stack node in the DAC's unary cells, not from this cell. The second came from a wake window in the testbench shorter than the 5.75 ns that `ib_vco` now takes to return at slow. Both are fixed in the testbench, with figures at the three corners, in "DAC testbench: lost operating points at fast and a short wake window at slow".

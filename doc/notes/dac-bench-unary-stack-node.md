@@ -39,7 +39,7 @@ The DAC cell is unchanged. We did not rerun the standby deck at fast without the
 
 ## Figures after the fix
 
-From the schematic, `signoff sim signoff/giga_retain.toml dac --corner NAME`, eight seeds for the DNL, with `GIGA_JOBS=2`.
+From the schematic, `signoff sim signoff/giga_retain.toml dac --corner NAME` on the testbench and cells of commit 53942ac, eight seeds for the DNL, with `GIGA_JOBS=2`.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -53,6 +53,6 @@ From the schematic, `signoff sim signoff/giga_retain.toml dac --corner NAME`, ei
 | sleep_exit_ns | 4.869 | 5.752 | 3.921 |
 | standby_ua | 195.18 | 205.47 | 197.44 |
 | awake_ua | 359.74 | 362.22 | 367.42 |
-| cpu_s | 231.2 | 298.8 | 326.8 |
+| cpu_s | 231.2 | 298.8 | 302.4 |
 
-At fast the nominal and standby decks and seed 6 converged by dynamic gmin stepping, and the other seeds by direct Newton. At typical the figures agree with the run without the shunt on the same cell (DNL 1.0359 LSB, `standby_vf_lsb` +0.3048, `sleep_off_na` 1.4812), so the shunt moves them by less than 0.001 LSB. The fast run predates the longer corner train, which only adds points after the wake edge.
+At fast the nominal and standby decks and seed 6 converged by dynamic gmin stepping, and the other seeds by direct Newton. At typical the figures agree with the run without the shunt on the same cell (DNL 1.0359 LSB, `standby_vf_lsb` +0.3048, `sleep_off_na` 1.4812), so the shunt moves them by less than 0.001 LSB.
