@@ -13,17 +13,22 @@ namespace eval loopdeck {
     variable icp 0
     variable swaps {}
     variable nodeset {}
+    variable settling_nodeset {}      ;# operating point of the behavioural settling deck
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
+    # Output frequency, divider setting and preset band of each corner, and
+    # the model's cycles to bring a +40 ps start within 10 ps at the table's
+    # pump setting (model report on the CI run's parameters of commit f24e23e).
     variable plan {
-        typical {ghz 3.5 nsel 1 n 14 band 3}
-        slow    {ghz 4.0 nsel 2 n 16 band 4}
-        fast    {ghz 3.0 nsel 0 n 12 band 3}
-    }                                 ;# output frequency, divider setting and preset band of each corner
+        typical {ghz 3.5 nsel 1 n 14 band 3 model_settle_cycles 48}
+        slow    {ghz 4.0 nsel 2 n 16 band 4 model_settle_cycles 74}
+        fast    {ghz 3.0 nsel 0 n 12 band 3 model_settle_cycles 20}
+    }
     variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
-        alignment closed_options pump_setting
+        alignment closed_options pump_setting settling_core ring_fit settling_length count_check correction \
+        sign_right settling_options
 }
 
 source [file join $loopdeck::root tcl comparator.tcl]
@@ -65,6 +70,25 @@ proc loopdeck::core_netlist {swaps} {
     return $text
 }
 
+# The settling run's core: the instances that run at the ring's rate give way
+# to one behavioural group (benches/fixtures/behavioural.spice).
+proc loopdeck::settling_core {text} {
+    set text [regsub -all {\n\+} $text " "]
+    set group {xvco xcml xdivider xdcc xdetector}
+    foreach instance $group {
+        set count [regsub -all -line "^$instance \[^\n\]*\n" $text "" text]
+        if {$count != 1} {
+            return -code error "the core has $count instances named $instance"
+        }
+    }
+    set line "xring idac band0 band1 band2 sleep ib_vco ib_cml div_rst sel0 sel1 ring_p ring_n clk fb clk_out\
+              detp detn vdd vss ring_group"
+    if {[regsub -line {^(\.ends pll_core)$} $text "$line\n\\1" text] != 1} {
+        return -code error "the core has no .ends pll_core line"
+    }
+    return $text
+}
+
 proc loopdeck::write_deck {name options} {
     variable dir
     variable root
@@ -88,22 +112,35 @@ proc loopdeck::write_deck {name options} {
         set steps [expr {2 * $steps}]
     }
     set tmax [expr {$tring / $steps}]
+    set settling [expr {[dict exists $options deck] && [dict get $options deck] eq "settling"}]
+    if {$settling} {
+        set tmax [dict get $options tmax]
+    }
     set nsel [dict get $options nsel]
     set icp [dict get $options icp]
 
     set core [file join $dir core_$name.spice]
-    spice::write_file $core [core_netlist $swaps]
+    if {$settling} {
+        spice::write_file $core [settling_core [core_netlist {}]]
+    } else {
+        spice::write_file $core [core_netlist $swaps]
+    }
 
     set lines [list "giga-retain closed loop, $name"]
     lappend lines [spice::preamble]
-    if {[llength $swaps] > 0} {
+    if {[llength $swaps] > 0 || $settling} {
         lappend lines ".param div_n=$n"
         lappend lines ".param dac_v0=0.18 dac_vlsb=0.2346m dac_i0=30u dac_ilsb=39.1n"
         lappend lines ".param vco_f0=[expr {1.0 / $tring}] vco_i0=50u vco_kf=1.43e13 vco_vcm=0.55 vco_swing=0.3"
         lappend lines ".include [file join $root benches fixtures behavioural.spice]"
     }
+    if {$settling} {
+        set ring [dict get $options ring]
+        lappend lines [format ".param ring_f0=%.9e ring_i0=%.9e ring_hz_per_a=%.9e" \
+                           [dict get $ring f0] [dict get $ring i0] [dict get $ring hz_per_a]]
+    }
     foreach block {dac vco divider} {
-        if {$block ni $swaps} {
+        if {$block ni $swaps && !($settling && $block ne "dac")} {
             lappend lines ".include [file join $root spice $block.spice]"
         }
     }
@@ -162,6 +199,9 @@ proc loopdeck::write_deck {name options} {
         return $deck
     }
     set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
+    if {$settling} {
+        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.vdac xpll.xcore.xring.current}
+    }
     foreach line [code_lines] {
         lappend saved xpll.$line
     }
@@ -172,7 +212,7 @@ proc loopdeck::write_deck {name options} {
     # but the step-like behavioural stand-ins do, and so does a run repeated
     # after it stopped on its step (collect).
     lappend lines ".control"
-    if {[llength $swaps] == 0 && ![dict exists $options retry]} {
+    if {[llength $swaps] == 0 && !$settling && ![dict exists $options retry]} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -366,16 +406,22 @@ proc loopdeck::ring_kick {} {
 # logic's first event, so this point has code 0 and the divider out of reset.
 # The runs differ from it only in sources that are off at time zero, so Newton
 # starts next to their solution. The nodeset is kept for the open and closed
-# runs and also returned.
-proc loopdeck::operating_point {band} {
+# runs and also returned. The behavioural settling deck (settling holds its
+# ring fit and step cap, see settling_options) has its own.
+proc loopdeck::operating_point {band {settling {}}} {
     variable dir
     variable nsel
     variable icp
     variable nodeset
-    set file [file join $dir operating_point.txt]
+    variable settling_nodeset
+    set name operating_point
+    if {[llength $settling] > 0} {
+        set name settling_operating_point
+    }
+    set file [file join $dir $name.txt]
     set options [dict create code 512 band $band track 0 start 1 ref_delay [open_ref_delay] stop 1e-9 \
-                     steps_per_cycle 50 nsel $nsel icp $icp kick {} operating_point $file]
-    simulate [list operating_point $options]
+                     steps_per_cycle 50 nsel $nsel icp $icp kick {} operating_point $file {*}$settling]
+    simulate [list $name $options]
     set lines {}
     foreach line [split [spice::read_file $file] \n] {
         if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> node value] && ![string match *#* $node]
@@ -389,8 +435,17 @@ proc loopdeck::operating_point {band} {
     if {[llength $lines] < 100} {
         return -code error "the operating point printed only [llength $lines] node voltages"
     }
-    set nodeset $lines
+    if {[llength $settling] > 0} {
+        set settling_nodeset $lines
+    } else {
+        set nodeset $lines
+    }
     return $lines
+}
+
+# Options that turn a run into one of the behavioural settling deck.
+proc loopdeck::settling_options {ring tmax} {
+    return [dict create deck settling ring $ring tmax $tmax]
 }
 
 proc loopdeck::open_ref_delay {} {
@@ -401,13 +456,18 @@ proc loopdeck::open_ref_delay {} {
 # The open runs hold vf at a given level: the pump is off, so C1 keeps its
 # start value. The comparator's auto-zero switches pull vdac a few percent of
 # the way towards vf, so vdac is read with vf near the code's own voltage.
-proc loopdeck::open_options {code band stop vf {steps 50}} {
+proc loopdeck::open_options {code band stop vf {steps 50} {settling {}}} {
     variable nsel
     variable icp
     variable nodeset
-    return [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
-                steps_per_cycle $steps nsel $nsel icp $icp \
-                kick [ring_kick] nodeset $nodeset vf $vf]
+    variable settling_nodeset
+    set options [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
+                     steps_per_cycle $steps nsel $nsel icp $icp \
+                     kick [ring_kick] nodeset $nodeset vf $vf]
+    if {[llength $settling] > 0} {
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset]]
+    }
+    return $options
 }
 
 # The ref is aligned to an fb edge of the open run, whose code leaves the reset
@@ -424,18 +484,119 @@ proc loopdeck::alignment {table error ratio} {
                 [open_ref_delay] $ratio]
 }
 
-proc loopdeck::closed_options {code band vf align stop steps} {
+proc loopdeck::closed_options {code band vf align stop steps {settling {}}} {
     variable nsel
     variable icp
     variable nodeset
-    return [dict create code $code band $band track 1 start [dict get $align start] \
-                ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
-                nsel $nsel icp $icp vf $vf kick [ring_kick] \
-                nodeset $nodeset]
+    variable settling_nodeset
+    set options [dict create code $code band $band track 1 start [dict get $align start] \
+                     ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
+                     nsel $nsel icp $icp vf $vf kick [ring_kick] \
+                     nodeset $nodeset]
+    if {[llength $settling] > 0} {
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset]]
+    }
+    return $options
 }
 
 # Each corner's plan runs the pump at the register block's reset setting for
 # its band.
 dict for {corner target} $loopdeck::plan {
     dict set loopdeck::plan $corner icp [loopdeck::pump_setting [dict get $target nsel] [dict get $target band]]
+}
+
+# TWO-RUN FIGURES
+# Line of the behavioural ring's frequency against its idac current. The slope
+# comes from the transistor gain fit at codes low and high, the frequency at
+# code from the transistor run at the fine step, and the currents from the
+# behavioural deck's open runs at low and high. The DAC is linear in code, so
+# the current at code is interpolated.
+proc loopdeck::ring_fit {low high low_hz high_hz low_a high_a code code_hz} {
+    foreach value [list $low_hz $high_hz $low_a $high_a $code_hz] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "the ring fit got '$value'"
+        }
+    }
+    if {$high <= $low} {
+        return -code error "the ring fit needs the higher code second ($low, $high)"
+    }
+    if {$high_a <= $low_a || $high_hz <= $low_hz} {
+        return -code error "the ring fit needs current and frequency rising with the code\
+            ($low_a A, $high_a A, $low_hz Hz, $high_hz Hz)"
+    }
+    set i0 [expr {$low_a + ($high_a - $low_a) * ($code - $low) / double($high - $low)}]
+    return [dict create f0 $code_hz i0 $i0 hz_per_a [expr {($high_hz - $low_hz) / ($high_a - $low_a)}]]
+}
+
+# Reference cycles of the settling run: half again the model's settling time,
+# then the lock window.
+proc loopdeck::settling_length {model_cycles window} {
+    if {![string is integer -strict $model_cycles] || $model_cycles < 1
+        || ![string is integer -strict $window] || $window < 1} {
+        return -code error "no settling length for $model_cycles cycles and a window of $window"
+    }
+    return [expr {(3 * $model_cycles + 1) / 2 + $window}]
+}
+
+# Ring edges between the first and the last ref edge, per reference cycle. The
+# count is right when it is n times the cycles to within one edge, which a
+# ring edge next to a ref edge at either end can add or take away.
+proc loopdeck::count_check {ring_edges ref_times n} {
+    if {[llength $ref_times] < 2} {
+        return -code error "the count needs two ref edges, got [llength $ref_times]"
+    }
+    set first [lindex $ref_times 0]
+    set last [lindex $ref_times end]
+    set count 0
+    foreach edge $ring_edges {
+        if {$edge >= $first && $edge < $last} {
+            incr count
+        }
+    }
+    set cycles [expr {[llength $ref_times] - 1}]
+    return [dict create per_ref [expr {double($count) / $cycles}] \
+                right [expr {abs($count - $n * $cycles) <= 1}]]
+}
+
+# Correction of a run started off lock against the run started in lock, cycle
+# by cycle: the mean code difference over the second half (move, LSB) and the
+# least-squares slope of the phase error difference (trend, s a cycle).
+proc loopdeck::correction {codes errors reference_codes reference_errors} {
+    set cycles [tcl::mathfunc::min [llength $codes] [llength $errors] \
+                    [llength $reference_codes] [llength $reference_errors]]
+    if {$cycles < 4} {
+        return -code error "the correction needs four cycles of both runs, got $cycles"
+    }
+    set half [expr {$cycles / 2}]
+    set move 0.0
+    for {set index $half} {$index < $cycles} {incr index} {
+        set move [expr {$move + [lindex $codes $index] - [lindex $reference_codes $index]}]
+    }
+    set move [expr {$move / ($cycles - $half)}]
+    set mean_x [expr {($cycles - 1) / 2.0}]
+    set mean_y 0.0
+    for {set index 0} {$index < $cycles} {incr index} {
+        set mean_y [expr {$mean_y + [lindex $errors $index] - [lindex $reference_errors $index]}]
+    }
+    set mean_y [expr {$mean_y / $cycles}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    for {set index 0} {$index < $cycles} {incr index} {
+        set y [expr {[lindex $errors $index] - [lindex $reference_errors $index]}]
+        set sum_xy [expr {$sum_xy + ($index - $mean_x) * ($y - $mean_y)}]
+        set sum_xx [expr {$sum_xx + ($index - $mean_x) ** 2}]
+    }
+    return [dict create move $move trend [expr {$sum_xy / $sum_xx}]]
+}
+
+# fb late (the plus run) must raise the code and pull the error down, and fb
+# early the reverse.
+proc loopdeck::sign_right {plus minus} {
+    foreach run [list $plus $minus] {
+        if {![dict exists $run move] || ![dict exists $run trend]} {
+            return -code error "a correction lacks its move or trend: $run"
+        }
+    }
+    return [expr {[dict get $plus move] > 0 && [dict get $plus trend] < 0
+                  && [dict get $minus move] < 0 && [dict get $minus trend] > 0}]
 }
