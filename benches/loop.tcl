@@ -146,7 +146,10 @@ set settling [settling_options $ring $settle_tmax]
 
 # OPEN RUNS AT THE START CODE
 # Each deck gets its own open run at the code of the target, for vdac and for
-# the fb edges that the ref is aligned to.
+# the fb edges that the ref is aligned to. The settling deck's open run has fb
+# held low, and its edges come from the divider's count. They lead the real
+# edges by the kit buffer's delay, so that run starts a little over 40 ps late
+# and its first error is read from the run.
 lassign [simulate [list open_locked [open_options $locked_code $band $prerun_stop $locked_vf $fine_steps] \
                        settle_open [open_options $locked_code $band $prerun_stop $locked_vf 50 $settling]]] \
     open_table settle_open_table
@@ -154,7 +157,9 @@ set ratio [expr {1 + $hz_per_lsb * (512 - $locked_code) / ($ghz * 1e9)}]
 
 # SETTLING RUN AND RUNS IN LOCK
 set settle_vf [average_between $settle_open_table xpll.xcore.vdac [expr {$prerun_stop / 2}] $prerun_stop]
-set settle_align [alignment $settle_open_table $start_error $ratio]
+set count_fb [count_edges [spice::column $settle_open_table time] \
+                  [spice::column $settle_open_table v(xpll.xcore.xring.count)] $loopdeck::fb_count]
+set settle_align [alignment $settle_open_table $start_error $ratio $count_fb]
 set settle_from [dict get $settle_align aligned]
 set runs [list settle [closed_options $locked_code $band $settle_vf $settle_align \
                            [expr {$settle_from + $settle_cycles * $tref}] 50 $settling]]

@@ -14,6 +14,7 @@ namespace eval loopdeck {
     variable swaps {}
     variable nodeset {}
     variable settling_nodeset {}      ;# operating point of the behavioural settling deck
+    variable fb_count [expr {0.5 + asin(0.05) / (2 * acos(-1))}]   ;# count at each rising fb edge of the stand-in
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
     # Output frequency, divider setting and preset band of each corner, and
@@ -28,7 +29,7 @@ namespace eval loopdeck {
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
         alignment closed_options pump_setting settling_core ring_fit settling_length count_check correction \
-        sign_right settling_options
+        sign_right settling_options count_edges
 }
 
 source [file join $loopdeck::root tcl comparator.tcl]
@@ -136,8 +137,9 @@ proc loopdeck::write_deck {name options} {
     }
     if {$settling} {
         set ring [dict get $options ring]
-        lappend lines [format ".param ring_f0=%.9e ring_i0=%.9e ring_hz_per_a=%.9e" \
-                           [dict get $ring f0] [dict get $ring i0] [dict get $ring hz_per_a]]
+        lappend lines [format ".param ring_f0=%.9e ring_i0=%.9e ring_hz_per_a=%.9e fb_enable=%d" \
+                           [dict get $ring f0] [dict get $ring i0] [dict get $ring hz_per_a] \
+                           [expr {[dict get $options track] ? 1 : 0}]]
     }
     foreach block {dac vco divider} {
         if {$block ni $swaps && !($settling && $block ne "dac")} {
@@ -160,7 +162,15 @@ proc loopdeck::write_deck {name options} {
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
-    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax])" "Rstrobe strobe 0 1k"
+    set extra {}
+    if {$settling} {
+        set fine_until $stop
+        if {[dict exists $options fine_until]} {
+            set fine_until [dict get $options fine_until]
+        }
+        set extra [settling_windows $delay $stop $fine_until]
+    }
+    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax $extra])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
     # A 10 GOhm shunt on every node lets the operating point converge with the
@@ -200,7 +210,7 @@ proc loopdeck::write_deck {name options} {
     }
     set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
     if {$settling} {
-        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.vdac xpll.xcore.xring.current}
+        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.vdac xpll.xcore.xring.current xpll.xcore.xring.count}
     }
     foreach line [code_lines] {
         lappend saved xpll.$line
@@ -209,10 +219,11 @@ proc loopdeck::write_deck {name options} {
     lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
-    # but the step-like behavioural stand-ins do, and so does a run repeated
-    # after it stopped on its step (collect).
+    # nor does the settling deck's smooth ring group, whose fb edges fall in its
+    # 2 ps windows. The step-like stand-ins of the block swaps do, and so does
+    # a run repeated after it stopped on its step (collect).
     lappend lines ".control"
-    if {[llength $swaps] == 0 && !$settling && ![dict exists $options retry]} {
+    if {[llength $swaps] == 0 && ![dict exists $options retry]} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -230,7 +241,7 @@ proc loopdeck::write_deck {name options} {
 # windows are placed from the source edges and stretched over the delay to the
 # cells' clock pin (about 12 ps at typical through the kit driver), with room
 # for the slow corner.
-proc loopdeck::strobe_points {delay stop tmax} {
+proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
     variable tref
     variable clock_delay
     set rises {}
@@ -239,7 +250,7 @@ proc loopdeck::strobe_points {delay stop tmax} {
         lappend rises $rise
         lappend falls [expr {$rise + $tref / 2}]
     }
-    set windows [comparator::edge_windows $rises $falls {*}$clock_delay]
+    set windows [concat [comparator::edge_windows $rises $falls {*}$clock_delay] $extra]
     set points {0 0}
     set level 1
     foreach time [comparator::breakpoints $windows $stop $tmax] {
@@ -252,6 +263,31 @@ proc loopdeck::strobe_points {delay stop tmax} {
         lappend rows [join [lrange $points $index [expr {$index + 39}]] " "]
     }
     return [join $rows "\n+ "]
+}
+
+# Kit buffer edges into the logic's bridges stop the settling deck at a 20 ps
+# step cap with "timestep too small": the comparator latches resolving from the
+# operating point in the first 100 ps, and every fb edge. The kit's gate
+# charges are far below chgtol, so the truncation error never shortens the
+# step there, while a 2 ps step carried both through. The deck therefore steps
+# at 2 ps from time zero until fine_until (the aligned ref edge of a closed
+# run, the end of an open one), and after it near each ref source edge, where
+# the fb edges fall while the loop is near lock: 150 ps either side of a rising
+# edge, and from 200 ps before to 150 ps after a falling one, because fb falls
+# 0.016 of its period early (behavioural.spice).
+proc loopdeck::settling_windows {delay stop fine_until} {
+    variable tref
+    set windows [list [list 0 $fine_until 2e-12]]
+    for {set rise [expr {$delay + 7.5e-12}]} {$rise - 150e-12 < $stop} {set rise [expr {$rise + $tref}]} {
+        set fall [expr {$rise + $tref / 2}]
+        foreach {from to} [list [expr {$rise - 150e-12}] [expr {$rise + 150e-12}] \
+                               [expr {$fall - 200e-12}] [expr {$fall + 150e-12}]] {
+            if {$to > $fine_until} {
+                lappend windows [list [expr {max($fine_until, $from)}] $to 2e-12]
+            }
+        }
+    }
+    return $windows
 }
 
 # Pump setting of the register block's reset table for divider setting nsel
@@ -465,17 +501,21 @@ proc loopdeck::open_options {code band stop vf {steps 50} {settling {}}} {
                      steps_per_cycle $steps nsel $nsel icp $icp \
                      kick [ring_kick] nodeset $nodeset vf $vf]
     if {[llength $settling] > 0} {
-        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset]]
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
+                                                        fine_until 300e-12]]
     }
     return $options
 }
 
 # The ref is aligned to an fb edge of the open run, whose code leaves the reset
 # value of 512 at the first ref edge (see measure::ref_alignment).
-proc loopdeck::alignment {table error ratio} {
+proc loopdeck::alignment {table error ratio {fb_edges {}}} {
     variable tref
     variable reset_release
-    set fb_edges [from_time [edges_of $table xpll.fb] $reset_release]
+    if {[llength $fb_edges] == 0} {
+        set fb_edges [edges_of $table xpll.fb]
+    }
+    set fb_edges [from_time $fb_edges $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
@@ -494,7 +534,8 @@ proc loopdeck::closed_options {code band vf align stop steps {settling {}}} {
                      nsel $nsel icp $icp vf $vf kick [ring_kick] \
                      nodeset $nodeset]
     if {[llength $settling] > 0} {
-        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset]]
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
+                                                        fine_until [dict get $align aligned]]]
     }
     return $options
 }
@@ -503,6 +544,30 @@ proc loopdeck::closed_options {code band vf align stop steps {settling {}}} {
 # its band.
 dict for {corner target} $loopdeck::plan {
     dict set loopdeck::plan $corner icp [loopdeck::pump_setting [dict get $target nsel] [dict get $target band]]
+}
+
+# Times at which the behavioural divider's count passes each whole number
+# plus offset, by linear interpolation. The open runs of the settling deck give
+# no fb edge, and these stand in for them.
+proc loopdeck::count_edges {times counts offset} {
+    if {[llength $times] != [llength $counts] || [llength $times] < 2} {
+        return -code error "the count needs two or more samples with their times"
+    }
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $counts 0]
+    foreach time [lrange $times 1 end] count [lrange $counts 1 end] {
+        if {![string is double -strict $count] || [string match -nocase *nan* $count]} {
+            return -code error "the count reads '$count' at $time s"
+        }
+        set target [expr {floor($count - $offset) + $offset}]
+        if {$count > $previous && $previous < $target && $count >= $target} {
+            lappend edges [expr {$previous_time + ($time - $previous_time) * ($target - $previous) / ($count - $previous)}]
+        }
+        set previous_time $time
+        set previous $count
+    }
+    return $edges
 }
 
 # TWO-RUN FIGURES
