@@ -34,7 +34,14 @@ set settle_cycles [settling_length [dict get $target model_settle_cycles] $windo
 # and the truncation error still set the step at every edge.
 set settle_tmax 20e-12
 
-if {[catch {loopdeck::setup $target {}} message]} {
+# Blocks that GIGA_MODELS names run as behavioural stand-ins in the transistor
+# runs, for bring-up.
+set swaps {}
+if {[info exists env(GIGA_MODELS)]} {
+    set swaps [regexp -all -inline {\S+} $env(GIGA_MODELS)]
+}
+
+if {[catch {loopdeck::setup $target $swaps} message]} {
     puts stderr "loop: $message"
     exit 1
 }

@@ -168,7 +168,7 @@ proc loopdeck::write_deck {name options} {
         if {[dict exists $options fine_until]} {
             set fine_until [dict get $options fine_until]
         }
-        set extra [settling_windows $delay $stop $fine_until]
+        set extra [settling_windows $delay $stop $fine_until [dict get $options track]]
     }
     lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax $extra])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
@@ -269,21 +269,29 @@ proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
 # step cap with "timestep too small": the comparator latches resolving from the
 # operating point in the first 100 ps, and every fb edge. The kit's gate
 # charges are far below chgtol, so the truncation error never shortens the
-# step there, while a 2 ps step carried both through. The deck therefore steps
-# at 2 ps from time zero until fine_until (the aligned ref edge of a closed
-# run, the end of an open one), and after it near each ref source edge, where
-# the fb edges fall while the loop is near lock: 150 ps either side of a rising
-# edge, and from 200 ps before to 150 ps after a falling one, because fb falls
-# 0.016 of its period early (behavioural.spice).
-proc loopdeck::settling_windows {delay stop fine_until} {
+# step there. A 2 ps step carried the latches through and a 5 ps step the fb
+# edges, so the deck steps at 2 ps for the first 300 ps, at 5 ps from there
+# until fine_until (the aligned ref edge of a closed run), and after it at 5 ps
+# near each ref source edge, where the fb edges fall while the loop is near
+# lock: from 120 ps before to 150 ps after a rising edge, and from 190 ps
+# before to 120 ps after a falling one, because fb falls 0.016 of its period
+# early (behavioural.spice). Open runs hold fb low (edges 0) and need only
+# the start.
+proc loopdeck::settling_windows {delay stop fine_until {edges 1}} {
     variable tref
-    set windows [list [list 0 $fine_until 2e-12]]
-    for {set rise [expr {$delay + 7.5e-12}]} {$rise - 150e-12 < $stop} {set rise [expr {$rise + $tref}]} {
+    set windows [list [list 0 300e-12 2e-12]]
+    if {$fine_until > 300e-12} {
+        lappend windows [list 300e-12 $fine_until 5e-12]
+    }
+    if {!$edges} {
+        return $windows
+    }
+    for {set rise [expr {$delay + 7.5e-12}]} {$rise - 190e-12 < $stop} {set rise [expr {$rise + $tref}]} {
         set fall [expr {$rise + $tref / 2}]
-        foreach {from to} [list [expr {$rise - 150e-12}] [expr {$rise + 150e-12}] \
-                               [expr {$fall - 200e-12}] [expr {$fall + 150e-12}]] {
+        foreach {from to} [list [expr {$rise - 120e-12}] [expr {$rise + 150e-12}] \
+                               [expr {$fall - 190e-12}] [expr {$fall + 120e-12}]] {
             if {$to > $fine_until} {
-                lappend windows [list [expr {max($fine_until, $from)}] $to 2e-12]
+                lappend windows [list [expr {max($fine_until, $from)}] $to 5e-12]
             }
         }
     }

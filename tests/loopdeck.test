@@ -152,14 +152,18 @@ test sign-right-missing {a correction without its trend fails} -body {
 
 # SETTLING STEP WINDOWS
 # Source edges at 4.5075, 6.5075, 8.5075 and 10.5075 ns, windows in ps.
-test settling-windows-known {2 ps to the aligned edge, then around each source edge} -body {
+test settling-windows-known {2 ps at the start, 5 ps to the aligned edge and around each source edge} -body {
     lmap window [loopdeck::settling_windows 4.5e-9 9e-9 5e-9] {
         lmap value $window {format %.1f [expr {$value * 1e12}]}
     }
-} -result {{0.0 5000.0 2.0} {6307.5 6657.5 2.0} {8357.5 8657.5 2.0} {10307.5 10657.5 2.0}}
+} -result {{0.0 300.0 2.0} {300.0 5000.0 5.0} {6317.5 6627.5 5.0} {8387.5 8657.5 5.0} {10317.5 10627.5 5.0}}
 
 test settling-windows-clipped {a window that starts before fine_until starts there} -body {
-    lmap value [lindex [loopdeck::settling_windows 4.5e-9 9e-9 4.6e-9] 1] {format %.1f [expr {$value * 1e12}]}
-} -result {4600.0 4657.5 2.0}
+    lmap value [lindex [loopdeck::settling_windows 4.5e-9 9e-9 4.6e-9] 2] {format %.1f [expr {$value * 1e12}]}
+} -result {4600.0 4657.5 5.0}
+
+test settling-windows-open {an open run steps finely only at the start} -body {
+    list [loopdeck::settling_windows 4.5e-9 9e-9 300e-12 0] [llength [loopdeck::settling_windows 4.5e-9 9e-9 300e-12]]
+} -result {{{0 300e-12 2e-12}} 5}
 
 cleanupTests
