@@ -348,7 +348,8 @@ proc loopdeck::launch {runs} {
 # With trtol at 7 a fast edge into one of the logic's bridges can still stop a
 # run with "timestep too small" (see the note on the fb edge at the bridge), so
 # such a run is repeated once at the trtol of 1 that XSPICE asks for. The
-# stopped run's log is kept and its CPU counted.
+# stopped run's log is kept and its CPU counted. An operating point has no
+# time step to relax, so it is not repeated.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
@@ -358,7 +359,7 @@ proc loopdeck::collect {jobs} {
         set options [dict get $job options]
         if {[catch {spice::finish [dict get $job job]} result]} {
             set log [dict get $job job log]
-            if {[dict exists $options retry] || ![file exists $log]
+            if {[dict exists $options retry] || [dict exists $options operating_point] || ![file exists $log]
                 || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
                 return -code error $result
             }
