@@ -13,17 +13,23 @@ namespace eval loopdeck {
     variable icp 0
     variable swaps {}
     variable nodeset {}
+    variable settling_nodeset {}      ;# operating point of the behavioural settling deck
+    variable fb_count [expr {0.5 + asin(0.05) / (2 * acos(-1))}]   ;# count at each rising fb edge of the stand-in
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
+    # Output frequency, divider setting and preset band of each corner, and
+    # the model's cycles to bring a +40 ps start within 10 ps at the table's
+    # pump setting (model report on the CI run's parameters of commit f24e23e).
     variable plan {
-        typical {ghz 3.5 nsel 1 n 14 band 3}
-        slow    {ghz 4.0 nsel 2 n 16 band 4}
-        fast    {ghz 3.0 nsel 0 n 12 band 3}
-    }                                 ;# output frequency, divider setting and preset band of each corner
+        typical {ghz 3.5 nsel 1 n 14 band 3 model_settle_cycles 48}
+        slow    {ghz 4.0 nsel 2 n 16 band 4 model_settle_cycles 74}
+        fast    {ghz 3.0 nsel 0 n 12 band 3 model_settle_cycles 20}
+    }
     variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
         from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
-        alignment closed_options pump_setting
+        alignment closed_options pump_setting settling_core ring_fit settling_length count_check correction \
+        sign_right settling_options count_edges
 }
 
 source [file join $loopdeck::root tcl comparator.tcl]
@@ -65,6 +71,25 @@ proc loopdeck::core_netlist {swaps} {
     return $text
 }
 
+# The settling run's core: the instances that run at the ring's rate give way
+# to one behavioural group (benches/fixtures/behavioural.spice).
+proc loopdeck::settling_core {text} {
+    set text [regsub -all {\n\+} $text " "]
+    set group {xvco xcml xdivider xdcc xdetector}
+    foreach instance $group {
+        set count [regsub -all -line "^$instance \[^\n\]*\n" $text "" text]
+        if {$count != 1} {
+            return -code error "the core has $count instances named $instance"
+        }
+    }
+    set line "xring idac band0 band1 band2 sleep ib_vco ib_cml div_rst sel0 sel1 ring_p ring_n clk fb clk_out\
+              detp detn vdd vss ring_group"
+    if {[regsub -line {^(\.ends pll_core)$} $text "$line\n\\1" text] != 1} {
+        return -code error "the core has no .ends pll_core line"
+    }
+    return $text
+}
+
 proc loopdeck::write_deck {name options} {
     variable dir
     variable root
@@ -88,22 +113,36 @@ proc loopdeck::write_deck {name options} {
         set steps [expr {2 * $steps}]
     }
     set tmax [expr {$tring / $steps}]
+    set settling [expr {[dict exists $options deck] && [dict get $options deck] eq "settling"}]
+    if {$settling} {
+        set tmax [dict get $options tmax]
+    }
     set nsel [dict get $options nsel]
     set icp [dict get $options icp]
 
     set core [file join $dir core_$name.spice]
-    spice::write_file $core [core_netlist $swaps]
+    if {$settling} {
+        spice::write_file $core [settling_core [core_netlist {}]]
+    } else {
+        spice::write_file $core [core_netlist $swaps]
+    }
 
     set lines [list "giga-retain closed loop, $name"]
     lappend lines [spice::preamble]
-    if {[llength $swaps] > 0} {
+    if {[llength $swaps] > 0 || $settling} {
         lappend lines ".param div_n=$n"
         lappend lines ".param dac_v0=0.18 dac_vlsb=0.2346m dac_i0=30u dac_ilsb=39.1n"
         lappend lines ".param vco_f0=[expr {1.0 / $tring}] vco_i0=50u vco_kf=1.43e13 vco_vcm=0.55 vco_swing=0.3"
         lappend lines ".include [file join $root benches fixtures behavioural.spice]"
     }
+    if {$settling} {
+        set ring [dict get $options ring]
+        lappend lines [format ".param ring_f0=%.9e ring_i0=%.9e ring_hz_per_a=%.9e fb_enable=%d" \
+                           [dict get $ring f0] [dict get $ring i0] [dict get $ring hz_per_a] \
+                           [expr {[dict get $options track] ? 1 : 0}]]
+    }
     foreach block {dac vco divider} {
-        if {$block ni $swaps} {
+        if {$block ni $swaps && !($settling && $block ne "dac")} {
             lappend lines ".include [file join $root spice $block.spice]"
         }
     }
@@ -123,7 +162,15 @@ proc loopdeck::write_deck {name options} {
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
     lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
-    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax])" "Rstrobe strobe 0 1k"
+    set extra {}
+    if {$settling} {
+        set fine_until $stop
+        if {[dict exists $options fine_until]} {
+            set fine_until [dict get $options fine_until]
+        }
+        set extra [settling_windows $delay $stop $fine_until [dict get $options track]]
+    }
+    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax $extra])" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
     # A 10 GOhm shunt on every node lets the operating point converge with the
@@ -162,6 +209,9 @@ proc loopdeck::write_deck {name options} {
         return $deck
     }
     set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
+    if {$settling} {
+        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.vdac xpll.xcore.xring.current xpll.xcore.xring.count}
+    }
     foreach line [code_lines] {
         lappend saved xpll.$line
     }
@@ -169,8 +219,9 @@ proc loopdeck::write_deck {name options} {
     lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
-    # but the step-like behavioural stand-ins do, and so does a run repeated
-    # after it stopped on its step (collect).
+    # nor does the settling deck's smooth ring group, whose fb edges fall in its
+    # 2 ps windows. The step-like stand-ins of the block swaps do, and so does
+    # a run repeated after it stopped on its step (collect).
     lappend lines ".control"
     if {[llength $swaps] == 0 && ![dict exists $options retry]} {
         lappend lines "set xtrtol=7"
@@ -190,7 +241,7 @@ proc loopdeck::write_deck {name options} {
 # windows are placed from the source edges and stretched over the delay to the
 # cells' clock pin (about 12 ps at typical through the kit driver), with room
 # for the slow corner.
-proc loopdeck::strobe_points {delay stop tmax} {
+proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
     variable tref
     variable clock_delay
     set rises {}
@@ -199,7 +250,7 @@ proc loopdeck::strobe_points {delay stop tmax} {
         lappend rises $rise
         lappend falls [expr {$rise + $tref / 2}]
     }
-    set windows [comparator::edge_windows $rises $falls {*}$clock_delay]
+    set windows [concat [comparator::edge_windows $rises $falls {*}$clock_delay] $extra]
     set points {0 0}
     set level 1
     foreach time [comparator::breakpoints $windows $stop $tmax] {
@@ -212,6 +263,39 @@ proc loopdeck::strobe_points {delay stop tmax} {
         lappend rows [join [lrange $points $index [expr {$index + 39}]] " "]
     }
     return [join $rows "\n+ "]
+}
+
+# Kit buffer edges into the logic's bridges stop the settling deck at a 20 ps
+# step cap with "timestep too small": the comparator latches resolving from the
+# operating point in the first 100 ps, and every fb edge. The kit's gate
+# charges are far below chgtol, so the truncation error never shortens the
+# step there. A 2 ps step carried the latches through and a 5 ps step the fb
+# edges, so the deck steps at 2 ps for the first 300 ps, at 5 ps from there
+# until fine_until (the aligned ref edge of a closed run), and after it at 5 ps
+# near each ref source edge, where the fb edges fall while the loop is near
+# lock: from 120 ps before to 150 ps after a rising edge, and from 190 ps
+# before to 120 ps after a falling one, because fb falls 0.016 of its period
+# early (behavioural.spice). Open runs hold fb low (edges 0) and need only
+# the start.
+proc loopdeck::settling_windows {delay stop fine_until {edges 1}} {
+    variable tref
+    set windows [list [list 0 300e-12 2e-12]]
+    if {$fine_until > 300e-12} {
+        lappend windows [list 300e-12 $fine_until 5e-12]
+    }
+    if {!$edges} {
+        return $windows
+    }
+    for {set rise [expr {$delay + 7.5e-12}]} {$rise - 190e-12 < $stop} {set rise [expr {$rise + $tref}]} {
+        set fall [expr {$rise + $tref / 2}]
+        foreach {from to} [list [expr {$rise - 120e-12}] [expr {$rise + 150e-12}] \
+                               [expr {$fall - 190e-12}] [expr {$fall + 120e-12}]] {
+            if {$to > $fine_until} {
+                lappend windows [list [expr {max($fine_until, $from)}] $to 5e-12]
+            }
+        }
+    }
+    return $windows
 }
 
 # Pump setting of the register block's reset table for divider setting nsel
@@ -264,7 +348,8 @@ proc loopdeck::launch {runs} {
 # With trtol at 7 a fast edge into one of the logic's bridges can still stop a
 # run with "timestep too small" (see the note on the fb edge at the bridge), so
 # such a run is repeated once at the trtol of 1 that XSPICE asks for. The
-# stopped run's log is kept and its CPU counted.
+# stopped run's log is kept and its CPU counted. An operating point has no
+# time step to relax, so it is not repeated.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
@@ -274,7 +359,7 @@ proc loopdeck::collect {jobs} {
         set options [dict get $job options]
         if {[catch {spice::finish [dict get $job job]} result]} {
             set log [dict get $job job log]
-            if {[dict exists $options retry] || ![file exists $log]
+            if {[dict exists $options retry] || [dict exists $options operating_point] || ![file exists $log]
                 || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
                 return -code error $result
             }
@@ -366,16 +451,22 @@ proc loopdeck::ring_kick {} {
 # logic's first event, so this point has code 0 and the divider out of reset.
 # The runs differ from it only in sources that are off at time zero, so Newton
 # starts next to their solution. The nodeset is kept for the open and closed
-# runs and also returned.
-proc loopdeck::operating_point {band} {
+# runs and also returned. The behavioural settling deck (settling holds its
+# ring fit and step cap, see settling_options) has its own.
+proc loopdeck::operating_point {band {settling {}}} {
     variable dir
     variable nsel
     variable icp
     variable nodeset
-    set file [file join $dir operating_point.txt]
+    variable settling_nodeset
+    set name operating_point
+    if {[llength $settling] > 0} {
+        set name settling_operating_point
+    }
+    set file [file join $dir $name.txt]
     set options [dict create code 512 band $band track 0 start 1 ref_delay [open_ref_delay] stop 1e-9 \
-                     steps_per_cycle 50 nsel $nsel icp $icp kick {} operating_point $file]
-    simulate [list operating_point $options]
+                     steps_per_cycle 50 nsel $nsel icp $icp kick {} operating_point $file {*}$settling]
+    simulate [list $name $options]
     set lines {}
     foreach line [split [spice::read_file $file] \n] {
         if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> node value] && ![string match *#* $node]
@@ -389,8 +480,17 @@ proc loopdeck::operating_point {band} {
     if {[llength $lines] < 100} {
         return -code error "the operating point printed only [llength $lines] node voltages"
     }
-    set nodeset $lines
+    if {[llength $settling] > 0} {
+        set settling_nodeset $lines
+    } else {
+        set nodeset $lines
+    }
     return $lines
+}
+
+# Options that turn a run into one of the behavioural settling deck.
+proc loopdeck::settling_options {ring tmax} {
+    return [dict create deck settling ring $ring tmax $tmax]
 }
 
 proc loopdeck::open_ref_delay {} {
@@ -401,21 +501,30 @@ proc loopdeck::open_ref_delay {} {
 # The open runs hold vf at a given level: the pump is off, so C1 keeps its
 # start value. The comparator's auto-zero switches pull vdac a few percent of
 # the way towards vf, so vdac is read with vf near the code's own voltage.
-proc loopdeck::open_options {code band stop vf {steps 50}} {
+proc loopdeck::open_options {code band stop vf {steps 50} {settling {}}} {
     variable nsel
     variable icp
     variable nodeset
-    return [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
-                steps_per_cycle $steps nsel $nsel icp $icp \
-                kick [ring_kick] nodeset $nodeset vf $vf]
+    variable settling_nodeset
+    set options [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
+                     steps_per_cycle $steps nsel $nsel icp $icp \
+                     kick [ring_kick] nodeset $nodeset vf $vf]
+    if {[llength $settling] > 0} {
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
+                                                        fine_until 300e-12]]
+    }
+    return $options
 }
 
 # The ref is aligned to an fb edge of the open run, whose code leaves the reset
 # value of 512 at the first ref edge (see measure::ref_alignment).
-proc loopdeck::alignment {table error ratio} {
+proc loopdeck::alignment {table error ratio {fb_edges {}}} {
     variable tref
     variable reset_release
-    set fb_edges [from_time [edges_of $table xpll.fb] $reset_release]
+    if {[llength $fb_edges] == 0} {
+        set fb_edges [edges_of $table xpll.fb]
+    }
+    set fb_edges [from_time $fb_edges $reset_release]
     set lag [expr {[lindex [edges_of $table ref] 0] - [open_ref_delay]}]
     if {$lag < 0 || $lag > 0.2e-9} {
         return -code error "the ref driver's delay reads [expr {$lag * 1e12}] ps"
@@ -424,18 +533,144 @@ proc loopdeck::alignment {table error ratio} {
                 [open_ref_delay] $ratio]
 }
 
-proc loopdeck::closed_options {code band vf align stop steps} {
+proc loopdeck::closed_options {code band vf align stop steps {settling {}}} {
     variable nsel
     variable icp
     variable nodeset
-    return [dict create code $code band $band track 1 start [dict get $align start] \
-                ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
-                nsel $nsel icp $icp vf $vf kick [ring_kick] \
-                nodeset $nodeset]
+    variable settling_nodeset
+    set options [dict create code $code band $band track 1 start [dict get $align start] \
+                     ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
+                     nsel $nsel icp $icp vf $vf kick [ring_kick] \
+                     nodeset $nodeset]
+    if {[llength $settling] > 0} {
+        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
+                                                        fine_until [dict get $align aligned]]]
+    }
+    return $options
 }
 
 # Each corner's plan runs the pump at the register block's reset setting for
 # its band.
 dict for {corner target} $loopdeck::plan {
     dict set loopdeck::plan $corner icp [loopdeck::pump_setting [dict get $target nsel] [dict get $target band]]
+}
+
+# Times at which the behavioural divider's count passes each whole number
+# plus offset, by linear interpolation. The open runs of the settling deck give
+# no fb edge, and these stand in for them.
+proc loopdeck::count_edges {times counts offset} {
+    if {[llength $times] != [llength $counts] || [llength $times] < 2} {
+        return -code error "the count needs two or more samples with their times"
+    }
+    set edges {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $counts 0]
+    foreach time [lrange $times 1 end] count [lrange $counts 1 end] {
+        if {![string is double -strict $count] || [string match -nocase *nan* $count]} {
+            return -code error "the count reads '$count' at $time s"
+        }
+        set target [expr {floor($count - $offset) + $offset}]
+        if {$count > $previous && $previous < $target && $count >= $target} {
+            lappend edges [expr {$previous_time + ($time - $previous_time) * ($target - $previous) / ($count - $previous)}]
+        }
+        set previous_time $time
+        set previous $count
+    }
+    return $edges
+}
+
+# TWO-RUN FIGURES
+# Line of the behavioural ring's frequency against its idac current. The slope
+# comes from the transistor gain fit at codes low and high, the frequency at
+# code from the transistor run at the fine step, and the currents from the
+# behavioural deck's open runs at low and high. The DAC is linear in code, so
+# the current at code is interpolated.
+proc loopdeck::ring_fit {low high low_hz high_hz low_a high_a code code_hz} {
+    foreach value [list $low_hz $high_hz $low_a $high_a $code_hz] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "the ring fit got '$value'"
+        }
+    }
+    if {$high <= $low} {
+        return -code error "the ring fit needs the higher code second ($low, $high)"
+    }
+    if {$high_a <= $low_a || $high_hz <= $low_hz} {
+        return -code error "the ring fit needs current and frequency rising with the code\
+            ($low_a A, $high_a A, $low_hz Hz, $high_hz Hz)"
+    }
+    set i0 [expr {$low_a + ($high_a - $low_a) * ($code - $low) / double($high - $low)}]
+    return [dict create f0 $code_hz i0 $i0 hz_per_a [expr {($high_hz - $low_hz) / ($high_a - $low_a)}]]
+}
+
+# Reference cycles of the settling run: half again the model's settling time,
+# then the lock window.
+proc loopdeck::settling_length {model_cycles window} {
+    if {![string is integer -strict $model_cycles] || $model_cycles < 1
+        || ![string is integer -strict $window] || $window < 1} {
+        return -code error "no settling length for $model_cycles cycles and a window of $window"
+    }
+    return [expr {(3 * $model_cycles + 1) / 2 + $window}]
+}
+
+# Ring edges between the first and the last ref edge, per reference cycle. The
+# count is right when it is n times the cycles to within one edge, which a
+# ring edge next to a ref edge at either end can add or take away.
+proc loopdeck::count_check {ring_edges ref_times n} {
+    if {[llength $ref_times] < 2} {
+        return -code error "the count needs two ref edges, got [llength $ref_times]"
+    }
+    set first [lindex $ref_times 0]
+    set last [lindex $ref_times end]
+    set count 0
+    foreach edge $ring_edges {
+        if {$edge >= $first && $edge < $last} {
+            incr count
+        }
+    }
+    set cycles [expr {[llength $ref_times] - 1}]
+    return [dict create per_ref [expr {double($count) / $cycles}] \
+                right [expr {abs($count - $n * $cycles) <= 1}]]
+}
+
+# Correction of a run started off lock against the run started in lock, cycle
+# by cycle: the mean code difference over the second half (move, LSB) and the
+# least-squares slope of the phase error difference (trend, s a cycle).
+proc loopdeck::correction {codes errors reference_codes reference_errors} {
+    set cycles [tcl::mathfunc::min [llength $codes] [llength $errors] \
+                    [llength $reference_codes] [llength $reference_errors]]
+    if {$cycles < 4} {
+        return -code error "the correction needs four cycles of both runs, got $cycles"
+    }
+    set half [expr {$cycles / 2}]
+    set move 0.0
+    for {set index $half} {$index < $cycles} {incr index} {
+        set move [expr {$move + [lindex $codes $index] - [lindex $reference_codes $index]}]
+    }
+    set move [expr {$move / ($cycles - $half)}]
+    set mean_x [expr {($cycles - 1) / 2.0}]
+    set mean_y 0.0
+    for {set index 0} {$index < $cycles} {incr index} {
+        set mean_y [expr {$mean_y + [lindex $errors $index] - [lindex $reference_errors $index]}]
+    }
+    set mean_y [expr {$mean_y / $cycles}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    for {set index 0} {$index < $cycles} {incr index} {
+        set y [expr {[lindex $errors $index] - [lindex $reference_errors $index]}]
+        set sum_xy [expr {$sum_xy + ($index - $mean_x) * ($y - $mean_y)}]
+        set sum_xx [expr {$sum_xx + ($index - $mean_x) ** 2}]
+    }
+    return [dict create move $move trend [expr {$sum_xy / $sum_xx}]]
+}
+
+# fb late (the plus run) must raise the code and pull the error down, and fb
+# early the reverse.
+proc loopdeck::sign_right {plus minus} {
+    foreach run [list $plus $minus] {
+        if {![dict exists $run move] || ![dict exists $run trend]} {
+            return -code error "a correction lacks its move or trend: $run"
+        }
+    }
+    return [expr {[dict get $plus move] > 0 && [dict get $plus trend] < 0
+                  && [dict get $minus move] < 0 && [dict get $minus trend] > 0}]
 }
