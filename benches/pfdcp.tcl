@@ -212,7 +212,10 @@ proc deck {seed vf_lock} {
     dict lappend windows phases [expr {$enable_at - 10e-12}] [expr {$enable_at + 150e-12}]
 
     # The bias outputs take about a nanosecond to wake, and a wide step across
-    # it stops some seeds.
+    # it stops some seeds. The bias block's steering inverters switch within
+    # 30 ps of the sleep edge, and paced steps there still stopped a seed at
+    # fast, so the first 200 ps take breakpoints.
+    dict lappend windows wake $release [expr {$release + 200e-12}]
     dict lappend windows start $release [expr {$release + 5e-9}]
     dict lappend windows cycles [expr {$first_fall - 10e-9}] $stop
 
