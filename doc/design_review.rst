@@ -81,12 +81,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The comparator's sampling capacitor takes charge from ``vf`` every cycle in proportion to its offset, which adds to the static phase error.
      - serious
      - The static-phase-error bench loads ``vf`` with the tracking comparator and draws the pump's and the comparator's mismatch on the same seed. The rebuilt comparator (four auto-zeroed stages and a latch) cuts its offset and its charge on ``vf``.
-     - ``pfdcp`` bench over eight seeds at each corner (row ``static_phase_error``), schematic. The bench stops at every corner where the PFD and comparator wake, and two seeds of the pump cell missed before that, so the row stands in ``signoff/pending`` with its attempt.
+     - ``pfdcp`` bench over eight seeds at each corner (row ``static_phase_error``), schematic. The pump's servo compares the real UP source with the real DN sink, and the worst seed gave -5.05, -7.14 and -4.37 ps at typical, slow and fast, of which the comparator's share was at most 2.7 ps (``signoff sim`` of the bench at the three corners, commit bd658a0).
    * - R13
      - Band-leg mismatch was larger than the band overlap, so some dies had gaps or bands out of order.
      - serious
      - Band legs and the fine mirror degenerated like the DAC's sources, with a band step of 0.64 of the code's span. The ring's and the DAC's bias currents must share their reference for the ratio to hold on every seed.
-     - ``vco`` bench at typical over eight mismatch seeds: least overlap (project row ``band_overlap_seeds``, at least 10 %) and ``bands_in_order``. Band search counts neighbours (R3). The legs gave 26.1 % at least, but since the bias block's sleep branch feeds ``ib_vco`` from a reference of its own (R11), a seed gives 2.7 %, so the row stands in ``signoff/pending`` with its attempt.
+     - ``vco`` bench at typical over eight mismatch seeds: least overlap (project row ``band_overlap_seeds``, at least 10 %) and ``bands_in_order``. Band search counts neighbours (R3). ``ib_vco`` takes the DAC's reference branch and is steered to vss under ``sleep``, so the band step and the code span share their reference offsets. The least overlap was 19.95 % with every seed's bands in order (``vco`` bench at typical, schematic, commit 53942ac). With ``ib_vco`` on a reference branch of its own a seed gave 2.7 %.
    * - R14
      - Comparator noise of one to two LSB makes the tracker wander, which adds jitter and breaks a narrow lock window.
      - serious

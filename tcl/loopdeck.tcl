@@ -347,17 +347,37 @@ proc loopdeck::launch {runs} {
 # Waits for jobs of launch and returns their waveform tables in the same order.
 # With trtol at 7 a fast edge into one of the logic's bridges can still stop a
 # run with "timestep too small" (see the note on the fb edge at the bridge), so
-# such a run is repeated once at the trtol of 1 that XSPICE asks for. The
-# stopped run's log is kept and its CPU counted. An operating point has no
-# time step to relax, so it is not repeated.
+# such a run is repeated once at the trtol of 1 that XSPICE asks for. Jobs are
+# taken as they end, so a short run's repeat starts beside a long run instead
+# of after it. The stopped run's log is kept and its CPU counted. An operating
+# point has no time step to relax, so it is not repeated.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
-    set tables {}
+    set active [dict create]
+    set index 0
     foreach job $jobs {
-        set name [dict get $job name]
-        set options [dict get $job options]
-        if {[catch {spice::finish [dict get $job job]} result]} {
+        dict set active $index $job
+        incr index
+    }
+    set results [dict create]
+    while {[dict size $active] > 0} {
+        set ended [dict filter $active script {index job} {
+            set status [dict get $job job status]
+            expr {[file exists $status] && [file size $status] > 0}
+        }]
+        if {[dict size $ended] == 0} {
+            after 500
+            continue
+        }
+        dict for {index job} $ended {
+            dict unset active $index
+            set name [dict get $job name]
+            set options [dict get $job options]
+            if {![catch {spice::finish [dict get $job job]} result]} {
+                dict set results $index [list $job $result]
+                continue
+            }
             set log [dict get $job job log]
             if {[dict exists $options retry] || [dict exists $options operating_point] || ![file exists $log]
                 || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
@@ -366,12 +386,16 @@ proc loopdeck::collect {jobs} {
             file rename -force $log [file join $dir ${name}_stopped.log]
             lappend statistics ${name}_stopped 0 [stopped_cpu [dict get $job job timing]]
             dict set options retry 1
-            set job [lindex [launch [list $name $options]] 0]
-            set result [spice::finish [dict get $job job]]
+            dict set active $index [lindex [launch [list $name $options]] 0]
         }
-        lappend statistics $name [dict get $result points] [dict get $result cpu]
+    }
+
+    set tables {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lassign [dict get $results $index] job result
+        lappend statistics [dict get $job name] [dict get $result points] [dict get $result cpu]
         if {![dict exists [dict get $job options] operating_point]} {
-            lappend tables [spice::read_table [file join $dir $name.txt]]
+            lappend tables [spice::read_table [file join $dir [dict get $job name].txt]]
         }
     }
     return $tables

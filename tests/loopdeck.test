@@ -166,4 +166,66 @@ test settling-windows-open {an open run steps finely only at the start} -body {
     list [loopdeck::settling_windows 4.5e-9 9e-9 300e-12 0] [llength [loopdeck::settling_windows 4.5e-9 9e-9 300e-12]]
 } -result {{{0 300e-12 2e-12}} 5}
 
+# JOBS AS THEY END
+# Fake jobs whose status, timing and table files are written by the test. The
+# first stops on its step and is repeated, the second ends cleanly, and the
+# repeat is started before the second job has ended.
+proc fake_job {folder name status log} {
+    set job [dict create deck [file join $folder $name.cir] log [file join $folder $name.log] \
+                 status [file join $folder $name.status] timing [file join $folder $name.time]]
+    spice::write_file [dict get $job log] $log
+    spice::write_file [dict get $job timing] "cpu 2.0 0.5"
+    spice::write_file [file join $folder $name.txt] "time v(a)\n0 1\n1e-9 2"
+    if {$status ne ""} {
+        spice::write_file [dict get $job status] $status
+    }
+    return $job
+}
+
+test collect-repeat-first {a stopped run is repeated before a later job ends} -setup {
+    set folder [file join [temporaryDirectory] collect_jobs]
+    file delete -force $folder
+    file mkdir $folder
+    set saved_dir $loopdeck::dir
+    set saved_statistics $loopdeck::statistics
+    set loopdeck::dir $folder
+    set loopdeck::statistics {}
+    set order {}
+    rename loopdeck::launch saved_launch
+    proc loopdeck::launch {runs} {
+        lassign $runs name options
+        lappend ::order repeat_$name [file exists [file join $loopdeck::dir slow.status]]
+        set job [fake_job $loopdeck::dir $name 0 "Transient timepoints = 7"]
+        spice::write_file [file join $loopdeck::dir slow.status] 0
+        return [list [dict create name $name options $options job $job]]
+    }
+} -body {
+    set first [fake_job $folder fast 1 "Timestep too small; time = 1e-9"]
+    set second [fake_job $folder slow "" "Transient timepoints = 9"]
+    set tables [loopdeck::collect [list [dict create name fast options {} job $first] \
+                                       [dict create name slow options {} job $second]]]
+    list $order [llength $tables] [lmap {name points cpu} $loopdeck::statistics {list $name $points $cpu}] \
+        [file exists [file join $folder fast_stopped.log]]
+} -cleanup {
+    rename loopdeck::launch {}
+    rename saved_launch loopdeck::launch
+    set loopdeck::dir $saved_dir
+    set loopdeck::statistics $saved_statistics
+    file delete -force $folder
+} -result {{repeat_fast 0} 2 {{fast_stopped 0 2.5} {fast 7 2.5} {slow 9 2.5}} 1}
+
+test collect-no-second-repeat {a repeat that stops again fails} -setup {
+    set folder [file join [temporaryDirectory] collect_jobs]
+    file delete -force $folder
+    file mkdir $folder
+    set saved_dir $loopdeck::dir
+    set loopdeck::dir $folder
+} -body {
+    set job [fake_job $folder fast 1 "Timestep too small; time = 1e-9"]
+    loopdeck::collect [list [dict create name fast options {retry 1} job $job]]
+} -cleanup {
+    set loopdeck::dir $saved_dir
+    file delete -force $folder
+} -returnCodes error -match glob -result {ngspice failed on *fast.cir*}
+
 cleanupTests

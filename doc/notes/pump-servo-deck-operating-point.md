@@ -49,6 +49,6 @@ The benches with this cell, schematic, `signoff sim` on this branch:
 | `model` | typical | pulse currents 12.384, 24.17, 35.919 and 47.651 µA, `pump_mismatch_pct` 0.136, `vf_leak_na` -0.7225, bandwidth 3.844 MHz, phase margin 59.1° | 968.6 s |
 | `pfdcp` | typical, slow, fast | see the note "Static phase error over mismatch seeds" | 374 to 498 s |
 
-With the sense resistor written as 30 Ω in place of 30 kΩ (the patch `tests/faults/pump_sense_resistor.patch`), the `pfdcp` bench at typical fails, because `sink_gate` still moved by 0.38 mV in the 20 ns before `ref` started. Only seeds 1 and 4 gave figures (-9.86 and 0.64 ps).
+In a scratch run with the sense resistor written as 30 Ω in place of 30 kΩ, the `pfdcp` bench at typical failed, because `sink_gate` still moved by 0.38 mV in the 20 ns before `ref` started. Only seeds 1 and 4 gave figures (-9.86 and 0.64 ps).
 
 The `power` bench at typical also printed `active_phase_error_ps` = -20.78 over its two active cycles. It has no row. The code from the second open run left the ring 0.26 % above 4.0 GHz, and the bench takes no third run. That alone moves `fb` by 10.3 ps a reference cycle, or 20.6 ps over the two cycles.
