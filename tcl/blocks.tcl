@@ -613,7 +613,7 @@ proc blocks::read_pump {result} {
     }
     foreach state {up dn} {
         lassign [noise_spectrum pump_noise_$state.txt] frequencies densities
-        dict set value noise $state [modelfit::noise_fit $frequencies $densities]
+        dict set value noise $state [modelfit::noise_fit $frequencies $densities $modelfit::jitter_band]
     }
     return $value
 }

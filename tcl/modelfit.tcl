@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 namespace eval modelfit {
     variable boltzmann 1.380649e-23
+    variable jitter_band {1e4 1e8}      ;# the random jitter row's offsets, in Hz
 }
 
 proc modelfit::fail {message} {
@@ -232,12 +233,31 @@ proc modelfit::interpolate {xs ys x} {
 # NOISE SPECTRA
 # Least-squares fit of S(f) = white + flicker / f with each point weighted by
 # 1 / S, so that every decade counts alike. A flicker term that fits below zero
-# is taken as none.
-proc modelfit::noise_fit {frequencies densities} {
-    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 3} {
-        fail "a noise fit needs three points or more of frequency and density"
+# is taken as none. A band, when given, keeps only the points inside it: a line
+# that rolls off above the jitter band would otherwise pull the white level
+# below what the band sees.
+proc modelfit::noise_fit {frequencies densities {band {}}} {
+    if {[llength $frequencies] != [llength $densities]} {
+        fail "a noise fit needs as many densities as frequencies"
     }
     check_numbers [concat $frequencies $densities] "noise spectrum"
+    if {$band ne {}} {
+        lassign $band low high
+        check_numbers $band "noise fit band"
+        set inside {}
+        set inside_densities {}
+        foreach f $frequencies s $densities {
+            if {$f >= $low && $f <= $high} {
+                lappend inside $f
+                lappend inside_densities $s
+            }
+        }
+        set frequencies $inside
+        set densities $inside_densities
+    }
+    if {[llength $frequencies] < 3} {
+        fail "a noise fit needs three points or more of frequency and density"
+    }
     foreach f $frequencies s $densities {
         if {$f <= 0 || $s <= 0} {fail "noise spectrum point ($f, $s) is not positive"}
     }

@@ -107,7 +107,7 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
                              / ([dict get $dac tail 1023] - [dict get $dac tail 0])}]
         lassign [dict get $dac tail_noise] frequencies densities
         set densities [lmap density $densities {expr {$slope * $slope * $density}}]
-        lassign [modelfit::noise_fit $frequencies $densities] white flicker
+        lassign [modelfit::noise_fit $frequencies $densities $modelfit::jitter_band] white flicker
         set frequency [dict create white_hz2_per_hz $white flicker_hz2 $flicker]
         lassign [dict get [blocks::value pump] noise up] up_white up_flicker
         lassign [dict get [blocks::value pump] noise dn] dn_white dn_flicker

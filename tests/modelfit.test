@@ -117,6 +117,18 @@ test noise-fit-flicker {a 1/f spectrum has no white part} -body {
     modelfit::noise_fit [decades] [lmap f [decades] {expr {5e-14 / $f}}]
 } -match near -result {0 5e-14}
 
+test noise-fit-band {points outside the band do not pull the white level} -body {
+    modelfit::noise_fit [decades] [lmap f [decades] {expr {$f > 5e8 ? 1e-22 : 2e-20}}] {1e4 1e8}
+} -match near -result {2e-20 0}
+
+test noise-fit-band-rolloff {the same roll-off fitted over every point lowers the white level} -body {
+    expr {[lindex [modelfit::noise_fit [decades] [lmap f [decades] {expr {$f > 5e8 ? 1e-22 : 2e-20}}]] 0] < 1.9e-20}
+} -result 1
+
+test noise-fit-band-short {a band that keeps fewer than three points fails} -body {
+    modelfit::noise_fit [decades] [lmap f [decades] {expr {2e-20}}] {1e4 1e5}
+} -returnCodes error -result {a noise fit needs three points or more of frequency and density}
+
 test noise-fit-bad {too few points, a zero density, text} -body {
     list [catch {modelfit::noise_fit {1 2} {1 1}}] [catch {modelfit::noise_fit {1 2 3} {1 0 1}}] \
         [catch {modelfit::noise_fit {1 2 3} {1 nan 1}}]
