@@ -19,11 +19,12 @@ namespace eval loopdeck {
     variable running {}               ;# status files of the runs not finished yet
     # Output frequency, divider setting and preset band of each corner, and
     # the model's cycles to bring a +40 ps start within 10 ps at the table's
-    # pump setting (model report on the CI run's parameters of commit f24e23e).
+    # pump setting (settle_ns_p40ps of the model bench, signoff sim of each
+    # corner on commit f773179).
     variable plan {
-        typical {ghz 3.5 nsel 1 n 14 band 3 model_settle_cycles 48}
-        slow    {ghz 4.0 nsel 2 n 16 band 4 model_settle_cycles 74}
-        fast    {ghz 3.0 nsel 0 n 12 band 3 model_settle_cycles 20}
+        typical {ghz 3.5 nsel 1 n 14 band 3 model_settle_cycles 62}
+        slow    {ghz 4.0 nsel 2 n 16 band 4 model_settle_cycles 58}
+        fast    {ghz 3.0 nsel 0 n 12 band 3 model_settle_cycles 82}
     }
     variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
     namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
@@ -116,6 +117,9 @@ proc loopdeck::write_deck {name options} {
     set settling [expr {[dict exists $options deck] && [dict get $options deck] eq "settling"}]
     if {$settling} {
         set tmax [dict get $options tmax]
+    }
+    if {[dict exists $options retry]} {
+        set tmax [expr {$tmax / 2}]
     }
     set nsel [dict get $options nsel]
     set icp [dict get $options icp]
@@ -220,10 +224,9 @@ proc loopdeck::write_deck {name options} {
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
     # nor does the settling deck's smooth ring group, whose fb edges fall in its
-    # 2 ps windows. The step-like stand-ins of the block swaps do, and so does
-    # a run repeated after it stopped on its step (collect).
+    # 2 ps windows. The step-like stand-ins of the block swaps do.
     lappend lines ".control"
-    if {[llength $swaps] == 0 && ![dict exists $options retry]} {
+    if {[llength $swaps] == 0} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -273,10 +276,12 @@ proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
 # edges, so the deck steps at 2 ps for the first 300 ps, at 5 ps from there
 # until fine_until (the aligned ref edge of a closed run), and after it at 5 ps
 # near each ref source edge, where the fb edges fall while the loop is near
-# lock: from 120 ps before to 150 ps after a rising edge, and from 190 ps
+# lock: from 120 ps before to 300 ps after a rising edge, and from 190 ps
 # before to 120 ps after a falling one, because fb falls 0.016 of its period
-# early (behavioural.spice). Open runs hold fb low (edges 0) and need only
-# the start.
+# early (behavioural.spice). The rising window reaches 300 ps because the
+# logic's code step after the edge stopped the slow corner's run 220 ps after
+# it at the 20 ps cap. Open runs hold fb low (edges 0) and need only the
+# start.
 proc loopdeck::settling_windows {delay stop fine_until {edges 1}} {
     variable tref
     set windows [list [list 0 300e-12 2e-12]]
@@ -288,7 +293,7 @@ proc loopdeck::settling_windows {delay stop fine_until {edges 1}} {
     }
     for {set rise [expr {$delay + 7.5e-12}]} {$rise - 190e-12 < $stop} {set rise [expr {$rise + $tref}]} {
         set fall [expr {$rise + $tref / 2}]
-        foreach {from to} [list [expr {$rise - 120e-12}] [expr {$rise + 150e-12}] \
+        foreach {from to} [list [expr {$rise - 120e-12}] [expr {$rise + 300e-12}] \
                                [expr {$fall - 190e-12}] [expr {$fall + 120e-12}]] {
             if {$to > $fine_until} {
                 lappend windows [list [expr {max($fine_until, $from)}] $to 5e-12]
@@ -345,9 +350,11 @@ proc loopdeck::launch {runs} {
 }
 
 # Waits for jobs of launch and returns their waveform tables in the same order.
-# With trtol at 7 a fast edge into one of the logic's bridges can still stop a
-# run with "timestep too small" (see the note on the fb edge at the bridge), so
-# such a run is repeated once at the trtol of 1 that XSPICE asks for. Jobs are
+# A run can still stop with "timestep too small" where an edge reaches one of
+# the logic's bridges, so such a run is repeated once at half its step cap. At
+# typical the run started in lock stopped at its eighth ref edge both at a trtol
+# of 7 and of 1, and ran through at half the cap (note on the loop's slow
+# settling). Jobs are
 # taken as they end, so a short run's repeat starts beside a long run instead
 # of after it. The stopped run's log is kept and its CPU counted. An operating
 # point has no time step to relax, so it is not repeated.
@@ -626,14 +633,16 @@ proc loopdeck::ring_fit {low high low_hz high_hz low_a high_a code code_hz} {
     return [dict create f0 $code_hz i0 $i0 hz_per_a [expr {($high_hz - $low_hz) / ($high_a - $low_a)}]]
 }
 
-# Reference cycles of the settling run: half again the model's settling time,
-# then the lock window.
+# Reference cycles of the settling run: twice the model's settling time, then
+# the lock window. At typical the transistors took 1.5 times the model's time
+# to come within 10 ps, because the tracker dithers across a DAC step twice
+# the mean near the lock code (note on the loop's slow settling).
 proc loopdeck::settling_length {model_cycles window} {
     if {![string is integer -strict $model_cycles] || $model_cycles < 1
         || ![string is integer -strict $window] || $window < 1} {
         return -code error "no settling length for $model_cycles cycles and a window of $window"
     }
-    return [expr {(3 * $model_cycles + 1) / 2 + $window}]
+    return [expr {2 * $model_cycles + $window}]
 }
 
 # Ring edges between the first and the last ref edge, per reference cycle. The

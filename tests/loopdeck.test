@@ -92,9 +92,9 @@ test ring-fit-garbled {a missing current fails} -body {
 } -returnCodes error -result {the ring fit got ''}
 
 # SETTLING LENGTH
-test settling-length-known {half again the model's cycles, then the window} -body {
-    lmap cycles {48 74 20} {loopdeck::settling_length $cycles 32}
-} -result {104 143 62}
+test settling-length-known {twice the model's cycles, then the window} -body {
+    lmap cycles {62 58 82} {loopdeck::settling_length $cycles 32}
+} -result {156 148 196}
 
 test settling-length-garbled {no model figure fails} -body {
     loopdeck::settling_length nan 32
@@ -156,11 +156,11 @@ test settling-windows-known {2 ps at the start, 5 ps to the aligned edge and aro
     lmap window [loopdeck::settling_windows 4.5e-9 9e-9 5e-9] {
         lmap value $window {format %.1f [expr {$value * 1e12}]}
     }
-} -result {{0.0 300.0 2.0} {300.0 5000.0 5.0} {6317.5 6627.5 5.0} {8387.5 8657.5 5.0} {10317.5 10627.5 5.0}}
+} -result {{0.0 300.0 2.0} {300.0 5000.0 5.0} {6317.5 6627.5 5.0} {8387.5 8807.5 5.0} {10317.5 10627.5 5.0}}
 
 test settling-windows-clipped {a window that starts before fine_until starts there} -body {
     lmap value [lindex [loopdeck::settling_windows 4.5e-9 9e-9 4.6e-9] 2] {format %.1f [expr {$value * 1e12}]}
-} -result {4600.0 4657.5 5.0}
+} -result {4600.0 4807.5 5.0}
 
 test settling-windows-open {an open run steps finely only at the start} -body {
     list [loopdeck::settling_windows 4.5e-9 9e-9 300e-12 0] [llength [loopdeck::settling_windows 4.5e-9 9e-9 300e-12]]
