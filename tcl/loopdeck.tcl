@@ -118,7 +118,8 @@ proc loopdeck::write_deck {name options} {
     if {$settling} {
         set tmax [dict get $options tmax]
     }
-    if {[dict exists $options retry]} {
+    set retry [expr {[dict exists $options retry] ? [dict get $options retry] : 0}]
+    if {$retry == 2} {
         set tmax [expr {$tmax / 2}]
     }
     set nsel [dict get $options nsel]
@@ -224,9 +225,10 @@ proc loopdeck::write_deck {name options} {
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
     # nor does the settling deck's smooth ring group, whose fb edges fall in its
-    # 2 ps windows. The step-like stand-ins of the block swaps do.
+    # 2 ps windows. The step-like stand-ins of the block swaps do, and so does
+    # a run's first repeat (collect).
     lappend lines ".control"
-    if {[llength $swaps] == 0} {
+    if {[llength $swaps] == 0 && $retry != 1} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -351,10 +353,12 @@ proc loopdeck::launch {runs} {
 
 # Waits for jobs of launch and returns their waveform tables in the same order.
 # A run can still stop with "timestep too small" where an edge reaches one of
-# the logic's bridges, so such a run is repeated once at half its step cap. At
+# the logic's bridges, so such a run is repeated at the trtol of 1 that XSPICE
+# asks for, and if it stops again, at a trtol of 7 and half its step cap. At
 # typical the run started in lock stopped at its eighth ref edge both at a trtol
-# of 7 and of 1, and ran through at half the cap (note on the loop's slow
-# settling). Jobs are
+# of 7 and of 1, and ran through at half the cap, while at slow an open run of
+# the settling deck stopped at half the cap and ran through at a trtol of 1
+# (note on the loop's slow settling). Jobs are
 # taken as they end, so a short run's repeat starts beside a long run instead
 # of after it. The stopped run's log is kept and its CPU counted. An operating
 # point has no time step to relax, so it is not repeated.
@@ -386,13 +390,15 @@ proc loopdeck::collect {jobs} {
                 continue
             }
             set log [dict get $job job log]
-            if {[dict exists $options retry] || [dict exists $options operating_point] || ![file exists $log]
+            set retry [expr {[dict exists $options retry] ? [dict get $options retry] : 0}]
+            if {$retry >= 2 || [dict exists $options operating_point] || ![file exists $log]
                 || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
                 return -code error $result
             }
-            file rename -force $log [file join $dir ${name}_stopped.log]
-            lappend statistics ${name}_stopped 0 [stopped_cpu [dict get $job job timing]]
-            dict set options retry 1
+            incr retry
+            file rename -force $log [file join $dir ${name}_stopped$retry.log]
+            lappend statistics ${name}_stopped$retry 0 [stopped_cpu [dict get $job job timing]]
+            dict set options retry $retry
             dict set active $index [lindex [launch [list $name $options]] 0]
         }
     }

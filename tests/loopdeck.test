@@ -205,16 +205,16 @@ test collect-repeat-first {a stopped run is repeated before a later job ends} -s
     set tables [loopdeck::collect [list [dict create name fast options {} job $first] \
                                        [dict create name slow options {} job $second]]]
     list $order [llength $tables] [lmap {name points cpu} $loopdeck::statistics {list $name $points $cpu}] \
-        [file exists [file join $folder fast_stopped.log]]
+        [file exists [file join $folder fast_stopped1.log]]
 } -cleanup {
     rename loopdeck::launch {}
     rename saved_launch loopdeck::launch
     set loopdeck::dir $saved_dir
     set loopdeck::statistics $saved_statistics
     file delete -force $folder
-} -result {{repeat_fast 0} 2 {{fast_stopped 0 2.5} {fast 7 2.5} {slow 9 2.5}} 1}
+} -result {{repeat_fast 0} 2 {{fast_stopped1 0 2.5} {fast 7 2.5} {slow 9 2.5}} 1}
 
-test collect-no-second-repeat {a repeat that stops again fails} -setup {
+test collect-no-third-run {a second repeat that stops again fails} -setup {
     set folder [file join [temporaryDirectory] collect_jobs]
     file delete -force $folder
     file mkdir $folder
@@ -222,7 +222,7 @@ test collect-no-second-repeat {a repeat that stops again fails} -setup {
     set loopdeck::dir $folder
 } -body {
     set job [fake_job $folder fast 1 "Timestep too small; time = 1e-9"]
-    loopdeck::collect [list [dict create name fast options {retry 1} job $job]]
+    loopdeck::collect [list [dict create name fast options {retry 2} job $job]]
 } -cleanup {
     set loopdeck::dir $saved_dir
     file delete -force $folder

@@ -18,4 +18,4 @@ The loop bench in its two-run form ran at typical and slow with `signoff sim` on
 
 - The plan holds the model's present settling times (62, 58 and 82 cycles), and the settling run lasts twice the model's time plus the window: 156, 148 and 196 cycles.
 - The settling deck steps at 5 ps up to 300 ps after each rising ref edge.
-- A run that stops on its step is repeated once at half its step cap, in place of a trtol of 1. Runs are taken as they end, so a short run's repeat starts beside the settling run.
+- A run that stops on its step is repeated at a trtol of 1, and if that stops too, at a trtol of 7 and half its step cap. Both are needed. With half the cap alone, the slow corner's open run of the settling deck at code 640 stopped at 2.133 ns, 33 ps after the reset release, and its repeat at 10.54 ns, while the earlier repeat at a trtol of 1 had run through. Runs are taken as they end, so a short run's repeat starts beside the settling run.
