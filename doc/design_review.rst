@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A 500 ns loop run could not show lock, and its jitter window held the settling tail.
      - serious
      - ``locked`` is measured from the phase error and code over the last 32 cycles of a settling run. Jitter, count and correction sign come from a second transistor run started settled.
-     - ``loop`` bench (``locked``, ``dj_pp_ps``). Known-answer test: a decaying exponential reads its full amplitude in ``measure::dj_pp``. The locked run starts from open runs at its own step of 200 a cycle, because the settling run's coarser step makes the ring about 0.2 % slower. The model's residue at the window start waits for the model (pending).
+     - ``loop`` bench (``locked``, ``dj_pp_ps``). Known-answer test: a decaying exponential reads its full amplitude in ``measure::dj_pp``. The locked run starts from open runs at its own step of 200 a cycle, because the settling run's coarser step makes the ring about 0.2 % slower. At typical the settling run locked, -0.83 ps mean over its last 32 of 156 cycles, and the ten cycles in lock gave 35.3 ps pp, because they start one code from the settling run's lock point (``deterministic_jitter`` in ``signoff/pending``).
    * - R5
      - The logic sampled the ``fb`` count and the comparator output on the edges where they change.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The loop run did not fit its CPU time.
      - serious
      - A settling run at 50 steps a cycle and a 25-cycle run at 200 steps a cycle, and a CPU budget for every bench.
-     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time. With the rebuilt comparator and the logic's ``fb`` bridge, runs stopped by an ``fb`` edge are repeated at a trtol of 1, and the typical corner took at least 7,870 s of CPU and 110 minutes, over its budget (``loop_cpu_budget`` in ``signoff/pending``).
+     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time. The settling run has the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, and only ten cycles in lock run the whole deck on transistors. At typical the bench took 6,859 s of CPU and 42 minutes (``signoff sim`` on commit 75a2db2). At slow the settling run stops on its step and its repeat does not fit the 80 minutes (``loop_cpu_budget`` in ``signoff/pending``).
    * - R9
      - DAC DNL at a unary carry multiplies the tracker dither, and no run saw it.
      - serious
