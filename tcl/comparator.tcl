@@ -16,6 +16,11 @@ namespace eval comparator {
     variable vdac_resistance 10k
     variable hold_resistance 100meg
     variable shunt 1e10
+    # The DAC's and the noise decks' operating points need a lighter shunt. At
+    # 1e10 the DAC with the steered bias cell found none at fast (node iref),
+    # and the decide-phase noise deck none at typical (node ib), while 1e9,
+    # 1e11 and 1e12 each converged.
+    variable quiet_shunt 1e12
     variable codes {0 1023}
     # Nodes that float while the cell amplifies, with the level each is reset to
     variable floating {gate1_plus vb gate1_minus vb gate2_plus vb gate2_minus vb gate3_plus vb
@@ -349,7 +354,8 @@ proc comparator::dac_deck {path codes} {
     set vdd [spice::vdd]
     set controls {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4}
     set lines [list "dac end points for the comparator bench" [spice::preamble] ".include spice/dac.spice"]
-    lappend lines ".option klu" ".nodeset v(ib_dac)=0.3"
+    variable quiet_shunt
+    lappend lines ".option klu rshunt=$quiet_shunt" ".nodeset v(ib_dac)=0.3"
     lappend lines "Vsupply vdd 0 {vdd}" "Vzero zero 0 0" "Iref vdd iref 10u" "Vspare spare 0 0.35"
     lappend lines "Xbias iref zero zero spare spare spare spare ib_dac spare spare vdd 0 bias"
     foreach name $controls level [code_levels [lindex $codes 0]] {
@@ -440,13 +446,13 @@ proc comparator::noise_decks {dir common} {
     variable vf_resistance
     variable vf_capacitance
     variable vdac_resistance
-    variable shunt
+    variable quiet_shunt
     set vdd [spice::vdd]
     set cell [file join $dir comparator_noise.spice]
     spice::write_file $cell [noise_cell [spice::read_file [spice::env_value SIGNOFF_NETLIST]]]\n
     set decks {}
     foreach {phase az} [list store $vdd decide 0] {
-        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$shunt itl1=500"]
+        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$quiet_shunt itl1=500"]
         lappend lines "Vsupply vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" "Ibias vdd ib 10u"
         lappend lines "Vclk_drive clk_drive 0 0" "Vaz_drive az_drive 0 $az" "Vzero zero 0 0"
         lappend lines "Xclk 0 vlogic clk_drive clk BUFx2_ASAP7_75t_R" "Xaz 0 vlogic az_drive az_en BUFx2_ASAP7_75t_R"
