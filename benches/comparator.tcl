@@ -42,13 +42,8 @@ set commons [list [dict get $vdac $lock_code] [dict get $vdac 0] [dict get $vdac
 set common_names {lock low high}
 
 # SEARCHES
-# The noise decks run beside the lock searches. Their operating points are
-# nominal, at the lock common mode.
-set noise_dir [file join $dir noise]
-file mkdir $noise_dir
-set noise_decks [comparator::noise_decks $noise_dir [lindex $commons 0]]
 set lock_jobs [lmap seed $seeds {list $seed lock [lindex $commons 0] 0}]
-set first [comparator::searches $dir $lock_jobs $lsb $lock_steps $lock_wide $noise_decks]
+set first [comparator::searches $dir $lock_jobs $lsb $lock_steps $lock_wide]
 set end_jobs {}
 foreach seed $seeds job $lock_jobs {
     set start [dict get $first results $job offset]
@@ -94,6 +89,10 @@ if {[llength $delays] == 0} {
 set delay [tcl::mathfunc::max {*}$delays]
 
 # NOISE
+# Nominal operating points at the lock common mode
+set noise_dir [file join $dir noise]
+file mkdir $noise_dir
+spice::figure noise_shunt_ohm [comparator::noise_runs $noise_dir [lindex $commons 0]]
 set parts [comparator::noise_parts $noise_dir]
 set sampled 0.0
 foreach {name pair} $comparator::stores {

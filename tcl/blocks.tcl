@@ -712,7 +712,7 @@ proc blocks::comparator_noise {common} {
     foreach shift {0 1e-3 -1e-3} {
         set level [expr {$common + $shift}]
         set failed 0
-        foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $level]] {
+        foreach result [comparator::run_decks [comparator::noise_decks $noise_dir $level $comparator::shunt]] {
             lassign $result ok value
             if {$ok} {
                 lappend statistics comparator_noise [dict get $value points] [dict get $value cpu]

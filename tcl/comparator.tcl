@@ -16,11 +16,14 @@ namespace eval comparator {
     variable vdac_resistance 10k
     variable hold_resistance 100meg
     variable shunt 1e10
-    # The DAC's and the noise decks' operating points need a lighter shunt. At
-    # 1e10 the DAC with the steered bias cell found none at fast (node iref),
-    # and the decide-phase noise deck none at typical (node ib), while 1e9,
-    # 1e11 and 1e12 each converged.
+    # The DAC deck's operating point needs a lighter shunt. At 1e10 the DAC
+    # with the steered bias cell found none at fast (node iref).
     variable quiet_shunt 1e12
+    # The decide-phase noise deck's operating point fails at single shunt
+    # values that move with the common mode by a microvolt (1e10 on one run at
+    # typical, 1e12 on the next), while its neighbours converge, so the noise
+    # decks try these in turn. The shunt carries no noise of its own.
+    variable noise_shunts {1e12 1e11 1e13 1e10}
     variable codes {0 1023}
     # Nodes that float while the cell amplifies, with the level each is reset to
     variable floating {gate1_plus vb gate1_minus vb gate2_plus vb gate2_minus vb gate3_plus vb
@@ -441,18 +444,17 @@ proc comparator::noise_cell {netlist} {
 # taken at the end of a transient into it, and the decide deck needs 500
 # iterations of its operating point at some common modes. ib comes from an ideal 10 uA as in
 # the search decks, so the bias block's own noise is left out.
-proc comparator::noise_decks {dir common} {
+proc comparator::noise_decks {dir common shunt} {
     variable stores
     variable vf_resistance
     variable vf_capacitance
     variable vdac_resistance
-    variable quiet_shunt
     set vdd [spice::vdd]
     set cell [file join $dir comparator_noise.spice]
     spice::write_file $cell [noise_cell [spice::read_file [spice::env_value SIGNOFF_NETLIST]]]\n
     set decks {}
     foreach {phase az} [list store $vdd decide 0] {
-        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$quiet_shunt itl1=500"]
+        set lines [list "comparator noise, $phase" [spice::preamble] ".include $cell" ".option rshunt=$shunt itl1=500"]
         lappend lines "Vsupply vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" "Ibias vdd ib 10u"
         lappend lines "Vclk_drive clk_drive 0 0" "Vaz_drive az_drive 0 $az" "Vzero zero 0 0"
         lappend lines "Xclk 0 vlogic clk_drive clk BUFx2_ASAP7_75t_R" "Xaz 0 vlogic az_drive az_en BUFx2_ASAP7_75t_R"
@@ -484,6 +486,22 @@ proc comparator::noise_decks {dir common} {
         lappend decks $deck
     }
     return $decks
+}
+
+# Writes and runs the noise decks at the first shunt of noise_shunts whose
+# operating points converge, and returns that shunt.
+proc comparator::noise_runs {dir common} {
+    variable noise_shunts
+    set failures {}
+    foreach shunt $noise_shunts {
+        set results [run_decks [noise_decks $dir $common $shunt]]
+        set failed [lsearch -all -inline -index 0 $results 0]
+        if {[llength $failed] == 0} {
+            return $shunt
+        }
+        lappend failures "$shunt: [lindex $failed 0 1]"
+    }
+    fail "no noise deck shunt gave an operating point: [join $failures {; }]"
 }
 
 # Input-referred noise powers (V^2) of the chain at the decision and of each
