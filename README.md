@@ -28,56 +28,60 @@ The analog blocks are xschem schematics (`cells/`) with hand-written SPICE above
 
 ## Results
 
-Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit f24e23e (2026-12-21), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. The sign-off ended SIGNOFF FAIL, on one item only: the planted fault `model_filter_c1` was not counted as caught (see Faults). Every row that failed stands in `signoff/pending`.
+Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 49fcc0c (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. The sign-off ended SIGNOFF OPEN: 15 of 22 specification rows passed, the four planted faults were caught, and every row that failed is on the pending list (random jitter, lock at every corner, deterministic jitter, model agreement and the three flow rows). Every row that failed stands in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| `range_low`, band 0 at code 0 | at most 2.9 GHz | 1.632 | 1.911 | 1.680 | `vco`, schematic |
-| `range_high`, band 7 at code 1023 | at least 4.1 GHz | 5.502 | 4.969 | 5.548 | `vco`, schematic |
-| `band_overlap` | at least 10 % | 33.76 | 33.27 | 36.24 | `vco`, schematic |
-| `band_overlap_seeds`, eight seeds (project row) | at least 10 % | 2.71, missed | | | `vco`, schematic |
+| `range_low`, band 0 at code 0 | at most 2.9 GHz | 1.631 | 1.910 | 1.679 | `vco`, schematic |
+| `range_high`, band 7 at code 1023 | at least 4.1 GHz | 5.498 | 4.968 | 5.544 | `vco`, schematic |
+| `band_overlap` | at least 10 % | 33.84 | 33.26 | 36.43 | `vco`, schematic |
+| `band_overlap_seeds`, eight seeds (project row) | at least 10 % | 19.95 | | | `vco`, schematic |
 | `bands_in_order`, eight seeds (project row) | 1 | 1 | | | `vco`, schematic |
-| `bandwidth`, worst of N = 12, 14, 16 | 1.5 to 6 MHz | 3.987 | 2.320 | 3.739 | `model` |
-| `phase_margin`, worst mode | at least 45° | 59.65 | 62.06 | 49.69 | `model` |
-| `random_jitter`, 10 kHz to 100 MHz | at most 5 ps rms | 23.05, missed | 21.76, missed | 25.29, missed | `model` |
-| `relock`, worst restart phase and seed | at most 3 µs | 1.044 | 1.100 | 0.880 | `model` |
-| `lock_typical`, from a 40 ps step | locked | 0 (60.6 ps mean over the last 32 of 60 cycles, code 744 from preset 741, band 3, pump setting 0) | | | `loop`, schematic, `signoff sim` at typical on commit b84e362 (in CI the bench reached its 80-minute limit) |
-| `lock_every_corner` | locked | 0, as above | not run outside CI; stopped at its limit in CI | no operating point | `loop`, schematic |
-| `deterministic_jitter` | at most 8 ps pp | no figure | no figure | no figure | `loop`, schematic |
-| `model_agreement` | at most 20 % | no figure | no figure | no figure | `loop` and `model` |
-| `static_phase_error`, eight seeds | ±15 ps | no figure | no figure | no figure | `pfdcp`, schematic |
-| `dac_dnl`, eight seeds | at most 2 LSB | 0.988 | 0.893 | 1.197 | `dac`, schematic |
+| `bandwidth`, worst of N = 12, 14, 16 | 1.5 to 6 MHz | 3.832 | 2.211 | 3.588 | `model` |
+| `phase_margin`, worst mode | at least 45° | 59.12 | 61.25 | 48.67 | `model` |
+| `random_jitter`, 10 kHz to 100 MHz | at most 5 ps rms | 50.65, missed | 40.89, missed | 51.48, missed | `model` |
+| `relock`, worst restart phase and seed | at most 3 µs | 0.960 | 1.080 | 1.128 | `model` |
+| `lock_typical`, from a 40 ps step | locked | 1 | | | `loop`, schematic |
+| `lock_every_corner` | locked | 1 | the settling run stops on its step | no operating point | `loop`, schematic |
+| `deterministic_jitter` | at most 8 ps pp | 35.34, missed | no figure | no figure | `loop`, schematic |
+| `model_agreement` | at most 20 % | 359.2, missed | no figure | no figure | `loop` and `model` |
+| `static_phase_error`, eight seeds | ±15 ps | -5.051 | -7.144 | -4.366 | `pfdcp`, schematic |
+| `dac_dnl`, eight seeds | at most 2 LSB | 1.036 | 0.925 | 1.236 | `dac`, schematic |
 | `duty_after_trim`, eight seeds | 48 to 52 % | 49.028 | 48.944 | 49.234 | `dcc`, schematic |
 | `duty_before_trim` (stretch, reported) | | 2.837 | 4.147 | 2.426 | `dcc`, schematic |
-| `active_power` at 4.0 GHz | at most 14 mW | 1.414 | | | `power`, schematic (without the logic's own share, which comes with the flow) |
-| `standby_power` (stretch) | at most 1 mW | 0.177 | 0.169 | no operating point | `power`, schematic (without the logic's share) |
-| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.362 | 2.005, missed | 0.775 | `comparator`, schematic |
-| comparator noise, eight seeds (design review R14) | | 0.734 LSB | 0.834 LSB | 0.814 LSB | `comparator`, schematic |
+| `active_power` at 4.0 GHz | at most 14 mW | 1.418 | | | `power`, schematic (without the logic's own share, which comes with the flow) |
+| `standby_power` (stretch) | at most 1 mW | 0.189 | 0.179 | no operating point | `power`, schematic (without the logic's share) |
+| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.382 | 2.005, missed | 0.775 | `comparator`, schematic, `signoff sim` on commit 58a8be0 (in the CI run the bench stopped at typical and fast, see below) |
+| comparator noise, eight seeds (design review R14) | | 0.735 LSB | 0.843 LSB | 0.813 LSB | `comparator`, schematic, `signoff sim` on commit 58a8be0 |
 | `logic_bench` | 0 failures | 0 | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | not built | | | |
 
-The random jitter splits into the ring stages (9.8 ps rms at typical), the bias path into the ring's tails (20.6 ps), the comparator through the tracker (3.2 ps) and the pump (0.5 ps), `model` bench at typical. In standby the DAC's run of 5 µs with `hold` closed and `sleep` high moved `vf` by 0.30, 0.14 and 0.65 LSB at typical, slow and fast, with 185, 195 and 187 µA drawn (`dac` bench, schematic, design review R11). The model's settling from start errors of ±20 to ±100 ps and from a 6 LSB code error, with and without the gears, is printed by the `model` bench at each corner.
+At typical the settling run (the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, everything else on transistors) locked from its 40 ps step: the error was -0.83 ps on average and 2.50 ps peak to peak over the last 32 of 156 cycles, at code 735. The ten transistor cycles started in lock gave the deterministic jitter, a static phase error of 11.79 ps, a duty of 50.55 % and the right `fb` count, and the runs started 10 ps late and early moved the code the right way. Their start code sits one code below the settling run's lock point, so the window holds a code walk as well as the dither. The model settles the same step in 62 cycles, against about 91 on transistors, so `model_agreement` misses (note on the loop's slow settling).
 
-Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the loop, which with the rebuilt comparator and logic no longer locks within the bench's 60 settling cycles at typical, the random jitter from the ring's bias path, the `pfdcp` bench, which stops where the PFD and comparator wake, the seed overlap of the bands since the bias block's sleep branch, and the fast corner's whole-deck operating point.
+The random jitter splits into the bias path into the ring's tails (49.6 ps rms at typical), the ring stages (9.9 ps), the comparator through the tracker (3.3 ps) and the pump (0.5 ps), `model` bench at typical. About 80 % of the bias path's noise power rides on the static bias line of the replica, not on the code path. Earlier runs printed about 23 ps, because the fit of the bias line's noise spanned 1 kHz to 1 GHz and its roll-off above 100 MHz pulled the white level down. The fit now covers the jitter band alone (note on the ring bias noise attempt). In standby the DAC's run of 5 µs with `hold` closed and `sleep` high moved `vf` by 0.30, 0.14 and 0.65 LSB at typical, slow and fast, with 195, 205 and 197 µA drawn (`dac` bench, schematic, design review R11). The model's settling from start errors of ±20 to ±100 ps and from a 6 LSB code error, with and without the gears, is printed by the `model` bench at each corner.
+
+In the CI run the `comparator` bench stopped at typical and fast, where its DAC deck and its decide-phase noise deck lost their operating points with the steered bias cell. Its row is a stretch row and gates nothing. The bench was fixed after that run (note on the comparator bench's operating points), and the figures above come from `signoff sim` of the fixed bench at the three corners.
+
+Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the random jitter from the ring's bias path and the ring stages, the loop's deterministic jitter and model agreement at typical, the slow corner's settling run, which stops on its step, and the fast corner's whole-deck operating point.
 
 ## Run cost
 
-Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit f24e23e, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
+Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit 49fcc0c, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
 
 | Bench | Typical | Slow | Fast | Plan's budget |
 |---|---|---|---|---|
-| `loop` | stopped at its 80-minute limit, 3,337 s in the runs that had finished | stopped at its 80-minute limit, 6,383 s in the runs that had finished | stopped in its operating point | 2.2 h of CPU and 80 minutes of wall time |
-| `model` | 975 | 942 | 1,038 | 900 |
-| `vco` (seeds at typical only) | 621 | 476 | 546 | 600 |
-| `dac` | 300 | 294 | 339 | 600 |
-| `dcc` | 385 | 411 | 331 | 600 |
-| `comparator` | 399 | 508 | 461 | 600 |
-| `pfdcp` | stopped on seed 1 | stopped on seed 1 | stopped on seed 1 | 600 |
-| `power` | 1,145 | 382 | stopped in its operating point | 600 |
-| `logic` (no corners) | 116 | | | 300 |
+| `loop` | 7,762 s and 45 minutes, of which 1,952 s went to six ten-cycle runs that stopped before their repeats at half the step cap | stopped in its settling run | stopped in its operating point | 2.2 h of CPU and 80 minutes of wall time |
+| `model` | 378 | 351 | 391 | 900 |
+| `vco` (seeds at typical only) | 241 | 168 | 194 | 600 |
+| `dac` | 119 | 104 | 120 | 600 |
+| `dcc` | 153 | 164 | 139 | 600 |
+| `comparator` | 127 | 152 | 144 | 600 (`signoff sim` on commit 58a8be0; in CI 154 s at slow, stopped at typical and fast) |
+| `pfdcp` | 183 | 196 | 168 | 600 |
+| `power` | 340 | 126 | stopped in its operating point | 600 |
+| `logic` (no corners) | 36 | | | 300 |
 
-The `loop` bench alone ran 110 minutes of wall time at typical on a shared machine (`signoff sim` on commit b84e362, at least 7,870 s of CPU), because runs stopped by a falling `fb` edge at the logic's input bridge are repeated at a trtol of 1. CI therefore holds it to the plan's 80 minutes. `.ci/run` on a clean clone of commit f24e23e took 5,829 s (97 minutes) of wall time on 8 cores, of which the benches took 80 minutes and the three faults, run side by side after them, 15 minutes. The rows over budget stand in `signoff/pending`.
+`.ci/run` on a clean clone of commit 49fcc0c took 3,237 s (54 minutes) of wall time on 8 cores. The benches took 45 minutes, the loop at typical being the longest at 45 minutes, and the four faults, run side by side after them, 491 s. The loop at slow stopped after 38 minutes in its settling run and its two repeats.
 
 ## Faults
 
@@ -90,8 +94,7 @@ Planted faults check that the sign-off sees a broken design. Each is a patch in 
 | loop filter R entered as 10.8 kΩ in place of 5.4 kΩ | `model_filter_r.patch` | `bandwidth` (model bench) |
 | the corrector's base pull-down drawn at 90 fins in place of 9 | `dcc_base_pulldown.patch` | `duty_after_trim` (dcc bench) |
 
-In the CI run of commit f24e23e the logic and corrector faults were caught. `model_filter_c1` was not: the faulted loop has about 7° of phase margin at fast, the model's tracker noise run loses `fb` there and the model bench exits non-zero, so the row has no value at that corner in place of a failing one. It stays in as a listed miss in `signoff/pending`. `model_filter_r` came in after that run; on a patched copy the model bench gave 9.80 MHz at typical and 8.10 MHz at fast, so it fails the row without a crash. It has not run in CI yet.
-
+In the CI run of commit 49fcc0c all four were caught. With C1 at 3.6 pF the model gave 8.17, 7.12 and 8.79 MHz of bandwidth at typical, slow and fast, with 6.8° of phase margin at fast, where an earlier model bench lost `fb` in its tracker noise run and printed no figure.
 
 ## Commands
 

@@ -19,3 +19,9 @@ The loop bench in its two-run form ran at typical and slow with `signoff sim` on
 - The plan holds the model's present settling times (62, 58 and 82 cycles), and the settling run lasts twice the model's time plus the window: 156, 148 and 196 cycles.
 - The settling deck steps at 5 ps up to 300 ps after each rising ref edge.
 - A run that stops on its step is repeated at a trtol of 1, and if that stops too, at a trtol of 7 and half its step cap. Both are needed. With half the cap alone, the slow corner's open run of the settling deck at code 640 stopped at 2.133 ns, 33 ps after the reset release, and its repeat at 10.54 ns, while the earlier repeat at a trtol of 1 had run through. Runs are taken as they end, so a short run's repeat starts beside the settling run.
+
+## After
+
+In the CI run of commit 49fcc0c the typical corner locked. Its settling run of 156 cycles came within 10 ps at cycle 91 and ended at -0.83 ps on average over its last 32 cycles, 2.50 ps peak to peak, at code 735. All three ten-cycle runs stopped at their eighth ref edge at a trtol of 7 and of 1 and ran through at half the step cap. The bench took 7,762 s of CPU and 45 minutes.
+
+The slow corner still stops. With 5 ps steps to 300 ps after each rising edge, its settling run stopped at 164.5 ns, its repeat at a trtol of 1 at 168.6 ns and its repeat at half the cap at 138.5 ns, each 240 to 370 ps after a ref edge. The cause is not found yet, and the row stands in `signoff/pending`.
