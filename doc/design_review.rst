@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The loop run did not fit its CPU time.
      - serious
      - A settling run at 50 steps a cycle and a 25-cycle run at 200 steps a cycle, and a CPU budget for every bench.
-     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time. The settling run has the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, and only ten cycles in lock run the whole deck on transistors. At typical the bench took 7,762 s of CPU and 45 minutes in the CI run of commit 49fcc0c. At slow the settling run stops on its step and on both repeats (``loop_cpu_budget`` in ``signoff/pending``).
+     - ``loop`` bench prints the steps and CPU seconds of each run. The README records them with the CI wall time. The settling run has the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, and only ten cycles in lock run the whole deck on transistors. At typical the bench took 8,134 s of CPU and 46 minutes in the CI run of commit aea3a66. At slow the settling run stops on its step and on both repeats (``loop_cpu_budget`` in ``signoff/pending``).
    * - R9
      - DAC DNL at a unary carry multiplies the tracker dither, and no run saw it.
      - serious

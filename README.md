@@ -28,7 +28,7 @@ The analog blocks are xschem schematics (`cells/`) with hand-written SPICE above
 
 ## Results
 
-Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 49fcc0c (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. The sign-off ended SIGNOFF OPEN: 15 of 22 specification rows passed, the four planted faults were caught, and every row that failed is on the pending list (random jitter, lock at every corner, deterministic jitter, model agreement and the three flow rows). Every row that failed stands in `signoff/pending`.
+Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit aea3a66 (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. The sign-off ended SIGNOFF OPEN: 15 of 22 specification rows passed, the four planted faults were caught, and every row that failed is on the pending list (random jitter, lock at every corner, deterministic jitter, model agreement and the three flow rows).
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
@@ -51,8 +51,8 @@ Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone 
 | `duty_before_trim` (stretch, reported) | | 2.837 | 4.147 | 2.426 | `dcc`, schematic |
 | `active_power` at 4.0 GHz | at most 14 mW | 1.418 | | | `power`, schematic (without the logic's own share, which comes with the flow) |
 | `standby_power` (stretch) | at most 1 mW | 0.189 | 0.179 | no operating point | `power`, schematic (without the logic's share) |
-| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.382 | 2.005, missed | 0.775 | `comparator`, schematic, `signoff sim` on commit 58a8be0 (in the CI run the bench stopped at typical and fast, see below) |
-| comparator noise, eight seeds (design review R14) | | 0.735 LSB | 0.843 LSB | 0.813 LSB | `comparator`, schematic, `signoff sim` on commit 58a8be0 |
+| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.382 | 2.005, missed | 0.775 | `comparator`, schematic |
+| comparator noise, eight seeds (design review R14) | | 0.735 LSB | 0.843 LSB | 0.813 LSB | `comparator`, schematic |
 | `logic_bench` | 0 failures | 0 | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | not built | | | |
@@ -61,27 +61,27 @@ At typical the settling run (the ring, CML buffer, dividers, corrector and detec
 
 The random jitter splits into the bias path into the ring's tails (49.6 ps rms at typical), the ring stages (9.9 ps), the comparator through the tracker (3.3 ps) and the pump (0.5 ps), `model` bench at typical. About 80 % of the bias path's noise power rides on the static bias line of the replica, not on the code path. Earlier runs printed about 23 ps, because the fit of the bias line's noise spanned 1 kHz to 1 GHz and its roll-off above 100 MHz pulled the white level down. The fit now covers the jitter band alone (note on the ring bias noise attempt). In standby the DAC's run of 5 µs with `hold` closed and `sleep` high moved `vf` by 0.30, 0.14 and 0.65 LSB at typical, slow and fast, with 195, 205 and 197 µA drawn (`dac` bench, schematic, design review R11). The model's settling from start errors of ±20 to ±100 ps and from a 6 LSB code error, with and without the gears, is printed by the `model` bench at each corner.
 
-In the CI run the `comparator` bench stopped at typical and fast, where its DAC deck and its decide-phase noise deck lost their operating points with the steered bias cell. Its row is a stretch row and gates nothing. The bench was fixed after that run (note on the comparator bench's operating points), and the figures above come from `signoff sim` of the fixed bench at the three corners.
+In the CI run of commit 49fcc0c the `comparator` bench stopped at typical and fast, where its DAC deck and its decide-phase noise deck lost their operating points with the steered bias cell. The bench was fixed before this run (note on the comparator bench's operating points).
 
 Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the random jitter from the ring's bias path and the ring stages, the loop's deterministic jitter and model agreement at typical, the slow corner's settling run, which stops on its step, and the fast corner's whole-deck operating point.
 
 ## Run cost
 
-Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit 49fcc0c, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
+Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit aea3a66, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
 
 | Bench | Typical | Slow | Fast | Plan's budget |
 |---|---|---|---|---|
-| `loop` | 7,762 s and 45 minutes, of which 1,952 s went to six ten-cycle runs that stopped before their repeats at half the step cap | stopped in its settling run | stopped in its operating point | 2.2 h of CPU and 80 minutes of wall time |
-| `model` | 378 | 351 | 391 | 900 |
-| `vco` (seeds at typical only) | 241 | 168 | 194 | 600 |
-| `dac` | 119 | 104 | 120 | 600 |
-| `dcc` | 153 | 164 | 139 | 600 |
-| `comparator` | 127 | 152 | 144 | 600 (`signoff sim` on commit 58a8be0; in CI 154 s at slow, stopped at typical and fast) |
-| `pfdcp` | 183 | 196 | 168 | 600 |
-| `power` | 340 | 126 | stopped in its operating point | 600 |
-| `logic` (no corners) | 36 | | | 300 |
+| `loop` | 8,134 s and 46 minutes, over the CPU budget by 214 s, of which 2,123 s went to six ten-cycle runs that stopped before their repeats at half the step cap (7,762 s in the CI run of commit 49fcc0c) | stopped in its settling run | stopped in its operating point | 2.2 h of CPU and 80 minutes of wall time |
+| `model` | 394 | 364 | 413 | 900 |
+| `vco` (seeds at typical only) | 262 | 179 | 205 | 600 |
+| `dac` | 126 | 112 | 128 | 600 |
+| `dcc` | 162 | 175 | 147 | 600 |
+| `comparator` | 135 | 161 | 149 | 600 |
+| `pfdcp` | 196 | 209 | 180 | 600 |
+| `power` | 380 | 139 | stopped in its operating point | 600 |
+| `logic` (no corners) | 38 | | | 300 |
 
-`.ci/run` on a clean clone of commit 49fcc0c took 3,237 s (54 minutes) of wall time on 8 cores. The benches took 45 minutes, the loop at typical being the longest at 45 minutes, and the four faults, run side by side after them, 491 s. The loop at slow stopped after 38 minutes in its settling run and its two repeats.
+`.ci/run` on a clean clone of commit aea3a66 took 3,271 s (55 minutes) of wall time on 8 cores. The benches took 2,780 s, the loop at typical being the longest at 46 minutes, and the four faults, run side by side after them, 440 s. The loop at slow stopped after 40 minutes in its settling run and its two repeats. The CI run of commit 49fcc0c took 3,237 s.
 
 ## Faults
 
@@ -94,7 +94,7 @@ Planted faults check that the sign-off sees a broken design. Each is a patch in 
 | loop filter R entered as 10.8 kΩ in place of 5.4 kΩ | `model_filter_r.patch` | `bandwidth` (model bench) |
 | the corrector's base pull-down drawn at 90 fins in place of 9 | `dcc_base_pulldown.patch` | `duty_after_trim` (dcc bench) |
 
-In the CI run of commit 49fcc0c all four were caught. With C1 at 3.6 pF the model gave 8.17, 7.12 and 8.79 MHz of bandwidth at typical, slow and fast, with 6.8° of phase margin at fast, where an earlier model bench lost `fb` in its tracker noise run and printed no figure.
+In the CI runs of commits 49fcc0c and aea3a66 all four were caught. With C1 at 3.6 pF the model gave 8.17, 7.12 and 8.79 MHz of bandwidth at typical, slow and fast, with 6.8° of phase margin at fast, where an earlier model bench lost `fb` in its tracker noise run and printed no figure.
 
 ## Commands
 

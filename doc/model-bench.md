@@ -27,8 +27,8 @@ Every logic line reaches its block through a kit buffer, every deck starts from 
 ngspice devices are silent in transient, so every noise entry is an estimate from simulated sensitivities and the devices' `.noise`. The noise decks run with the sparse solver, because KLU breaks `.noise`.
 
 - Ring phase noise. One transient at the loop's band and code 512 kicks the first stage's plus output with 0.12 fC (10 µA for 12 ps) every three cycles, stepping one twentieth of a cycle per kick. The phase shift of each kick is read from the crossings of all four stages against the period of a clean window before the kicks, which gives the impulse sensitivity h(x) in rad/C. Two kicks of 0.12 and 0.24 fC at the same phase, 0.4 of a cycle after the crossing where the sensitivity changes slowly, check that the response is linear. The noise current into that output at 16 bias points of the cycle comes from `.noise` of one stage with every terminal held by a noiseless source at the transient's value. Then S_phi(f) = 8 <h² w> / (4π² f²) + 8 <h √k>² / (4π² f³), one-sided, for eight ring nodes whose noise current at phase x is w(x) + k(x)/f.
-- Bias path. `.noise` of the ring's tail bias line at code 512 holds the noise of the bias block, the DAC copy, the band legs and the replica's summing mirror. It is turned into frequency noise by the ring's frequency change per volt on that line, from the band's frequencies at codes 0 and 1023 and the line's voltage at those codes. The noise of the replica amplifier on `load_bias` is not counted.
-- Pump. `.noise` of the current into `vf`, held by a source and read through a 1 V/A transresistance, with UP on and then DN on at the pump setting of the loop. The entry is the mean of the two.
+- Bias path. `.noise` of the ring's tail bias line at code 512 holds the noise of the bias block, the DAC copy, the band legs and the replica's summing mirror. It is turned into frequency noise by the ring's frequency change per volt on that line, from the band's frequencies at codes 0 and 1023 and the line's voltage at those codes, and fitted as white plus 1/f over the jitter band alone, 10 kHz to 100 MHz. Fitted from 1 kHz to 1 GHz, the line's roll-off above 100 MHz pulled the white level 2.7 times below the spectrum at 1 MHz (note on the ring bias noise attempt). The noise of the replica amplifier on `load_bias` is not counted.
+- Pump. `.noise` of the current into `vf`, held by a source and read through a 1 V/A transresistance, with UP on and then DN on at the pump setting of the loop, fitted over the jitter band as the bias path is. The entry is the mean of the two.
 - Comparator. `noise_v_rms` is the comparator bench's estimate: `.noise` of the chain at the decision and of each storage pair, referred to the input (its design note describes it). The noise decks lose their operating point at some common modes (269.5 mV at typical, where 269.0 and 270.5 mV converge), so the bench moves the common mode by 1 mV after a failure and prints the one used (`comparator_noise_common_mv`).
 - Reference. The reference is an ideal source in every bench, and the PFD's own noise is not estimated, so `reference_jitter_s` is zero.
 
