@@ -210,7 +210,7 @@ set header [list start_error_ps [format %.4f [expr {[lindex $values 0] * 1e12}]]
                 band $band n $n icp $icp gear 0 start_vf_v [format %.6f $settle_vf] \
                 f_start_hz [format %.1f [expr {$fine_hz + $hz_per_lsb * ($locked_code - $preset)}]] \
                 k_hz_per_lsb [format %.1f $hz_per_lsb]]
-set what "settling trace of the loop bench, behavioural oscillator and dividers fitted at this corner"
+set what "settling trace of the loop bench, ring group behavioural and fitted"
 spice::write_file $trace_file [modelrun::trace_text "$what at the $corner corner, [modelrun::source_revision]" \
                                    $header $values]
 

@@ -14,7 +14,7 @@ def main(argv=None):
 
     figures = commands.add_parser("report", help="print the model's figures for one corner")
     figures.add_argument("--parameters", required=True, help="parameter file (JSON) of one corner")
-    figures.add_argument("--trace", help="transistor settling trace to compare with")
+    figures.add_argument("--trace", help="settling trace of the loop bench to compare with")
     figures.add_argument("--pump-table", default=str(pump_table.DEFAULT_PATH), help="pump table (svh)")
 
     table = commands.add_parser("pump-table", help="fit the pump table over corners and write it")

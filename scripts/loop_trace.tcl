@@ -6,9 +6,8 @@ if {$corner eq ""} {
     exit 2
 }
 
-# The newest settling trace of a loop run on transistors at this corner, from
-# signoff sim or signoff run. Bring-up runs with behavioural blocks leave
-# traces that say so in their first line, and are passed over.
+# The newest settling trace of a loop run at this corner, from signoff sim or
+# signoff run. Other traces in the run folders are passed over.
 proc first_line {path} {
     set f [open $path]
     set line [gets $f]
@@ -17,12 +16,12 @@ proc first_line {path} {
 }
 set found {}
 foreach file [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]] {
-    if {[string match "# transistor settling trace*" [first_line $file]]} {
+    if {[string match "# settling trace of the loop bench*" [first_line $file]]} {
         lappend found $file
     }
 }
 if {[llength $found] == 0} {
-    puts stderr "loop-trace: no loop run on transistors at the $corner corner has left a settling trace in build/signoff"
+    puts stderr "loop-trace: no loop run at the $corner corner has left a settling trace in build/signoff"
     exit 1
 }
 set newest [lindex [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $found] 0]

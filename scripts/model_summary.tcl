@@ -33,12 +33,11 @@ foreach {name unit} $units {
 }
 
 # PHASE STEP AGAINST TRANSISTORS
-# The newest transistor settling trace of a loop run at this corner in build/,
-# or else the committed one. Traces of bring-up runs with behavioural blocks
-# are passed over.
+# The newest settling trace of a loop run at this corner in build/, or else
+# the committed one.
 set found {}
 foreach file [glob -nocomplain [file join $root build signoff * spec loop $corner settle_trace.txt]] {
-    if {[string match "# transistor settling trace*" [lindex [split [spice::read_file $file] \n] 0]]} {
+    if {[string match "# settling trace of the loop bench*" [lindex [split [spice::read_file $file] \n] 0]]} {
         lappend found $file
     }
 }
@@ -48,7 +47,7 @@ if {[llength $found] > 0} {
 } elseif {[file exists $committed]} {
     set trace $committed
 } else {
-    puts "  step_error_pct: none, because no loop run on transistors at the $corner corner has left a settling\
+    puts "  step_error_pct: none, because no loop run at the $corner corner has left a settling\
         trace in build/ and model/traces/$corner.txt does not exist"
     exit 0
 }
