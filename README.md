@@ -57,7 +57,7 @@ Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone 
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL |
 | `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | not built | | | |
 
-At typical the settling run (the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, everything else on transistors) locked from its 40 ps step: the error was -0.83 ps on average and 2.50 ps peak to peak over the last 32 of 156 cycles, at code 735. The ten transistor cycles started in lock gave the deterministic jitter, a static phase error of 11.79 ps, a duty of 50.55 % and the right `fb` count, and the runs started 10 ps late and early moved the code the right way. Their start code sits one code below the settling run's lock point, so the window holds a code walk as well as the dither. The model settles the same step in 62 cycles, against about 91 on transistors, so `model_agreement` misses (note on the loop's slow settling).
+At typical the settling run (the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, everything else on transistors) locked from its 40 ps step: the error was -0.83 ps on average and 2.50 ps peak to peak over the last 32 of 156 cycles, at code 735. The ten transistor cycles started in lock gave the deterministic jitter, a static phase error of 11.79 ps, a duty of 50.55 % and the right `fb` count, and the runs started 10 ps late and early moved the code the right way. Their start code sits one code below the settling run's lock point, so the window holds a code walk as well as the dither. The model settles the same step in 62 cycles, against about 91 on transistors, so `model_agreement` misses (note on the loop's slow settling). `model/traces/typical.txt` holds that run's settling trace, copied by `make loop-trace`, so `make model CORNER=typical` prints the phase-step agreement. At slow and fast no loop run leaves a trace, and `make model` says so in place of the fifth figure.
 
 The random jitter splits into the bias path into the ring's tails (49.6 ps rms at typical), the ring stages (9.9 ps), the comparator through the tracker (3.3 ps) and the pump (0.5 ps), `model` bench at typical. About 80 % of the bias path's noise power rides on the static bias line of the replica, not on the code path. Earlier runs printed about 23 ps, because the fit of the bias line's noise spanned 1 kHz to 1 GHz and its roll-off above 100 MHz pulled the white level down. The fit now covers the jitter band alone (note on the ring bias noise attempt). In standby the DAC's run of 5 µs with `hold` closed and `sleep` high moved `vf` by 0.30, 0.14 and 0.65 LSB at typical, slow and fast, with 195, 205 and 197 µA drawn (`dac` bench, schematic, design review R11). The model's settling from start errors of ±20 to ±100 ps and from a 6 LSB code error, with and without the gears, is printed by the `model` bench at each corner.
 
