@@ -10,10 +10,12 @@ KIT_CELLS  := BUFx2_ASAP7_75t_R
 
 # The model and the logic bench run in their own Python environment.
 PYTHON_BASE ?= python3
+comma := ,
+space := $(empty) $(empty)
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 
-.PHONY: all cells kit cosim venv loop model loop-trace bench logic test kat clean check-corner
+.PHONY: all cells kit cosim venv loop model loop-trace bench logic test kat clean check-corner check-reference wires2x crossings
 
 all: cells kit cosim venv
 
@@ -72,6 +74,45 @@ bench: check-corner all
 
 logic: all
 	signoff sim $(CONFIG) logic
+
+# MARGIN RERUNS
+# Recorded runs, not part of CI: each costs about as much as a sign-off run.
+# Their tables set each figure beside the one of a sign-off run at 1x wires
+# and the sign-off corners, by default the last one in this clone (make test);
+# REFERENCE names another run's spec folder. The wall seconds and the shell's
+# times output go beside the runs for the tables' last line, and the table is
+# printed even when a bench fails, after which the target fails too.
+REFERENCE        ?= build/signoff/giga_retain/spec
+SPEC_BENCHES     := loop vco dac power pfdcp model dcc comparator
+CROSSING_BENCHES := vco pfdcp dac comparator dcc model
+
+check-reference:
+	@test -d "$(REFERENCE)" || { echo "no sign-off run in $(REFERENCE): run make test first, or name a run's spec folder with REFERENCE=" >&2; exit 2; }
+
+# Every local net at 0.30 fF in place of 0.15 fF, every row's bench at every corner.
+wires2x: all check-reference
+	rm -rf build/wires2x && mkdir -p build/wires2x
+	start=$$(date +%s); \
+	GIGA_WIRE_SCALE=2 signoff sim $(CONFIG) $(SPEC_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) --out build/wires2x/run; \
+	status=$$?; times > build/wires2x/times.txt; echo $$(( $$(date +%s) - start )) > build/wires2x/wall_s.txt; \
+	tclsh scripts/margins.tcl wires2x "$(REFERENCE)" build/wires2x "$(SPEC_BENCHES)" && exit $$status
+
+# The supply and temperature crossings that the sign-off corners leave out:
+# slow and fast transistors at 0.665 and 0.735 V, each at -20 and 110 C, with
+# the passives at the opposite extreme. The two processes run side by side,
+# four benches each at one ngspice job a bench.
+crossings: all check-reference
+	rm -rf build/crossings && mkdir -p build/crossings
+	start=$$(date +%s); \
+	GIGA_JOBS=1 signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at vdd=0.665,0.735 --at temp=-20,110 \
+	    --at res_scale=0.85 --at cap_scale=0.85 -j 4 --out build/crossings/ss > build/crossings/ss.log 2>&1 & ss=$$!; \
+	GIGA_JOBS=1 signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=0.665,0.735 --at temp=-20,110 \
+	    --at res_scale=1.15 --at cap_scale=1.15 -j 4 --out build/crossings/ff > build/crossings/ff.log 2>&1 & ff=$$!; \
+	wait $$ss; ss_status=$$?; wait $$ff; ff_status=$$?; \
+	times > build/crossings/times.txt; echo $$(( $$(date +%s) - start )) > build/crossings/wall_s.txt; \
+	cat build/crossings/ss.log build/crossings/ff.log; \
+	tclsh scripts/margins.tcl crossings "$(REFERENCE)" build/crossings "$(CROSSING_BENCHES)" && \
+	test $$ss_status -eq 0 && test $$ff_status -eq 0
 
 # TESTS
 kat: model-kat
