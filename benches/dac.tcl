@@ -11,6 +11,11 @@ set hold_code 512
 set dwell 2e-9
 set step_limit 500p
 set shunt 1e12
+# A seed's staircase that finds no operating point is run once more with this
+# shunt on every node. Against the kilohm-level nodes of the DAC's output and
+# the tens of kilohms of its bias lines, 10 GOhm moves the carries by parts in
+# a million, far below the DNL's 0.01 LSB resolution.
+set retry_shunt 1e10
 set edge 20e-12
 set entry_time 20e-9
 set standby_time 5e-6
@@ -74,8 +79,11 @@ proc wrdata_line {file vectors} {
 # corner and a DC sweep through the buffers falls back to gmin stepping, so the
 # codes come from one transient. Gear keeps trap ringing off the currents, and
 # trtol=1 holds every carry within 0.02 LSB of a 4 ns dwell.
-proc staircase_deck {title preamble codes start table before after} {
+proc staircase_deck {title preamble codes start table before after {node_shunt ""}} {
     global dwell edge vdd step_limit band_levels shunt
+    if {$node_shunt eq ""} {
+        set node_shunt $shunt
+    }
     set states [lmap code $codes {dac::levels $code}]
     set drives [static_drives {hold sleep pd band0 band1 band2} [concat 0 0 0 $band_levels]]
     foreach name $dac::code_lines points [dac::staircase $states $dwell $edge $vdd] {
@@ -83,7 +91,7 @@ proc staircase_deck {title preamble codes start table before after} {
     }
     set lines [list $title]
     lappend lines {*}[circuit $preamble $drives {"Vvf vf 0 0.3"}]
-    lappend lines ".option klu method=gear trtol=1 rshunt=$shunt" $start
+    lappend lines ".option klu method=gear trtol=1 rshunt=$node_shunt" $start
     lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
     lappend lines {*}$before
     lappend lines "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit" {*}[split [spice::statistics_lines] \n]
@@ -118,7 +126,9 @@ proc nodesets {file} {
 # The nominal deck finds the LSB from codes 0 and 1023, ends at code 512 for
 # the standby run, and first writes its operating point at code 0. Every seed
 # starts from that point, because some seeds find no operating point of their
-# own at the fast corner. The nominal point itself needs nodesets on the bias
+# own at the fast corner, and seed 6 found none even from it at the crossing
+# of fast transistors, 0.735 V and -20 C with slow passives, until it ran
+# with the retry shunt below. The nominal point itself needs nodesets on the bias
 # block's gate lines there.
 # At the fast corner each unary cell's pulldown node sits between two off
 # 1-fin nmos and is held by tens of picosiemens, and Newton lost some decks on it. Every
@@ -132,15 +142,52 @@ spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preambl
 run_decks [list $deck]
 spice::write_file [file join $dir start_nodes.spice] [nodesets start_nodes.txt]\n
 
-set decks {}
-foreach seed $seeds {
+# Every seed's staircase, and once more at retry_shunt for the seeds whose
+# deck failed, each named with its reason on stderr. A seed that fails twice
+# ends the bench.
+proc seed_deck {seed node_shunt} {
+    global dir
     set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
     set deck [file join $dir seed$seed.sp]
     spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] \
-        ".include [file join $dir start_nodes.spice]" seed$seed.txt {} {}]
-    lappend decks $deck
+        ".include [file join $dir start_nodes.spice]" seed$seed.txt {} {} $node_shunt]
+    return $deck
 }
-run_decks $decks
+
+proc run_seed_decks {seeds node_shunt} {
+    global cpu
+    set decks [lmap seed $seeds {seed_deck $seed $node_shunt}]
+    set failed {}
+    set limit [spice::job_limit]
+    for {set first 0} {$first < [llength $decks]} {incr first $limit} {
+        set last [expr {$first + $limit - 1}]
+        set batch [lrange $seeds $first $last]
+        set jobs [lmap deck [lrange $decks $first $last] {spice::launch $deck}]
+        foreach seed $batch job $jobs {
+            if {[catch {spice::finish $job} result]} {
+                puts stderr "dac: seed $seed at rshunt $node_shunt: $result"
+                if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [dict get $job timing]] -> user system]} {
+                    set cpu [expr {$cpu + $user + $system}]
+                }
+                lappend failed $seed
+                continue
+            }
+            set cpu [expr {$cpu + [dict get $result cpu]}]
+            if {[dict get $result points] == 0} {
+                puts stderr "dac: seed $seed gave no transient points"
+                exit 1
+            }
+        }
+    }
+    return $failed
+}
+
+set retried [run_seed_decks $seeds $shunt]
+if {[llength $retried] > 0 && [llength [run_seed_decks $retried $retry_shunt]] > 0} {
+    puts stderr "dac: a seed's staircase failed at rshunt $shunt and at $retry_shunt"
+    exit 1
+}
+spice::figure seeds_retried [llength $retried]
 
 # STANDBY RUN
 # Code 512 with hold closed and the filter on vf, from an operating point that

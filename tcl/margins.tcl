@@ -96,8 +96,12 @@ proc margins::limit_text {row} {
 # Distance of a figure inside its limit, in the row's unit: negative when it
 # misses, the nearer side for a row with both limits, and "" for a row with
 # no limit.
+proc margins::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc margins::margin {row value} {
-    if {![string is double -strict $value]} {
+    if {![margins::is_number $value]} {
         return -code error "the figure '$value' is not a number"
     }
     set distances {}
@@ -132,8 +136,7 @@ proc margins::read_figures {spec} {
         }
         set f [open $log]
         while {[gets $f line] >= 0} {
-            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]
-                && [string is double -strict $value]} {
+            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
                 set values {}
                 if {[dict exists $figures $place $bench.$name]} {
                     set values [dict get $figures $place $bench.$name]
@@ -150,8 +153,8 @@ proc margins::read_figures {spec} {
 }
 
 # A row's figure at a place: of the values printed under its name, the one
-# with the least margin, or the greatest for a row with no limit; "" when the
-# bench printed none there.
+# with the least margin, or the greatest for a row with no limit; a value that
+# is no number, such as nan, before all; "" when the bench printed none there.
 proc margins::figure {row figures place} {
     set name [dict get $row figure]
     if {![dict exists $figures $place $name]} {
@@ -160,6 +163,9 @@ proc margins::figure {row figures place} {
     set worst ""
     set worst_key ""
     foreach value [dict get $figures $place $name] {
+        if {![margins::is_number $value]} {
+            return $value
+        }
         set key [margins::margin $row $value]
         if {$key eq ""} {
             set key [expr {-$value}]
@@ -184,6 +190,9 @@ proc margins::cells {row figures place} {
     set value [margins::figure $row $figures $place]
     if {$value eq ""} {
         return [list "no figure" ""]
+    }
+    if {![margins::is_number $value]} {
+        return [list "$value (not a number)" ""]
     }
     return [list [margins::format_number $value] [margins::format_number [margins::margin $row $value]]]
 }
