@@ -58,6 +58,14 @@ if {$mode eq "wires2x"} {
         "its limit in the row's unit, negative where it misses. \"no figure\" is a bench" \
         "that printed none at that corner; its log is under the run's folder." ""
     lappend lines {*}[margins::wires_table $rows $reference $rerun {typical slow fast}]
+    lappend lines "" "## Loop and oscillator figures" "" \
+        "The loop bench's settling run and its runs in lock on transistors, and the oscillator gain" \
+        "that the model bench measures at the loop's band and feeds the model with; no row judges" \
+        "these lines." ""
+    set names {loop.settle_locked loop.settle_error_ps loop.settle_window_pp_ps loop.settle_code loop.dj_pp_ps
+        loop.static_phase_error_ps loop.duty_pct loop.step_error_pct loop.cpu_s
+        model.k_mhz_per_lsb_b3 model.k_mhz_per_lsb_b4 model.vdac_mv_0 model.vdac_mv_1023 vco.cpu_s}
+    lappend lines {*}[margins::figures_table $names $reference $rerun {typical slow fast}]
 } else {
     set places {}
     foreach place [lsort [dict keys $rerun]] {

@@ -240,6 +240,26 @@ proc margins::crossing_table {rows reference crossings places} {
     return $lines
 }
 
+# One line a figure and corner for figures that no row judges: the value in
+# the reference run and in the rerun, the last value printed.
+proc margins::figures_table {names reference rerun corners} {
+    set lines [list "| Figure | Corner | 1x wires | 2x wires |" "|---|---|---|---|"]
+    foreach name $names {
+        foreach corner $corners {
+            set cells {}
+            foreach figures [list $reference $rerun] {
+                if {[dict exists $figures $corner $name]} {
+                    lappend cells [lindex [dict get $figures $corner $name] end]
+                } else {
+                    lappend cells "no figure"
+                }
+            }
+            lappend lines "| $name | $corner | [join $cells { | }] |"
+        }
+    }
+    return $lines
+}
+
 # Rows whose figure a bench of the list prints.
 proc margins::rows_of {rows benches} {
     return [lmap row $rows {

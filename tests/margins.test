@@ -102,6 +102,10 @@ test crossing-table {the crossing's figure stands beside its process's sign-off 
     lindex [margins::crossing_table [list [row range_low]] $figures $figures [list [list typical $place $label]]] 2
 } -result {| range_low | ss 0.735 V -20 C, R and C x0.85 | at most 2.9 | GHz | 1.631 | 1.269 | 3.1 | -0.2 |}
 
+test figures-table {a figure no row judges stands as last printed, or as missing} -body {
+    lrange [margins::figures_table {model.bandwidth_mhz loop.band} $figures $figures {typical slow}] 2 end
+} -result {{| model.bandwidth_mhz | typical | 2.0 | 2.0 |} {| model.bandwidth_mhz | slow | no figure | no figure |} {| loop.band | typical | no figure | no figure |} {| loop.band | slow | 4 | 4 |}}
+
 test rows-of {rows are kept by the bench that prints their figure} -body {
     lmap row [margins::rows_of $rows {model loop}] {dict get $row name}
 } -result {bandwidth locked}
