@@ -57,6 +57,7 @@ set warm_cycles 2                 ;# one decision settles the comparator, then t
 set boundary_lead 1e-9            ;# a cycle's charge runs from 1 ns before its ref edge to 1 ns before the next
 set vdac_delay 0.5e-9             ;# vdac steps this long after the ref edge, as the DAC does
 set tmax 1e-9                     ;# the wake only, the cycles are paced at 200 ps
+set retry_tmax 10e-12             ;# a seed that stopped on its step runs once more at this cap
 
 # Each measured cycle has its own fb skew and its own vf - vdac. The pump's
 # charge in a cycle depends a little on the skew of the cycle before, so the
@@ -93,8 +94,11 @@ proc rise_time {cycle} {
 }
 
 # DECK
-proc deck {seed vf_lock} {
+proc deck {seed vf_lock {step_cap ""}} {
     global dir vdd period edge release first_fall warm_cycles vdac_delay skews_ps ladder_mv icp boundary_lead tmax pfd_scale spacing
+    if {$step_cap eq ""} {
+        set step_cap $tmax
+    }
 
     set measured [llength $ladder_mv]
     set cycles [expr {$warm_cycles + $measured}]
@@ -250,7 +254,7 @@ proc deck {seed vf_lock} {
     lappend lines ".option rshunt=1e9 gminsteps=0"
     set saved {v(ref) v(fb) v(vf) v(vdac) v(q) v(dump) v(xpump.steer) v(xpump.sink_gate) v(xtrack.vb) i(vprobe_pump)
         i(vprobe_buffer) i(vprobe_comparator) i(vprobe_hold) i(vprobe_filter)}
-    lappend lines ".tran 1p [pwl [list $stop]] 0 [pwl [list $tmax]]"
+    lappend lines ".tran 1p [pwl [list $stop]] 0 [pwl [list $step_cap]]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run"
     lappend lines {*}[split [spice::statistics_lines] \n]
     lappend lines "wrdata [file join $folder cycles.txt] [join $saved]"
@@ -348,14 +352,54 @@ set cpu 0.0
 set points 0
 set figures [dict create]
 set failures {}
-if {[catch {
-    set results [spice::run_all [lmap seed $seeds {deck $seed $vf_lock}]]
-} message]} {
-    puts stderr "pfdcp: $message"
-    exit 1
+
+# At the crossing of fast transistors with slow passives every supply and
+# temperature stopped a seed with "timestep too small" at iref within 13 ns
+# of the first ref edge, and a cap of 10 ps on the step brought each through.
+# That cap costs eight times the points, so only a seed that stopped runs at
+# it, and the bench prints how many did.
+proc run_seeds {seeds step_cap} {
+    global vf_lock
+    set decks [lmap seed $seeds {deck $seed $vf_lock $step_cap}]
+    set results [dict create]
+    set limit [spice::job_limit]
+    for {set first 0} {$first < [llength $decks]} {incr first $limit} {
+        set last [expr {$first + $limit - 1}]
+        set jobs [lmap deck [lrange $decks $first $last] {spice::launch $deck}]
+        foreach seed [lrange $seeds $first $last] job $jobs {
+            if {[catch {spice::finish $job} result]} {
+                puts stderr "pfdcp: seed $seed at a step cap of $step_cap s: $result"
+                if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [dict get $job timing]] -> user system]} {
+                    set result [dict create cpu [expr {$user + $system}] points 0 failed 1]
+                } else {
+                    set result [dict create cpu 0.0 points 0 failed 1]
+                }
+            }
+            dict set results $seed $result
+        }
+    }
+    return $results
 }
-foreach seed $seeds result $results {
+
+set results [run_seeds $seeds $tmax]
+set retried [lmap seed $seeds {
+    if {![dict exists $results $seed failed]} continue
+    set seed
+}]
+if {[llength $retried] > 0} {
+    set retry_results [run_seeds $retried $retry_tmax]
+}
+foreach seed $seeds {
+    set result [dict get $results $seed]
     set cpu [expr {$cpu + [dict get $result cpu]}]
+    if {$seed in $retried} {
+        set result [dict get $retry_results $seed]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        if {[dict exists $result failed]} {
+            lappend failures "seed $seed: stopped at both step caps"
+            continue
+        }
+    }
     incr points [dict get $result points]
     if {[catch {analyse $seed} values]} {
         lappend failures "seed $seed: $values"
@@ -363,6 +407,7 @@ foreach seed $seeds result $results {
         dict set figures $seed $values
     }
 }
+spice::figure seeds_retried [llength $retried]
 
 # FIGURES
 proc seed_values {name {scale 1e12}} {
