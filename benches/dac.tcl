@@ -79,7 +79,7 @@ proc wrdata_line {file vectors} {
 # corner and a DC sweep through the buffers falls back to gmin stepping, so the
 # codes come from one transient. Gear keeps trap ringing off the currents, and
 # trtol=1 holds every carry within 0.02 LSB of a 4 ns dwell.
-proc staircase_deck {title preamble codes start table before after {node_shunt ""}} {
+proc staircase_deck {title preamble codes start table before after {node_shunt ""} {tran_options ""}} {
     global dwell edge vdd step_limit band_levels shunt
     if {$node_shunt eq ""} {
         set node_shunt $shunt
@@ -94,7 +94,7 @@ proc staircase_deck {title preamble codes start table before after {node_shunt "
     lappend lines ".option klu method=gear trtol=1 rshunt=$node_shunt" $start
     lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
     lappend lines {*}$before
-    lappend lines "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit" {*}[split [spice::statistics_lines] \n]
+    lappend lines [string trim "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit $tran_options"] {*}[split [spice::statistics_lines] \n]
     lappend lines [wrdata_line $table v(vdac)] {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -142,21 +142,34 @@ spice::write_file $deck [staircase_deck "dac nominal end points" [spice::preambl
 run_decks [list $deck]
 spice::write_file [file join $dir start_nodes.spice] [nodesets start_nodes.txt]\n
 
-# Every seed's staircase, and once more at retry_shunt for the seeds whose
-# deck failed, each named with its reason on stderr. A seed that fails twice
-# ends the bench.
-proc seed_deck {seed node_shunt} {
+# Every seed's staircase, then twice more for a seed whose deck failed: at
+# retry_shunt, and at retry_shunt from the seed's own settled state. That
+# state comes from a 20 ns transient at code 0 that starts from the nominal
+# deck's node voltages with uic, because at the slow crossings with fast
+# passives no seed found its operating point from nodesets alone. Each
+# failure is named on stderr, and a seed that fails three times ends the bench.
+proc seed_deck {seed node_shunt start} {
     global dir
     set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
     set deck [file join $dir seed$seed.sp]
     spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] \
-        ".include [file join $dir start_nodes.spice]" seed$seed.txt {} {} $node_shunt]
+        $start seed$seed.txt {} {} $node_shunt]
     return $deck
 }
 
-proc run_seed_decks {seeds node_shunt} {
+proc settle_deck {seed node_shunt} {
+    global dir
+    set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
+    set deck [file join $dir seed${seed}_settle.sp]
+    spice::write_file $deck [staircase_deck "dac settling seed $seed" $preamble [lrepeat 10 0] \
+        ".include [file join $dir start_ic.spice]" seed${seed}_settle.txt {} [list "wrnodev seed${seed}_nodes.txt"] \
+        $node_shunt uic]
+    return $deck
+}
+
+# Runs decks side by side and returns the seeds whose deck failed.
+proc run_seed_decks {seeds decks label} {
     global cpu
-    set decks [lmap seed $seeds {seed_deck $seed $node_shunt}]
     set failed {}
     set limit [spice::job_limit]
     for {set first 0} {$first < [llength $decks]} {incr first $limit} {
@@ -165,7 +178,7 @@ proc run_seed_decks {seeds node_shunt} {
         set jobs [lmap deck [lrange $decks $first $last] {spice::launch $deck}]
         foreach seed $batch job $jobs {
             if {[catch {spice::finish $job} result]} {
-                puts stderr "dac: seed $seed at rshunt $node_shunt: $result"
+                puts stderr "dac: seed $seed $label: $result"
                 if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [dict get $job timing]] -> user system]} {
                     set cpu [expr {$cpu + $user + $system}]
                 }
@@ -182,12 +195,29 @@ proc run_seed_decks {seeds node_shunt} {
     return $failed
 }
 
-set retried [run_seed_decks $seeds $shunt]
-if {[llength $retried] > 0 && [llength [run_seed_decks $retried $retry_shunt]] > 0} {
-    puts stderr "dac: a seed's staircase failed at rshunt $shunt and at $retry_shunt"
-    exit 1
+set start ".include [file join $dir start_nodes.spice]"
+set retried [run_seed_decks $seeds [lmap seed $seeds {seed_deck $seed $shunt $start}] "at rshunt $shunt"]
+set settled [run_seed_decks $retried [lmap seed $retried {seed_deck $seed $retry_shunt $start}] "at rshunt $retry_shunt"]
+if {[llength $settled] > 0} {
+    spice::write_file [file join $dir start_ic.spice] \
+        [regsub -all -line {^\.nodeset } [nodesets start_nodes.txt] ".ic "]\n
+    set failed [run_seed_decks $settled [lmap seed $settled {settle_deck $seed $retry_shunt}] "settling from uic"]
+    if {[llength $failed] > 0} {
+        puts stderr "dac: seeds $failed found no settled state"
+        exit 1
+    }
+    foreach seed $settled {
+        spice::write_file [file join $dir seed${seed}_nodes.spice] [nodesets seed${seed}_nodes.txt]\n
+    }
+    set decks [lmap seed $settled {seed_deck $seed $retry_shunt ".include [file join $dir seed${seed}_nodes.spice]"}]
+    set failed [run_seed_decks $settled $decks "from its settled state"]
+    if {[llength $failed] > 0} {
+        puts stderr "dac: seeds $failed failed at rshunt $shunt, at $retry_shunt and from their settled state"
+        exit 1
+    }
 }
 spice::figure seeds_retried [llength $retried]
+spice::figure seeds_settled [llength $settled]
 
 # STANDBY RUN
 # Code 512 with hold closed and the filter on vf, from an operating point that
