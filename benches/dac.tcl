@@ -16,6 +16,7 @@ set shunt 1e12
 # the tens of kilohms of its bias lines, 10 GOhm moves the carries by parts in
 # a million, far below the DNL's 0.01 LSB resolution.
 set retry_shunt 1e10
+set retry_step 5p                 ;# from a seed's settled state; 20 ps still stopped a seed at a carry
 set edge 20e-12
 set entry_time 20e-9
 set standby_time 5e-6
@@ -79,10 +80,13 @@ proc wrdata_line {file vectors} {
 # corner and a DC sweep through the buffers falls back to gmin stepping, so the
 # codes come from one transient. Gear keeps trap ringing off the currents, and
 # trtol=1 holds every carry within 0.02 LSB of a 4 ns dwell.
-proc staircase_deck {title preamble codes start table before after {node_shunt ""} {tran_options ""}} {
+proc staircase_deck {title preamble codes start table before after {node_shunt ""} {tran_options ""} {step_cap ""}} {
     global dwell edge vdd step_limit band_levels shunt
     if {$node_shunt eq ""} {
         set node_shunt $shunt
+    }
+    if {$step_cap eq ""} {
+        set step_cap $step_limit
     }
     set states [lmap code $codes {dac::levels $code}]
     set drives [static_drives {hold sleep pd band0 band1 band2} [concat 0 0 0 $band_levels]]
@@ -94,7 +98,7 @@ proc staircase_deck {title preamble codes start table before after {node_shunt "
     lappend lines ".option klu method=gear trtol=1 rshunt=$node_shunt" $start
     lappend lines ".control" "set numdgt=12" "set wr_singlescale" "set wr_vecnames"
     lappend lines {*}$before
-    lappend lines [string trim "tran 1p [expr {[llength $states] * $dwell}] 0 $step_limit $tran_options"] {*}[split [spice::statistics_lines] \n]
+    lappend lines [string trim "tran 1p [expr {[llength $states] * $dwell}] 0 $step_cap $tran_options"] {*}[split [spice::statistics_lines] \n]
     lappend lines [wrdata_line $table v(vdac)] {*}$after ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -143,17 +147,17 @@ run_decks [list $deck]
 spice::write_file [file join $dir start_nodes.spice] [nodesets start_nodes.txt]\n
 
 # Every seed's staircase, then twice more for a seed whose deck failed: at
-# retry_shunt, and at retry_shunt from the seed's own settled state. That
-# state comes from a 20 ns transient at code 0 that starts from the nominal
-# deck's node voltages with uic, because at the slow crossings with fast
-# passives no seed found its operating point from nodesets alone. Each
+# retry_shunt, and at retry_shunt and retry_step from the seed's own settled
+# state. That state comes from a 20 ns transient at code 0 that starts from
+# the nominal deck's node voltages with uic, because at the slow crossings
+# with fast passives no seed found its operating point from nodesets alone. Each
 # failure is named on stderr, and a seed that fails three times ends the bench.
-proc seed_deck {seed node_shunt start} {
+proc seed_deck {seed node_shunt start {step_cap ""}} {
     global dir
     set preamble [spice::seeded_preamble $seed [file join $dir seed$seed]]
     set deck [file join $dir seed$seed.sp]
     spice::write_file $deck [staircase_deck "dac staircase seed $seed" $preamble [dac::carry_codes] \
-        $start seed$seed.txt {} {} $node_shunt]
+        $start seed$seed.txt {} {} $node_shunt {} $step_cap]
     return $deck
 }
 
@@ -209,7 +213,7 @@ if {[llength $settled] > 0} {
     foreach seed $settled {
         spice::write_file [file join $dir seed${seed}_nodes.spice] [nodesets seed${seed}_nodes.txt]\n
     }
-    set decks [lmap seed $settled {seed_deck $seed $retry_shunt ".include [file join $dir seed${seed}_nodes.spice]"}]
+    set decks [lmap seed $settled {seed_deck $seed $retry_shunt ".include [file join $dir seed${seed}_nodes.spice]" $retry_step}]
     set failed [run_seed_decks $settled $decks "from its settled state"]
     if {[llength $failed] > 0} {
         puts stderr "dac: seeds $failed failed at rshunt $shunt, at $retry_shunt and from their settled state"
