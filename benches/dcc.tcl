@@ -99,26 +99,46 @@ proc ring_edges {table} {
     return [measure::edges $window_times $window_difference 0 rise 0.05]
 }
 
-# The first retry scales idac by the frequency error, the next follows the
-# secant through the last two runs.
+# The first retry scales idac by the frequency error, the next follow the
+# secant through the last two runs in summed band current. A crossing can put
+# the corner's frequency outside the planned band, so an idac beyond 20 to 80 uA
+# moves the ring one band at a time, at the same summed current, until a band
+# holds it.
+proc summed_current {band idac} {
+    return [expr {9e-6 + 3e-6 * $band + $idac / 10}]
+}
+
+set idac_low 20e-6
+set idac_high 80e-6
+set band_idac 30e-6                ;# one band step of 3 uA, as idac
+set ring_tries 6
 set tries {}
 set idac 45e-6
 for {set attempt 1} {1} {incr attempt} {
     set table [ring_run ring$attempt $idac]
     set rising [ring_edges $table]
     set measured [measure::frequency $rising]
-    lappend tries $idac $measured
+    lappend tries [summed_current $band $idac] $measured
     if {abs($measured / $frequency - 1) < $ring_tolerance} {break}
-    if {$attempt == 3} {
-        return -code error "dcc: the ring runs at [format %.3f [expr {$measured / 1e9}]] GHz after three tries"
+    if {$attempt == $ring_tries} {
+        return -code error "dcc: the ring runs at [format %.3f [expr {$measured / 1e9}]] GHz after $ring_tries tries"
     }
     if {$attempt == 1} {
         set idac [expr {$idac * $frequency / $measured}]
     } else {
-        lassign [lrange $tries end-3 end] idac0 f0 idac1 f1
-        set idac [expr {$idac1 + ($frequency - $f1) * ($idac1 - $idac0) / ($f1 - $f0)}]
+        lassign [lrange $tries end-3 end] current0 f0 current1 f1
+        set current [expr {$current1 + ($frequency - $f1) * ($current1 - $current0) / ($f1 - $f0)}]
+        set idac [expr {10 * ($current - [summed_current $band 0])}]
     }
-    if {$idac < 20e-6 || $idac > 80e-6} {
+    while {$idac > $idac_high && $band < 7} {
+        incr band
+        set idac [expr {$idac - $band_idac}]
+    }
+    while {$idac < $idac_low && $band > 0} {
+        incr band -1
+        set idac [expr {$idac + $band_idac}]
+    }
+    if {$idac < $idac_low || $idac > $idac_high} {
         return -code error "dcc: band $band needs idac [format %.1f [expr {$idac * 1e6}]] uA for the corner's frequency"
     }
 }
@@ -129,7 +149,7 @@ for {set attempt 1} {1} {incr attempt} {
 # buffer sees the measured node waveform. The resistance is the load of a
 # stage at full current: vdd/2 over the tail current, eight times the summed
 # band current.
-set tail [expr {8 * ($idac / 10 + 9e-6 + 3e-6 * $band)}]
+set tail [expr {8 * [summed_current $band $idac]}]
 set source_ohm [expr {$vdd / 2 / $tail}]
 set ring_times [spice::column $table time]
 set ring_start [lindex $rising 0]
@@ -152,6 +172,7 @@ set tenth [expr {$low + 0.1 * ($high - $low)}]
 set ninth [expr {$low + 0.9 * ($high - $low)}]
 spice::figure ring_ghz [format %.4f [expr {$measured / 1e9}]]
 spice::figure ring_idac_ua [format %.2f [expr {$idac * 1e6}]]
+spice::figure ring_band $band
 spice::figure ring_low_mv [format %.1f [expr {1e3 * $low}]]
 spice::figure ring_high_mv [format %.1f [expr {1e3 * $high}]]
 spice::figure ring_common_mode_mv [format %.1f [expr {1e3 * [measure::window_mean $ring_times $ring_node $ring_start $ring_end]}]]
@@ -172,7 +193,13 @@ spice::figure stimulus_fit_mv [format %.2f [expr {1e3 * $fit_error}]]
 # periods one period earlier. The reference is low (auto-zero) from the start,
 # and comparator 2 decides on its falling edge at the end of that window, or
 # at 2.1 ns if that is later, so that the reference can rise after time zero.
-set window_start 1.6e-9
+#
+# The window start follows the coupling time constant (10 fF and 50 kOhm, 0.5 ns
+# at nominal passives) and is never earlier than 1.6 ns. With slow passives on
+# fast transistors at 0.665 V the duty still moved by 0.05 % a period at 1.6 ns,
+# at a 0.5 ps step as at 3 ps, and settled within 0.02 % by 2.1 ns.
+set coupling_scale [expr {max(1.0, [spice::env_value SIGNOFF_RES_SCALE] * [spice::env_value SIGNOFF_CAP_SCALE])}]
+set window_start [expr {1.6e-9 * $coupling_scale}]
 set window_end [expr {$window_start + 2 * $period}]
 set settled_duty 0.05
 set decision_time [expr {max($window_end, 2.1e-9)}]
@@ -334,35 +361,43 @@ proc read_run {name result stop} {
 }
 
 # Runs decks in batches of spice::job_limit and returns their results. A deck
-# whose operating point fails is run once more without the source stepping
-# option. Any other failure, or a second one, stops the bench.
+# whose operating point fails is run again without the source stepping option,
+# and then also at 1 GOhm on every node. Any other failure, or a third one,
+# stops the bench.
+# At slow transistors, -20 C and fast passives two decks of seed 1 found no
+# operating point with either stepping, singular at comparator 2's output
+# latch, and both ran at 1 GOhm. That shunt moves the detector levels and the
+# floating gates of comparator 2 by some 20 uV over a run.
 set retries 0
+set shunt_retries 0
 proc chain_runs {paths} {
-    global source_stepping retries cpu
+    global source_stepping retries shunt_retries cpu
     set limit [spice::job_limit]
     set results {}
     for {set first 0} {$first < [llength $paths]} {incr first $limit} {
         set batch [lrange $paths $first [expr {$first + $limit - 1}]]
         set jobs [lmap path $batch {spice::launch $path}]
         foreach job $jobs path $batch {
-            if {![catch {spice::finish $job} result]} {
-                lappend results $result
-                continue
+            set fallbacks [list $source_stepping "* $source_stepping, off after a failed operating point" retries \
+                               "rshunt=1e10" "rshunt=1e9" shunt_retries]
+            while {[catch {spice::finish $job} result]} {
+                if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [dict get $job timing]] -> user system]} {
+                    set cpu [expr {$cpu + $user + $system}]
+                }
+                set log [spice::read_file [dict get $job log]]
+                if {![string match "*operating point could not be simulated*" $log] || [llength $fallbacks] == 0} {
+                    return -code error $result
+                }
+                set fallbacks [lassign $fallbacks from to counter]
+                set text [spice::read_file $path]
+                if {[string first $from $text] < 0} {
+                    return -code error $result
+                }
+                spice::write_file $path [string map [list $from $to] $text]
+                incr $counter
+                set job [spice::launch $path]
             }
-            if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [dict get $job timing]] -> user system]} {
-                set cpu [expr {$cpu + $user + $system}]
-            }
-            set log [spice::read_file [dict get $job log]]
-            if {![string match "*operating point could not be simulated*" $log]} {
-                return -code error $result
-            }
-            set text [spice::read_file $path]
-            if {[string first $source_stepping $text] < 0} {
-                return -code error $result
-            }
-            spice::write_file $path [string map [list $source_stepping "* $source_stepping, off after a failed operating point"] $text]
-            incr retries
-            lappend results [spice::run $path]
+            lappend results $result
         }
     }
     return $results
@@ -584,5 +619,6 @@ spice::figure duty_pct [format %.3f [trim::farthest $duties 50]]
 spice::figure pretrim_error_pct [format %.3f [trim::farthest $errors 0]]
 spice::figure chain_runs $runs
 spice::figure gmin_reruns $retries
+spice::figure shunt_reruns $shunt_retries
 spice::figure transient_points $points
 spice::figure cpu_s [format %.1f $cpu]
