@@ -74,6 +74,7 @@ bench: check-corner all
 
 logic: all
 	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) flow
 
 # MARGIN RERUNS
 # Recorded runs, not part of CI: each costs about as much as a sign-off run.
