@@ -189,3 +189,51 @@ Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise f
 In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0`, with 8,100 output checks in the reset test, and took 96 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
 
 `tests/faults/logic_count_tolerance.patch` is a deliberate bug for the logic bench: `lock_detect` takes a count error of 2 as good. Applied to a copy of the project, it made `frequency_error` fail ("loss of lock at a 1 % error did not happen within 1024 cycles") and left every other case passing.
+
+## Layout flow
+
+The logic goes through the stock OpenROAD flow for the asap7 platform from `flow/config.mk`, with `flow/giga_retain_logic.sdc` in ps and fF. The `flow` bench (`benches/flow.tcl`, also run by `make logic`) starts it from the RTL in `build/flow/` as `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` on two cores, then times and measures the routed layout in openroad sessions of its own.
+
+### Settings
+
+- The RTL is read by the slang front end, which takes the pump table's unpacked array parameter and defines `SYNTHESIS`, so `clock_gate` becomes the kit's ICGx1_ASAP7_75t_R with SE tied low. The first synthesis gave 3,124 cells, 442 of them flops, and the one ICG cell.
+- Synthesis uses the WC Liberty (CORNER = WC). Placement, the clock tree and routing repair against both the WC and the BC lists (CORNERS = WC BC), with 20 ps of setup and hold margin.
+- The floorplan is square at 45 % utilization with a 2 µm margin and a placement density of 0.60. The routed die is 34.6 µm on a side.
+
+### Constraints
+
+| Item | Value | Reason |
+|---|---|---|
+| `ref` | 4000 ps on `ref_clk` | the 250 MHz reference |
+| `fb` | 1400 ps on `fb` | the fastest band at code 1023 and N = 12 reaches about 670 MHz at the fast corner during a band search |
+| uncertainty | 20 ps setup, 10 ps hold | |
+| fb to ref | max delay 1400 ps without clock latency, no hold check | the Gray count must settle within one fb period so that a sample sees at most one changing bit |
+| `rst_n` to the fb domain | false path | the divider is held in reset while `rst_n` releases, so fb has no edge near the release |
+| data inputs | 40 to 800 ps after the rising ref edge | |
+| `q1`, `q2` | 40 to 400 ps after the falling ref edge | the comparators decide on the falling edge |
+| outputs | 0 to 800 ps before the rising ref edge, 2 fF | |
+
+### Figures
+
+The bench reads `violations` from the detailed router's last count, checked against the markers in its DRC report, plus the nets of the final antenna check. It then loads the final database and the flow's extracted parasitics once for each corner, with only that corner's Liberty, sets 5 % early and late derates on cells and nets, and takes the worst setup and hold slack. `setup_slack_ns` and `hold_slack_ns` are the worse of the two corners. Cell count and area leave out tap and fill cells.
+
+Power comes from `report_power` at the TT Liberty. In the active case `fb` runs at the reference rate as in lock, data inputs make 0.1 transitions per reference cycle and `q1`, which dithers while tracking, 0.5. In standby the gated clock and `fb` are stopped (each is given a 1 ms clock) and every data input is still, while `ref` keeps running into `standby_ctrl`, `regs` and the clock gate.
+
+Figures of the run `flow_sim` (`signoff sim signoff/giga_retain.toml flow`) on commit 1f25c2f, all from the routed layout:
+
+| Figure | Value |
+|---|---|
+| `violations` | 0 |
+| `setup_slack_ns`, slow and fast | 0.6391, 0.9764 |
+| `hold_slack_ns`, slow and fast | 0.0073, 0.0111 |
+| `cell_count` | 3,911 |
+| `area_um2` | 477.23 |
+| `active_power_mw` | 0.186 |
+| `standby_power_mw` | 0.103 |
+| CPU | 862 s, 11 min of wall time on a shared machine |
+
+The worst setup path is the fb counter's 12-bit increment in the fb domain. The worst hold slack is at the slow corner.
+
+In standby about 0.10 mW remains, almost all of it in the reference's clock tree into `regs` and `standby_ctrl` and in their flops, which the plan leaves ungated. With the `power` bench's transistor figure of 0.189 mW at typical (schematic, without the logic), the standby total is about 0.29 mW.
+
+`tests/faults/flow_router_stopped.patch` is a deliberate layout bug for the flow bench: the detailed router stops after its second iteration. Applied to a copy of the project, it made the run `flow_fault_sim` print `violations = 111` and flow_routing fail, with both slack rows still met (see the note on the layout fault).
