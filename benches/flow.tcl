@@ -1,6 +1,7 @@
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl flowreport.tcl]
 set config [file join $root flow config.mk]
 set sdc [file join $root flow giga_retain_logic.sdc]
 set work [file join $root build flow]
@@ -45,22 +46,11 @@ proc timed {name command} {
     return $output
 }
 
-# The value printed as "name = number" on a line of its own, exactly once.
 proc figure {output name} {
-    set found [regexp -all -line -inline "^$name = (-?\[0-9.\]+)\$" $output]
-    if {[llength $found] != 2} {
-        fail "the output holds [expr {[llength $found] / 2}] lines '$name = number', not one"
+    if {[catch {flowreport::figure $output $name} value]} {
+        fail $value
     }
-    return [lindex $found 1]
-}
-
-# The number in the last line that matches a pattern with one capture.
-proc last_count {text pattern what} {
-    set found [regexp -all -line -inline $pattern $text]
-    if {[llength $found] == 0} {
-        fail "no line gives $what"
-    }
-    return [lindex $found end]
+    return $value
 }
 
 set make "env TMPDIR=/tmp make -f [list $::env(FLOW_HOME)/Makefile] DESIGN_CONFIG=[list $config] WORK_HOME=[list $work] NUM_CORES=2"
@@ -75,20 +65,16 @@ timed flow $make
 
 # LIBRARY LISTS
 foreach list {WC_LIB_FILES BC_LIB_FILES TC_NLDM_LIB_FILES} {
-    set line [timed print_$list "$make print-$list"]
-    if {![regexp -line "^$list: (.+)\$" $line -> files] || [llength $files] == 0} {
-        fail "the flow gave no $list"
+    if {[catch {flowreport::library_list [timed print_$list "$make print-$list"] $list} files]} {
+        fail $files
     }
     set libraries($list) $files
 }
 
 # ROUTING AND DRC
-set route_log [contents [file join $logs 5_2_route.log]]
-set route_drc [last_count $route_log {DRT-0199\]\s+Number of violations = ([0-9]+)} "detailed routing's violations"]
-set antenna [last_count $route_log {ANT-0002\] Found ([0-9]+) net violations} "the antenna check"]
-set markers [regexp -all -line {^\s*violation type:} [contents [file join $reports 5_route_drc.rpt]]]
-if {$markers != $route_drc} {
-    fail "the router counted $route_drc violations and its report lists $markers"
+if {[catch {flowreport::route_violations [contents [file join $logs 5_2_route.log]] \
+                [contents [file join $reports 5_route_drc.rpt]]} routing]} {
+    fail $routing
 }
 if {![file exists [file join $results 6_final.odb]] || ![file exists [file join $results 6_final.spef]]} {
     fail "the flow left no final database and parasitics"
@@ -114,15 +100,15 @@ foreach name {cell_count area_um2 active_power_mw standby_power_mw} {
 }
 
 # FIGURES
-puts "route_drc = $route_drc"
-puts "antenna_nets = $antenna"
-puts "violations = [expr {$route_drc + $antenna}]"
+puts "route_drc = [dict get $routing route_drc]"
+puts "antenna_nets = [dict get $routing antenna_nets]"
+puts "violations = [expr {[dict get $routing route_drc] + [dict get $routing antenna_nets]}]"
 puts "setup_slack_slow_ns = $setup(slow)"
 puts "setup_slack_fast_ns = $setup(fast)"
 puts "hold_slack_slow_ns = $hold(slow)"
 puts "hold_slack_fast_ns = $hold(fast)"
-puts "setup_slack_ns = [expr {min($setup(slow), $setup(fast))}]"
-puts "hold_slack_ns = [expr {min($hold(slow), $hold(fast))}]"
+puts "setup_slack_ns = [flowreport::worst [list $setup(slow) $setup(fast)]]"
+puts "hold_slack_ns = [flowreport::worst [list $hold(slow) $hold(fast)]]"
 puts "cell_count = $cell_count"
 puts "area_um2 = $area_um2"
 puts "active_power_mw = $active_power_mw"
