@@ -219,7 +219,7 @@ The bench reads `violations` from the detailed router's last count, checked agai
 
 Power comes from `report_power` at the TT Liberty. In the active case `fb` runs at the reference rate as in lock, data inputs make 0.1 transitions per reference cycle and `q1`, which dithers while tracking, 0.5. In standby the gated clock and `fb` are stopped (each is given a 1 ms clock) and every data input is still, while `ref` keeps running into `standby_ctrl`, `regs` and the clock gate.
 
-Figures of the run `flow_sim` (`signoff sim signoff/giga_retain.toml flow`) on commit 1f25c2f, all from the routed layout:
+Figures of the run `flow_sim` (`signoff sim signoff/giga_retain.toml flow`) on commit 1f25c2f, all from the routed layout. The run `flow_sim3`, with the bench's readers moved to `tcl/flowreport.tcl` (commit dc5e054), printed the same figures with 885 s of CPU in 12 minutes.
 
 | Figure | Value |
 |---|---|
