@@ -234,6 +234,6 @@ Figures of the run `flow_sim` (`signoff sim signoff/giga_retain.toml flow`) on c
 
 The worst setup path is the fb counter's 12-bit increment in the fb domain. The worst hold slack is at the slow corner.
 
-In standby about 0.10 mW remains, almost all of it in the reference's clock tree into `regs` and `standby_ctrl` and in their flops, which the plan leaves ungated. With the `power` bench's transistor figure of 0.189 mW at typical (schematic, without the logic), the standby total is about 0.29 mW.
+In standby about 0.10 mW remains, almost all of it in the reference's clock tree into `regs` and `standby_ctrl` and in their flops, which design review R10 leaves ungated. With the `power` bench's transistor figure of 0.189 mW at typical (schematic, without the logic), the standby total is about 0.29 mW.
 
 `tests/faults/flow_router_stopped.patch` is a deliberate layout bug for the flow bench: the detailed router stops after its second iteration. Applied to a copy of the project, it made the run `flow_fault_sim` print `violations = 111` and flow_routing fail, with both slack rows still met (see the note on the layout fault).
