@@ -21,4 +21,4 @@ Global routing had room to spare. On the clean placement it routed with 20.7 % o
 
 `tests/faults/flow_router_stopped.patch` sets DETAILED_ROUTE_END_ITERATION to 1, a setting that shows an unfinished route while one debugs the router and that is easy to leave in place. The clean flow needs four iterations to reach zero.
 
-Applied to a copy of the project, the patch made the run `flow_fault_sim` (`signoff sim signoff/giga_retain.toml flow`) print `violations = 111` (111 router markers, no antenna net), so flow_routing missed. Setup and hold slack stayed positive at 0.6392 and 0.0065 ns, and the bench took 769 s of CPU.
+Applied to a copy of the project, the patch made the run `flow_fault_sim` (`signoff sim signoff/giga_retain.toml flow`) print `violations = 111` (111 router markers, no antenna net), so flow_routing missed. Setup and hold slack stayed positive at 0.6392 and 0.0065 ns, and the bench took 769 s of CPU. The run `flow_fault_sim3`, on a copy of commit 45b0ec1 with the patch, printed the same figures with 768 s of CPU in 10 minutes 29 seconds.
