@@ -95,7 +95,7 @@ wires2x: all check-reference
 	rm -rf build/wires2x && mkdir -p build/wires2x
 	start=$$(date +%s); \
 	GIGA_WIRE_SCALE=2 signoff sim $(CONFIG) $(SPEC_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) --out build/wires2x/run; \
-	status=$$?; times > build/wires2x/times.txt; echo $$(( $$(date +%s) - start )) > build/wires2x/wall_s.txt; \
+	status=$$?; git rev-parse --short HEAD > build/wires2x/run/commit.txt; times > build/wires2x/times.txt; echo $$(( $$(date +%s) - start )) > build/wires2x/wall_s.txt; \
 	tclsh scripts/margins.tcl wires2x "$(REFERENCE)" build/wires2x "$(SPEC_BENCHES)" && exit $$status
 
 # The supply and temperature crossings that the sign-off corners leave out:
@@ -110,6 +110,7 @@ crossings: all check-reference
 	GIGA_JOBS=1 signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=0.665,0.735 --at temp=-20,110 \
 	    --at res_scale=1.15 --at cap_scale=1.15 -j 4 --out build/crossings/ff > build/crossings/ff.log 2>&1 & ff=$$!; \
 	wait $$ss; ss_status=$$?; wait $$ff; ff_status=$$?; \
+	for part in ss ff; do git rev-parse --short HEAD > build/crossings/$$part/commit.txt; done; \
 	times > build/crossings/times.txt; echo $$(( $$(date +%s) - start )) > build/crossings/wall_s.txt; \
 	cat build/crossings/ss.log build/crossings/ff.log; \
 	tclsh scripts/margins.tcl crossings "$(REFERENCE)" build/crossings "$(CROSSING_BENCHES)" && \
