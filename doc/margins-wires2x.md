@@ -4,7 +4,7 @@
 
 Every local net at 0.30 fF in place of 0.15 fF (GIGA_WIRE_SCALE=2), schematic.
 1x wires: the sign-off run in /work/ci_12/build/signoff/giga_retain/spec (commit 2729252).
-2x wires: the rerun in /work/runs/w2x/build/wires2x/run/spec and /work/runs/w2x/build/wires2x/vco_bands/spec (commit fac9c76). A margin is the figure's distance inside
+2x wires: the rerun in /work/runs/w2x/build/wires2x/run/spec (commit fac9c76) and /work/runs/w2x/build/wires2x/vco_bands/spec (commit 59f960c). A margin is the figure's distance inside
 its limit in the row's unit, negative where it misses. "no figure" is a bench
 that printed none at that corner; its log is under the run's folder.
 
