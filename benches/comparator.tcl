@@ -19,11 +19,15 @@ set codes [list 0 $lock_code 1023]
 # Search steps in LSB, first and last. The lock common mode is searched from
 # zero. The ends of the range start from the same seed's offset at lock,
 # because the offset changes little with common mode. A search whose bracket
-# stays open runs again with the wide steps.
+# stays open runs again with the wide steps, and then with the widest. Seed 3
+# with fast transistors and the resistors at x1.15 decides the right way at
+# 20 mV but not at 1 mV, beyond the wide steps' reach of about 4 LSB.
 set lock_steps {0.25 0.015625}
 set lock_wide {2 0.015625}
+set lock_widest {64 0.015625}
 set end_steps {0.05 0.0125}
 set end_wide {0.5 0.015625}
+set end_widest {16 0.015625}
 
 set cpu 0.0
 set points 0
@@ -34,8 +38,21 @@ proc account {run} {
 }
 
 # DAC END POINTS
+# A deck with no operating point runs once more with 10 GOhm on every node, as
+# the dac bench's seeds do. The shunt moves vdac by about 1e-4 of itself, the
+# same at every code to within a few parts in 1e5, so the LSB keeps four digits.
+set retry_shunt 1e10
 set dac [comparator::dac_deck [file join $dir dac.spice] $codes]
-account [spice::run [dict get $dac deck]]
+if {[catch {spice::run [dict get $dac deck]} run]} {
+    puts "dac end points: $run; running again at rshunt $retry_shunt"
+    if {[regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file [file join $dir dac.time]] -> user system]} {
+        set cpu [expr {$cpu + $user + $system}]
+    }
+    set dac [comparator::dac_deck [file join $dir dac_retry.spice] $codes $retry_shunt]
+    set run [spice::run [dict get $dac deck]]
+    spice::figure dac_retried 1
+}
+account $run
 set vdac [comparator::read_vdac [dict get $dac table] $codes]
 set lsb [comparator::lsb [dict get $vdac 0] [dict get $vdac 1023]]
 set commons [list [dict get $vdac $lock_code] [dict get $vdac 0] [dict get $vdac 1023]]
@@ -43,7 +60,7 @@ set common_names {lock low high}
 
 # SEARCHES
 set lock_jobs [lmap seed $seeds {list $seed lock [lindex $commons 0] 0}]
-set first [comparator::searches $dir $lock_jobs $lsb $lock_steps $lock_wide]
+set first [comparator::searches $dir $lock_jobs $lsb $lock_steps $lock_wide {} $lock_widest]
 set end_jobs {}
 foreach seed $seeds job $lock_jobs {
     set start [dict get $first results $job offset]
@@ -51,7 +68,7 @@ foreach seed $seeds job $lock_jobs {
         lappend end_jobs [list $seed $name $common $start]
     }
 }
-set second [comparator::searches $dir $end_jobs $lsb $end_steps $end_wide]
+set second [comparator::searches $dir $end_jobs $lsb $end_steps $end_wide {} $end_widest]
 set outcome [dict merge [dict get $first results] [dict get $second results]]
 foreach run [concat [dict get $first runs] [dict get $second runs]] {
     account $run

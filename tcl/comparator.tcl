@@ -352,13 +352,19 @@ proc comparator::search_deck {path preamble common start steps {max_step 20e-12}
 }
 
 # DAC OPERATING POINTS
-# The DAC with its bias, vf held at 0.3 V, idac into 0.3 V and hold open.
-proc comparator::dac_deck {path codes} {
+# The DAC with its bias, vf held at 0.3 V, idac into 0.3 V and hold open. At
+# the -20 C crossings code 1023 found no operating point from ib_dac alone and
+# ngspice lost iref, so the bias block's gate lines get the nodesets that the
+# dac bench gives them. Three of those crossings still lost the unary cells'
+# steering nodes, which the bench then retries at a lower shunt.
+proc comparator::dac_deck {path codes {shunt {}}} {
     set vdd [spice::vdd]
     set controls {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4}
     set lines [list "dac end points for the comparator bench" [spice::preamble] ".include spice/dac.spice"]
     variable quiet_shunt
-    lappend lines ".option klu rshunt=$quiet_shunt" ".nodeset v(ib_dac)=0.3"
+    if {$shunt eq {}} {set shunt $quiet_shunt}
+    lappend lines ".option klu rshunt=$shunt" ".nodeset v(ib_dac)=0.3 v(iref)=0.4\
+        v(xbias.mirror_gate)=0.48 v(xbias.cascode_gate)=0.38 v(xbias.sleep_mirror_gate)=0.48 v(xbias.sleep_cascode_gate)=0.38"
     lappend lines "Vsupply vdd 0 {vdd}" "Vzero zero 0 0" "Iref vdd iref 10u" "Vspare spare 0 0.35"
     lappend lines "Xbias iref zero zero spare spare spare spare ib_dac spare spare vdd 0 bias"
     foreach name $controls level [code_levels [lindex $codes 0]] {
@@ -566,11 +572,15 @@ proc comparator::run_decks {decks} {
 # Returns a dict: results (job to search result with its decisions and mean
 # supply power), runs (the ngspice results, extra decks included), fine and
 # wide (how many searches were run again).
-proc comparator::searches {dir jobs lsb narrow wide {extra {}}} {
+proc comparator::searches {dir jobs lsb narrow wide {extra {}} {widest {}}} {
     set vdd [spice::vdd]
     set outcome [dict create results {} runs {} fine 0 wide 0]
     set steps $narrow
     set kind narrow
+    set passes [list wide $wide]
+    if {$widest ne {}} {
+        lappend passes widest $widest
+    }
     while {[llength $jobs] > 0} {
         set decks [lmap job $jobs {job_deck $dir $job $lsb $steps $kind 20e-12}]
         set results [run_decks [concat [lmap deck $decks {dict get $deck deck}] $extra]]
@@ -607,8 +617,8 @@ proc comparator::searches {dir jobs lsb narrow wide {extra {}}} {
         set open {}
         foreach job $jobs {
             if {[catch {evaluate [dict get $finished $job] $vdd} value]} {
-                if {$kind eq "wide"} {fail "[lrange $job 0 1]: $value, also with wide steps"}
-                puts "[lrange $job 0 1]: $value; searching again with wide steps"
+                if {[llength $passes] == 0} {fail "[lrange $job 0 1]: $value, also with $kind steps"}
+                puts "[lrange $job 0 1]: $value; searching again with [lindex $passes 0] steps"
                 lappend open $job
             } else {
                 dict set outcome results $job $value
@@ -616,8 +626,8 @@ proc comparator::searches {dir jobs lsb narrow wide {extra {}}} {
         }
         dict incr outcome wide [llength $open]
         set jobs $open
-        set steps $wide
-        set kind wide
+        lassign $passes kind steps
+        set passes [lrange $passes 2 end]
     }
     return $outcome
 }
