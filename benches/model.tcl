@@ -47,25 +47,73 @@ if {[lindex $argv 0] eq "--for-loop"} {
     exit $status
 }
 
+# LOOP BAND
+# Band search picks the band whose codes reach the target, and at a supply and
+# temperature crossing that need not be the plan's band (band 4 at slow runs
+# 5.3 to 6.0 GHz at 0.665 V and -20 C). The plan's band runs first and keeps the
+# loop when its codes 0 to 1023 reach the target. Otherwise the other bands run
+# and the loop takes the one whose code for the target lies nearest 512, which
+# then runs again at the loop's precision.
+proc target_code {band} {
+    global ghz
+    return [blocks::code_for [blocks::value ring_b$band] [expr {$ghz * 1e9}]]
+}
+
+proc reaches {band} {
+    if {[catch {target_code $band} code]} {
+        return 0
+    }
+    return [expr {$code >= 0 && $code <= 1023}]
+}
+
+proc loop_band {band} {
+    global ghz
+    blocks::run_jobs [list [blocks::ring_gain_job $band $band] [blocks::pump_idle_job]]
+    if {[reaches $band]} {
+        return $band
+    }
+    set others [lmap other {0 1 2 3 4 5 6 7} {
+        if {$other == $band} continue
+        blocks::ring_gain_job $other $band
+    }]
+    blocks::run_jobs $others
+    set chosen {}
+    foreach other {0 1 2 3 4 5 6 7} {
+        if {[reaches $other] && ($chosen eq {} || abs([target_code $other] - 512) < abs([target_code $chosen] - 512))} {
+            set chosen $other
+        }
+    }
+    if {$chosen eq {}} {
+        return -code error "no band reaches $ghz GHz at codes 0 to 1023"
+    }
+    set frequencies [dict get [blocks::value ring_b$band] frequencies]
+    puts "band $band runs [format %.3f [expr {[dict get $frequencies 0] / 1e9}]] to\
+        [format %.3f [expr {[dict get $frequencies 1023] / 1e9}]] GHz,\
+        so the loop takes band $chosen at code [format %.0f [target_code $chosen]]"
+    set measured [dict get [blocks::value ring_b$chosen] frequencies]
+    dict unset blocks::values ring_b$chosen
+    blocks::run_jobs [list [blocks::ring_gain_job $chosen $chosen $measured]]
+    return $chosen
+}
+
 # RUNS
 # The loop's band at this corner carries the impulse sensitivity, the code
-# step and the bias-path noise. Its gain deck goes first, because the kick plan
-# and the pump's and comparator's vf come from it. Jobs start in the order
-# listed as they become ready, so the kick run, the longest, starts as soon as
-# its band is done.
-set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
-set jobs [list [blocks::ring_gain_job $band $band] [blocks::dac_job $band] [blocks::isf_job $band] \
-              [blocks::ring_noise_job] [blocks::pump_idle_job] \
-              [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]]]
-foreach other {0 1 2 3 4 5 6 7} {
-    if {$other != $band} {
-        lappend jobs [blocks::ring_gain_job $other $band]
-    }
-}
-lappend jobs [blocks::step_job $band] [blocks::code_path_job $band [dict get $plan nsel]] \
-    [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
-    [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
+# step and the bias-path noise, and the pump's and comparator's vf come from
+# its gain. Jobs start in the order listed as they become ready, so the kick
+# run, the longest, starts first.
 if {[catch {
+    set band [loop_band $band]
+    set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
+    set jobs [list [blocks::dac_job $band] [blocks::isf_job $band] [blocks::ring_noise_job] \
+                  [blocks::pump_job [list ring_b$band dac] $lock_vf [dict get $plan icp]]]
+    foreach other {0 1 2 3 4 5 6 7} {
+        if {![dict exists $blocks::values ring_b$other]} {
+            lappend jobs [blocks::ring_gain_job $other $band]
+        }
+    }
+    lappend jobs [blocks::step_job $band ring_b$band] [blocks::code_path_job $band [dict get $plan nsel]] \
+        [blocks::divider_job $ghz [dict get $plan nsel] [dict get $plan n]] \
+        [blocks::pfd_job] [blocks::hold_job] [blocks::duty_job $ghz]
     blocks::run_jobs $jobs
     dict set blocks::values comparator1 [blocks::comparator_seeds {1 2 3 4 5 6 7 8} [uplevel #0 $lock_vf] \
                                              [modelrun::dac_lsb]]

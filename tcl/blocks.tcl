@@ -21,7 +21,9 @@ namespace eval blocks {
 # returns its path) and read (a command prefix called with the finished run,
 # whose return value blocks::value gives back). A failed job stops new starts,
 # and the error is raised once the running ones have finished. So does the end
-# of the parent process, when one is named.
+# of the parent process, when one is named. A reader that raises an error with
+# the code {BLOCKS AGAIN job} puts that job first in line instead of failing,
+# and so does a failed run whose job names a retry job.
 proc blocks::run_jobs {jobs} {
     variable values
     variable statistics
@@ -67,11 +69,22 @@ proc blocks::run_jobs {jobs} {
             set job [dict get $entry job]
             set name [dict get $job name]
             if {[catch {spice::finish $run} result]} {
+                if {[dict exists $job retry]} {
+                    puts "$name: $result, running again"
+                    set pending [linsert $pending 0 [dict get $job retry]]
+                    continue
+                }
                 lappend failures "$name: $result"
                 continue
             }
             lappend statistics $name [dict get $result points] [dict get $result cpu]
-            if {[catch {uplevel #0 [list {*}[dict get $job read] $result]} value]} {
+            if {[catch {uplevel #0 [list {*}[dict get $job read] $result]} value options]} {
+                set code [dict get $options -errorcode]
+                if {[lrange $code 0 1] eq {BLOCKS AGAIN}} {
+                    puts "$name: $value, running again"
+                    set pending [linsert $pending 0 [lindex $code 2]]
+                    continue
+                }
                 lappend failures "$name: $value"
                 continue
             }
@@ -187,22 +200,29 @@ proc blocks::with_ring_settings {precision script} {
     return -options $options $result
 }
 
-proc blocks::ring_gain_job {band extra} {
-    set guesses [dict create]
-    foreach code $ringdeck::codes {
-        dict set guesses $code [ringdeck::first_guess $band $code]
+proc blocks::ring_gain_job {band extra {guesses {}}} {
+    set first [expr {[dict size $guesses] == 0}]
+    if {$first} {
+        foreach code $ringdeck::codes {
+            dict set guesses $code [ringdeck::first_guess $band $code]
+        }
     }
     set precision [expr {$band == $extra ? "fine" : "coarse"}]
     set vectors [expr {$band == $extra ? {v(xvco.stage1_p) v(xvco.stage1_n)} : {}}]
     return [dict create name ring_b$band after {} \
                 write [list blocks::with_ring_settings $precision [list ringdeck::write_band $band $guesses {} $vectors]] \
-                read [list blocks::read_ring_gain $band $guesses $precision]]
+                read [list blocks::read_ring_gain $band $extra $guesses $precision $first]]
 }
 
-proc blocks::read_ring_gain {band guesses precision result} {
+# The guess plane follows the sign-off corners. At a supply and temperature
+# crossing a band can run 0.66 to 1.39 times it, so a band with a point outside
+# the bounds runs once more with that point's measured frequency as its guess,
+# as the vco bench does. The bounds still hold for the second run.
+proc blocks::read_ring_gain {band extra guesses precision first result} {
     set points [with_ring_settings $precision [list ringdeck::read_band $band $guesses $result]]
     set frequencies [dict create]
-    set vdd [spice::vdd]
+    set measured $guesses
+    set outside {}
     foreach code $ringdeck::codes {
         set rising [dict get $points $code rising]
         if {[llength $rising] < 2 || ![dict get $points $code swing]} {
@@ -211,9 +231,17 @@ proc blocks::read_ring_gain {band guesses precision result} {
         set frequency [measure::frequency $rising]
         set guess [dict get $guesses $code]
         if {$frequency < $ringdeck::low_factor * $guess || $frequency > $ringdeck::high_factor * $guess} {
-            return -code error "band $band at code $code runs at [expr {$frequency / $guess}] times its guess"
+            lappend outside "band $band at code $code runs at [expr {$frequency / $guess}] times its guess"
+            dict set measured $code $frequency
         }
         dict set frequencies $code $frequency
+    }
+    if {[llength $outside] > 0} {
+        if {$first} {
+            return -code error -errorcode [list BLOCKS AGAIN [ring_gain_job $band $extra $measured]] \
+                [join $outside ", "]
+        }
+        return -code error [join $outside ", "]
     }
     set value [dict create frequencies $frequencies guesses $guesses]
     set file [file join [spice::run_dir] band${band}_code512.txt]
@@ -283,7 +311,7 @@ proc blocks::write_isf {band} {
             lappend points [format %.6e [expr {$time + $offset}]] $level
         }
     }
-    set guess [ringdeck::first_guess $band 512]
+    set guess [dict get [value ring_b$band] guesses 512]
     set step [format %.4g [ringdeck::max_step $guess]]
     set lines [list "ring impulse sensitivity, band $band, code 512" [spice::preamble]]
     lappend lines {*}[ringdeck::circuit $band 512]
@@ -386,12 +414,16 @@ proc blocks::read_ring_noise {result} {
 # DAC STEP TO RING FREQUENCY
 # The band at code 512 steps to 544 (col0 rises) once the ring has settled, and
 # the ring's period is followed through the step.
-proc blocks::step_job {band} {
-    return [dict create name step after {} write [list blocks::write_step $band] read [list blocks::read_step $band]]
+proc blocks::step_job {band {after {}}} {
+    return [dict create name step after $after write [list blocks::write_step $band] read [list blocks::read_step $band]]
 }
 
 proc blocks::step_times {band} {
+    variable values
     set guess [ringdeck::first_guess $band 512]
+    if {[dict exists $values ring_b$band]} {
+        set guess [dict get $values ring_b$band guesses 512]
+    }
     set at [expr {1.0e-9 + 6.0 / $guess}]
     return [dict create at $at stop [expr {$at + 1.5e-9 + 4.0 / $guess}] step [ringdeck::max_step $guess]]
 }
@@ -682,7 +714,7 @@ proc blocks::comparator_seeds {seeds common lsb} {
     variable statistics
     set dir [file join [spice::run_dir] comparator]
     set jobs [lmap seed $seeds {list $seed lock $common 0}]
-    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625}]
+    set outcome [comparator::searches $dir $jobs $lsb {0.25 0.015625} {2 0.015625} {} {64 0.015625}]
     set points 0
     set cpu 0.0
     foreach run [dict get $outcome runs] {
@@ -891,15 +923,20 @@ proc blocks::read_divider {n result} {
 # ref and fb from the same source through their own kit buffers, so both pump
 # branches turn on together for the reset pulse. The outputs carry the pump's
 # switch gates, as in the pfd bench.
+# At slow transistors, 0.735 V and -20 C the deck found no operating point
+# (ngspice named the load gates and then ref). Such a deck runs once more from
+# zero with uic and the supply ramped over 0.3 ns, and the first cycle, which
+# the reader drops, leaves it settled.
 proc blocks::pfd_job {} {
-    return [dict create name pfd after {} write blocks::write_pfd read blocks::read_pfd]
+    return [dict create name pfd after {} write blocks::write_pfd read blocks::read_pfd \
+                retry [dict create name pfd after {} write {blocks::write_pfd 1} read blocks::read_pfd]]
 }
 
-proc blocks::write_pfd {} {
+proc blocks::write_pfd {{ramped 0}} {
     variable tref
     set edge 15e-12
     set lines [list "pfd reset pulse" [spice::preamble]]
-    lappend lines "Vsupply vdd 0 {vdd}"
+    lappend lines [expr {$ramped ? "Vsupply vdd 0 PWL(0 0 0.3n {vdd})" : "Vsupply vdd 0 {vdd}"}]
     lappend lines "Vclock clock_drive 0 PULSE(0 {vdd} 1n $edge $edge [expr {$tref / 2 - $edge}] $tref)"
     foreach name {ref fb} {
         lappend lines "Xdrive_$name 0 vdd clock_drive $name BUFx2_ASAP7_75t_R"
@@ -917,7 +954,7 @@ proc blocks::write_pfd {} {
         lappend lines "Cwire_$name $name 0 {wire_cap}"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend lines "tran 1p [expr {1e-9 + 3 * $tref}] 0 5p" [spice::statistics_lines]
+    lappend lines "tran 1p [expr {1e-9 + 3 * $tref}] 0 5p[expr {$ramped ? " uic" : ""}]" [spice::statistics_lines]
     lappend lines "wrdata pfd.txt v(up) v(dn)" ".endc" ".end"
     return [write_deck pfd $lines]
 }
