@@ -39,8 +39,8 @@ proc account {run} {
 
 # DAC END POINTS
 # A deck with no operating point runs once more with 10 GOhm on every node, as
-# the dac bench's seeds do. The shunt moves vdac by about 1e-4 of itself, the
-# same at every code to within a few parts in 1e5, so the LSB keeps four digits.
+# the dac bench's seeds do. At fast, 0.665 V and -20 C that shunt moved vdac by
+# 12 uV at code 0 and 53 uV at code 1023, and the LSB by 1.7 parts in 1e4.
 set retry_shunt 1e10
 set dac [comparator::dac_deck [file join $dir dac.spice] $codes]
 if {[catch {spice::run [dict get $dac deck]} run]} {

@@ -352,19 +352,21 @@ proc comparator::search_deck {path preamble common start steps {max_step 20e-12}
 }
 
 # DAC OPERATING POINTS
-# The DAC with its bias, vf held at 0.3 V, idac into 0.3 V and hold open. At
-# the -20 C crossings code 1023 found no operating point from ib_dac alone and
-# ngspice lost iref, so the bias block's gate lines get the nodesets that the
-# dac bench gives them. Three of those crossings still lost the unary cells'
-# steering nodes, which the bench then retries at a lower shunt.
+# The DAC with its bias, vf held at 0.3 V, idac into 0.3 V and hold open. A
+# deck given a shunt is a retry, and its bias block's gate lines also get the
+# nodesets that the dac bench gives them. They are left out of the first deck,
+# because at typical they moved the LSB by 6 parts in 1e4.
 proc comparator::dac_deck {path codes {shunt {}}} {
     set vdd [spice::vdd]
     set controls {row0 row1 row2 row3 col0 col1 col2 col3 col4 col5 col6 col7 lsb0 lsb1 lsb2 lsb3 lsb4}
     set lines [list "dac end points for the comparator bench" [spice::preamble] ".include spice/dac.spice"]
     variable quiet_shunt
-    if {$shunt eq {}} {set shunt $quiet_shunt}
-    lappend lines ".option klu rshunt=$shunt" ".nodeset v(ib_dac)=0.3 v(iref)=0.4\
-        v(xbias.mirror_gate)=0.48 v(xbias.cascode_gate)=0.38 v(xbias.sleep_mirror_gate)=0.48 v(xbias.sleep_cascode_gate)=0.38"
+    if {$shunt eq {}} {
+        lappend lines ".option klu rshunt=$quiet_shunt" ".nodeset v(ib_dac)=0.3"
+    } else {
+        lappend lines ".option klu rshunt=$shunt" ".nodeset v(ib_dac)=0.3 v(iref)=0.4 v(xbias.mirror_gate)=0.48\
+            v(xbias.cascode_gate)=0.38 v(xbias.sleep_mirror_gate)=0.48 v(xbias.sleep_cascode_gate)=0.38"
+    }
     lappend lines "Vsupply vdd 0 {vdd}" "Vzero zero 0 0" "Iref vdd iref 10u" "Vspare spare 0 0.35"
     lappend lines "Xbias iref zero zero spare spare spare spare ib_dac spare spare vdd 0 bias"
     foreach name $controls level [code_levels [lindex $codes 0]] {
