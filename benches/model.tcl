@@ -100,7 +100,7 @@ proc loop_band {band} {
 # The loop's band at this corner carries the impulse sensitivity, the code
 # step and the bias-path noise, and the pump's and comparator's vf come from
 # its gain. Jobs start in the order listed as they become ready, so the kick
-# run, the longest, starts first.
+# run, the longest, starts at once.
 if {[catch {
     set band [loop_band $band]
     set lock_vf [list modelrun::lock_vf ring_b$band $ghz]
