@@ -25,7 +25,7 @@ Once the first two were fixed, the same slow crossing at 0.735 V stopped on the 
 
 ## Figures after
 
-Each row comes from a `signoff sim` of the `model` bench at that crossing, with the bench as committed with this note. The figures are the model's, on schematic block measurements. The two slow crossings at -20 °C ran before the chosen band's second run took the first run's frequencies as guesses. There it started from the plane, fell outside the bounds and ran a third time at its measured frequencies.
+Each row comes from a `signoff sim` of the `model` bench at that crossing, with the bench as committed with this note. The figures are the model's, on schematic block measurements. The slow crossing at 0.665 V and -20 °C ran before the chosen band's second run took the first run's frequencies as guesses. There that run started from the plane, fell outside the bounds and ran a third time at its measured frequencies.
 
 | Crossing | Loop band (plan's band) | `bandwidth_mhz` | `phase_margin_deg` | `random_jitter_ps` | `relock_us` |
 |---|---|---|---|---|---|
