@@ -76,4 +76,4 @@ The model did not relock within its 4 µs window (`relock_settled` = 0) at this 
 
 ## Fast, 0.665 V and 110 °C
 
-The bench still prints no figure at this crossing. Comparator seed 3 gives no decision of 1 there at any input we tried, so its seed search stays open also with the widest steps (see "Comparator bench at the supply and temperature crossings"). The bench fails there, as a check that cannot run must.
+The rerun at this crossing still printed no figure, and its four rows stand as not measured. The ring, pump and other block jobs ran through, and the bench stopped on comparator seed 3, whose search stayed open also with the widest steps. That seed gives no decision of 1 there at any input we tried (see "Comparator bench at the supply and temperature crossings"), so the miss is the cell's.
