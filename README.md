@@ -93,6 +93,7 @@ Planted faults check that the sign-off sees a broken design. Each is a patch in 
 | loop filter C1 entered as 3.6 pF | `model_filter_c1.patch` | `bandwidth` (model bench) |
 | loop filter R entered as 10.8 kΩ in place of 5.4 kΩ | `model_filter_r.patch` | `bandwidth` (model bench) |
 | the corrector's base pull-down drawn at 90 fins in place of 9 | `dcc_base_pulldown.patch` | `duty_after_trim` (dcc bench) |
+| the flow's detailed router stopped after its second iteration | `flow_router_stopped.patch` | `flow_routing` (flow bench, routed layout) |
 
 In the CI runs of commits 49fcc0c and aea3a66 all four were caught. With C1 at 3.6 pF the model gave 8.17, 7.12 and 8.79 MHz of bandwidth at typical, slow and fast, with 6.8° of phase margin at fast, where an earlier model bench lost `fb` in its tracker noise run and printed no figure.
 
@@ -103,7 +104,9 @@ In the CI runs of commits 49fcc0c and aea3a66 all four were caught. With C1 at 3
 | `make` | netlists the schematics, writes the kit buffer's transistor view, compiles the co-simulation image, sets up `build/venv` |
 | `make loop CORNER=typical` | closed loop on transistors at `typical`, `slow` or `fast` |
 | `make model CORNER=slow` | the model bench at one corner, then bandwidth, phase margin, random jitter, relock and the phase-step agreement |
-| `make logic` | the logic bench: directed testbenches, the reset test and the cocotb bench around the model's plant |
+| `make logic` | the logic bench (directed testbenches, the reset test and the cocotb bench around the model's plant), then the logic's OpenROAD flow |
+| `make wires2x REFERENCE=...` | every row's bench at every corner with every local net at 0.30 fF, and the margin table beside a sign-off run at 1x (recorded run, not CI) |
+| `make crossings REFERENCE=...` | the block benches and the model at the eight supply and temperature crossings, and their margin table (recorded run, not CI) |
 | `make bench BLOCK=vco CORNER=slow` | one bench at one corner (`vco`, `dac`, `pfdcp`, `dcc`, `comparator`, `power`, `model`, `loop`, and the design benches `pump`, `pfd`, `divider`, `cmp`, `dacsweep`, `duty`) |
 | `make model-table` | rewrites `rtl/pump_table.svh` from the model's fit |
 | `make kat` | known-answer tests of the measurement code, the model's tests and the logic's directed testbenches |
@@ -119,6 +122,7 @@ The project needs these tools on the PATH:
 - ngspice 45 with the OSDI BSIM-CMG model of the kit, and its `d_cosim` code model.
 - Icarus Verilog 13 (`iverilog`, `vvp`, and the `ivlng` library that `d_cosim` loads).
 - xschem, for netlisting.
+- OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`, for the logic's flow on the kit's asap7 platform.
 - Tcl 8.6 with tcllib, GNU make, and Python 3 with venv (NumPy, SciPy and cocotb come from `requirements.txt`).
 - The ASAP7 kit under `$PDK_ROOT` (models and the standard-cell CDL netlist).
 
