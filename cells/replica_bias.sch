@@ -45,13 +45,13 @@ C {res.sym} 660 -1110 0 0 {name=Rib value=\{10k*res_scale\} footprint=1206 devic
 C {lab_pin.sym} 660 -1140 0 0 {name=l217 lab=ib_foot}
 C {lab_pin.sym} 660 -1080 0 0 {name=l218 lab=vss}
 T {0.1 V sets the matching} 690 -1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 940 -1200 0 0 {name=Nbase model=nmos_lvt l=80n nfin=336}
+C {devices/nfet.sym} 940 -1200 0 0 {name=Nbase model=nmos_lvt l=80n nfin=360}
 C {lab_pin.sym} 960 -1230 2 0 {name=l219 lab=tail_bias}
 C {lab_pin.sym} 920 -1200 0 0 {name=l220 lab=ib}
 C {lab_pin.sym} 960 -1170 2 0 {name=l221 lab=base_foot}
 C {lab_pin.sym} 960 -1200 2 0 {name=l222 lab=vss}
-T {base 8.4 uA: band 0 under 2.9 GHz cold on ss} 1015 -1210 0 0 0.15 0.15 {}
-C {res.sym} 960 -1110 0 0 {name=Rbase value=\{11.9k*res_scale\} footprint=1206 device=resistor m=1}
+T {base current 9 uA} 1015 -1210 0 0 0.15 0.15 {}
+C {res.sym} 960 -1110 0 0 {name=Rbase value=\{11.1k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 960 -1140 0 0 {name=l223 lab=base_foot}
 C {lab_pin.sym} 960 -1080 0 0 {name=l224 lab=vss}
 T {same drop as Rib} 990 -1120 0 0 0.15 0.15 {}
@@ -61,14 +61,14 @@ C {lab_pin.sym} 60 -930 2 0 {name=l225 lab=tail_bias}
 C {lab_pin.sym} 20 -900 0 0 {name=l226 lab=band0}
 C {lab_pin.sym} 60 -870 2 0 {name=l227 lab=leg0}
 C {lab_pin.sym} 60 -900 2 0 {name=l228 lab=vss}
-T {0.65 uA a fin, equal drop} 115 -910 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 40 -780 0 0 {name=Nband0 model=nmos_lvt l=80n nfin=104}
+T {0.6 uA a fin, equal drop} 115 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 40 -780 0 0 {name=Nband0 model=nmos_lvt l=80n nfin=100}
 C {lab_pin.sym} 60 -810 2 0 {name=l229 lab=leg0}
 C {lab_pin.sym} 20 -780 0 0 {name=l230 lab=ib}
 C {lab_pin.sym} 60 -750 2 0 {name=l231 lab=foot0}
 C {lab_pin.sym} 60 -780 2 0 {name=l232 lab=vss}
-T {band step 2.6 uA keeps the top} 115 -790 0 0 0.15 0.15 {}
-C {res.sym} 60 -690 0 0 {name=Rband0 value=\{38.5k*res_scale\} footprint=1206 device=resistor m=1}
+T {band step 2.5 uA} 115 -790 0 0 0.15 0.15 {}
+C {res.sym} 60 -690 0 0 {name=Rband0 value=\{40k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 60 -720 0 0 {name=l233 lab=foot0}
 C {lab_pin.sym} 60 -660 0 0 {name=l234 lab=vss}
 T {same drop as Rib} 90 -700 0 0 0.15 0.15 {}
@@ -77,14 +77,14 @@ C {lab_pin.sym} 360 -930 2 0 {name=l235 lab=tail_bias}
 C {lab_pin.sym} 320 -900 0 0 {name=l236 lab=band1}
 C {lab_pin.sym} 360 -870 2 0 {name=l237 lab=leg1}
 C {lab_pin.sym} 360 -900 2 0 {name=l238 lab=vss}
-T {0.65 uA a fin, equal drop} 415 -910 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 340 -780 0 0 {name=Nband1 model=nmos_lvt l=80n nfin=208}
+T {0.6 uA a fin, equal drop} 415 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 340 -780 0 0 {name=Nband1 model=nmos_lvt l=80n nfin=200}
 C {lab_pin.sym} 360 -810 2 0 {name=l239 lab=leg1}
 C {lab_pin.sym} 320 -780 0 0 {name=l240 lab=ib}
 C {lab_pin.sym} 360 -750 2 0 {name=l241 lab=foot1}
 C {lab_pin.sym} 360 -780 2 0 {name=l242 lab=vss}
 T {two band steps} 415 -790 0 0 0.15 0.15 {}
-C {res.sym} 360 -690 0 0 {name=Rband1 value=\{19.2k*res_scale\} footprint=1206 device=resistor m=1}
+C {res.sym} 360 -690 0 0 {name=Rband1 value=\{20k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 360 -720 0 0 {name=l243 lab=foot1}
 C {lab_pin.sym} 360 -660 0 0 {name=l244 lab=vss}
 T {same drop as Rib} 390 -700 0 0 0.15 0.15 {}
@@ -93,14 +93,14 @@ C {lab_pin.sym} 660 -930 2 0 {name=l245 lab=tail_bias}
 C {lab_pin.sym} 620 -900 0 0 {name=l246 lab=band2}
 C {lab_pin.sym} 660 -870 2 0 {name=l247 lab=leg2}
 C {lab_pin.sym} 660 -900 2 0 {name=l248 lab=vss}
-T {0.65 uA a fin, equal drop} 715 -910 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 -780 0 0 {name=Nband2 model=nmos_lvt l=80n nfin=416}
+T {0.6 uA a fin, equal drop} 715 -910 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 640 -780 0 0 {name=Nband2 model=nmos_lvt l=80n nfin=400}
 C {lab_pin.sym} 660 -810 2 0 {name=l249 lab=leg2}
 C {lab_pin.sym} 620 -780 0 0 {name=l250 lab=ib}
 C {lab_pin.sym} 660 -750 2 0 {name=l251 lab=foot2}
 C {lab_pin.sym} 660 -780 2 0 {name=l252 lab=vss}
 T {four band steps} 715 -790 0 0 0.15 0.15 {}
-C {res.sym} 660 -690 0 0 {name=Rband2 value=\{9.62k*res_scale\} footprint=1206 device=resistor m=1}
+C {res.sym} 660 -690 0 0 {name=Rband2 value=\{10k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 660 -720 0 0 {name=l253 lab=foot2}
 C {lab_pin.sym} 660 -660 0 0 {name=l254 lab=vss}
 T {same drop as Rib} 690 -700 0 0 0.15 0.15 {}

@@ -65,6 +65,41 @@ In the CI run of commit 49fcc0c the `comparator` bench stopped at typical and fa
 
 Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the random jitter from the ring's bias path and the ring stages, the loop's deterministic jitter and model agreement at typical, the slow corner's settling run, which stops on its step, and the fast corner's whole-deck operating point.
 
+## Margins at doubled wire load and at the crossings
+
+Two recorded runs, not part of CI, rerun the rows away from the sign-off conditions. Each prints one table with every row's figure and margin beside the sign-off run's, written by `scripts/margins.tcl`. The tables of the recorded runs are committed as `doc/margins-wires2x.md` and `doc/margins-crossings.md`, generated files that name every run folder and its commit.
+
+- `make wires2x` reruns every row's bench at every corner with every local net at 0.30 fF in place of 0.15 fF (`GIGA_WIRE_SCALE=2`), the loop included.
+- `make crossings` runs the `vco`, `pfdcp`, `dac`, `comparator`, `dcc` and `model` benches at the eight crossings that the sign-off corners leave out: slow and fast transistors at 0.665 and 0.735 V, each at -20 and 110 °C, with the passives at the opposite extreme (x0.85 with slow transistors, x1.15 with fast ones). Rows held to the typical corner only are left out.
+
+Both take their 1x figures from the last `signoff run` in the clone, or from the spec folder that `REFERENCE=` names.
+
+### Doubled wire load
+
+`make wires2x` on commit fac9c76 took 3,355 s of wall time and 15,107 s of CPU on 8 cores, sharing them for its first 30 minutes with the first crossing run. Every row kept what it held at 1x, and every row that missed at 1x still missed, by about as much:
+
+- The model, fed with the oscillator gain, pump and DAC that its bench measures at 2x: bandwidth 2.17 to 3.79 MHz, phase margin 48.42° at worst (fast), relock 1.16 µs at worst, random jitter 40.3 to 51.4 ps (missed, as at 1x).
+- The loop at typical on transistors locked: -4.22 ps mean and 4.30 ps peak to peak over the last 32 of 156 cycles at code 764 (the ring is 0.7 % slower, so the code is 29 higher). The ten transistor cycles gave a static phase error of 13.39 ps, a duty of 50.60 % and 41.33 ps of deterministic jitter (missed, as at 1x). Slow's settling run stopped on its step and fast had no operating point, as at 1x.
+- `static_phase_error` -8.49 ps at worst, `dac_dnl` 1.25 LSB, `duty_after_trim` 48.94 % at worst, active power 1.43 mW, standby power 0.19 mW.
+
+On the main line's band plan the range at 2x runs from 1.90 GHz at worst at the bottom to 4.93 GHz at worst at the top (slow), with at least 0.83 GHz of margin at each end.
+
+### Crossings
+
+The first crossing run (`make crossings` on commit 3c2fd84) found four kinds of miss. The bench stops were repaired. The range's repair stays off the main line, and three design misses remain:
+
+| Miss at the first run | Cause | Now |
+|---|---|---|
+| `range_low` 2.929 GHz at ss 0.665 V -20 °C | a slow, cold ring with fast passives runs fast at low current | open: a base of 8.4 µA and band steps of 2.6 µA gave 2.725 GHz, but broke the sign check of the loop's runs in lock at typical (note on the range lost at the cold slow crossing) |
+| no figure from `pfdcp` at all eight crossings | "timestep too small" at `iref` at a fixed time | a stopped seed reruns at a 10 ps step cap; five crossings give figures, three still stop a seed |
+| no figure from `dac`, `comparator` and `model` at most crossings | operating points lost, per-corner guesses and lock codes that do not hold at the crossing | retries from settled states and nodesets, guesses and bands that follow the run |
+| no figure from `dcc` at the fast crossings | the planned band cannot reach the frequency; the duty window starts too early with slow passives | band chosen by the ring's measured frequency, window scaled with R and C |
+| `duty_after_trim` 41.8 to 43.2 % at all four fast crossings | comparator stages 2 to 4 lose headroom at ff with slow passives | open: one attempt recorded (note on the comparator headroom at the fast crossings) |
+| `comparator_offset` up to 80 LSB at the fast crossings, `relock` unsettled at ff 0.665 V -20 °C | the same headroom loss | open |
+| `bandwidth` 6.54 MHz at ss 0.665 V -20 °C | the pump table is fitted at the sign-off corners only | open |
+
+The second run took two parts: `vco`, `pfdcp` and `dac` on commit 59f960c, which carried the changed band plan (its `vco` rows are not the main line's, so the committed table takes `vco` from the first run) (6,031 s of wall time and 12,409 s of CPU, on a machine shared with other runs), and `dcc`, `comparator` and `model` on commit 5790bf7 (2,177 s and 5,753 s). The `pfdcp` runs at ff -20 °C hit their 60-minute wall time-out there and were run again on their own. That second run's `model` benches lost the logic's image to a path with a capital letter (`cosim_path_case` in `signoff/pending`), so the model's rows at the crossings come from the runs on commit ec9e673, before the band plan changed. Every open miss stands in `signoff/pending` with its figures and attempts.
+
 ## Run cost
 
 Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit aea3a66, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:

@@ -4,21 +4,21 @@
 
 Every local net at 0.30 fF in place of 0.15 fF (GIGA_WIRE_SCALE=2), schematic.
 1x wires: the sign-off run in /work/ci_12/build/signoff/giga_retain/spec (commit 2729252).
-2x wires: the rerun in /work/runs/w2x/build/wires2x/run/spec (commit fac9c76) and /work/runs/w2x/build/wires2x/vco_bands/spec (commit 59f960c). A margin is the figure's distance inside
+2x wires: the rerun in /work/runs/w2x/build/wires2x/run/spec (commit fac9c76). A margin is the figure's distance inside
 its limit in the row's unit, negative where it misses. "no figure" is a bench
 that printed none at that corner; its log is under the run's folder.
 
 | Row | Corner | Limit | Unit | 1x wires | Margin | 2x wires | Margin |
 |---|---|---|---|---|---|---|---|
-| range_low | typical | at most 2.9 | GHz | 1.631 | 1.269 | 1.531 | 1.369 |
-| range_low | slow | at most 2.9 | GHz | 1.91 | 0.9896 | 1.796 | 1.104 |
-| range_low | fast | at most 2.9 | GHz | 1.679 | 1.221 | 1.645 | 1.255 |
-| range_high | typical | at least 4.1 | GHz | 5.498 | 1.398 | 5.484 | 1.384 |
-| range_high | slow | at least 4.1 | GHz | 4.968 | 0.8676 | 4.941 | 0.8408 |
-| range_high | fast | at least 4.1 | GHz | 5.543 | 1.444 | 5.533 | 1.433 |
-| band_overlap | typical | at least 10 | % | 33.84 | 23.84 | 31.07 | 21.07 |
-| band_overlap | slow | at least 10 | % | 33.26 | 23.26 | 30.99 | 20.99 |
-| band_overlap | fast | at least 10 | % | 36.43 | 26.43 | 33.48 | 23.48 |
+| range_low | typical | at most 2.9 | GHz | 1.631 | 1.269 | 1.626 | 1.274 |
+| range_low | slow | at most 2.9 | GHz | 1.91 | 0.9896 | 1.903 | 0.9974 |
+| range_low | fast | at most 2.9 | GHz | 1.679 | 1.221 | 1.674 | 1.226 |
+| range_high | typical | at least 4.1 | GHz | 5.498 | 1.398 | 5.469 | 1.369 |
+| range_high | slow | at least 4.1 | GHz | 4.968 | 0.8676 | 4.931 | 0.8315 |
+| range_high | fast | at least 4.1 | GHz | 5.543 | 1.444 | 5.513 | 1.413 |
+| band_overlap | typical | at least 10 | % | 33.84 | 23.84 | 33.85 | 23.85 |
+| band_overlap | slow | at least 10 | % | 33.26 | 23.26 | 33.38 | 23.38 |
+| band_overlap | fast | at least 10 | % | 36.43 | 26.43 | 36.27 | 26.27 |
 | bandwidth | typical | at least 1.5, at most 6 | MHz | 3.832 | 2.168 | 3.791 | 2.209 |
 | bandwidth | slow | at least 1.5, at most 6 | MHz | 2.211 | 0.711 | 2.17 | 0.67 |
 | bandwidth | fast | at least 1.5, at most 6 | MHz | 3.588 | 2.088 | 3.572 | 2.072 |
@@ -60,7 +60,7 @@ that printed none at that corner; its log is under the run's folder.
 | comparator_offset | typical | at most 1 | LSB | 0.3815 | 0.6185 | 0.3812 | 0.6188 |
 | comparator_offset | slow | at most 1 | LSB | 2.005 | -1.005 | 2.067 | -1.067 |
 | comparator_offset | fast | at most 1 | LSB | 0.7745 | 0.2255 | 0.6787 | 0.3213 |
-| band_overlap_seeds | typical | at least 10 | % | 19.95 | 9.95 | 17.34 | 7.34 |
+| band_overlap_seeds | typical | at least 10 | % | 19.95 | 9.95 | 20.02 | 10.02 |
 | bands_in_order | typical | at least 1 |  | 1 | 0 | 1 | 0 |
 
 ## Loop and oscillator figures
@@ -110,8 +110,8 @@ these lines.
 | model.vdac_mv_1023 | typical | 423.43 | 423.43 |
 | model.vdac_mv_1023 | slow | 475.44 | 475.44 |
 | model.vdac_mv_1023 | fast | 372.27 | 372.27 |
-| vco.cpu_s | typical | 257.3 | 287.3 |
-| vco.cpu_s | slow | 177.8 | 219.0 |
-| vco.cpu_s | fast | 206.6 | 246.1 |
+| vco.cpu_s | typical | 257.3 | 256.8 |
+| vco.cpu_s | slow | 177.8 | 175.0 |
+| vco.cpu_s | fast | 206.6 | 203.9 |
 
 Wall time 3355 s; CPU of every process that the run started 15107 s.
