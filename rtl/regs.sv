@@ -81,11 +81,13 @@ module regs (
 
     // WRITE CHECK
     // A write is taken whole or not at all. Bits outside the fields, values
-    // outside a field's range, read-only and unused addresses are refused.
+    // outside a field's range, read-only and unused addresses are refused, and
+    // so is a calibration start that the sequencer cannot take or that comes
+    // with a standby or power-down request.
     function automatic logic acceptable(input logic [3:0] target, input logic [15:0] value,
                                         input logic start_allowed);
         case (target)
-            CONTROL:     acceptable = value[15:4] == '0 && (!value[0] || start_allowed);
+            CONTROL:     acceptable = value[15:4] == '0 && (!value[0] || (start_allowed && !value[1] && !value[3]));
             MODE:        acceptable = value[15:2] == '0 && value[1:0] != 2'd3;
             BAND:        acceptable = value[15:4] == '0;
             CODE:        acceptable = value[15:11] == '0;

@@ -63,11 +63,25 @@ module standby_ctrl (
     logic        relock;
     logic        vf_lost;
     logic        trim_pending;
+    logic        idle_sleep;      // standby taken before tracking, so the exit returns to IDLE
     logic [11:0] timer;
     logic        pump_request;
     logic        stop_request;
+    logic        stop_taken;
+    logic        duty_due;
+    logic        leaving_idle;
+    logic        leaving_track;
 
-    assign stop_request = standby || power_down;
+    // EDGE DECISIONS
+    // In TRACK a standby request waits for the duty search, and the duty search
+    // starts on the edge after the first lock. A calibration start is refused
+    // on any edge on which the sequencer leaves IDLE or TRACK, because it would
+    // reach the sequencer in another state and be lost.
+    assign stop_request  = standby || power_down;
+    assign stop_taken    = stop_request && !duty_busy && !duty_start && !relock;
+    assign duty_due      = trim_pending && locked && !stop_request;
+    assign leaving_idle  = state == IDLE && !bypass && (stop_request || cal_start);
+    assign leaving_track = state == TRACK && (stop_taken || cal_start || (rail && !bypass));
 
     // START COUNT OF THE PRESETS PATH
     always_ff @(posedge clk or negedge rst_n) begin
@@ -111,6 +125,7 @@ module standby_ctrl (
             relock       <= 1'b0;
             vf_lost      <= 1'b0;
             trim_pending <= 1'b0;
+            idle_sleep   <= 1'b0;
             timer        <= '0;
             search_start <= 1'b0;
             search_step  <= 1'b0;
@@ -125,11 +140,22 @@ module standby_ctrl (
             if (timer != 12'hfff)
                 timer <= timer + 12'd1;
 
+            // The DAC is off for as long as pd is high, however short, so any
+            // cycle of pd sends the exit through SETTLE.
+            if (pd)
+                vf_lost <= 1'b1;
+
             case (state)
+                // Before the first calibration, or after a failed one, a standby
+                // request puts the analog to sleep at the reset code with the pump
+                // off, and the exit comes back here.
                 IDLE: begin
                     hold <= 1'b0;
                     if (bypass && counting) begin
                         state <= TRACK;
+                    end else if (!bypass && stop_request) begin
+                        idle_sleep <= 1'b1;
+                        state      <= FREEZE;
                     end else if (!bypass && cal_start) begin
                         divider_idle <= 1'b0;
                         search_start <= 1'b1;
@@ -165,7 +191,9 @@ module standby_ctrl (
                     if (timer >= WAKE_CYCLES && az_ready) begin
                         timer   <= '0;
                         vf_lost <= 1'b0;
-                        if (vf_lost)
+                        if (idle_sleep)
+                            state <= IDLE;
+                        else if (vf_lost)
                             state <= SETTLE;
                         else
                             state <= ALIGN;
@@ -181,8 +209,9 @@ module standby_ctrl (
                 end
 
                 TRACK: begin
-                    if (stop_request && !duty_busy && !duty_start && !relock) begin
-                        state <= FREEZE;
+                    if (stop_taken) begin
+                        idle_sleep <= 1'b0;
+                        state      <= FREEZE;
                     end else if (cal_start) begin
                         search_start <= 1'b1;
                         active_mode  <= mode;
@@ -194,7 +223,7 @@ module standby_ctrl (
                         state       <= CALIBRATE;
                     end else begin
                         relock <= lost;
-                        if (trim_pending && locked && !stop_request) begin
+                        if (duty_due) begin
                             trim_pending <= 1'b0;
                             duty_start   <= 1'b1;
                         end
@@ -222,8 +251,6 @@ module standby_ctrl (
                 ASLEEP: begin
                     gate_enable <= 1'b0;
                     pd          <= power_down;
-                    if (power_down)
-                        vf_lost <= 1'b1;
                     if (!stop_request && !gate_enable) begin
                         gate_enable <= 1'b1;
                         sleep       <= 1'b0;
@@ -253,7 +280,9 @@ module standby_ctrl (
                 counter_load   = bypass && !counting;
                 counter_enable = bypass && counting;
             end
-            CALIBRATE, SETTLE: begin
+            // The search's code is loaded up to the edge that ends the search,
+            // and SETTLE keeps it. After a power-down SETTLE keeps the retained code.
+            CALIBRATE: begin
                 load_source  = FROM_SEARCH;
                 counter_load = 1'b1;
             end
@@ -267,8 +296,12 @@ module standby_ctrl (
     end
 
     // STATUS
-    assign lock_active = state == TRACK && counting && !relock && gear == 3'd0;
-    assign cal_allowed = !bypass && (state == IDLE || state == TRACK);
+    // A window that closes on the edge leaving TRACK must not raise lock, since
+    // the loop stops on that edge. A lock already held falls on the next edge.
+    assign lock_active = state == TRACK && counting && !relock && gear == 3'd0 && (locked || !leaving_track);
+    assign cal_allowed = !bypass && !stop_request
+                         && ((state == IDLE && !leaving_idle)
+                             || (state == TRACK && !leaving_track && !duty_busy && !duty_start && !duty_due));
     assign asleep      = state == ASLEEP;
     assign busy        = !(state == IDLE || state == TRACK || state == ASLEEP);
 

@@ -37,6 +37,9 @@ POWER_DOWN = 0x8
 
 DIVIDE = {0: 12, 1: 14, 2: 16}
 
+# Sequencer states in the order of standby_ctrl's state_t
+STATES = ("IDLE", "CALIBRATE", "SETTLE", "WAKE", "ALIGN", "TRACK", "FREEZE", "CLOSE", "POWER_OFF", "ASLEEP")
+
 
 class BenchError(AssertionError):
     pass
@@ -52,15 +55,16 @@ def decode_lines(row, col, lsb):
 
 
 class Record:
-    __slots__ = ("cycle", "controls", "code", "gear", "lock", "gate", "outcome")
+    __slots__ = ("cycle", "controls", "code", "gear", "lock", "gate", "state", "outcome")
 
-    def __init__(self, cycle, controls, code, gear, lock, gate, outcome):
+    def __init__(self, cycle, controls, code, gear, lock, gate, state, outcome):
         self.cycle = cycle
         self.controls = controls
         self.code = code
         self.gear = gear
         self.lock = lock
         self.gate = gate
+        self.state = state
         self.outcome = outcome
 
 
@@ -182,6 +186,10 @@ class Harness:
         gear = self._get("current_gear")
         lock = self._get("lock")
         gate = self._get("gate_enable")
+        state = self.dut.sequencer.state.value
+        if not state.is_resolvable:
+            raise BenchError(f"the sequencer state is unknown ({state}) in cycle {self.cycle}")
+        state = STATES[int(state)]
         if controls["pd"] and not controls["sleep"]:
             raise BenchError(f"pd without sleep in cycle {self.cycle}")
         if controls["sleep"] and (not controls["hold"] or controls["pfd_en"]):
@@ -210,7 +218,7 @@ class Harness:
         await self._fire_before(self.next_rise - GUARD_PS)
         await self._wait_until(self.next_rise - GUARD_PS)
         if self.keep_history:
-            self.history.append(Record(self.cycle, controls, code, gear, lock, gate, outcome))
+            self.history.append(Record(self.cycle, controls, code, gear, lock, gate, state, outcome))
         self.cycle += 1
 
     async def lose_reference(self, cycles):

@@ -352,6 +352,67 @@ async def standby_cycle(h, mode, cycles_asleep=1250):
     return [r for r in records if r.cycle >= pumping]
 
 
+async def lock_rise_run(h, path, write_cycle=None):
+    """Starts the path and runs to the cycle whose edge first raises lock, and returns
+    that cycle. With write_cycle, a standby write is taken on that cycle's edge."""
+    if path == "presets":
+        h.fb_source = steady_fb(4000)
+        h.q1_source = alternating
+        h.q2_source = alternating
+        await h.start(bypass=True, presets={"preset_code": 600, "gear": 0, "start": 4})
+    else:
+        band, code = lock_point(h.parameters, 1)
+        await h.start()
+        await h.write(LOCK_WINDOW, noise_window(h.parameters))
+        await h.write(BAND, 0x8 | band)
+        await h.write(CODE, 0x400 | code)
+        await h.write(MODE, 1)
+        await h.write(CONTROL, CAL_START)
+    for _ in range(CALIBRATION_LIMIT):
+        if h.cycle == write_cycle:
+            await h.write(CONTROL, STANDBY)
+        else:
+            await h.run(1)
+        if write_cycle is None and h.last().lock == 1:
+            return h.last().cycle
+        if write_cycle is not None and h.cycle > write_cycle + 8:
+            return None
+    raise BenchError(f"{path} path: lock did not rise within {CALIBRATION_LIMIT} cycles")
+
+
+@cocotb.test()
+@cocotb.parametrize(path=["calibrated", "presets"])
+async def standby_at_first_lock(dut, path):
+    """A standby request taken on the edge that closes the first good lock window must not
+    raise lock."""
+    parameters = load()
+    reference = Harness(dut, parameters, vf=0.0)
+    rise = await lock_rise_run(reference, path)
+    codes = [r.code for r in reference.history]
+
+    # The same start again, with the standby write taken one edge before the
+    # window closes, so that the sequencer takes the request on the closing edge.
+    h = Harness(dut, parameters, vf=0.0)
+    await lock_rise_run(h, path, write_cycle=rise - 1)
+    records = h.history
+    check([r.code for r in records[:rise + 1]] == codes[:rise + 1],
+          f"standby at first lock, {path}: the second start did not repeat the first")
+    check(records[rise - 1].state == "TRACK" and records[rise].state == "FREEZE",
+          f"standby at first lock, {path}: the request was not taken on edge {rise}")
+    risen = [r.cycle for r in records[rise:] if r.lock == 1]
+    check(not risen, f"standby at first lock, {path}: lock high in cycles {risen}, "
+                     f"the request was taken in cycle {rise}")
+    await h.run(8)
+    check(h.last().controls["sleep"] == 1 and all(r.lock == 0 for r in h.history[rise:]),
+          f"standby at first lock, {path}: not asleep with lock low")
+
+    exit_cycle = h.cycle
+    await h.write(CONTROL, 0)
+    await h.run_until(lambda harness: harness.last().lock == 1, RELOCK_LIMIT, "relock")
+    report(h, f"standby at first lock, {path}: window closed on edge {rise}, lock stayed low, "
+              f"relock {h.cycle - exit_cycle} cycles after the exit write")
+
+
 @cocotb.test()
 @cocotb.parametrize(mode=[0, 1, 2])
 async def standby(dut, mode):
@@ -394,6 +455,71 @@ async def power_down(dut):
     held = [r for r in records if r.controls["sleep"] == 0 and r.controls["hold"] == 1]
     check(len(held) >= 1024, f"power down: hold closed for {len(held)} cycles after wake, not 1024")
     report(h, f"power down: {h.cycle - exit_cycle} cycles from exit to lock, entry at cycle {entry}")
+
+
+async def locked_and_trimmed(h, mode=1):
+    """Lock from the override registers, and the duty search ended."""
+    band, code = lock_point(h.parameters, mode)
+    await start_at(h, mode, band, code)
+    await h.run(256)
+    check(h.dut.duty_busy.value == 0, "the duty search did not end within 256 cycles of lock")
+    check_locked(h, mode, "before the request")
+
+
+@cocotb.test()
+@cocotb.parametrize(edge=["close", "power_off", "asleep"], cycles=[1, 2, 3])
+async def power_down_pulse(dut, edge, cycles):
+    """A short power-down request in standby entry: every pd pulse, however short, must be
+    followed by the settling of vf on the exit, and vf must end within 1 LSB of vdac."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await locked_and_trimmed(h)
+
+    # The standby write is taken on edge W and the request in TRACK on W + 1.
+    # hold closes on W + 3 and sleep rises on W + 4, the power-off edge. The
+    # pulse's first write is taken one edge before the sequencer sees it.
+    written = h.cycle
+    await h.write(CONTROL, STANDBY)
+    await h.run({"close": 1, "power_off": 2, "asleep": 3}[edge])
+    for _ in range(cycles):
+        await h.write(CONTROL, STANDBY | POWER_DOWN)
+    exit_cycle = h.cycle
+    await h.write(CONTROL, 0)
+    await h.run_until(lambda harness: harness.last().lock == 1, 4000, "lock after the exit")
+    await h.run(256)
+    check_locked(h, 1, "after the pulse")
+
+    records = [r for r in h.history if r.cycle > written]
+    frozen = h.history[first(records, lambda r: r.state == "FREEZE", "standby entry")]
+    asleep = first(records, lambda r: r.controls["sleep"] == 1, "sleep")
+    check(asleep == written + 4, f"power-down pulse: sleep rose in cycle {asleep}, not {written + 4}")
+    pulse = sum(1 for r in records if r.controls["pd"] == 1)
+    wanted = cycles - 1 if edge == "close" else cycles
+    check(pulse == wanted, f"power-down pulse: pd high for {pulse} cycles, not {wanted}")
+
+    after = [r for r in records if r.cycle > exit_cycle]
+    awake = first(after, lambda r: r.controls["sleep"] == 0, "wake")
+    opened = first(after, lambda r: r.cycle > awake and r.controls["hold"] == 0, "hold open")
+    held = opened - awake
+    settled = sum(1 for r in after if r.cycle < opened and r.state == "SETTLE")
+    settle = await h.read(SETTLE)
+    check((settled >= settle) == (pulse > 0) and (settled == 0) == (pulse == 0),
+          f"power-down pulse: {settled} cycles in SETTLE after the wake with pd high for {pulse} cycles")
+    # After a pd pulse vf must have settled on vdac. Without one the DAC stayed on,
+    # and hold can only have drawn vf toward vdac.
+    last_held = h.history[opened - 1]
+    lsb = parameter_file.lsb_v(parameters)
+    error = (last_held.outcome["vf_v"] - last_held.outcome["vdac_v"]) / lsb
+    entry_error = (frozen.outcome["vf_v"] - frozen.outcome["vdac_v"]) / lsb
+    bound = 1.0 if pulse else abs(entry_error) + 1.0
+    check(abs(error) < bound, f"power-down pulse: vf {error:+.2f} LSB from vdac when hold opened, "
+                              f"{entry_error:+.2f} at the entry")
+    check(last_held.code == frozen.code,
+          f"power-down pulse: code {last_held.code} when hold opened, {frozen.code} at the entry")
+    report(h, f"power-down pulse from the {edge} edge, {cycles} cycles: pd high {pulse} cycles, "
+              f"{settled} cycles in SETTLE, vf {error:+.2f} LSB from vdac when hold opened, "
+              f"{entry_error:+.2f} at the entry")
 
 
 # LOSS OF REFERENCE AND OF LOCK
@@ -645,6 +771,211 @@ async def pump_table(dut):
     await h.write(MODE, 0)
     await h.run(1)
     check(h.last().controls["sel"] == 2, "pump table: a mode write moved sel before a calibration start")
+
+
+# CALIBRATION STARTS AND STANDBY REQUESTS
+def tracking(record):
+    return record.state == "TRACK" and record.controls["pfd_en"] == 1 and record.controls["hold"] == 0
+
+
+async def check_refused(h, what, control):
+    """The last write was refused whole and flagged, and CONTROL still reads control."""
+    status = await h.status()
+    read = await h.read(CONTROL)
+    check(status["refused"] == 1 and read == control,
+          f"{what}: refused flag {status['refused']}, CONTROL reads {read:#x}, not {control:#x}")
+    return status
+
+
+def search_ends_on_next_edge(h):
+    """The duty search takes its last decision on the coming edge."""
+    duty = h.dut.duty
+    return (duty.busy.value == 1 and duty.az_wait.value == 0 and duty.bit_index.value == 0
+            and h.dut.az_ready.value == 1)
+
+
+@cocotb.test()
+@cocotb.parametrize(moment=["first", "middle", "last", "after"])
+async def cal_start_in_duty_search(dut, moment):
+    """A calibration start is refused from the edge that starts the duty search to the edge
+    that ends it, and taken on the edge after."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    band, code = lock_point(parameters, 1)
+    await start_at(h, 1, band, code)
+
+    # The edge after lock rises starts the search, and a write taken on it is the first refused.
+    if moment == "middle":
+        await h.run_until(lambda harness: harness.dut.duty_busy.value == 1, 4, "duty search start")
+        await h.run(60)
+    elif moment in ("last", "after"):
+        await h.run_until(search_ends_on_next_edge, 400, "the last decision of the duty search")
+        if moment == "after":
+            await h.run(1)
+    written = h.cycle
+    before = h.dut.duty_busy.value == 1
+    await h.write(CONTROL, CAL_START)
+    started = h.dut.sequencer.duty_start.value == 1
+    context = {"first": not before and started and h.history[written - 1].lock == 1
+                        and h.history[written - 2].lock == 0,
+               "middle": before, "last": before, "after": not before and h.history[written - 1].lock == 1}
+    check(context[moment], f"start in the duty search ({moment}): the write missed its moment")
+
+    if moment != "after":
+        status = await check_refused(h, f"start in the duty search ({moment})", 0)
+        await h.run_until(lambda harness: harness.dut.duty_busy.value == 0, 400, "duty search end")
+        await h.run(256)
+        records = [r for r in h.history if r.cycle >= written]
+        check(all(tracking(r) for r in records), f"start in the duty search ({moment}): the loop left tracking")
+        check(all(r.lock == 1 for r in records), f"start in the duty search ({moment}): lock dropped")
+        check_locked(h, 1, f"after the refused start ({moment})")
+        report(h, f"start in the duty search ({moment}): refused and flagged in cycle {written}, "
+                  f"lock held, trim {h.last().controls['trim']}")
+    else:
+        await h.run(1)
+        status = await h.status()
+        check(status["refused"] == 0 and status["busy"] == 1,
+              f"start after the duty search: status {status}")
+        await h.run(1)
+        check(h.last().state == "CALIBRATE", f"start after the duty search: {h.last().state}, not CALIBRATE")
+        cycles = await h.run_until(lambda harness: harness.last().lock == 1, CALIBRATION_LIMIT, "lock")
+        await h.run(256)
+        check_locked(h, 1, "after the second calibration")
+        report(h, f"start after the duty search: taken in cycle {written}, lock {cycles} cycles later")
+
+
+@cocotb.test()
+@cocotb.parametrize(moment=["entry", "asleep", "power_down", "wake"])
+async def cal_start_in_standby(dut, moment):
+    """A calibration start is refused from the edge that takes a standby or power-down
+    request until the exit has ended, and the standby goes on untouched."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await locked_and_trimmed(h)
+
+    request = POWER_DOWN if moment == "power_down" else STANDBY
+    entered = h.cycle
+    await h.write(CONTROL, request)
+    if moment != "entry":
+        await h.run_until(lambda harness: harness.last().gate == 0, 8, "clock gated")
+    if moment == "wake":
+        await h.write(CONTROL, 0)
+        await h.run(2)
+        request = 0
+    written = h.cycle
+    await h.write(CONTROL, CAL_START)
+    await check_refused(h, f"start in standby ({moment})", request)
+    if moment != "wake":
+        await h.run(20)
+        last = h.last()
+        check(last.controls["sleep"] == 1 and last.controls["pd"] == int(request == POWER_DOWN)
+              and last.gate == 0, f"start in standby ({moment}): controls {last.controls}")
+        await h.write(CONTROL, 0)
+
+    relock = await h.run_until(lambda harness: harness.last().lock == 1, 4000, "relock")
+    await h.run(256)
+    check_locked(h, 1, f"after the refused start ({moment})")
+    records = [r for r in h.history if r.cycle >= entered]
+    check(not any(r.state == "CALIBRATE" for r in records), f"start in standby ({moment}): a calibration ran")
+    entry_code = h.history[first(records, lambda r: r.state == "FREEZE", "standby entry")].code
+    opened = first([r for r in records if r.cycle > written], lambda r: r.controls["hold"] == 0, "hold open")
+    check(h.history[opened].code == entry_code,
+          f"start in standby ({moment}): acquisition from code {h.history[opened].code}, not {entry_code}")
+    report(h, f"start in standby ({moment}): refused and flagged in cycle {written}, "
+              f"relock {relock} cycles later")
+
+
+@cocotb.test()
+@cocotb.parametrize(request=["standby", "power_down"])
+async def standby_before_calibration(dut, request):
+    """A standby request before any calibration puts the analog to sleep from idle, and the
+    exit returns to idle with the pump off and the divider held."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await h.run(20)
+    bits = POWER_DOWN if request == "power_down" else STANDBY
+    entered = h.cycle
+    await h.write(CONTROL, bits)
+    await h.run(8)
+
+    records = [r for r in h.history if r.cycle > entered]
+    closed = first(records, lambda r: r.controls["hold"] == 1, "hold closed")
+    asleep = first(records, lambda r: r.controls["sleep"] == 1, "sleep")
+    gated = first(records, lambda r: r.gate == 0, "clock gated")
+    check(closed < asleep < gated, f"idle standby entry order: hold {closed}, sleep {asleep}, gate {gated}")
+    last = h.last()
+    check(last.controls["pd"] == int(request == "power_down") and last.controls["div_rst"] == 1
+          and last.controls["az_en"] == 0 and last.code == 512, f"idle standby: controls {last.controls}")
+    status = await h.status()
+    check(status["asleep"] == 1 and status["busy"] == 0 and status["refused"] == 0,
+          f"idle standby: status {status}")
+
+    await h.write(CONTROL, CAL_START)
+    await check_refused(h, "start in idle standby", bits)
+    await h.run(4)
+    check(h.last().controls["sleep"] == 1, "idle standby: the refused start woke the analog")
+
+    exit_cycle = h.cycle
+    await h.write(CONTROL, CLEAR)
+    await h.run(64)
+    records = [r for r in h.history if r.cycle > exit_cycle]
+    awake = first(records, lambda r: r.controls["sleep"] == 0, "wake")
+    opened = first(records, lambda r: r.controls["hold"] == 0, "hold open")
+    zeroed = [r for r in records if awake <= r.cycle < opened and r.controls["az_en"] == 1]
+    check(awake < opened and len(zeroed) >= 2,
+          f"idle standby exit: wake {awake}, auto-zero {len(zeroed)} cycles, hold open {opened}")
+    check(all(r.controls["pfd_en"] == 0 and r.controls["div_rst"] == 1 and r.lock == 0 for r in records),
+          "idle standby exit: pump on, divider released or lock")
+    check(h.last().state == "IDLE" and not any(r.state in ("SETTLE", "ALIGN", "TRACK") for r in records),
+          f"idle standby exit: ended in {h.last().state}")
+    status = await h.status()
+    check(status["asleep"] == 0 and status["busy"] == 0 and status["refused"] == 0,
+          f"idle standby exit: status {status}")
+
+    band, code = lock_point(parameters, 1)
+    cycles = await start_at(h, 1, band, code)
+    await h.run(256)
+    check_locked(h, 1, "calibration after the idle standby")
+    report(h, f"{request} before calibration: asleep {asleep - entered} cycles after the write, "
+              f"hold open {opened - exit_cycle} cycles after the exit write, lock {cycles} cycles after the start")
+
+
+@cocotb.test()
+async def cal_start_before_calibration(dut):
+    """Before any calibration a plain start is taken, and a start that also requests standby
+    or power-down is refused. The same write is refused in tracking."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    await h.start()
+    await h.write(LOCK_WINDOW, noise_window(parameters))
+    await h.run(20)
+    for bits in (CAL_START | STANDBY, CAL_START | POWER_DOWN, CAL_START | STANDBY | POWER_DOWN):
+        await h.write(CONTROL, bits)
+        await check_refused(h, f"start with {bits:#x} before calibration", 0)
+        await h.run(16)
+        check(all(r.state == "IDLE" and r.controls["sleep"] == 0 for r in h.history[-17:]),
+              f"start with {bits:#x} before calibration: the sequencer moved")
+        await h.write(CONTROL, CLEAR)
+
+    await h.write(CONTROL, CAL_START | CLEAR)
+    await h.run(1)
+    status = await h.status()
+    check(status["refused"] == 0 and status["busy"] == 1, f"start before calibration: status {status}")
+    cycles = await h.run_until(lambda harness: harness.last().lock == 1, CALIBRATION_LIMIT,
+                               "lock after calibration")
+    await h.run(256)
+    check_locked(h, 1, "start before calibration")
+
+    written = h.cycle
+    await h.write(CONTROL, CAL_START | STANDBY)
+    await check_refused(h, "start with standby in tracking", 0)
+    await h.run(64)
+    check(all(r.lock == 1 and tracking(r) for r in h.history if r.cycle >= written),
+          "start with standby in tracking: the loop left tracking")
+    report(h, f"start before calibration: 3 conflicting starts refused, lock {cycles} cycles after the start")
 
 
 # RESET AND COUNTING
