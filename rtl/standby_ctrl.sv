@@ -147,8 +147,8 @@ module standby_ctrl (
 
             case (state)
                 // Before the first calibration, or after a failed one, a standby
-                // request puts the analog to sleep at the reset code with the pump
-                // off, and the exit comes back here.
+                // request puts the analog to sleep with the code where it stands
+                // and the pump off, and the exit comes back here.
                 IDLE: begin
                     hold <= 1'b0;
                     if (bypass && counting) begin

@@ -21,7 +21,7 @@ The flops all reset asynchronously on `rst_n`. The only latch is the one in the 
 
 ## Registers
 
-The register port is synchronous to ref. A write presents `reg_address[3:0]`, `reg_write_data[15:0]` and `reg_write` before a rising edge, and `reg_read_data[15:0]` shows the addressed register combinationally. A write is taken whole or not at all. It is refused, and the `refused` flag is set, when it goes to an unused or read-only address, sets a bit outside the register's fields, or carries a value outside a field's range. A calibration start is also refused while the sequencer is busy and in the presets path.
+The register port is synchronous to ref. A write presents `reg_address[3:0]`, `reg_write_data[15:0]` and `reg_write` before a rising edge, and `reg_read_data[15:0]` shows the addressed register combinationally. A write is taken whole or not at all. It is refused, and the `refused` flag is set, when it goes to an unused or read-only address, sets a bit outside the register's fields, or carries a value outside a field's range. A CONTROL write with `cal_start` set is also refused unless the sequencer takes the start on the next edge (see the calibration start table under Sequences), so a start is never taken and then lost.
 
 | Address | Register | Bits | Field | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -49,13 +49,13 @@ The register port is synchronous to ref. A write presents `reg_address[3:0]`, `r
 | | | 2 | refused | 0 | a write was refused since the last clear |
 | | | 3 | lost | 0 | loss of lock since the last clear |
 | | | 4 | asleep | 0 | standby or power-down reached |
-| | | 5 | busy | 0 | calibration, settling, wake or duty search running |
+| | | 5 | busy | 0 | calibration, settling, standby entry, wake or duty search running |
 | | | 8:6 | band | 3 | band in use |
 | | | 13:9 | trim | 16 | trim in use |
 | 0xE | CODE_STATUS | 9:0 | code | 512 | DAC code |
 | | | 12:10 | gear | 0 | gear of the tracking counter |
 
-`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16, and the model's generator writes it from its fit. The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle. The table's unpacked array parameter needs a SystemVerilog front end that takes one (`read_slang` in yosys). Icarus 13 and yosys's own `read_verilog` do not, so Icarus builds read a flat copy (see the note on the pump table). The RTL also went through `read_slang` and a generic `synth` in yosys once, outside any flow, with no error and no latch: 441 flops and the one ICG cell.
+`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16, and the model's generator writes it from its fit. The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle. The table's unpacked array parameter needs a SystemVerilog front end that takes one (`read_slang` in yosys). Icarus 13 and yosys's own `read_verilog` do not, so Icarus builds read a flat copy (see the note on the pump table). The RTL also goes through `read_slang` and a generic `synth` in yosys outside any flow, with the kit's ICG cell as a black box. On commit 91a86db it gave no error, no latch and no problem in `check`: 2,796 cells, 443 of them flops, and the one ICG cell.
 
 ## Sequences
 
