@@ -944,6 +944,61 @@ async def standby_before_calibration(dut, request):
 
 
 @cocotb.test()
+@cocotb.parametrize(path=["calibrated", "presets"])
+async def standby_before_tracking(dut, path):
+    """A standby request written before tracking waits, with the analog awake, and is taken on
+    the first edge in tracking before lock. A duty search still due runs after the relock."""
+    parameters = load()
+    h = Harness(dut, parameters, vf=0.0)
+    if path == "presets":
+        h.fb_source = steady_fb(4000)
+        h.q1_source = alternating
+        h.q2_source = alternating
+        await h.start(bypass=True, presets={"preset_code": 600, "gear": 0, "start": 40})
+        limit = 60
+    else:
+        band, code = lock_point(parameters, 1)
+        await h.start()
+        await h.write(LOCK_WINDOW, noise_window(parameters))
+        await h.write(BAND, 0x8 | band)
+        await h.write(CODE, 0x400 | code)
+        await h.write(MODE, 1)
+        await h.write(CONTROL, CAL_START)
+        await h.run_until(lambda harness: harness.last().state == "SETTLE", 40, "settling")
+        await h.run(100)
+        limit = 1100
+    written = h.cycle
+    waiting = h.last().state
+    await h.write(CONTROL, STANDBY)
+    if path == "calibrated":
+        status = await h.status()
+        check(status["busy"] == 1 and status["asleep"] == 0 and status["refused"] == 0,
+              f"standby before tracking, {path}: status {status} after the write")
+    await h.run_until(lambda harness: harness.last().state == "FREEZE", limit, "standby entry")
+    records = [r for r in h.history if r.cycle >= written]
+    taken = records[-1].cycle
+    check(h.history[taken - 1].state == "TRACK" and h.history[taken - 2].state != "TRACK",
+          f"standby before tracking, {path}: taken after {h.history[taken - 1].state}, "
+          f"{h.history[taken - 2].state}, not on the first edge in tracking")
+    check(all(r.controls["sleep"] == 0 for r in records[:-1]),
+          f"standby before tracking, {path}: the analog slept before tracking")
+    await h.run(8)
+    check(h.last().controls["sleep"] == 1 and all(r.lock == 0 for r in h.history if r.cycle >= written),
+          f"standby before tracking, {path}: not asleep with lock low")
+
+    exit_cycle = h.cycle
+    await h.write(CONTROL, 0)
+    relock = await h.run_until(lambda harness: harness.last().lock == 1, RELOCK_LIMIT, "relock")
+    if path == "calibrated":
+        await h.run_until(lambda harness: harness.dut.duty_busy.value == 1, 4, "duty search after the relock")
+        await h.run_until(lambda harness: harness.dut.duty_busy.value == 0, 400, "duty search end")
+        await h.run(256)
+        check_locked(h, 1, "standby before tracking")
+    report(h, f"standby before tracking, {path}: written in {waiting}, taken {taken - written} cycles later "
+              f"on the first edge in tracking, relock {relock} cycles after the exit write")
+
+
+@cocotb.test()
 async def cal_start_before_calibration(dut):
     """Before any calibration a plain start is taken, and a start that also requests standby
     or power-down is refused. The same write is refused in tracking."""

@@ -70,6 +70,20 @@ After reset the calibrated path waits with the divider held, the pump off and th
 
 A band override skips steps 1, 2 and 4, and a code override replaces the interpolated code. With both set nothing is counted.
 
+A start is taken only where the sequencer can act on it on the next edge. Everywhere else the CONTROL write is refused whole, so the `refused` flag rises, and CONTROL keeps its `standby` and `power_down` bits.
+
+| Sequencer at the write | CONTROL write with `cal_start` | STATUS after the write |
+|---|---|---|
+| idle: after reset, after `cal_fail`, or back from a standby taken in idle | taken, calibration from the next edge | busy = 1 |
+| tracking, with no duty search running or due | taken, the loop opens on the next edge | busy = 1 |
+| tracking, from the edge that starts the duty search to the edge that ends it | refused, the loop keeps tracking | refused = 1, busy = 1 |
+| calibration, settling, alignment or rail step | refused | refused = 1, busy = 1 |
+| a standby or power-down request standing, from the edge that takes its write to the end of the wake | refused, the request goes on | refused = 1, asleep or busy as the sequence stands |
+| any, with `standby` or `power_down` set in the same write | refused | refused = 1 |
+| presets path | refused | refused = 1 |
+
+The duty search runs on the ring that a calibration would retune, so a start waits for it. A start beside a standby request would leave the sequencer with two orders on one edge, and the standby would win, so the write is refused rather than half taken.
+
 ### Cold start
 
 After the calibration the start code is loaded with `hold` closed, the pump off, the divider held in reset and the counter frozen, for the SETTLE register's 1024 cycles. `vf` starts near 0 V at power-up, and raising C1 to about 0.3 V with the pump alone takes about 200 cycles, longer than the gears last, so the tracker would fall behind. Through `hold` the filter settles with a time constant of at most about 1 µs (the design review's R11 estimate), so 1024 cycles leave a few LSB at most, which the first gear absorbs.
@@ -90,11 +104,23 @@ A code at 0 or 1023 during 1-LSB tracking steps the band, whatever the lock flag
 
 ### Standby and power-down
 
-A standby request is taken in tracking, once any duty search has ended. The counter freezes on the edge that takes it and the PFD is disabled on the falling edge after. `hold` closes two rising edges later, `sleep` and `div_rst` rise on the next edge and the clock gate closes on the one after, by which time `az_en` has fallen. The code, band and trim stay in their flops.
+A standby request is taken in tracking, once any duty search has ended. The counter freezes on the edge that takes it and the PFD is disabled on the falling edge after. `hold` closes two rising edges later, `sleep` and `div_rst` rise on the next edge and the clock gate closes on the one after, by which time `az_en` has fallen. The code, band and trim stay in their flops. A lock flag already set falls on the edge after the one that takes the request, and a lock window that closes on that edge cannot set it, because the loop stops there.
 
 Exit opens the clock gate and releases `sleep` on one edge, with `hold` closed and the divider held. After 16 cycles, and at least two auto-zero phases, the acquisition starts on one edge as at cold start, so standby exit always runs the full gear sequence.
 
-POWER_DOWN asserts `pd` with `sleep` in the same state, and `pd` is never asserted without `sleep`. It also turns the DAC off, so `vf` is lost, and the exit settles `vf` through `hold` for the SETTLE register's cycles before the acquisition.
+POWER_DOWN asserts `pd` with `sleep` in the same state, and `pd` is never asserted without `sleep`. It also turns the DAC off, so `vf` is lost, and the exit settles `vf` through `hold` for the SETTLE register's cycles, with the code held at entry, before the acquisition. Any cycle of `pd` counts, so a power-down request that is withdrawn one edge after `pd` rose still settles `vf` on the exit. A request withdrawn before the power-off edge never raises `pd` and needs no settling.
+
+Where the request is taken depends on the sequencer's state when it is written:
+
+| Sequencer at the request | What follows | STATUS |
+|---|---|---|
+| idle, calibrated path (before any calibration, or after `cal_fail`) | entry at once as above, with the pump off and the code where it stands (512 after reset). The exit wakes and auto-zeroes as above and returns to idle with the pump off and the divider held, and no lock | busy = 1 during entry and wake, asleep = 1 while asleep |
+| calibration, settling or alignment | the request waits and is taken on the first edge in tracking, before lock. A duty search still due runs after the relock that follows the exit | busy = 1 until taken |
+| tracking, duty search running | the request waits for the search to end | busy = 1 until the search ends |
+| tracking | taken on the next edge | busy = 1 during entry and wake, asleep = 1 while asleep |
+| idle, presets path | the request waits for tracking | |
+
+Standby before any calibration puts the analog to sleep, because a block that waits for its first calibration with the ring, comparators and bias running draws active power for nothing. A calibration start is refused until the exit has ended (see the calibration start table).
 
 ### Duty trim
 
