@@ -55,7 +55,7 @@ The register port is synchronous to ref. A write presents `reg_address[3:0]`, `r
 | 0xE | CODE_STATUS | 9:0 | code | 512 | DAC code |
 | | | 12:10 | gear | 0 | gear of the tracking counter |
 
-`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16, and the model's generator writes it from its fit. The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle. The table's unpacked array parameter needs a SystemVerilog front end that takes one (`read_slang` in yosys). Icarus 13 and yosys's own `read_verilog` do not, so Icarus builds read a flat copy (see the note on the pump table). The RTL also goes through `read_slang` and a generic `synth` in yosys outside any flow, with the kit's ICG cell as a black box. On commit 91a86db it gave no error, no latch and no problem in `check`: 2,796 cells, 443 of them flops, and the one ICG cell.
+`rtl/pump_table.svh` gives the reset values of PUMP_N12 to PUMP_N16, and the model's generator writes it from its fit. The sequencer drives `icp` from the register of the calibrated mode and the band in use, so a write takes effect on the next cycle. The table's unpacked array parameter needs a SystemVerilog front end that takes one (`read_slang` in yosys). Icarus 13 and yosys's own `read_verilog` do not, so Icarus builds read a flat copy (see the note on the pump table). The RTL also goes through `read_slang` and a generic `synth` in yosys outside any flow, with the kit's ICG cell as a black box. On commit aba84f7 it gave no error, no latch and no problem in `check`: 2,796 cells, 443 of them flops, and the one ICG cell.
 
 ## Sequences
 
@@ -74,8 +74,8 @@ A start is taken only where the sequencer can act on it on the next edge. Everyw
 
 | Sequencer at the write | CONTROL write with `cal_start` | STATUS after the write |
 |---|---|---|
-| idle: after reset, after `cal_fail`, or back from a standby taken in idle | taken, calibration from the next edge | busy = 1 |
-| tracking, with no duty search running or due | taken, the loop opens on the next edge | busy = 1 |
+| idle: after reset, after `cal_fail`, or back from a standby taken in idle | taken, calibration from the next edge | busy = 1 from the next edge |
+| tracking, with no duty search running or due | taken, the loop opens on the next edge | busy = 1 from the next edge |
 | tracking, from the edge that starts the duty search to the edge that ends it | refused, the loop keeps tracking | refused = 1, busy = 1 |
 | calibration, settling, alignment or rail step | refused | refused = 1, busy = 1 |
 | a standby or power-down request standing, from the edge that takes its write to the end of the wake | refused, the request goes on | refused = 1, asleep or busy as the sequence stands |
@@ -187,20 +187,22 @@ The `logic` bench (`make logic`, `tests/logic/bench.tcl`) runs the three testben
 
 The cocotb bench (`tests/logic/test_logic.py`, cocotb 2.1 under Icarus) closes the loop around the model's plant (`model/plant.py`) through `tests/logic/harness.py`. Each reference cycle the harness reads the logic's outputs 1 ps after the rising edge, runs one plant cycle, and drives q1 and q2 at the falling edge and fb at the plant's edge times. An fb edge within the first picosecond of a cycle is moved to 1 ps. The parameters are the model's `tests/cases/model_parameters_typical.json` (and the slow and fast files for their own cases), with the comparator's offset and noise from the file. Cases that fail and are listed with a reason in `tests/logic/misses` are printed as listed misses and counted in `listed_misses`.
 
-Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise first, as described under lock detection, and the harness fails a case outright if `pd` is ever high without `sleep`, or `sleep` high with `hold` open or the PFD enabled. The cases and their results, from `signoff sim signoff/giga_retain.toml logic` on commit b5c8460 (RTL against the model's plant, typical parameters unless named):
+Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise first, as described under lock detection, and the harness fails a case outright if `pd` is ever high without `sleep`, or `sleep` high with `hold` open or the PFD enabled. The cases and their results, from `signoff sim signoff/giga_retain.toml logic` on commit 68c8a23 (RTL against the model's plant, typical parameters unless named):
 
 | Case | What must hold | Result |
 |---|---|---|
-| cold_start | calibration from `vf` = 0 V at 3.5 GHz, 1024 settling cycles with the code frozen, lock clear of the rails, phase error under 50 ps and ring within 0.2 % over the last 64 cycles | lock 3,151 cycles after the start, band 3 code 312, `vf` 0.2 LSB from `vdac` when `hold` opened |
+| cold_start | calibration from `vf` = 0 V at 3.5 GHz, 1024 settling cycles with the code frozen, lock clear of the rails, phase error under 50 ps and ring within 0.2 % over the last 64 cycles | lock 3,151 cycles after the start, band 3 code 313, `vf` 0.2 LSB from `vdac` when `hold` opened |
 | target_in_band (15 cases) | each mode's target at 1.00, 1.03, 1.06, 1.09 and 1.11 of the nearest band's centre (band table scaled), lock at least 32 LSB from either rail (R3) | all lock, codes 166 to 897 |
-| cold_start_corner (slow, fast) | cold start at 4.0 GHz with the slow file and 3.0 GHz with the fast file | band 4 code 348, band 2 code 608 |
+| cold_start_corner (slow, fast) | cold start at 4.0 GHz with the slow file and 3.0 GHz with the fast file | band 4 code 348, band 2 code 607 |
 | band_gap | target in a gap between bands 3 and 4, `cal_fail` and no lock (R3) | `cal_fail` after 6,467 cycles, pump never on |
 | bands_out_of_order | band 4 at 0.93 of band 3, target in band 3 alone (R13) | lock in band 3 after the sweep, 5,751 cycles |
-| bands_nearly_equal | band 4 at 0.99 of band 3 (R13) | lock in band 4 code 668 |
+| bands_nearly_equal | band 4 at 0.99 of band 3 (R13) | lock in band 4 code 667 |
 | rail_band_step | ring slowed 0.002 % a cycle in lock until the code reaches 1023, band step with the loop opened at once and band and code still while `vf` settles (case 11) | band 3 to 4, relock at code 216, 2,108 cycles after the rail |
+| standby_at_first_lock (calibrated, presets) | a standby request taken on the edge that closes the first good lock window leaves lock low from that edge on, and the exit relocks | lock stayed low (windows closing on edges 1,326 and 137), relock 310 cycles after the exit write |
 | standby (N = 12, 14, 16) | entry order, code kept, `vf` within 1 LSB of `vdac` in standby, exit order with two auto-zero phases before `hold` opens, relock (R10, R11, case 12) | codes kept, lock flag 1.24 µs after the exit write, phase error within 10 ps for good from 1.75 to 2.26 µs |
 | gears_after_standby | 32 steps each of 32, 16, 8, 4 and 2 LSB after the exit, then 1 LSB (R7) | as required |
 | power_down | `pd` with `sleep`, 1024 cycles of `hold` closed after the wake, relock | lock 1,591 cycles after the exit write |
+| power_down_pulse (9 cases) | a power-down request of 1 to 3 cycles that the sequencer first sees on the close, power-off or asleep edge of a standby entry, exit at once: `pd` high for the cycles expected, after any `pd` the full SETTLE count with the entry code and `vf` within 1 LSB of `vdac` when `hold` opens, without `pd` no settling and the entry code | `pd` high 0 to 3 cycles. Every case with `pd` settled for 1,025 cycles and ended 0.02 to 0.03 LSB below `vdac`, the one without (close edge, 1 cycle) skipped settling at +4.30 LSB |
 | reference_lost | ref stopped for 1 µs while fb runs on: loss of lock, relock | lock lost on the first window, relock 419 cycles after ref returned |
 | frequency_error | fb 1 % fast with the code held must drop lock and set `lost` (R5) | lock lost 258 cycles after the change |
 | gray_count | fb = ref + δ, δ alternating -2, 0 and +2 ps, lock held over 10,000 cycles (R5) | held |
@@ -209,10 +211,15 @@ Every plant case but the synthetic ones sets LOCK_WINDOW from the file's noise f
 | duty_trim_middle | duty of the file: the result within one step of 50 % | trim 15 at 49.86 % |
 | bad_writes | reset value of every register, 19 out-of-range, reserved-bit, read-only and unused writes refused whole and flagged, 9 writes at the range ends taken, a start while calibrating refused with its standby bit | as required |
 | pump_table | `icp` and `sel` follow the pump register of the calibrated mode and band, a mode write waits for the next start | as required |
+| cal_start_in_duty_search (first, middle, last, after) | a start written on the edge that starts the duty search, in its middle or on its last decision is refused and flagged with the loop tracking and locked, and one on the edge after is taken | the three refused with trim 15 at the end, the fourth taken and locked 1,317 cycles later |
+| cal_start_in_standby (entry, asleep, power_down, wake) | a start on the edge that takes a standby request, while asleep, in power-down or during the wake is refused, CONTROL keeps the request, no calibration runs and the acquisition starts from the entry code | all refused, relock 306 to 309 cycles after the exit write, 1,334 after the power-down |
+| standby_before_calibration (standby, power_down) | a request before any calibration: `hold`, `sleep` and the clock gate in order, `pd` with power-down, code 512, divider held, asleep = 1 and busy = 0, a start refused. The exit auto-zeroes twice and returns to idle with the pump off, the divider held and no lock, and a calibration then locks | asleep 4 cycles after the write, `hold` open 19 cycles after the exit write, lock 1,319 cycles after the start |
+| standby_before_tracking (calibrated, presets) | a request written in settling, or in idle of the presets path, keeps the analog awake and is taken on the first edge in tracking before lock, and in the calibrated path the duty search runs after the relock | taken 926 and 42 cycles after the write, relock 309 cycles after the exit write |
+| cal_start_before_calibration | a start with standby, power-down or both in the same write is refused before calibration and in tracking, and a plain start is taken | as required, lock 3,150 cycles after the start |
 | reset_in_acquisition | a reset in gear 3 returns every output to its reset value, then calibration locks | as required |
 | count_up_ten | q = 1 for 10 cycles raises the code by 10, q = 0 for 10 lowers it by 10 (R2) | 596 to 606 and back |
 
-In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0`, with 8,100 output checks in the reset test, and took 96 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
+In that run the bench printed `failures = 0`, `unknown_outputs = 0` and `listed_misses = 0` over 65 cocotb cases, with 8,100 output checks in the reset test, and took 54.5 s of CPU. The plant's cases run noise on, from the seed's fixed generator, so every run gives the same figures.
 
 `tests/faults/logic_count_tolerance.patch` is a deliberate bug for the logic bench: `lock_detect` takes a count error of 2 as good. Applied to a copy of the project, it made `frequency_error` fail ("loss of lock at a 1 % error did not happen within 1024 cycles") and left every other case passing.
 
