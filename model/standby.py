@@ -43,7 +43,7 @@ class StandbyExit:
     passes an edge only when gate_enable was high through the low phase before.
     """
 
-    def __init__(self, code, start_gear=START_GEAR, power_down=False, search_code=None,
+    def __init__(self, code, start_gear=START_GEAR, power_down=False,
                  wake_cycles=WAKE_CYCLES, settle_cycles=SETTLE_CYCLES):
         # state as the standby entry leaves it
         self.state = ASLEEP
@@ -60,15 +60,12 @@ class StandbyExit:
         self.start_gear = start_gear
         self.wake_cycles = wake_cycles
         self.settle_cycles = settle_cycles
-        self.search_code = code if search_code is None else search_code
         self.autozero = AutoZero(0, AZ_PHASES)
         self.counter = Tracker(code, 0)
 
     # COUNTER CONTROL
     def counter_control(self):
         """(load, enable, load code, load gear) as the combinational block gives them."""
-        if self.state == SETTLE:
-            return True, False, self.search_code, 0
         if self.state == ALIGN:
             return True, False, self.counter.code, self.start_gear
         if self.state == TRACK:
@@ -89,11 +86,13 @@ class StandbyExit:
         divider_hold, gate_enable, vf_lost = self.divider_hold, self.gate_enable, self.vf_lost
         timer = self.timer + 1 if self.timer != TIMER_MAX else self.timer
 
+        # any cycle of pd, however short, sends the exit through SETTLE
+        if self.pd:
+            vf_lost = 1
+
         if self.state == ASLEEP:
             gate_enable = 0
             pd = int(power_down)
-            if power_down:
-                vf_lost = 1
             if not stop_request and not self.gate_enable:
                 gate_enable, sleep, pd, timer = 1, 0, 0, 0
                 state = WAKE

@@ -78,14 +78,24 @@ class ExitTimingTest(unittest.TestCase):
         self.assertEqual(first(rows, lambda row: row["hold"] == 0), RELEASE - 6)
 
     def test_power_down_exit_settles_vf_before_the_gears(self):
-        rows = run_exit(80, power_down=True, search_code=512, settle_cycles=16)
+        rows = run_exit(80, power_down=True, settle_cycles=16)
         self.assertEqual(rows[0]["pd"], 1)
         self.assertEqual(rows[SLEEP_FALLS]["pd"], 0)
         opened = first(rows, lambda row: row["hold"] == 0)
         self.assertEqual(opened, RELEASE + 16 + 1)
-        self.assertEqual(rows[RELEASE]["code"], 512)
+        self.assertEqual(rows[RELEASE]["code"], 600)
         self.assertEqual(rows[opened]["gear"], standby.START_GEAR)
         self.assertEqual(first(rows, lambda row: row["pfd_en"] == 1), opened + 1)
+
+    def test_one_cycle_power_down_still_settles_vf(self):
+        logic = StandbyExit(600)
+        states = []
+        for cycle in range(-3, 60):
+            logic.rising(standby=cycle <= 0, power_down=cycle == -3, q1=0)
+            states.append(logic.state)
+            logic.falling()
+        self.assertIn(standby.SETTLE, states)
+        self.assertEqual(logic.counter.code, 600)
 
 
 class AutoZeroTest(unittest.TestCase):

@@ -81,7 +81,7 @@ The relock figure comes from the logic's own exit sequence driving the plant. `m
 | 181 | gears end after 32 cycles each of 32, 16, 8, 4 and 2 LSB |
 | 309 | lock flag, one LOCK_COUNT window (128 cycles) later |
 
-WAKE_CYCLES is a localparam of `standby_ctrl`, not a register. The ring restarts `delays.ring_start_s` after edge 1. A power-down exit goes through SETTLE for the SETTLE register's cycles first, and the mirror follows that path too, but relock is run from standby only.
+WAKE_CYCLES is a localparam of `standby_ctrl`, not a register. The ring restarts `delays.ring_start_s` after edge 1. A power-down exit, however short the `pd` pulse, goes through SETTLE for the SETTLE register's cycles first with the code held at entry, and the mirror follows that path too, but relock is run from standby only.
 
 The divider is released on edge 19 without retiming. Its reset state puts the first `fb` edge on the third clock edge after the release (`first_fb_cycles` = 3), and a clock edge less than `divider_release_s` after the release is missed. We swept the release against a 4 GHz clock at typical in a scratch deck of the divider cells driven through kit buffers. A release 12.3 ps ahead of an edge counts it, and one 11.3 ps ahead does not. The slow and fast values (17 and 9 ps) are from the sweep in the divider's note. Because the ring is already on frequency, the first pumped `fb` edge is late by ref_to_dac + divider_release_s + two to three ring periods + divider_s. With the typical file that is 0.68 to 0.96 ns at 3.5 GHz and 0.77 to 1.11 ns at 3.0 GHz, and the gears pull it in. The earlier assumption of an `fb` edge on the first ring edge after the release gave 0.1 to 0.4 ns.
 
