@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from . import parameters as parameter_file
 from .plant import DIVIDE
@@ -32,7 +32,7 @@ def constants(parameters, N, band, code, icp):
         R=p["filter"]["r_ohm"],
         C1=p["filter"]["c1_f"],
         C2=p["filter"]["c2_f"],
-        K=parameter_file.ring_gain(p, band, code) / parameter_file.lsb_v(p),
+        K=parameter_file.ring_gain(p, band, code) / parameter_file.lsb_v(p, code),
         N=N,
         ts=p["comparator"]["decision_s"],
         tref=p["tref_s"],
@@ -95,6 +95,44 @@ def error_transfer(lc, z):
 
 def z_of(f, tref):
     return np.exp(2j * math.pi * np.asarray(f) * tref)
+
+
+# STEP RESPONSE
+def open_loop_polynomials(lc):
+    """Numerator and denominator of L in powers of 1/z, the same L as open_loop."""
+    C = lc.C1 + lc.C2
+    tau = lc.R * lc.C1 * lc.C2 / C
+    a = lc.C1 / (lc.C2 * C) * math.exp(-lc.ts / tau)
+    b = math.exp(-lc.tref / tau)
+    share = lc.delay / lc.tref
+    gain = lc.Icp * lc.K * lc.tref ** 2 / lc.N
+    numerator = gain * np.convolve([0.0, 0.0, 1.0 - share, share], [1.0 / C + a, -(b / C + a)])
+    denominator = np.convolve(np.convolve([1.0, -1.0], [1.0, -1.0]), [1.0, -b])
+    return numerator, denominator
+
+
+def start_response(lc, cycles, start_error, vf_offset_v=0.0, frequency_hz=None):
+    """Phase error at each rising edge after a start, in seconds.
+
+    The start error holds from cycle 0, a ring away from N / tref adds its
+    drift a cycle, and vf away from vdac by vf_offset_v moves vdac by that
+    much at the first decision. The loop's error transfer acts on their sum.
+    """
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError("a step response needs at least one cycle")
+    disturbance = np.full(cycles, float(start_error))
+    if frequency_hz is not None:
+        disturbance += np.arange(cycles) * (lc.N / frequency_hz - lc.tref)
+    if vf_offset_v:
+        share = lc.delay / lc.tref
+        ring = -lc.K * lc.tref ** 2 / lc.N * np.array([0.0, 0.0, 1.0 - share, share])
+        disturbance += signal.lfilter(ring, [1.0, -1.0], np.full(cycles, float(vf_offset_v)))
+    numerator, denominator = open_loop_polynomials(lc)
+    size = max(len(numerator), len(denominator))
+    numerator = np.pad(numerator, (0, size - len(numerator)))
+    denominator = np.pad(denominator, (0, size - len(denominator)))
+    return signal.lfilter(denominator, denominator + numerator, disturbance)
 
 
 # MARGINS

@@ -21,7 +21,9 @@ SCHEMA = {
     "vdd_v": POSITIVE,
     "tref_s": POSITIVE,
     "ring": {"bands": "bands"},
-    "dac": {"vdac_code0_v": NUMBER, "vdac_code1023_v": NUMBER, "settle_s": NONNEGATIVE},
+    "dac": {"vdac_code0_v": NUMBER, "vdac_code512_v": NUMBER, "vdac_code1023_v": NUMBER,
+            "idac_code0_a": POSITIVE, "idac_code512_a": POSITIVE, "idac_code1023_a": POSITIVE,
+            "settle_s": NONNEGATIVE},
     "pump": {"icp_a": ("list", POSITIVE, 4), "up_dn_mismatch": NUMBER, "vf_leak_a": NUMBER},
     "filter": {"r_ohm": POSITIVE, "c1_f": POSITIVE, "c2_f": POSITIVE},
     "pfd": {"reset_s": POSITIVE},
@@ -52,6 +54,9 @@ OPTIONAL = {
 
 BAND_COUNT = 8
 CODE_MAX = 1023
+CODE_MID = 512
+DAC_KEYS = {"vdac": ("vdac_code0_v", "vdac_code512_v", "vdac_code1023_v"),
+            "idac": ("idac_code0_a", "idac_code512_a", "idac_code1023_a")}
 
 
 # CHECKS
@@ -166,8 +171,10 @@ def validate(parameters):
     if duty["offset_pct"] is not None:
         duty["offset_pct"] = _list(duty["offset_pct"], "duty.offset_pct", NUMBER, None)
 
-    if result["dac"]["vdac_code1023_v"] <= result["dac"]["vdac_code0_v"]:
-        raise ParameterError("dac: vdac must rise from code 0 to code 1023")
+    for name in DAC_KEYS:
+        if not min(_dac_slope(result, name, 0), _dac_slope(result, name, CODE_MAX)) > 0:
+            raise ParameterError(f"dac: {name} must rise at every code on the parabola through codes 0, 512 "
+                                 "and 1023")
     if not abs(result["pump"]["up_dn_mismatch"]) < 1:
         raise ParameterError("pump.up_dn_mismatch: must lie between -1 and 1")
     if result["comparator"]["decision_s"] >= result["tref_s"]:
@@ -198,12 +205,17 @@ def _reject_constant(name):
 
 
 # DERIVED QUANTITIES
+def _three_points(low, mid, high, code):
+    """Linear between codes 0 and 512 and between 512 and 1023."""
+    if code <= CODE_MID:
+        return low + (mid - low) * code / CODE_MID
+    return mid + (high - mid) * (code - CODE_MID) / (CODE_MAX - CODE_MID)
+
+
 def ring_frequency(parameters, band, code):
     """Ring output frequency, linear in code between the measured codes."""
     row = parameters["ring"]["bands"][band]
-    if code <= 512:
-        return row["f_code0_hz"] + (row["f_code512_hz"] - row["f_code0_hz"]) * code / 512
-    return row["f_code512_hz"] + (row["f_code1023_hz"] - row["f_code512_hz"]) * (code - 512) / (CODE_MAX - 512)
+    return _three_points(row["f_code0_hz"], row["f_code512_hz"], row["f_code1023_hz"], code)
 
 
 def ring_gain(parameters, band, code):
@@ -224,13 +236,56 @@ def code_for_frequency(parameters, band, frequency):
     return 512 + (CODE_MAX - 512) * (frequency - row["f_code512_hz"]) / (row["f_code1023_hz"] - row["f_code512_hz"])
 
 
-def lsb_v(parameters):
-    dac = parameters["dac"]
-    return (dac["vdac_code1023_v"] - dac["vdac_code0_v"]) / CODE_MAX
+def _dac_points(parameters, name):
+    return [parameters["dac"][key] for key in DAC_KEYS[name]]
 
 
+def _quadratic(low, mid, high):
+    """Slope at code 0 and curvature of the parabola through codes 0, 512 and 1023."""
+    first = (mid - low) / CODE_MID
+    curvature = ((high - mid) / (CODE_MAX - CODE_MID) - first) / CODE_MAX
+    return first - curvature * CODE_MID, curvature
+
+
+def _dac_value(parameters, name, code):
+    low, mid, high = _dac_points(parameters, name)
+    slope, curvature = _quadratic(low, mid, high)
+    return low + slope * code + curvature * code * code
+
+
+def _dac_slope(parameters, name, code):
+    low, mid, high = _dac_points(parameters, name)
+    slope, curvature = _quadratic(low, mid, high)
+    return slope + 2 * curvature * code
+
+
+# The compare copy loses output resistance as vdac rises, so its LSB falls
+# smoothly across the range, and a parabola through the three measured codes
+# follows it where two straight segments would leave about a quarter of the
+# bow at codes 256 and 768.
 def vdac(parameters, code):
-    return parameters["dac"]["vdac_code0_v"] + lsb_v(parameters) * code
+    """Compare voltage at a code, on the parabola through codes 0, 512 and 1023."""
+    return _dac_value(parameters, "vdac", code)
+
+
+def idac(parameters, code):
+    """Ring copy's current at a code, on the parabola through the same codes."""
+    return _dac_value(parameters, "idac", code)
+
+
+def lsb_v(parameters, code=None):
+    """vdac step per LSB: the parabola's slope at a code, or the mean over the range without one."""
+    if code is None:
+        low, _, high = _dac_points(parameters, "vdac")
+        return (high - low) / CODE_MAX
+    return _dac_slope(parameters, "vdac", code)
+
+
+def dac_bow_lsb(parameters, name="vdac"):
+    """Departure at code 512 from the straight line through codes 0 and 1023, in that copy's mean LSB."""
+    low, mid, high = _dac_points(parameters, name)
+    step = (high - low) / CODE_MAX
+    return (mid - (low + step * CODE_MID)) / step
 
 
 def band_for_target(parameters, frequency):

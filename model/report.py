@@ -60,7 +60,8 @@ def worst_bandwidth(figures):
     return min(figures, key=inside).bandwidth_hz
 
 
-def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
+def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH, comparison_path=None):
+    """Every figure of one corner; with a trace also its comparison, written side by side to comparison_path."""
     started = time.process_time()
     r = Report(out)
     table = pump_table.read(table_path)
@@ -175,10 +176,57 @@ def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH):
 
     # PHASE STEP AGAINST TRANSISTORS
     if trace is not None:
-        icp = trace["icp"]
-        if icp is None:
-            icp = pump_table.setting_for(table, trace["n"], trace["band"])
-        step_error, _ = settle.compare_trace(p, trace, icp)
-        r.figure("step_error_pct", step_error, 2)
+        comparison = settle.compare_trace(p, trace)
+        r.figure("step_error_pct", comparison.step_error_pct, 2)
+        r.figure("step_error_cycle", comparison.step_error_cycle)
+        r.figure("step_code_error_lsb", comparison.step_code_error_lsb)
+        r.figure("step_code_error_cycle", comparison.step_code_error_cycle)
+        if comparison_path is not None:
+            text = settle.comparison_text(trace, comparison, f"settling trace against the model at the "
+                                          f"{p['corner']} corner, parameters from {p['generated_by']}")
+            with open(comparison_path, "w", encoding="utf-8") as handle:
+                handle.write(text)
 
     r.figure("cpu_s", time.process_time() - started, 1)
+
+
+def small_step(p, out, step_ps=settle.SMALL_STEP_PS, trace=None, cycles=settle.SMALL_STEP_CYCLES):
+    """Overshoot and settling of the linear loop from a small step, and with a trace those of its run.
+
+    Without a trace the loop starts in lock at the corner's loop plan. A trace
+    sets the start (its step, code, ring and vf - vdac), and the transistors'
+    and the time-domain model's runs over the trace's length are given beside
+    the linear loop's. A run that never settles within its length prints that
+    length with settled = 0.
+    """
+    r = Report(out)
+    if trace is None:
+        plan = LOOP_PLAN.get(p["corner"])
+        if plan is None:
+            raise ValueError(f"no loop run is planned at the {p['corner']} corner")
+        code, results = settle.plan_small_step(p, plan, step_ps, cycles)
+        N, band, icp = plan
+        r.note(f"linear loop from a {step_ps:g} ps step in lock at the {p['corner']} corner: N = {N}, "
+               f"band {band}, code {code:.1f}, pump setting {icp}")
+        r.figure("smallstep_ps", step_ps)
+        _step_figures(r, "", results)
+        return
+    results = settle.trace_small_step(p, trace, cycles)
+    r.note(f"small step of {trace['start_error_ps']:g} ps at the {p['corner']} corner from the trace's start: "
+           f"N = {trace['n']}, band {trace['band']}, code {trace['start_code']}, pump setting {trace['icp']}")
+    r.figure("smallstep_ps", trace["start_error_ps"])
+    _step_figures(r, "", results["linear"])
+    length = len(trace["phase_error_ps"])
+    for name in ("transistor", "model"):
+        _step_figures(r, f"{name}_", results[name], length)
+
+
+def _step_figures(r, prefix, figures, length=None):
+    r.figure(f"{prefix}overshoot_pct", figures["overshoot_pct"], 2)
+    for name in ("settle_cycles_10pct", "settle_cycles_1ps"):
+        cycle = figures[name]
+        if length is None:
+            r.figure(f"{prefix}{name}", cycle)
+        else:
+            r.figure(f"{prefix}{name}", length if cycle is None else cycle)
+            r.figure(f"{prefix}{name.replace('_cycles', 'd')}", int(cycle is not None))

@@ -51,14 +51,23 @@ if {[llength $found] > 0} {
         trace in build/ and model/traces/$corner.txt does not exist"
     exit 0
 }
-set first [lindex [split [spice::read_file $trace] \n] 0]
+set text [spice::read_file $trace]
+set first [lindex [split $text \n] 0]
+set relative [string range $trace [expr {[string length $root] + 1}] end]
+if {![regexp -line {^start_vf_minus_vdac_v\s*=} $text]} {
+    puts "  step_error_pct: none, because $relative holds one column, a form that the model no longer\
+        reads. The next loop run at the $corner corner writes the two-column form."
+    exit 0
+}
 if {[catch {modelrun::report [file join $folder model_parameters.json] $trace} result]} {
     puts stderr "model: $result"
     exit 1
 }
-if {![dict exists $result step_error_pct]} {
-    puts stderr "model: the model printed no step_error_pct"
-    exit 1
+foreach name {step_error_pct step_code_error_lsb} {
+    if {![dict exists $result $name]} {
+        puts stderr "model: the model printed no $name"
+        exit 1
+    }
 }
-puts "  step_error_pct = [dict get $result step_error_pct] (% of the step, against\
-    [string range $trace [expr {[string length $root] + 1}] end]: [string trimleft $first {# }])"
+puts "  step_error_pct = [dict get $result step_error_pct] (% of the step, against $relative: [string trimleft $first {# }])"
+puts "  step_code_error_lsb = [dict get $result step_code_error_lsb] (largest code difference over the run)"

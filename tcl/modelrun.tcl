@@ -4,6 +4,11 @@ package require json::write
 namespace eval modelrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cpu 0.0                  ;# CPU seconds of the model's own runs
+
+    # settling trace header, and its names that take whole numbers
+    variable trace_names {start_error_ps start_code band n icp gear start_vf_v start_vf_minus_vdac_v f_start_hz
+                          k_hz_per_lsb}
+    variable trace_whole {start_code band n icp gear}
 }
 
 proc modelrun::netlist_parameters {} {
@@ -70,9 +75,13 @@ proc modelrun::parameters {bands band ghz icp isf ring_noise} {
         incr index
     }
     dict set result ring bands $entries
-    dict set result dac [dict create vdac_code0_v [dict get $dac vdac 0] vdac_code1023_v [dict get $dac vdac 1023] \
-                             settle_s [dict get [blocks::value code_path] settle] \
-                             idac_code0_a [dict get $dac idac 0] idac_code1023_a [dict get $dac idac 1023]]
+    set points {}
+    foreach name {vdac idac} unit {v a} {
+        foreach code {0 512 1023} {
+            lappend points ${name}_code${code}_$unit [dict get $dac $name $code]
+        }
+    }
+    dict set result dac [dict create {*}$points settle_s [dict get [blocks::value code_path] settle]]
     dict set result pump [dict create icp_a [lmap setting {0 1 2 3} {dict get $pump $setting mean}] \
                               up_dn_mismatch [dict get $pump $icp mismatch] vf_leak_a [dict get $pump leak] \
                               vf_v $vf mismatch_setting $icp]
@@ -184,8 +193,16 @@ proc modelrun::print_figures {parameters} {
             [format %.4f [expr {([dict get $entry f_code1023_hz] - [dict get $entry f_code0_hz]) / 1023e6}]]
     }
     set dac [dict get $parameters dac]
-    spice::figure vdac_mv_0 [format %.2f [expr {1e3 * [dict get $dac vdac_code0_v]}]]
-    spice::figure vdac_mv_1023 [format %.2f [expr {1e3 * [dict get $dac vdac_code1023_v]}]]
+    foreach code {0 512 1023} {
+        spice::figure vdac_mv_$code [format %.2f [expr {1e3 * [dict get $dac vdac_code${code}_v]}]]
+    }
+    foreach code {0 512 1023} {
+        spice::figure idac_ua_$code [format %.3f [expr {1e6 * [dict get $dac idac_code${code}_a]}]]
+    }
+    foreach name {vdac idac} unit {v a} {
+        lassign [lmap code {0 512 1023} {dict get $dac ${name}_code${code}_$unit}] low middle high
+        spice::figure ${name}_bow_lsb [format %.2f [expr {($middle - $low) * 1023.0 / ($high - $low) - 512}]]
+    }
     spice::figure dac_settle_ps [format %.1f [expr {1e12 * [dict get $dac settle_s]}]]
     set pump [dict get $parameters pump]
     spice::figure lock_vf_mv [format %.2f [expr {1e3 * [dict get $pump vf_v]}]]
@@ -235,28 +252,59 @@ proc modelrun::print_figures {parameters} {
 }
 
 # TRANSISTOR TRACE
-# Text of a settling trace for the model's comparison: a comment line, then
-# name = value lines, then one phase error a line in ps. errors are in seconds,
-# one a reference cycle from the step.
-proc modelrun::trace_text {comment header errors} {
+# Text of a settling trace for the model's comparison: a comment line, the
+# header as name = value lines in the order of trace_names, then one line a
+# reference cycle from the step with its phase error in ps and its code.
+# header holds every name of trace_names and no other. cycles holds one
+# {error code} pair a cycle: the phase error at that cycle's rising reference
+# edge in seconds (fb edge minus ref edge), and the code that the counter
+# holds from that edge to the next, which the ring follows in that cycle. The
+# counter's first step lands on the second edge, so the first pair's code is
+# start_code.
+proc modelrun::trace_text {comment header cycles} {
+    variable trace_names
+    variable trace_whole
     if {[string first \n $comment] >= 0} {
         return -code error "the trace's comment must be one line"
     }
-    foreach name {start_error_ps start_code band n} {
+    foreach name $trace_names {
         if {![dict exists $header $name]} {
             return -code error "the trace header has no $name"
         }
     }
-    modelfit::check_numbers [concat [dict values $header] $errors] "trace"
-    if {[llength $errors] < 8} {
-        return -code error "the trace holds [llength $errors] phase errors, fewer than 8"
+    foreach name [dict keys $header] {
+        if {$name ni $trace_names} {
+            return -code error "$name is not a trace header name"
+        }
+    }
+    modelfit::check_numbers [dict values $header] "the trace header"
+    foreach name $trace_whole {
+        if {![string is integer -strict [dict get $header $name]]} {
+            return -code error "the trace header's $name is [dict get $header $name], not a whole number"
+        }
+    }
+    if {[llength $cycles] < 8} {
+        return -code error "the trace holds [llength $cycles] cycles, fewer than 8"
     }
     set lines [list "# $comment"]
-    dict for {name value} $header {
-        lappend lines "$name = $value"
+    foreach name $trace_names {
+        lappend lines "$name = [dict get $header $name]"
     }
-    foreach error $errors {
-        lappend lines [format %.4f [expr {$error * 1e12}]]
+    set index 0
+    foreach pair $cycles {
+        if {[llength $pair] != 2} {
+            return -code error "cycle $index of the trace is '$pair', not a phase error and a code"
+        }
+        lassign $pair error code
+        modelfit::check_numbers [list $error] "cycle $index of the trace"
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            return -code error "cycle $index of the trace has code '$code', not a whole number from 0 to 1023"
+        }
+        lappend lines "[format %.4f [expr {$error * 1e12}]] $code"
+        incr index
+    }
+    if {[lindex $cycles 0 1] != [dict get $header start_code]} {
+        return -code error "the first cycle's code [lindex $cycles 0 1] is not start_code [dict get $header start_code]"
     }
     return "[join $lines \n]\n"
 }
@@ -266,10 +314,13 @@ proc modelrun::trace_text {comment header errors} {
 # (results in blocks_file, exit status in status_file), builds the parameter
 # file from them with the loop's own gain fit at its band (fit: frequencies at
 # codes 0, 512 and 1023), runs the model on the settling trace and returns its
-# step_error_pct. The block runs' names, points and CPU seconds are appended to
-# the caller's list variable statistics_name, whatever happens after them.
-proc modelrun::loop_comparison {blocks_file status_file fit band ghz icp trace_file parameter_file generated_by
-                                statistics_name} {
+# figures as a dict: step_error_pct, step_error_cycle, step_code_error_lsb and
+# step_code_error_cycle. The model writes the trace and its own run side by
+# side to comparison_file. The block runs' names, points and CPU seconds are
+# appended to the caller's list variable statistics_name, whatever happens
+# after them.
+proc modelrun::loop_comparison {blocks_file status_file fit band ghz icp trace_file parameter_file comparison_file
+                                generated_by statistics_name} {
     variable cpu
     upvar 1 $statistics_name statistics
     while {![file exists $status_file] || [file size $status_file] == 0} {
@@ -291,20 +342,71 @@ proc modelrun::loop_comparison {blocks_file status_file fit band ghz icp trace_f
     set bands [lmap other {0 1 2 3 4 5 6 7} {dict get [blocks::value ring_b$other] frequencies}]
     write_parameters $parameter_file [parameters $bands $band $ghz $icp {} {}] $generated_by
     set before $cpu
-    set figures [report $parameter_file $trace_file]
+    file delete $comparison_file
+    set figures [report $parameter_file $trace_file $comparison_file]
     lappend statistics model 0 [expr {$cpu - $before}]
-    if {![dict exists $figures step_error_pct]} {
-        return -code error "the model printed no step_error_pct"
+    set result [dict create]
+    foreach name {step_error_pct step_error_cycle step_code_error_lsb step_code_error_cycle} {
+        if {![dict exists $figures $name]} {
+            return -code error "the model printed no $name"
+        }
+        dict set result $name [dict get $figures $name]
     }
-    return [dict get $figures step_error_pct]
+    if {![file exists $comparison_file]} {
+        return -code error "the model wrote no comparison to $comparison_file"
+    }
+    return $result
 }
 
 # THE MODEL
 # Runs the model's report on a parameter file (and a transistor trace, when
-# one is given) and returns its figures as a dict in the order printed. A
-# missing model, a non-zero exit, a line that is not a figure or no figure at
-# all fails.
-proc modelrun::report {parameters trace} {
+# one is given, writing both side by side to comparison when that is named)
+# and returns its figures as a dict in the order printed.
+proc modelrun::report {parameters trace {comparison ""}} {
+    set arguments [list report --parameters $parameters]
+    if {$trace ne ""} {
+        lappend arguments --trace $trace
+    }
+    if {$comparison ne ""} {
+        lappend arguments --comparison $comparison
+    }
+    return [run_model $arguments]
+}
+
+# Runs the model's smallstep command and returns its figures as a dict. Give
+# either step_ps, for the linear loop from that step in lock at the corner's
+# loop plan, or trace, a settling trace of a small step, which sets the start
+# and adds the trace's run and the time-domain model's beside the linear loop.
+proc modelrun::small_step {parameters step_ps trace} {
+    if {($step_ps eq "") == ($trace eq "")} {
+        return -code error "the small step takes either a step in ps or a trace, and exactly one of them"
+    }
+    set names {smallstep_ps overshoot_pct settle_cycles_10pct settle_cycles_1ps}
+    set arguments [list smallstep --parameters $parameters]
+    if {$trace eq ""} {
+        modelfit::check_numbers [list $step_ps] "the small step"
+        lappend arguments --step-ps $step_ps
+    } else {
+        lappend arguments --trace $trace
+        foreach prefix {transistor_ model_} {
+            foreach name {overshoot_pct settle_cycles_10pct settled_10pct settle_cycles_1ps settled_1ps} {
+                lappend names $prefix$name
+            }
+        }
+    }
+    set figures [run_model $arguments]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            return -code error "the model's small step printed no $name"
+        }
+    }
+    return $figures
+}
+
+# One run of the model (python -m model with arguments), its CPU time added
+# to cpu. A missing model, a non-zero exit, a figure that is not a number or
+# no figure at all fails, and lines that are not figures are passed over.
+proc modelrun::run_model {arguments} {
     variable root
     variable cpu
     set python [file join $root build venv bin python]
@@ -314,10 +416,7 @@ proc modelrun::report {parameters trace} {
     if {![file exists [file join $root model __init__.py]] && ![file exists [file join $root model __main__.py]]} {
         return -code error "the model (model/) is not in this tree"
     }
-    set command [list $python -m model report --parameters $parameters]
-    if {$trace ne ""} {
-        lappend command --trace $trace
-    }
+    set command [concat [list $python -m model] $arguments]
     set script "cd [list $root] && TIMEFORMAT='cpu %U %S'; { time [join [lmap word $command {list $word}]] ; } 2>&1"
     set status [catch {exec bash -c $script} output]
     if {![regexp {cpu ([0-9.]+) ([0-9.]+)\s*$} $output -> user system]} {

@@ -297,18 +297,4 @@ test parameter-json-not-finite {a value that is not a finite number fails} -body
     modelrun::json_text $parameters x
 } -returnCodes error -match glob -result {*not a finite number*}
 
-# TRANSISTOR TRACE
-test trace-text {comment, header and errors in ps, one a line} -body {
-    modelrun::trace_text "loop run at typical" {start_error_ps 40.0 start_code 328 band 3 n 14} \
-        {40e-12 35.5e-12 -1.25e-12 0 1e-12 2e-12 3e-12 4e-12}
-} -result "# loop run at typical\nstart_error_ps = 40.0\nstart_code = 328\nband = 3\nn = 14\n40.0000\n35.5000\n-1.2500\n0.0000\n1.0000\n2.0000\n3.0000\n4.0000\n"
-
-test trace-text-bad {a missing header line, a short trace, a garbled error, a two-line comment} -body {
-    set errors {1 2 3 4 5 6 7 8}
-    list [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3} $errors}] \
-        [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3 n 14} {1 2 3}}] \
-        [catch {modelrun::trace_text x {start_error_ps 40 start_code 1 band 3 n 14} {1 2 3 4 5 6 7 nan}}] \
-        [catch {modelrun::trace_text "x\ny" {start_error_ps 40 start_code 1 band 3 n 14} $errors}]
-} -result {1 1 1 1}
-
 cleanupTests

@@ -29,3 +29,26 @@ def controls(**changes):
               "pfd_en": 0, "div_rst": 0, "az_en": 1, "trim": 16}
     values.update(changes)
     return values
+
+
+def trace_text(header, errors_ps, codes, comment="made by the test"):
+    """A settling trace in the loop bench's form: header lines, then a phase error in ps and a code a line."""
+    lines = [f"# {comment}"] + [f"{name} = {value!r}" for name, value in header.items()]
+    lines += [f"{error:.9f} {code}" for error, code in zip(errors_ps, codes)]
+    return "\n".join(lines) + "\n"
+
+
+def model_trace(parameters, n, band, code, icp, start_ps, cycles, vf_offset_v=0.0, gear=0):
+    """Header and the model's own run from a start, as the loop bench would record it."""
+    from model import parameters as parameter_file
+    from model import settle
+
+    vf = parameter_file.vdac(parameters, code) + vf_offset_v
+    loop = settle.ClosedLoop(parameters, n, band, icp, code, gear=gear, start_error=start_ps * 1e-12, vf=vf,
+                             noise=False, offset=0.0)
+    errors, codes = loop.run(cycles)
+    header = {"start_error_ps": float(start_ps), "start_code": code, "band": band, "n": n, "icp": icp,
+              "gear": gear, "start_vf_v": vf, "start_vf_minus_vdac_v": vf_offset_v,
+              "f_start_hz": parameter_file.ring_frequency(parameters, band, code),
+              "k_hz_per_lsb": parameter_file.ring_gain(parameters, band, code)}
+    return header, [error * 1e12 for error in errors], codes

@@ -1,6 +1,8 @@
 import math
 import unittest
 
+import numpy as np
+
 from model import loop
 from model.loop import LoopConstants
 
@@ -71,6 +73,59 @@ class SampledLoopTest(unittest.TestCase):
         high = loop.phase_margin_deg(lambda z: loop.open_loop(self.constants(Icp=50e-6), z), TREF)[0]
         self.assertGreater(high / low, 1.6)
         self.assertLess(high / low, 2.2)
+
+
+class StartResponseTest(unittest.TestCase):
+    def constants(self, **changes):
+        values = dict(Icp=25e-6, R=5.4e3, C1=36e-12, C2=0.37e-12, K=2.9e9, N=14, ts=2e-9,
+                      tref=TREF, delay=2.5e-9)
+        values.update(changes)
+        return LoopConstants(**values)
+
+    def test_polynomials_give_the_open_loop(self):
+        lc = self.constants()
+        numerator, denominator = loop.open_loop_polynomials(lc)
+        for f in (1e4, 3e5, 2.7e6, 60e6):
+            z = loop.z_of(f, lc.tref)
+            value = (np.dot(numerator, z ** -np.arange(len(numerator)))
+                     / np.dot(denominator, z ** -np.arange(len(denominator))))
+            expected = loop.open_loop(lc, z)
+            self.assertAlmostEqual(abs(value - expected) / abs(expected), 0.0, delta=1e-7)
+
+    def test_step_follows_the_error_transfer(self):
+        # the sum of e[k] z^-k is e0 E(z) / (1 - 1/z), which converges on the unit circle because E has a double zero at 1
+        lc = self.constants()
+        start = 5e-12
+        errors = loop.start_response(lc, 4000, start)
+        self.assertEqual(errors[0], start)
+        self.assertEqual(errors[1], start)
+        self.assertLess(abs(errors[-1]), 1e-9 * start)
+        for f in (2e5, 1e6, 4e6):
+            z = loop.z_of(f, lc.tref)
+            found = np.sum(errors * z ** -np.arange(errors.size))
+            expected = start * loop.error_transfer(lc, z) / (1 - 1 / z)
+            self.assertAlmostEqual(abs(found - expected) / abs(expected), 0.0, delta=1e-6)
+
+    def test_frequency_offset_drifts_before_the_loop_acts(self):
+        lc = self.constants()
+        frequency = lc.N / lc.tref * (1 - 1e-5)
+        errors = loop.start_response(lc, 3, 0.0, frequency_hz=frequency)
+        drift = lc.N / frequency - lc.tref
+        self.assertAlmostEqual(errors[1], drift, delta=1e-9 * drift)
+        self.assertGreater(errors[2], errors[1])
+
+    def test_vf_above_vdac_speeds_the_ring(self):
+        lc = self.constants()
+        offset = 1e-4
+        errors = loop.start_response(lc, 4, 0.0, vf_offset_v=offset)
+        # one decision's step reaches the ring after the delay, in the second period after it
+        share = lc.delay / lc.tref
+        self.assertEqual(list(errors[:2]), [0.0, 0.0])
+        self.assertAlmostEqual(errors[2], -lc.K * offset * lc.tref ** 2 / lc.N * (1 - share), delta=1e-18)
+
+    def test_no_cycles_fails(self):
+        with self.assertRaises(ValueError):
+            loop.start_response(self.constants(), 0, 1e-12)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from model import loop
 from model import parameters as parameter_file
 from model.parameters import ParameterError
 
@@ -58,6 +59,17 @@ class ValidateTest(unittest.TestCase):
         self.broken(lambda p: p["pump"]["icp_a"].pop())
         self.broken(lambda p: p["duty"]["duty_pct_by_trim"].append(60.0))
 
+    def test_dac_points(self):
+        self.broken(lambda p: p["dac"].pop("vdac_code512_v"))
+        self.broken(lambda p: p["dac"].pop("idac_code1023_a"))
+        self.broken(lambda p: p["dac"].update(vdac_code512_v=p["dac"]["vdac_code1023_v"] + 1e-3))
+        self.broken(lambda p: p["dac"].update(vdac_code512_v=p["dac"]["vdac_code0_v"]))
+        self.broken(lambda p: p["dac"].update(idac_code0_a=0.0))
+        self.broken(lambda p: p["dac"].update(idac_code512_a=p["dac"]["idac_code0_a"] / 2))
+        # 300 LSB of bow leaves code 512 below code 1023, but the parabola turns down before 1023
+        self.broken(lambda p: p["dac"].update(vdac_code0_v=0.2, vdac_code512_v=0.2 + 812e-4,
+                                              vdac_code1023_v=0.2 + 1023e-4))
+
     def test_band_order_and_direction(self):
         self.broken(lambda p: p["ring"]["bands"][2].update(band=3))
         self.broken(lambda p: p["ring"]["bands"][2].update(f_code1023_hz=1e9))
@@ -82,7 +94,7 @@ class DerivedTest(unittest.TestCase):
     def setUp(self):
         self.p = case()
         self.p["ring"]["bands"][0].update(f_code0_hz=1.0e9, f_code512_hz=1.512e9, f_code1023_hz=3.556e9)
-        self.p["dac"].update(vdac_code0_v=0.2, vdac_code1023_v=0.2 + 1023e-4)
+        self.p["dac"].update(vdac_code0_v=0.2, vdac_code512_v=0.2 + 512e-4, vdac_code1023_v=0.2 + 1023e-4)
 
     def test_ring_frequency_is_linear_between_the_points(self):
         self.assertAlmostEqual(parameter_file.ring_frequency(self.p, 0, 256), 1.256e9, delta=1)
@@ -100,6 +112,38 @@ class DerivedTest(unittest.TestCase):
     def test_vdac(self):
         self.assertAlmostEqual(parameter_file.lsb_v(self.p), 1e-4, delta=1e-12)
         self.assertAlmostEqual(parameter_file.vdac(self.p, 300), 0.23, delta=1e-12)
+
+    def test_bowed_vdac_follows_the_parabola(self):
+        # 20 LSB of bow at code 512 on a 0.1 mV LSB: vdac = 0.2 V + 0.1 mV (c + 20 c (1023 - c) / (512 * 511))
+        self.p["dac"].update(vdac_code512_v=0.2 + 532e-4)
+        self.assertAlmostEqual(parameter_file.vdac(self.p, 256), 0.2 + (256 + 15.009785) * 1e-4, delta=1e-10)
+        self.assertAlmostEqual(parameter_file.vdac(self.p, 767), 0.2 + (767 + 15.009785) * 1e-4, delta=1e-10)
+        self.assertAlmostEqual(parameter_file.vdac(self.p, 512), 0.2 + 532e-4, delta=1e-12)
+        self.assertAlmostEqual(parameter_file.vdac(self.p, 1023), 0.2 + 1023e-4, delta=1e-12)
+        # slope 0.1 mV (1 + 20 (1023 - 2c) / 261632): 1.0782014 at code 0, 1 at 511.5, 0.9217986 at 1023
+        self.assertAlmostEqual(parameter_file.lsb_v(self.p, 0), 1.0782014e-4, delta=1e-11)
+        self.assertAlmostEqual(parameter_file.lsb_v(self.p, 511.5), 1e-4, delta=1e-15)
+        self.assertAlmostEqual(parameter_file.lsb_v(self.p, 1023), 0.9217986e-4, delta=1e-11)
+        self.assertAlmostEqual(parameter_file.lsb_v(self.p), 1e-4, delta=1e-15)
+        self.assertAlmostEqual(parameter_file.dac_bow_lsb(self.p), 20.0, delta=1e-9)
+
+    def test_idac_and_its_bow(self):
+        # the line through the ends gives 50.48 uA at 512, half an LSB of 0.04 uA above the point
+        self.p["dac"].update(idac_code0_a=30e-6, idac_code512_a=50.46e-6, idac_code1023_a=70.92e-6)
+        self.assertAlmostEqual(parameter_file.dac_bow_lsb(self.p, "idac"), -0.5, delta=1e-9)
+        # 0.04 uA (256 - 0.5 * 256 * 767 / 261632) above 30 uA
+        self.assertAlmostEqual(parameter_file.idac(self.p, 256), 40.2249902e-6, delta=1e-13)
+        self.assertAlmostEqual(parameter_file.idac(self.p, 1023), 70.92e-6, delta=1e-15)
+
+    def test_loop_gain_takes_the_local_lsb(self):
+        self.p["dac"].update(vdac_code512_v=0.2 + 532e-4)
+        p = parameter_file.validate(self.p)
+        for code in (100, 900):
+            lc = loop.constants(p, 14, 0, code, 1)
+            expected = parameter_file.ring_gain(p, 0, code) / parameter_file.lsb_v(p, code)
+            self.assertAlmostEqual(lc.K, expected, delta=expected * 1e-12)
+        self.assertNotAlmostEqual(loop.constants(p, 14, 0, 100, 1).K,
+                                  parameter_file.ring_gain(p, 0, 100) / parameter_file.lsb_v(p), delta=1e6)
 
     def test_band_choice_prefers_the_code_nearer_mid(self):
         bands = self.p["ring"]["bands"]
