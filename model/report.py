@@ -191,13 +191,12 @@ def run(p, out, trace=None, table_path=pump_table.DEFAULT_PATH, comparison_path=
 
 
 def small_step(p, out, step_ps=settle.SMALL_STEP_PS, trace=None, cycles=settle.SMALL_STEP_CYCLES):
-    """Overshoot and settling of the linear loop from a small step, and with a trace those of its run.
+    """Overshoot and settling of the linear loop from a small step, with the time-domain model beside it.
 
-    Without a trace the loop starts in lock at the corner's loop plan. A trace
-    sets the start (its step, code, ring and vf - vdac), and the transistors'
-    and the time-domain model's runs over the trace's length are given beside
-    the linear loop's. A run that never settles within its length prints that
-    length with settled = 0.
+    Without a trace the loop starts in lock at the corner's loop plan, and the
+    model at the nearest whole code. A trace sets the start (its step, code,
+    ring and vf - vdac) for both, and its own run is measured beside them over
+    its length. A run that never settles prints its length with settled = 0.
     """
     r = Report(out)
     if trace is None:
@@ -207,9 +206,10 @@ def small_step(p, out, step_ps=settle.SMALL_STEP_PS, trace=None, cycles=settle.S
         code, results = settle.plan_small_step(p, plan, step_ps, cycles)
         N, band, icp = plan
         r.note(f"linear loop from a {step_ps:g} ps step in lock at the {p['corner']} corner: N = {N}, "
-               f"band {band}, code {code:.1f}, pump setting {icp}")
+               f"band {band}, code {code:.1f}, pump setting {icp}; the model from code {int(round(code))}")
         r.figure("smallstep_ps", step_ps)
-        _step_figures(r, "", results)
+        _step_figures(r, "", results["linear"])
+        _step_figures(r, "model_", results["model"], cycles)
         return
     results = settle.trace_small_step(p, trace, cycles)
     r.note(f"small step of {trace['start_error_ps']:g} ps at the {p['corner']} corner from the trace's start: "

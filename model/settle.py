@@ -277,7 +277,11 @@ def linear_step(lc, step_ps, cycles, vf_offset_v=0.0, frequency_hz=None):
 
 
 def plan_small_step(parameters, plan, step_ps=SMALL_STEP_PS, cycles=SMALL_STEP_CYCLES):
-    """The linear loop in lock at a plan's (N, band, pump setting), from a step of the reference."""
+    """The linear loop in lock at a plan's (N, band, pump setting) from a step of the reference, and the model.
+
+    The time-domain model starts at the whole code nearest the lock code, with
+    vf at its vdac, as a transistor run must.
+    """
     _check_small(step_ps)
     N, band, icp = plan
     code = parameter_file.code_for_frequency(parameters, band, N / parameters["tref_s"])
@@ -285,7 +289,8 @@ def plan_small_step(parameters, plan, step_ps=SMALL_STEP_PS, cycles=SMALL_STEP_C
         raise ValueError(f"band {band} does not reach N = {N} at the {parameters['corner']} corner")
     lc = linear.constants(parameters, N, band, code, icp)
     _, figures = linear_step(lc, step_ps, cycles)
-    return code, figures
+    model, _ = step_response(parameters, N, band, code, icp, start_error=step_ps * 1e-12, cycles=cycles)
+    return code, {"linear": figures, "model": step_figures([error * 1e12 for error in model], step_ps)}
 
 
 def trace_small_step(parameters, trace, cycles=SMALL_STEP_CYCLES):

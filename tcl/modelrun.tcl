@@ -375,23 +375,25 @@ proc modelrun::report {parameters trace {comparison ""}} {
 
 # Runs the model's smallstep command and returns its figures as a dict. Give
 # either step_ps, for the linear loop from that step in lock at the corner's
-# loop plan, or trace, a settling trace of a small step, which sets the start
-# and adds the trace's run and the time-domain model's beside the linear loop.
+# loop plan and the time-domain model beside it, or trace, a settling trace of
+# a small step, which sets the start of both and adds the trace's own run.
 proc modelrun::small_step {parameters step_ps trace} {
     if {($step_ps eq "") == ($trace eq "")} {
         return -code error "the small step takes either a step in ps or a trace, and exactly one of them"
     }
     set names {smallstep_ps overshoot_pct settle_cycles_10pct settle_cycles_1ps}
     set arguments [list smallstep --parameters $parameters]
+    set prefixes model_
     if {$trace eq ""} {
         modelfit::check_numbers [list $step_ps] "the small step"
         lappend arguments --step-ps $step_ps
     } else {
         lappend arguments --trace $trace
-        foreach prefix {transistor_ model_} {
-            foreach name {overshoot_pct settle_cycles_10pct settled_10pct settle_cycles_1ps settled_1ps} {
-                lappend names $prefix$name
-            }
+        set prefixes {transistor_ model_}
+    }
+    foreach prefix $prefixes {
+        foreach name {overshoot_pct settle_cycles_10pct settled_10pct settle_cycles_1ps settled_1ps} {
+            lappend names $prefix$name
         }
     }
     set figures [run_model $arguments]

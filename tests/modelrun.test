@@ -87,7 +87,8 @@ test small-step-plan {the linear loop from 5 ps in lock at the typical plan} -bo
     list [dict keys $figures] [dict get $figures smallstep_ps] \
         [expr {[dict get $figures settle_cycles_10pct] > [dict get $figures settle_cycles_1ps]}] \
         [expr {[dict get $figures overshoot_pct] > 0}]
-} -result {{smallstep_ps overshoot_pct settle_cycles_10pct settle_cycles_1ps} 5.000 1 1}
+} -result {{smallstep_ps overshoot_pct settle_cycles_10pct settle_cycles_1ps model_overshoot_pct\
+    model_settle_cycles_10pct model_settled_10pct model_settle_cycles_1ps model_settled_1ps} 5.000 1 1}
 
 test small-step-trace {a trace written here is read by the model, and its own figures come back} -body {
     set file [makeFile {} small_trace.txt]

@@ -93,7 +93,9 @@ class SmallStepCommandTest(unittest.TestCase):
         status, out, err = run(["smallstep", "--parameters", str(case_path("typical"))])
         self.assertEqual(status, 0, err)
         figures = figures_of(out)
-        self.assertEqual(list(figures), ["smallstep_ps", "overshoot_pct", "settle_cycles_10pct", "settle_cycles_1ps"])
+        names = ["smallstep_ps", "overshoot_pct", "settle_cycles_10pct", "settle_cycles_1ps", "model_overshoot_pct",
+                 "model_settle_cycles_10pct", "model_settled_10pct", "model_settle_cycles_1ps", "model_settled_1ps"]
+        self.assertEqual(list(figures), names)
         self.assertEqual(figures["smallstep_ps"], 5.0)
         self.assertGreater(figures["settle_cycles_10pct"], figures["settle_cycles_1ps"])
         status, other, err = run(["smallstep", "--parameters", str(case_path("typical")), "--step-ps", "2.5"])

@@ -183,6 +183,8 @@ class SmallStepTest(unittest.TestCase):
         p = parameter_file.validate(case())
         _, five = settle.plan_small_step(p, (14, 3, 1), 5.0)
         _, two = settle.plan_small_step(p, (14, 3, 1), -2.0)
+        self.assertEqual(set(five), {"linear", "model"})
+        five, two = five["linear"], two["linear"]
         self.assertAlmostEqual(five["overshoot_pct"], two["overshoot_pct"], delta=1e-9)
         self.assertEqual(five["settle_cycles_10pct"], two["settle_cycles_10pct"])
         self.assertGreater(five["overshoot_pct"], 1.0)
