@@ -34,7 +34,7 @@ ngspice devices are silent in transient, so every noise entry is an estimate fro
 
 ## Phase-step comparison
 
-The loop bench writes its settling run from the 40 ps step as `settle_trace.txt` in its run folder: a first line naming the run and commit, the start error, code, band, N, pump setting and `vf`, and one phase error a reference cycle. The model starts from the same state, runs noiselessly with the block measurements and the loop's own gain fit, and `step_error_pct` is the largest difference between the two over the run, as a percentage of the step. `make loop-trace CORNER=...` copies the newest trace into `model/traces/`, and `make model` compares with the newest trace in `build/` or else the committed one.
+The loop bench writes its settling run from the 40 ps step as `settle_trace.txt` in its run folder, in the form that the model's document gives under "Transistor trace": a first line naming the run and commit, ten header lines (start error, code, band, N, pump setting, gear, `vf`, `vf - vdac`, and the ring's frequency and gain at the start code), then the phase error and code of each reference cycle. The model starts from the same code and from its own `vdac` plus the run's `vf - vdac`, with the ring on the run's straight line, runs noiselessly with the block measurements, and compares cycle by cycle. `step_error_pct` is the largest difference of phase error as a percentage of the step, and `step_code_error_lsb` the largest difference of code. The bench prints `vdac` and `idac` at codes 0, 512 and 1023 (`vdac_mv_C`, `idac_ua_C`) and the bow of each at code 512 against the straight line through codes 0 and 1023, in that copy's mean LSB (`vdac_bow_lsb`, `idac_bow_lsb`). `make loop-trace CORNER=...` copies the newest trace into `model/traces/`, and `make model` compares with the newest trace in `build/` or else the committed one. A trace of the older one-column form is no longer read, and `make model` then prints `step_error_pct: none` with the reason.
 
 ## Results
 
@@ -63,3 +63,11 @@ The model bench ran at each corner through `signoff sim` on the schematic netlis
 | bench CPU (s) | 724 | 775 | 764 |
 
 The random jitter misses the specification's 5 ps at every corner, mostly through the bias path into the ring (note on the random jitter estimate). The CPU stays under the plan's 15 minutes a corner and above its aim of 10, measured with the machine's eight cores shared with other benches. With the filter fault of `tests/faults/model_filter_c1.patch` applied to a copy, the typical corner gave a bandwidth of 8.47 MHz and a phase margin of 13.3°, so both rows fail.
+
+The DAC's three codes were first printed by the bench with the parameter file's new DAC entries on top of commit 23ba363 (the DAC deck itself unchanged), run on the schematic at each corner with two ngspice jobs. The compare copy bows by 19.1 LSB at typical, 54.1 at slow and 12.8 at fast, and the ring copy by 5.7, 10.5 and 4.6 LSB.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| `vdac` at codes 0, 512 and 1023 (mV) | 195.55, 313.85, 423.43 | 230.53, 366.06, 475.44 | 171.80, 274.63, 372.27 |
+| `idac` at codes 0, 512 and 1023 (µA) | 31.08, 50.77, 69.99 | 32.25, 52.42, 71.73 | 31.78, 51.78, 71.38 |
+| `vdac_bow_lsb`, `idac_bow_lsb` | 19.11, 5.65 | 54.11, 10.48 | 12.75, 4.55 |

@@ -38,7 +38,7 @@ Each cycle is a list of events: the rising edge, the `fb` edges, the `vdac` step
 - Pump: I_up = Icp (1 + m/2) while UP is set and I_dn = Icp (1 - m/2) while DN is set, with m = `pump.up_dn_mismatch`. A phase error θ therefore delivers Icp θ plus the reset pulse on both branches. The leak `pump.vf_leak_a` flows into `vf` at all times.
 - Filter: with Q = C1 v1 + C2 vf and d = vf - v1, Q(t) = Q0 + I t and d(t) = d0 e^(-t/τ) + (I τ / C2)(1 - e^(-t/τ)), where τ = R C1 C2 / (C1 + C2). With `hold` closed the two-state system with `hold.r_ohm` to `vdac` is solved through its eigenvectors.
 - Comparator: q1 = 1 when vf(ts) - vdac + offset + n > 0, where n is drawn from numpy's `default_rng(seed)` with `comparator.noise_v_rms`. While `az_en` is set, the sampling capacitor moves `sample_f (vdac - vf)` onto `vf` at each rising edge (design review, case R12).
-- DAC and ring: the code registered on the rising edge moves `vdac` at t_v = ref_to_dac + settle/2 and the ring at t_v + dac_to_ring. The ring frequency is linear in code between the measured codes 0, 512 and 1023 of the band.
+- DAC and ring: the code registered on the rising edge moves `vdac` at t_v = ref_to_dac + settle/2 and the ring at t_v + dac_to_ring. `vdac` lies on the parabola through its measured values at codes 0, 512 and 1023. The compare copy loses output resistance as `vdac` rises, so its LSB falls smoothly over the range (0.24 to 0.20 mV at typical, note 'DAC: segmented current-steering array'), which the parabola follows, while two straight segments would leave a quarter of the bow at codes 256 and 768. The ring frequency is linear in code between the measured codes 0, 512 and 1023 of the band, and these already hold the bow of the ring copy `idac`, so `idac` is carried for the figures only.
 - Divider: `fb` rises every N ring edges, `delays.divider_s` after the ring edge. While `div_rst` is set there is no `fb`. The release reaches the divider `ref_to_dac` after the rising edge, and the first `fb` edge follows the `first_fb_cycles`-th ring edge after it. A ring edge that comes less than `divider_release_s` after the release is not counted.
 - Sleep: the ring stops `ref_to_dac` after the edge and restarts `delays.ring_start_s` after the wake edge, at `restart_phase`. The pump and PFD are off and both comparators hold their outputs. With `pd` also `vdac` is 0 V, so a closed hold switch drains `vf`.
 - Ring noise (source `ring`): the white part of the free-running phase noise, as a random walk of a_w tref / 2 ring cycles squared per reference cycle, with a_w scaled to the ring's frequency as f².
@@ -60,7 +60,7 @@ With z = exp(j 2π f tref), the functions of `model/loop.py` use the architectur
 | `closed_loop` | T = L / (1 + L), reference to output |
 | `error_transfer` | E = 1 / (1 + L), ring noise to output |
 
-K is the ring's gain per LSB at the operating code divided by the LSB of `vdac`, in Hz per volt. The charge of a pulse lands on C2 and leaks into C1. The ring sees only what is left on C2 at ts, and a little of it at ts + tref and later, which is the second term of H. At typical the tail (e^(-tref/τ) = 0.13) adds 15 % to the proportional gain, which the plan's estimate of R tref / (e ts) leaves out. The crossover is the first frequency where |L| falls through one, the phase margin is 180° plus the phase of L there, and the bandwidth is the highest -3 dB point of T below half the reference rate.
+K is the ring's gain per LSB at the operating code divided by the slope of `vdac` at that code, in Hz per volt. The charge of a pulse lands on C2 and leaks into C1. The ring sees only what is left on C2 at ts, and a little of it at ts + tref and later, which is the second term of H. At typical the tail (e^(-tref/τ) = 0.13) adds 15 % to the proportional gain, which the plan's estimate of R tref / (e ts) leaves out. The crossover is the first frequency where |L| falls through one, the phase margin is 180° plus the phase of L there, and the bandwidth is the highest -3 dB point of T below half the reference rate.
 
 Each mode runs in the band whose code at N · 250 MHz lies nearest to 512, as band search ends, at that code and with the setting from `rtl/pump_table.svh`.
 
@@ -118,7 +118,8 @@ One JSON file per corner, in SI units. The model bench writes it from block meas
 | generated_by | text | the bench and run, or the recorded runs of a hand-entered file |
 | corner, vdd_v, tref_s | text, V, s | corner name, supply, reference period |
 | ring.bands[b].f_code0_hz, f_code512_hz, f_code1023_hz | Hz | output frequency of band b at three codes, rising with code |
-| dac.vdac_code0_v, vdac_code1023_v | V | compare voltage at the end codes |
+| dac.vdac_code0_v, vdac_code512_v, vdac_code1023_v | V | compare voltage at codes 0, 512 and 1023 |
+| dac.idac_code0_a, idac_code512_a, idac_code1023_a | A | ring copy's current at the same codes |
 | dac.settle_s | s | DAC settling of a 1 LSB step |
 | pump.icp_a | A | current of settings 0 to 3 |
 | pump.up_dn_mismatch | 1 | (UP - DN) over their mean |
@@ -151,11 +152,11 @@ Optional keys, with the value used when they are left out:
 | duty.detector_zero_pct | 50 | duty at which the detector reads zero |
 | duty.offset_pct | none | duty shift of each seed |
 
-The loader refuses a missing key, text or NaN where a number belongs, a wrong list length, bands out of order or falling with code, and a code path that does not reach the ring within one period. `notes` and other extra keys are kept and not read.
+The loader refuses a missing key, text or NaN where a number belongs, a wrong list length, bands out of order or falling with code, a `vdac` or `idac` whose parabola falls anywhere from code 0 to 1023, and a code path that does not reach the ring within one period. `notes` and other extra keys are kept and not read.
 
 ## Report
 
-`build/venv/bin/python -m model report --parameters FILE [--trace FILE] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 79 to 93 s of CPU on one core at each corner with the hand-entered files, on a machine shared with seven other jobs.
+`build/venv/bin/python -m model report --parameters FILE [--trace FILE [--comparison FILE]] [--pump-table FILE]` prints one figure a line as `name = value`. Lines that start with `#` are notes. It exits with 1 and a message on stderr when the parameter file, the trace or the pump table is missing or garbled, or when a mode has no band. It took 79 to 93 s of CPU on one core at each corner with the hand-entered files, on a machine shared with seven other jobs.
 
 | Figure | Meaning |
 |---|---|
@@ -170,16 +171,57 @@ The loader refuses a missing key, text or NaN where a number belongs, a wrong li
 | residue_ps, residue_max_ps | the loop bench's settling run modelled (40 ps start, preset band, setting 1): error at the start of its last 32 of 60 cycles, and the largest error in them |
 | duty_pct, duty_error_pct, pretrim_error_pct | duty after the trim search and the error before it (trim 16), worst seed |
 | trim_code_error_lsb, trim_search_us, trim_seedS | search result against the best code, search time, code of each seed |
-| step_error_pct | with `--trace`: largest difference between the model's and the transistors' phase error over the trace, in percent of the start error |
+| step_error_pct, step_error_cycle | with `--trace`: largest difference between the model's and the transistors' phase error over the trace, in percent of the start error, and its first cycle |
+| step_code_error_lsb, step_code_error_cycle | with `--trace`: largest difference between the two runs' codes, and its first cycle |
 | cpu_s | CPU of the report |
 
 A run that does not settle prints the length of its window (4 µs for relock, 3 µs for settling) with its `settled` flag at 0, so the limit fails and the figure stays a number.
 
 ### Transistor trace
 
-The trace is plain text. Lines starting with `#` are comments (the first says which run and commit made it). Header lines `name = value` give `start_error_ps`, `start_code`, `band` and `n`, and may give `icp` (default: the pump table), `gear` (default 0), `start_vf_v` (default: `vdac` of the start code), and `f_start_hz` and `k_hz_per_lsb`, the ring's frequency at the start code and its gain from the loop run's own open runs at the settling run's time step. When `f_start_hz` is given, the model's band is replaced by that straight line for the comparison. Every other line is one phase error in ps, one per reference cycle, starting with the first rising edge that the enabled PFD sees. The model starts from the same code, `vf` and error, with no noise and no offset, and at least 8 values are needed.
+The loop bench writes the trace as plain text (`modelrun::trace_text` in `tcl/modelrun.tcl`). Lines starting with `#` are comments, and the first says which run and commit made it. Then come ten header lines `name = value`, each exactly once, and then one line a reference cycle with the phase error in ps and the code. The model refuses a trace with a header name missing, repeated or unknown, a header line after the first cycle, a line of one column (the old form), fewer than 8 cycles, or a first code that is not `start_code`.
+
+| Header | Unit | Meaning |
+|---|---|---|
+| start_error_ps | ps | phase error at the first rising edge that the enabled PFD sees |
+| start_code, band, n | | preset code, band and division |
+| icp, gear | | pump setting and the tracker's starting gear |
+| start_vf_v | V | `vf` at the start, for the record |
+| start_vf_minus_vdac_v | V | `vf - vdac` at the start, both measured in the run |
+| f_start_hz | Hz | ring frequency at the start code, from the run's own open runs at its time step |
+| k_hz_per_lsb | Hz | ring gain at the start code, from the same runs |
+
+Cycle k holds the phase error at rising edge k (`fb` edge minus `ref` edge) and the code that the counter holds from edge k to edge k + 1, which the ring follows in that cycle. The counter's first step lands on edge 1.
+
+The model starts from the same code, error and gear, with no noise and no offset, with `vf` at its own `vdac` of the start code plus `start_vf_minus_vdac_v` and both filter capacitors at that voltage. The trace's band is replaced by the straight line through `f_start_hz` at the start code with slope `k_hz_per_lsb`. Starting from the offset rather than from the absolute `vf` keeps the start independent of how well the model's `vdac` matches the run's at that code. The bow at typical is 19.1 LSB at code 512, and the straight line that the model used before put the model 9.7 LSB away from the settling run's own start, which gave most of the 359 % of `step_error_pct` (design review, case R18). `--comparison FILE` writes both runs side by side, one line a cycle: cycle, the transistors' error and code, the model's error and code.
 
 The comparison is sensitive to where the start code lies against the lock code. After a phase step the integral of the error must return C1 to the charge that holds the lock code, so a type-II loop undershoots unless the start code was off. Half an LSB of frequency error at the start code (0.01 % of 3.5 GHz) moves the tail by about 5 ps, 13 % of a 40 ps step, and the settling run's time step of 50 points a ring cycle alone slows the ring by 0.19 % (note 'Locked run started 9 LSB away from its own lock'). The ring in the comparison must therefore come from the same deck at the same step.
+
+## Small step
+
+`build/venv/bin/python -m model smallstep --parameters FILE [--step-ps S | --trace FILE] [--cycles C]` runs the linear loop from a step of the reference within the tracker's linear range, so that the loop bench's transistor run from the same small step can be set beside it. The step is 5 ps by default, and one of more than 10 ps or of zero is refused. Without a trace the loop starts in lock in the plan's band and pump setting at the corner (N = 14, band 3, setting 1 at typical; N = 16, band 4 at slow; N = 12, band 2 at fast), at the code where the band gives N · 250 MHz. With a trace (the form above) the step, code, ring line and `vf - vdac` come from its header, and the transistors' and the time-domain model's runs over the trace are measured the same way.
+
+The linear run is `model/loop.py`'s `start_response`: the start error, the drift of a ring away from N / tref and the step of `vdac` to `vf` at the first decision make the open-loop error, and E(z) = 1 / (1 + L(z)) acts on it. It runs 400 cycles and must settle within them, else the command fails.
+
+| Figure | Meaning |
+|---|---|
+| smallstep_ps | the step |
+| overshoot_pct | the linear loop's largest error past zero against the step's sign, in percent of the step |
+| settle_cycles_10pct, settle_cycles_1ps | first cycle from which the linear loop's error stays within 10 % of the step, and within 1 ps |
+| transistor_X, model_X | with `--trace`: the same for the trace and for the time-domain model, X being overshoot_pct, settle_cycles_10pct and settle_cycles_1ps, each settle figure with its flag `transistor_settled_10pct` and so on |
+
+A run counts as settled only when it then stays within the limit for at least its last 32 cycles, as the lock measurement asks. A run that does not prints its length with the flag at 0. Without a trace the time-domain model (`model_X`) starts at the whole code nearest the lock code with `vf` at its `vdac`, as a transistor run must, and runs 400 cycles.
+
+From `python -m model smallstep` on the three hand-entered parameter files at commit 9cedd26 (model), with the default 5 ps step:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| overshoot_pct, linear and time-domain | 15.29, 41.82 | 15.07, 40.26 | 22.22, 55.72 |
+| settle_cycles_10pct, linear and time-domain | 54, 343 | 83, 244 | 53, none in 400 |
+| settle_cycles_1ps, linear and time-domain | 11, 326 | 17, 243 | 37, none in 400 |
+
+The 1 LSB tracker does not act as the linear loop's gain of one at this size. A 5 ps error moves the sampled `vf` by about half an LSB, the code keeps alternating between two values, and `vf` must cross that LSB through C1 alone before the error moves, as in the residue of the 40 ps run. The time-domain model therefore overshoots about three times as much and takes 240 to 340 cycles, and at fast it stays between -1.4 and +1.6 ps. A transistor run from 5 ps should be set beside both.
+
 
 ## Results
 
@@ -241,6 +283,6 @@ From the hand-entered files, setting 0 (12.5 µA) holds every mode in every band
 
 ## Tests
 
-`make model-kat` runs `tests/model/` with Python's unittest in build/venv (95 tests, 83 s of CPU on the shared machine). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and the first `fb` edge on the third ring edge after the release with and without a missed edge inside the setup time, the exit sequence's edges from the table above with the gears, the GEAR register, a shorter wake and the power-down path, the worst relock picked in both orders, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, the trace comparison against a shifted copy (exactly 10 %), and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
+`make model-kat` runs `tests/model/` with Python's unittest in build/venv (118 tests). They cover, each with a known answer: the filter against the matrix exponential and a first-order case, the sampled integrator's crossover, margin and bandwidth in closed form, the proportional loop against its continuous form, pump charge for late and early `fb` with unequal UP and DN, `fb` drift from a known frequency error, comparator sign and offset, seeded noise, divider reset and the first `fb` edge on the third ring edge after the release with and without a missed edge inside the setup time, the exit sequence's edges from the table above with the gears, the GEAR register, a shorter wake and the power-down path, the worst relock picked in both orders, sleep, hold, the trim search on linear duty tables in both slopes, PSD integration of 1/f² and white noise, `vdac` and `idac` on the parabola of a 20 LSB and a -0.5 LSB bow, the trace comparison against a shifted copy (exactly 10 % at cycle 20, and 3 LSB of code at cycle 25), a start that needs `vf - vdac` and the ring line of the header, the step response of a loop reduced by hand to L = g z⁻² / (1 - z⁻¹) (g = 1/4: no overshoot, within 10 % from cycle 7 and 1 ps of 5 ps from cycle 5; g = 1/2: 25 % overshoot, cycles 7 and 6; g = 1 refused as unsettled), a plan step whose overshoot does not depend on its size, and refusal of missing and garbled parameter files, traces and pump tables, on the command line too.
 
 `make model-exit-check` is the check against the logic described under the standby exit. It needs Icarus and cocotb, and fails when either is missing or when no case runs.
