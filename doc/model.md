@@ -38,7 +38,7 @@ Each cycle is a list of events: the rising edge, the `fb` edges, the `vdac` step
 - Pump: I_up = Icp (1 + m/2) while UP is set and I_dn = Icp (1 - m/2) while DN is set, with m = `pump.up_dn_mismatch`. A phase error θ therefore delivers Icp θ plus the reset pulse on both branches. The leak `pump.vf_leak_a` flows into `vf` at all times.
 - Filter: with Q = C1 v1 + C2 vf and d = vf - v1, Q(t) = Q0 + I t and d(t) = d0 e^(-t/τ) + (I τ / C2)(1 - e^(-t/τ)), where τ = R C1 C2 / (C1 + C2). With `hold` closed the two-state system with `hold.r_ohm` to `vdac` is solved through its eigenvectors.
 - Comparator: q1 = 1 when vf(ts) - vdac + offset + n > 0, where n is drawn from numpy's `default_rng(seed)` with `comparator.noise_v_rms`. While `az_en` is set, the sampling capacitor moves `sample_f (vdac - vf)` onto `vf` at each rising edge (design review, case R12).
-- DAC and ring: the code registered on the rising edge moves `vdac` at t_v = ref_to_dac + settle/2 and the ring at t_v + dac_to_ring. `vdac` lies on the parabola through its measured values at codes 0, 512 and 1023. The compare copy loses output resistance as `vdac` rises, so its LSB falls smoothly over the range (0.24 to 0.20 mV at typical, note 'DAC: segmented current-steering array'), which the parabola follows, while two straight segments would leave a quarter of the bow at codes 256 and 768. The ring frequency is linear in code between the measured codes 0, 512 and 1023 of the band, and these already hold the bow of the ring copy `idac`, so `idac` is carried for the figures only.
+- DAC and ring: the code registered on the rising edge moves `vdac` at t_v = ref_to_dac + settle/2 and the ring at t_v + dac_to_ring. `vdac` lies on the parabola through its measured values at codes 0, 512 and 1023. The compare copy loses output resistance as `vdac` rises, so its LSB falls smoothly over the range (0.24 to 0.20 mV at typical, note 'DAC: segmented current-steering array'). Against the `dacsweep` bench's 75 codes the parabola misses by at most 1.4 LSB at typical and 6.8 LSB at slow, while two straight segments miss by up to a third of the bow (note 'Phase-step comparison started the model away from its own DAC'). The ring frequency is linear in code between the measured codes 0, 512 and 1023 of the band, and these already hold the bow of the ring copy `idac`, so `idac` is carried for the figures only.
 - Divider: `fb` rises every N ring edges, `delays.divider_s` after the ring edge. While `div_rst` is set there is no `fb`. The release reaches the divider `ref_to_dac` after the rising edge, and the first `fb` edge follows the `first_fb_cycles`-th ring edge after it. A ring edge that comes less than `divider_release_s` after the release is not counted.
 - Sleep: the ring stops `ref_to_dac` after the edge and restarts `delays.ring_start_s` after the wake edge, at `restart_phase`. The pump and PFD are off and both comparators hold their outputs. With `pd` also `vdac` is 0 V, so a closed hold switch drains `vf`.
 - Ring noise (source `ring`): the white part of the free-running phase noise, as a random walk of a_w tref / 2 ring cycles squared per reference cycle, with a_w scaled to the ring's frequency as f².
@@ -225,7 +225,7 @@ The 1 LSB tracker does not act as the linear loop's gain of one at this size. A 
 
 ## Results
 
-These figures come from the model run as `python -m model report` on the three hand-entered parameter files of commit 828642b, with the pump table below. Ring bands, DAC, pump, PFD, duty and delays in those files are schematic figures. Comparator offsets come from a four-seed scratch run at typical, and the noise terms are placeholders from the plan (see the files' notes), so the jitter and relock figures will move once the model bench measures them.
+These figures come from the model run as `python -m model report` on the three hand-entered parameter files of commit 828642b, with the pump table below. The files' DAC entries and the model's `vdac` have changed since (note 'Phase-step comparison started the model away from its own DAC'), which moved the bandwidth by up to 20 % at slow. Ring bands, DAC, pump, PFD, duty and delays in those files are schematic figures. Comparator offsets come from a four-seed scratch run at typical, and the noise terms are placeholders from the plan (see the files' notes), so the jitter and relock figures will move once the model bench measures them.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
