@@ -230,8 +230,8 @@ def comparison_text(trace, comparison, comment):
 
 
 # SMALL STEP IN THE LINEAR RANGE
-# The tracker follows the sampled vf linearly up to about 10 ps of error a
-# cycle, so only a start within that is compared with the linear loop.
+# The plan takes the tracker as linear up to about 10 ps of error a cycle and
+# slewing beyond, so a larger step is refused.
 LINEAR_STEP_MAX_PS = 10.0
 SMALL_STEP_PS = 5.0
 SMALL_STEP_CYCLES = 400
@@ -290,6 +290,8 @@ def plan_small_step(parameters, plan, step_ps=SMALL_STEP_PS, cycles=SMALL_STEP_C
     lc = linear.constants(parameters, N, band, code, icp)
     _, figures = linear_step(lc, step_ps, cycles)
     model, _ = step_response(parameters, N, band, code, icp, start_error=step_ps * 1e-12, cycles=cycles)
+    if None in model:
+        raise ValueError(f"the model lost fb at cycle {model.index(None)} of the small step")
     return code, {"linear": figures, "model": step_figures([error * 1e12 for error in model], step_ps)}
 
 
