@@ -22,6 +22,6 @@ The ring copy bows by only 1.2 to 2.4 LSB in that bench. In the model bench's DA
 - The settling trace carries `start_vf_minus_vdac_v` measured in the run, and `f_start_hz` and `k_hz_per_lsb` of the run's own ring. The model starts from its own `vdac` plus that offset, so its start no longer depends on how well its `vdac` fits at the start code.
 - Each trace line holds the phase error and the code, and the model prints `step_code_error_lsb` beside `step_error_pct`.
 
-We ran the model's report on the hand-entered files before (commit 23ba363) and after (commit 9cedd26). The new DAC entries and the parabola together moved the bandwidth by -1 to -4 % at typical, -12 to +20 % at slow (N = 12 sits at code 905 there, where the slope is lowest) and under 1 % at fast, and the phase margin by less than 1.5°. The pump table came out unchanged.
+We ran the model's report on the hand-entered files before (commit 23ba363) and after (commit 9f2b700). The new DAC entries and the parabola together moved the bandwidth by -1 to -4 % at typical, -12 to +20 % at slow (N = 12 sits at code 905 there, where the slope is lowest) and under 1 % at fast, and the phase margin by less than 1.5°. The pump table came out unchanged.
 
 The loop bench has not been run with the new trace yet, so `step_error_pct` after the fix is not known. At slow the parabola still misses the DAC by up to 6.8 LSB, which a fourth measured code would remove.
