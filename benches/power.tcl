@@ -96,7 +96,7 @@ if {$corner eq "typical"} {
     # edges that the ref is aligned to. A second open run corrects the code when
     # the first is more than tolerance off 4.0 GHz.
     if {[catch {
-        operating_point $band
+        power_up $band
         set table [run_patched open_$code [open_options $code $band $prerun_stop $vf_guess] {} {}]
         set hz [ring_frequency $table]
         if {abs($hz / ($ghz * 1e9) - 1) > $tolerance} {
@@ -152,26 +152,24 @@ if {$corner eq "typical"} {
     spice::figure active_interface_mw [format %.4f [dict get $active interface]]
 } else {
     # START IN STANDBY
-    # Away from typical only the standby power is asked for. The run starts from
-    # the awake operating point, and from the first step the sleep line is also
-    # held high from outside until the logic, which asks for standby at its
-    # first edge, drives it high itself. The analog is asleep from the start,
-    # so the figure is taken from the first edge after the release. The ring
-    # never runs, and 25 steps a ring cycle are enough. A deck held asleep
-    # already in its operating point found none at the slow corner, with or
-    # without the awake nodeset, and ten steps a ring cycle ended in "timestep
-    # too small" at the reset release.
+    # Away from typical only the standby power is asked for. The run starts
+    # from the supply ramp and the power-up run's state, and from the first step
+    # the sleep line is also held high from outside until the logic, which asks
+    # for standby at its first edge, drives it high itself. The analog is
+    # asleep from the start, so the figure is taken from the first edge after
+    # the release. The ring never runs, and 25 steps a ring cycle are enough.
     set release [expr {[open_ref_delay] + $force_cycles * $tref}]
     set stop [expr {$release + ($standby_cycles + 1.5) * $tref}]
     set force "Bforce_sleep 0 xpll.sleep I = (time > 0 && time < $release) ? 1.0 * ({vdd} - V(xpll.sleep)) : 0"
     if {[catch {
+        power_up $band
         set options [dict create code $code band $band track 1 start 1 ref_delay [open_ref_delay] stop $stop \
-                         steps_per_cycle 25 nsel $nsel icp $icp kick {} vf $vf_guess nodeset [operating_point $band]]
+                         steps_per_cycle 25 nsel $nsel icp $icp kick {} vf $vf_guess]
         set table [run_patched asleep $options [list +standby=1] [list $force]]
         set times [column $table time]
         set edges [edges_of $table ref]
         set bridge [measure::first_crossing $times [column $table v(xpll.xlogic.sleep_bridge)] [expr {$vdd / 2}] rise \
-                        0 [lindex $times end]]
+                        [lindex $times 0] [lindex $times end]]
         if {$bridge eq "" || $bridge > $release - $tref} {
             error "the logic did not assert sleep a cycle before the outside hold was let go"
         }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added cases 11 and 12, and a second review of the built blocks added R11 to R15. The table keeps each failing case, its severity, the fix and the test or run that covers it. Figures name their bench and say whether they come from the schematic or the model. Where the part that the fix needs is not built yet, the case stands in ``signoff/pending`` and the table says what it waits for.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added cases 11 and 12, and a second review of the built blocks added R11 to R15. A third review, after the loop ran on transistors, added R16 to R20, of which R17 to R19 are in the table. R16 and R20, and the review of the revised plan (R21 to R25), wait for the ring's redesign, and their misses stand in ``signoff/pending`` under ``random_jitter`` and ``vco_die_range``. The table keeps each failing case, its severity, the fix and the test or run that covers it. Figures name their bench and say whether they come from the schematic or the model. Where the part that the fix needs is not built yet, the case stands in ``signoff/pending`` and the table says what it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - The model fits the ring gain of each band at each corner, and the pump setting for each band and mode comes from its fit (``rtl/pump_table.svh``, written by ``make model-table``), as the register block's reset values.
      - ``model`` bench at each corner: ``bandwidth_mhz`` and ``phase_margin_deg``, the worst over N = 12, 14 and 16 with the register's pump table (rows ``bandwidth`` and ``phase_margin``). Logic bench: ``pump_table`` reads the reset values. The ``loop`` and ``pfdcp`` benches read the same table.
+   * - R17
+     - The whole loop deck's operating point was asked for with ``ref`` and ``az_en`` low, where the tracking comparator's latch sits at its metastable point with floating gates and the ring at its balanced point clocks the dividers at mid-rail. The fast corner found no operating point.
+     - serious
+     - No loop or power deck asks for an operating point. Each run ramps the supply from 0 V with ``uic`` and the logic in reset, from the state of one power-up run held by clamps until the ramp is done. The comparator ties its stage gates, latch inputs and output to defined levels in sleep.
+     - ``loop`` and ``power`` benches at each corner, schematic (see the README's results). Comparator, ``pfdcp`` and ``dcc`` benches at each corner after the sleep ties (note on the comparator's sleep ties).
+   * - R18
+     - The phase-step comparison started the model 9.7 LSB away from its own DAC, and the settling run's error rose for 21 cycles, which the model never does.
+     - serious
+     - The model takes ``vdac`` and ``idac`` at codes 0, 512 and 1023 and the run's ring line, and starts from the run's ``vf - vdac``. The rise was the start: ``vf`` was set to the open run's mean ``vdac``, which the comparator's kick after each decision lifts by 3 to 9 mV, so the tracker slewed 1 LSB a cycle for 14 to 36 cycles. ``vf`` now starts at ``vdac`` as read 50 ps before each falling ``ref`` edge. A 5 ps step runs beside the settling run for the model's linear loop.
+     - ``loop`` bench at each corner: ``step_error_pct``, ``step_code_error_lsb`` and the ``small_`` figures of the 5 ps step, schematic.
+   * - R19
+     - The deterministic jitter of 35 ps was a code walk: the ten transistor cycles started at the fitted code, not where the settling run had locked.
+     - serious
+     - The transistor runs start from the settling run's last state (code, ``vf``, C1 and phase), and ``dj_pp_ps`` is taken only over a window that passes the lock measurement. The runs 10 ps late and early are judged against their own start code.
+     - ``loop`` bench at each corner: ``window_locked``, ``window_code_min`` and ``window_code_max`` beside ``dj_pp_ps``, schematic.

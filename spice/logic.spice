@@ -8,11 +8,13 @@ Xin_rst_n vss vdd rst_n rst_n_buffered BUFx2_ASAP7_75t_R
 Xin_q1 vss vdd q1 q1_buffered BUFx2_ASAP7_75t_R
 Xin_q2 vss vdd q2 q2_buffered BUFx2_ASAP7_75t_R
 Xin_fb vss vdd fb fb_buffered BUFx2_ASAP7_75t_R
-Cref_buffered ref_buffered vss {wire_cap}
-Crst_n_buffered rst_n_buffered vss {wire_cap}
-Cq1_buffered q1_buffered vss {wire_cap}
-Cq2_buffered q2_buffered vss {wire_cap}
-Cfb_buffered fb_buffered vss {wire_cap}
+* Each input buffer drives the logic's own pins as well as its wire: about two
+* kit cell inputs (0.47 to 0.53 fF each in the kit's typical Liberty).
+Cref_buffered ref_buffered vss {wire_cap + 1f}
+Crst_n_buffered rst_n_buffered vss {wire_cap + 1f}
+Cq1_buffered q1_buffered vss {wire_cap + 1f}
+Cq2_buffered q2_buffered vss {wire_cap + 1f}
+Cfb_buffered fb_buffered vss {wire_cap + 1f}
 
 * BRIDGES IN
 .model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

@@ -12,8 +12,11 @@ namespace eval loopdeck {
     variable nsel 1
     variable icp 0
     variable swaps {}
-    variable nodeset {}
-    variable settling_nodeset {}      ;# operating point of the behavioural settling deck
+    variable ramp 1e-9                ;# supply ramp from 0 V
+    variable clamp_until 1.5e-9       ;# the start state's clamps let go
+    variable kick_at 1.2e-9
+    variable power_up_stop 200e-9
+    variable start_state {}           ;# node and voltage of the power-up run's last point
     variable fb_count [expr {0.5 + asin(0.05) / (2 * acos(-1))}]   ;# count at each rising fb edge of the stand-in
     variable statistics {}            ;# name, points and CPU seconds of every finished run
     variable running {}               ;# status files of the runs not finished yet
@@ -27,10 +30,10 @@ namespace eval loopdeck {
         fast    {ghz 3.0 nsel 0 n 12 band 3 model_settle_cycles 82}
     }
     variable clock_delay {0 60e-12}   ;# ref source to the comparators' clock pin, shortest and longest
-    namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between \
-        from_time ring_frequency errors_after ring_kick operating_point open_ref_delay open_options \
-        alignment closed_options pump_setting settling_core ring_fit settling_length count_check correction \
-        sign_right settling_options count_edges
+    namespace export write_deck strobe_points code_lines launch collect simulate edges_of codes_at average_between level_before_falls \
+        from_time ring_frequency errors_after ring_kick power_up open_ref_delay open_options \
+        alignment closed_options pump_setting settling_core ring_fit settling_length count_check start_correction \
+        sign_right settling_options count_edges scaled_edges value_at
 }
 
 source [file join $loopdeck::root tcl comparator.tcl]
@@ -118,16 +121,15 @@ proc loopdeck::write_deck {name options} {
     if {$settling} {
         set tmax [dict get $options tmax]
     }
-    set retry [expr {[dict exists $options retry] ? [dict get $options retry] : 0}]
-    if {$retry == 2} {
-        set tmax [expr {$tmax / 2}]
-    }
     set nsel [dict get $options nsel]
     set icp [dict get $options icp]
 
+    set powering [dict exists $options power_up]
     set core [file join $dir core_$name.spice]
     if {$settling} {
         spice::write_file $core [settling_core [core_netlist {}]]
+    } elseif {$powering} {
+        spice::write_file $core [ring_held [core_netlist $swaps]]
     } else {
         spice::write_file $core [core_netlist $swaps]
     }
@@ -159,76 +161,81 @@ proc loopdeck::write_deck {name options} {
                        +gear=0 +track=$track +start=$start]
     set quoted [join [lmap argument $arguments {string cat \" $argument \"}] " "]
     lappend lines ".model giga_logic d_cosim simulation=\"ivlng\" sim_args=\[$quoted\] delay=1p"
-    lappend lines "Vdd vdd 0 {vdd}"
-    lappend lines "Iref vdd iref DC 10u"
+    # SUPPLY AND DRIVERS
+    # Every run starts from 0 V with uic and ramps the supply and the reference
+    # current, with the logic in reset, as the chip powers up.
+    variable ramp
+    lappend lines "Vdd vdd 0 PWL(0 0 $ramp {vdd})"
+    lappend lines "Iref vdd iref PWL(0 0 $ramp 10u)"
     set edge 15e-12
     set high [expr {$tref / 2 - $edge}]
-    lappend lines "Vref ref_source 0 PULSE(0 {vdd} $delay $edge $edge $high $tref)"
+    if {$powering} {
+        lappend lines "Vref ref_source 0 0" "Vreset reset_source 0 0"
+    } else {
+        lappend lines "Vref ref_source 0 PULSE(0 {vdd} $delay $edge $edge $high $tref)"
+        lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
+    }
     lappend lines "xref_driver 0 vdd ref_source ref BUFx2_ASAP7_75t_R"
-    lappend lines "Vreset reset_source 0 PWL(0 0 $reset_release 0 [expr {$reset_release + $edge}] {vdd})"
     lappend lines "xreset_driver 0 vdd reset_source rst_n BUFx2_ASAP7_75t_R"
     set extra {}
-    if {$settling} {
-        set fine_until $stop
-        if {[dict exists $options fine_until]} {
-            set fine_until [dict get $options fine_until]
-        }
-        set extra [settling_windows $delay $stop $fine_until [dict get $options track]]
+    if {!$settling} {
+        set extra [start_windows]
     }
-    lappend lines "Vstrobe strobe 0 PWL([strobe_points $delay $stop $tmax $extra])" "Rstrobe strobe 0 1k"
+    if {$powering} {
+        set strobe [window_points $extra $stop $tmax]
+    } else {
+        set strobe [strobe_points $delay $stop $tmax $extra]
+    }
+    lappend lines "Vstrobe strobe 0 PWL($strobe)" "Rstrobe strobe 0 1k"
     lappend lines "xpll ref iref rst_n clk_out vdd 0 giga_retain"
     lappend lines "Cload clk_out 0 20f"
-    # A 10 GOhm shunt on every node lets the operating point converge with the
-    # capacitor-coupled nodes of the comparators and the CML-to-CMOS buffer.
+    # A 10 GOhm shunt on every node keeps the comparators' capacitor-coupled
+    # gates from floating where no switch holds them.
     lappend lines ".option klu rshunt=1e10"
-    if {[dict exists $options nodeset]} {
-        lappend lines {*}[dict get $options nodeset]
+    if {!$powering} {
+        lappend lines {*}[clamp_lines]
     }
     # C1 is charged to the wanted vf by a 1 S source that acts only before the
-    # reset release. An .ic on vf can make the operating point fail, because the
-    # comparator latch must then flip against the shared nodeset, so the source
-    # is also off at time zero.
+    # reset release.
     if {[dict exists $options vf]} {
         set level [dict get $options vf]
         set until [expr {$reset_release - 0.3e-9}]
         foreach node {xpll.xcore.vf xpll.xcore.xfilter.zero} label {vf zero} {
+            if {[dict exists $options zero] && $label eq "zero"} {
+                set level [dict get $options zero]
+            }
             lappend lines "Bcharge_$label 0 $node I = (time > 0 && time < $until) ? 1.0 * ($level - V($node)) : 0"
         }
     }
+    variable kick_at
     foreach node [dict get $options kick] {
-        lappend lines "Ikick 0 $node PULSE(0 20u 10p 5p 5p 30p 1)"
+        lappend lines "Ikick 0 $node PULSE(0 20u $kick_at 5p 5p 30p 1)"
     }
-    if {[dict exists $options operating_point]} {
-        # Both comparators' output latches balance at their metastable point in
-        # the operating point, and a later resolution can stop a run with
-        # "timestep too small" at the bridge into the logic. A pull-up on qb in
-        # this run alone settles each latch with q low, and every run then starts
-        # Newton from that state.
-        foreach comparator {xtrack xduty} {
-            lappend lines "Rsettle_$comparator vdd xpll.xcore.$comparator.qb 1meg"
-        }
-        lappend lines ".control" "op" "set width=300" "print all > [dict get $options operating_point]" \
-            ".endc" ".end"
+    if {$powering} {
+        # The last 5 ns are kept, and their last point is the start state.
+        lappend lines ".save all"
+        lappend lines ".tran 10p $stop [expr {$stop - 5e-9}] [dict get $options tmax] uic"
+        lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+        lappend lines "wrdata [file join $dir $name.txt] all" [spice::statistics_lines] ".endc" ".end"
         set deck [file join $dir $name.cir]
         spice::write_file $deck [join $lines \n]
         return $deck
     }
     set saved {ref xpll.fb clk_out xpll.xcore.clk xpll.xcore.vf xpll.xcore.vdac}
     if {$settling} {
-        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.vdac xpll.xcore.xring.current xpll.xcore.xring.count}
+        set saved {ref xpll.fb xpll.xcore.vf xpll.xcore.xfilter.zero xpll.xcore.vdac xpll.xcore.xring.current xpll.xcore.xring.count}
     }
     foreach line [code_lines] {
         lappend saved xpll.$line
     }
     lappend lines ".save [join [lmap node $saved {string cat v( $node )}] { }]"
-    lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax"
+    lappend lines ".tran [expr {$tmax / 4}] $stop 0 $tmax uic"
     # XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit,
     # which adds a third more steps. The transistor blocks need no such margin,
-    # nor does the settling deck's smooth ring group, whose fb edges fall in its
-    # 2 ps windows. The step-like stand-ins of the block swaps do, and so does
-    # a run's first repeat (collect).
+    # nor does the settling deck's smooth ring group. The step-like stand-ins
+    # of the block swaps do.
     lappend lines ".control"
-    if {[llength $swaps] == 0 && $retry != 1} {
+    if {[llength $swaps] == 0} {
         lappend lines "set xtrtol=7"
     }
     lappend lines "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -256,6 +263,11 @@ proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
         lappend falls [expr {$rise + $tref / 2}]
     }
     set windows [concat [comparator::edge_windows $rises $falls {*}$clock_delay] $extra]
+    return [window_points $windows $stop $tmax]
+}
+
+# PWL points of the strobe source, which toggles at every breakpoint.
+proc loopdeck::window_points {windows stop tmax} {
     set points {0 0}
     set level 1
     foreach time [comparator::breakpoints $windows $stop $tmax] {
@@ -270,39 +282,12 @@ proc loopdeck::strobe_points {delay stop tmax {extra {}}} {
     return [join $rows "\n+ "]
 }
 
-# Kit buffer edges into the logic's bridges stop the settling deck at a 20 ps
-# step cap with "timestep too small": the comparator latches resolving from the
-# operating point in the first 100 ps, and every fb edge. The kit's gate
-# charges are far below chgtol, so the truncation error never shortens the
-# step there. A 2 ps step carried the latches through and a 5 ps step the fb
-# edges, so the deck steps at 2 ps for the first 300 ps, at 5 ps from there
-# until fine_until (the aligned ref edge of a closed run), and after it at 5 ps
-# near each ref source edge, where the fb edges fall while the loop is near
-# lock: from 120 ps before to 300 ps after a rising edge, and from 190 ps
-# before to 120 ps after a falling one, because fb falls 0.016 of its period
-# early (behavioural.spice). The rising window reaches 300 ps because the
-# logic's code step after the edge stopped the slow corner's run 220 ps after
-# it at the 20 ps cap. Open runs hold fb low (edges 0) and need only the
-# start.
-proc loopdeck::settling_windows {delay stop fine_until {edges 1}} {
-    variable tref
-    set windows [list [list 0 300e-12 2e-12]]
-    if {$fine_until > 300e-12} {
-        lappend windows [list 300e-12 $fine_until 5e-12]
-    }
-    if {!$edges} {
-        return $windows
-    }
-    for {set rise [expr {$delay + 7.5e-12}]} {$rise - 190e-12 < $stop} {set rise [expr {$rise + $tref}]} {
-        set fall [expr {$rise + $tref / 2}]
-        foreach {from to} [list [expr {$rise - 120e-12}] [expr {$rise + 300e-12}] \
-                               [expr {$fall - 190e-12}] [expr {$fall + 120e-12}]] {
-            if {$to > $fine_until} {
-                lappend windows [list [expr {max($fine_until, $from)}] $to 5e-12]
-            }
-        }
-    }
-    return $windows
+# The supply ramp and the start state's clamps need a step of 5 ps or less:
+# at a 30 ps cap the power-up run stopped with "timestep too small" as the
+# supply crossed 0.7 of its value.
+proc loopdeck::start_windows {} {
+    variable clamp_until
+    return [list [list 0 [expr {$clamp_until + 0.5e-9}] 5e-12]]
 }
 
 # Pump setting of the register block's reset table for divider setting nsel
@@ -352,16 +337,7 @@ proc loopdeck::launch {runs} {
 }
 
 # Waits for jobs of launch and returns their waveform tables in the same order.
-# A run can still stop with "timestep too small" where an edge reaches one of
-# the logic's bridges, so such a run is repeated at the trtol of 1 that XSPICE
-# asks for, and if it stops again, at a trtol of 7 and half its step cap. At
-# typical the run started in lock stopped at its eighth ref edge both at a trtol
-# of 7 and of 1, and ran through at half the cap, while at slow an open run of
-# the settling deck stopped at half the cap and ran through at a trtol of 1
-# (note on the loop's slow settling). Jobs are
-# taken as they end, so a short run's repeat starts beside a long run instead
-# of after it. The stopped run's log is kept and its CPU counted. An operating
-# point has no time step to relax, so it is not repeated.
+# Jobs are taken as they end, so a run that stops fails the bench at once.
 proc loopdeck::collect {jobs} {
     variable statistics
     variable dir
@@ -383,23 +359,7 @@ proc loopdeck::collect {jobs} {
         }
         dict for {index job} $ended {
             dict unset active $index
-            set name [dict get $job name]
-            set options [dict get $job options]
-            if {![catch {spice::finish [dict get $job job]} result]} {
-                dict set results $index [list $job $result]
-                continue
-            }
-            set log [dict get $job job log]
-            set retry [expr {[dict exists $options retry] ? [dict get $options retry] : 0}]
-            if {$retry >= 2 || [dict exists $options operating_point] || ![file exists $log]
-                || ![regexp -nocase {timestep too small} [spice::read_file $log]]} {
-                return -code error $result
-            }
-            incr retry
-            file rename -force $log [file join $dir ${name}_stopped$retry.log]
-            lappend statistics ${name}_stopped$retry 0 [stopped_cpu [dict get $job job timing]]
-            dict set options retry $retry
-            dict set active $index [lindex [launch [list $name $options]] 0]
+            dict set results $index [list $job [spice::finish [dict get $job job]]]
         }
     }
 
@@ -407,19 +367,11 @@ proc loopdeck::collect {jobs} {
     for {set index 0} {$index < [llength $jobs]} {incr index} {
         lassign [dict get $results $index] job result
         lappend statistics [dict get $job name] [dict get $result points] [dict get $result cpu]
-        if {![dict exists [dict get $job options] operating_point]} {
+        if {![dict exists [dict get $job options] power_up]} {
             lappend tables [spice::read_table [file join $dir [dict get $job name].txt]]
         }
     }
     return $tables
-}
-
-proc loopdeck::stopped_cpu {timing} {
-    if {![file exists $timing]
-        || ![regexp {cpu ([0-9.]+) ([0-9.]+)} [spice::read_file $timing] -> user system]} {
-        return -code error "no timing in $timing"
-    }
-    return [expr {$user + $system}]
 }
 
 proc loopdeck::simulate {runs} {
@@ -450,6 +402,26 @@ proc loopdeck::average_between {table node from to} {
     return [measure::average_between [spice::column $table time] [spice::column $table v($node)] $from $to]
 }
 
+# The comparator reads vdac at the falling ref edge, and each decision kicks
+# it up by about 130 mV for close to 1 ns, which lifts vdac's mean by 8 mV at
+# fast. vf must start at vdac as the comparator reads it, so a start level is
+# the mean of a node 50 ps before each falling ref edge from time from on.
+proc loopdeck::level_before_falls {table node from} {
+    set falls [from_time [edges_of $table ref fall] $from]
+    return [mean_before [spice::column $table time] [spice::column $table v($node)] $falls 50e-12]
+}
+
+proc loopdeck::mean_before {times values edges lead} {
+    if {[llength $edges] == 0} {
+        return -code error "no edge to read the level before"
+    }
+    set sum 0.0
+    foreach edge $edges {
+        set sum [expr {$sum + [measure::value_at $times $values [expr {$edge - $lead}]]}]
+    }
+    return [expr {$sum / [llength $edges]}]
+}
+
 proc loopdeck::from_time {times start} {
     set kept {}
     foreach time $times {
@@ -472,9 +444,8 @@ proc loopdeck::errors_after {table from} {
 }
 
 # START STATE
-# The ring sits at its balanced DC point until a 20 uA, 30 ps pulse into one
-# stage pushes it off. An .ic on that node would move the operating point away
-# from the shared nodeset, and Newton then fails on some runs.
+# The ring sits at its balanced point until a 20 uA, 30 ps pulse into one stage
+# pushes it off, once the supply has ramped.
 proc loopdeck::ring_kick {} {
     variable swaps
     if {"vco" in $swaps} {
@@ -483,46 +454,106 @@ proc loopdeck::ring_kick {} {
     return xpll.xcore.xvco.stage1_n
 }
 
-# Every run starts Newton from one operating point, found once with the ref at
-# rest and the pump disabled. The bridges drive every logic line low until the
-# logic's first event, so this point has code 0 and the divider out of reset.
-# The runs differ from it only in sources that are off at time zero, so Newton
-# starts next to their solution. The nodeset is kept for the open and closed
-# runs and also returned. The behavioural settling deck (settling holds its
-# ring fit and step cap, see settling_options) has its own.
-proc loopdeck::operating_point {band {settling {}}} {
+# The DAC's gate line, the comparators' vb and the duty detector take 60 to
+# 100 ns to settle from a supply ramp, far longer than a run can afford. One
+# power-up run of the whole deck, with the logic in reset, the reference at
+# rest and the ring and its CML buffer held asleep, runs 200 ns at a coarse
+# step, and its last point is the start state of every later run: each of its
+# core nodes outside the ring's group is clamped by a 1 S source to that
+# state, scaled with the supply, until the clamps let go after the ramp. The
+# clamps stand in for an .ic, which cannot reach the internal nodes of the
+# BSIM-CMG devices. The ring group's nodes, vf and C1 are left free, so the
+# same state serves the settling deck.
+proc loopdeck::power_up {band} {
     variable dir
     variable nsel
     variable icp
-    variable nodeset
-    variable settling_nodeset
-    set name operating_point
-    if {[llength $settling] > 0} {
-        set name settling_operating_point
+    variable power_up_stop
+    variable start_state
+    set options [dict create code 512 band $band track 0 start 1 ref_delay [open_ref_delay] \
+                     stop $power_up_stop steps_per_cycle 50 nsel $nsel icp $icp kick {} power_up 1 tmax 200e-12]
+    simulate [list power_up $options]
+    set start_state [free_of_ring [last_point [file join $dir power_up.txt]]]
+    if {[llength $start_state] < 200} {
+        return -code error "the power-up run gave only [expr {[llength $start_state] / 2}] core nodes to clamp"
     }
-    set file [file join $dir $name.txt]
-    set options [dict create code 512 band $band track 0 start 1 ref_delay [open_ref_delay] stop 1e-9 \
-                     steps_per_cycle 50 nsel $nsel icp $icp kick {} operating_point $file {*}$settling]
-    simulate [list $name $options]
-    set lines {}
-    foreach line [split [spice::read_file $file] \n] {
-        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> node value] && ![string match *#* $node]
-            && ![string match i(* $node]} {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-                return -code error "the operating point gives $node = $value"
-            }
-            lappend lines ".nodeset v($node)=$value"
+    return $start_state
+}
+
+# Node and value at the last row of a wrdata file of every vector, for every
+# core node. Such a file names the time twice, and only its last row is read.
+proc loopdeck::last_point {path} {
+    if {![file exists $path]} {
+        return -code error "no table $path"
+    }
+    set lines [split [string trim [spice::read_file $path]] \n]
+    if {[llength $lines] < 2} {
+        return -code error "$path holds no rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $names] != [llength $values]} {
+        return -code error "$path: its last row has [llength $values] fields for [llength $names] names"
+    }
+    set state {}
+    foreach name $names value $values {
+        if {![regexp {^(?:v\()?(xpll\.xcore\.[^#()]+)\)?$} $name -> node]} {
+            continue
         }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            return -code error "$path ends with $name = '$value'"
+        }
+        lappend state $node $value
     }
-    if {[llength $lines] < 100} {
-        return -code error "the operating point printed only [llength $lines] node voltages"
+    return $state
+}
+
+# The ring, its CML buffer, the divider and the duty path run in every later
+# run, and the ring group of the settling deck stands in their place, so none
+# of their nodes is clamped. vf and C1 are charged by each run's own sources.
+proc loopdeck::free_of_ring {state} {
+    set groups {xvco xcml xdivider xdcc xdetector xring}
+    set nets {vf xfilter.zero ring_p ring_n clk idac ib_vco ib_cml detp detn ring_sleep xbias.steer_vco}
+    set kept {}
+    foreach {node value} $state {
+        set local [string range $node [string length xpll.xcore.] end]
+        if {[lindex [split $local .] 0] in $groups || $local in $nets} {
+            continue
+        }
+        lappend kept $node $value
     }
-    if {[llength $settling] > 0} {
-        set settling_nodeset $lines
-    } else {
-        set nodeset $lines
+    return $kept
+}
+
+proc loopdeck::clamp_lines {} {
+    variable start_state
+    variable clamp_until
+    if {[llength $start_state] == 0} {
+        return -code error "no start state: run loopdeck::power_up first"
+    }
+    set lines {}
+    set index 0
+    foreach {node value} $start_state {
+        lappend lines [format "Bclamp%d 0 %s I = (time < %.6e) ? 1.0 * (%.9g * V(vdd) / {vdd} - V(%s)) : 0" \
+                           $index $node $clamp_until $value $node]
+        incr index
     }
     return $lines
+}
+
+# The power-up run's core: the ring and its CML buffer take their sleep from
+# a line of their own, held high.
+proc loopdeck::ring_held {text} {
+    set text [regsub -all {\n\+} $text " "]
+    foreach instance {xvco xcml} {
+        if {[regsub -line "^($instance \[^\n\]*?) sleep " $text {\1 ring_sleep } text] != 1} {
+            return -code error "the core has no $instance line with a sleep pin"
+        }
+    }
+    if {[regsub -line {^(\.ends pll_core)$} $text "Vring_sleep ring_sleep vss {vdd}\n\\1" text] != 1} {
+        return -code error "the core has no .ends pll_core line"
+    }
+    return $text
 }
 
 # Options that turn a run into one of the behavioural settling deck.
@@ -541,14 +572,10 @@ proc loopdeck::open_ref_delay {} {
 proc loopdeck::open_options {code band stop vf {steps 50} {settling {}}} {
     variable nsel
     variable icp
-    variable nodeset
-    variable settling_nodeset
     set options [dict create code $code band $band track 0 start 1 ref_delay [open_ref_delay] stop $stop \
-                     steps_per_cycle $steps nsel $nsel icp $icp \
-                     kick [ring_kick] nodeset $nodeset vf $vf]
+                     steps_per_cycle $steps nsel $nsel icp $icp kick [ring_kick] vf $vf]
     if {[llength $settling] > 0} {
-        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
-                                                        fine_until 300e-12]]
+        set options [dict merge $options $settling [dict create kick {}]]
     }
     return $options
 }
@@ -573,15 +600,11 @@ proc loopdeck::alignment {table error ratio {fb_edges {}}} {
 proc loopdeck::closed_options {code band vf align stop steps {settling {}}} {
     variable nsel
     variable icp
-    variable nodeset
-    variable settling_nodeset
     set options [dict create code $code band $band track 1 start [dict get $align start] \
                      ref_delay [dict get $align ref_delay] stop $stop steps_per_cycle $steps \
-                     nsel $nsel icp $icp vf $vf kick [ring_kick] \
-                     nodeset $nodeset]
+                     nsel $nsel icp $icp vf $vf kick [ring_kick]]
     if {[llength $settling] > 0} {
-        set options [dict merge $options $settling [dict create kick {} nodeset $settling_nodeset \
-                                                        fine_until [dict get $align aligned]]]
+        set options [dict merge $options $settling [dict create kick {}]]
     }
     return $options
 }
@@ -639,16 +662,14 @@ proc loopdeck::ring_fit {low high low_hz high_hz low_a high_a code code_hz} {
     return [dict create f0 $code_hz i0 $i0 hz_per_a [expr {($high_hz - $low_hz) / ($high_a - $low_a)}]]
 }
 
-# Reference cycles of the settling run: twice the model's settling time, then
-# the lock window. At typical the transistors took 1.5 times the model's time
-# to come within 10 ps, because the tracker dithers across a DAC step twice
-# the mean near the lock code (note on the loop's slow settling).
+# Reference cycles of the settling run: the model's settling time, then the
+# lock window.
 proc loopdeck::settling_length {model_cycles window} {
     if {![string is integer -strict $model_cycles] || $model_cycles < 1
         || ![string is integer -strict $window] || $window < 1} {
         return -code error "no settling length for $model_cycles cycles and a window of $window"
     }
-    return [expr {2 * $model_cycles + $window}]
+    return [expr {$model_cycles + $window}]
 }
 
 # Ring edges between the first and the last ref edge, per reference cycle. The
@@ -671,35 +692,45 @@ proc loopdeck::count_check {ring_edges ref_times n} {
                 right [expr {abs($count - $n * $cycles) <= 1}]]
 }
 
-# Correction of a run started off lock against the run started in lock, cycle
-# by cycle: the mean code difference over the second half (move, LSB) and the
-# least-squares slope of the phase error difference (trend, s a cycle).
-proc loopdeck::correction {codes errors reference_codes reference_errors} {
-    set cycles [tcl::mathfunc::min [llength $codes] [llength $errors] \
-                    [llength $reference_codes] [llength $reference_errors]]
+# Correction of a run started off lock, against its own start: the mean code
+# over the second half less the start code (move, LSB) and the least-squares
+# slope of the phase error (trend, s a cycle).
+proc loopdeck::start_correction {codes errors start_code} {
+    set cycles [expr {min([llength $codes], [llength $errors])}]
     if {$cycles < 4} {
-        return -code error "the correction needs four cycles of both runs, got $cycles"
+        return -code error "the correction needs four cycles, got $cycles"
     }
+    measure::check_numbers [concat [lrange $codes 0 $cycles-1] [lrange $errors 0 $cycles-1] [list $start_code]] \
+        "correction input"
     set half [expr {$cycles / 2}]
     set move 0.0
     for {set index $half} {$index < $cycles} {incr index} {
-        set move [expr {$move + [lindex $codes $index] - [lindex $reference_codes $index]}]
+        set move [expr {$move + [lindex $codes $index] - $start_code}]
     }
     set move [expr {$move / ($cycles - $half)}]
     set mean_x [expr {($cycles - 1) / 2.0}]
-    set mean_y 0.0
-    for {set index 0} {$index < $cycles} {incr index} {
-        set mean_y [expr {$mean_y + [lindex $errors $index] - [lindex $reference_errors $index]}]
-    }
-    set mean_y [expr {$mean_y / $cycles}]
+    set mean_y [expr {[tcl::mathop::+ {*}[lrange $errors 0 $cycles-1]] / double($cycles)}]
     set sum_xy 0.0
     set sum_xx 0.0
     for {set index 0} {$index < $cycles} {incr index} {
-        set y [expr {[lindex $errors $index] - [lindex $reference_errors $index]}]
-        set sum_xy [expr {$sum_xy + ($index - $mean_x) * ($y - $mean_y)}]
+        set sum_xy [expr {$sum_xy + ($index - $mean_x) * ([lindex $errors $index] - $mean_y)}]
         set sum_xx [expr {$sum_xx + ($index - $mean_x) ** 2}]
     }
     return [dict create move $move trend [expr {$sum_xy / $sum_xx}]]
+}
+
+# Edges of an open run as they fall when the ring runs scale times slower
+# after from (the first ref edge, where the code leaves its reset value).
+proc loopdeck::scaled_edges {edges from scale} {
+    measure::check_numbers [concat $edges [list $from $scale]] "edges to scale"
+    if {$scale <= 0} {
+        return -code error "an edge scale must be positive, not $scale"
+    }
+    return [lmap edge $edges {expr {$edge <= $from ? $edge : $from + ($edge - $from) * $scale}}]
+}
+
+proc loopdeck::value_at {table node time} {
+    return [measure::value_at [spice::column $table time] [spice::column $table v($node)] $time]
 }
 
 # fb late (the plus run) must raise the code and pull the error down, and fb

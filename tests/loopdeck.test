@@ -92,9 +92,9 @@ test ring-fit-garbled {a missing current fails} -body {
 } -returnCodes error -result {the ring fit got ''}
 
 # SETTLING LENGTH
-test settling-length-known {twice the model's cycles, then the window} -body {
+test settling-length-known {the model's cycles, then the window} -body {
     lmap cycles {62 58 82} {loopdeck::settling_length $cycles 32}
-} -result {156 148 196}
+} -result {94 90 114}
 
 test settling-length-garbled {no model figure fails} -body {
     loopdeck::settling_length nan 32
@@ -121,23 +121,25 @@ test count-check-missing {a single ref edge fails} -body {
 } -returnCodes error -result {the count needs two ref edges, got 1}
 
 # CORRECTION SIGN
-# Code differences 0 1 1 1 3 3 give a second-half mean of 7/3, and errors
-# falling by 1 ps a cycle a trend of -1 ps.
-test correction-known {mean code shift and error slope against the reference run} -body {
-    set result [loopdeck::correction {700 701 702 702 703 703} {10e-12 9e-12 8e-12 7e-12 6e-12 5e-12} \
-                    {700 700 701 701 700 700} {0 0 0 0 0 0}]
+# Codes 700 701 702 702 703 703 against a start of 700 give a second-half
+# mean move of 8/3, and errors falling by 1 ps a cycle a trend of -1 ps.
+test correction-known {mean code move from the start code and error slope} -body {
+    set result [loopdeck::start_correction {700 701 702 702 703 703} {10e-12 9e-12 8e-12 7e-12 6e-12 5e-12} 700]
     list [format %.4f [dict get $result move]] [format %.4g [dict get $result trend]]
-} -result {2.3333 -1e-12}
+} -result {2.6667 -1e-12}
 
-test correction-order {the runs swapped give the opposite signs} -body {
-    set result [loopdeck::correction {700 700 701 701 700 700} {0 0 0 0 0 0} \
-                    {700 701 702 702 703 703} {10e-12 9e-12 8e-12 7e-12 6e-12 5e-12}]
+test correction-down {a code that falls from its start moves down} -body {
+    set result [loopdeck::start_correction {700 700 699 699 698 698} {0 1e-12 2e-12 3e-12 4e-12 5e-12} 700]
     list [format %.4f [dict get $result move]] [format %.4g [dict get $result trend]]
-} -result {-2.3333 1e-12}
+} -result {-1.6667 1e-12}
 
 test correction-short {three cycles fail} -body {
-    loopdeck::correction {1 2 3} {0 0 0} {1 2 3} {0 0 0}
-} -returnCodes error -result {the correction needs four cycles of both runs, got 3}
+    loopdeck::start_correction {1 2 3} {0 0 0} 1
+} -returnCodes error -result {the correction needs four cycles, got 3}
+
+test correction-nan {a garbled code fails} -body {
+    loopdeck::start_correction {1 2 nan 3} {0 0 0 0} 1
+} -returnCodes error -match glob -result {*correction input*}
 
 test sign-right-known {late raises and early lowers the code} -body {
     set plus {move 1.5 trend -0.5e-12}
@@ -150,26 +152,8 @@ test sign-right-missing {a correction without its trend fails} -body {
     loopdeck::sign_right {move 1.0} {move -1.0 trend 1e-12}
 } -returnCodes error -match glob -result {a correction lacks*}
 
-# SETTLING STEP WINDOWS
-# Source edges at 4.5075, 6.5075, 8.5075 and 10.5075 ns, windows in ps.
-test settling-windows-known {2 ps at the start, 5 ps to the aligned edge and around each source edge} -body {
-    lmap window [loopdeck::settling_windows 4.5e-9 9e-9 5e-9] {
-        lmap value $window {format %.1f [expr {$value * 1e12}]}
-    }
-} -result {{0.0 300.0 2.0} {300.0 5000.0 5.0} {6317.5 6627.5 5.0} {8387.5 8807.5 5.0} {10317.5 10627.5 5.0}}
-
-test settling-windows-clipped {a window that starts before fine_until starts there} -body {
-    lmap value [lindex [loopdeck::settling_windows 4.5e-9 9e-9 4.6e-9] 2] {format %.1f [expr {$value * 1e12}]}
-} -result {4600.0 4807.5 5.0}
-
-test settling-windows-open {an open run steps finely only at the start} -body {
-    list [loopdeck::settling_windows 4.5e-9 9e-9 300e-12 0] [llength [loopdeck::settling_windows 4.5e-9 9e-9 300e-12]]
-} -result {{{0 300e-12 2e-12}} 5}
-
 # JOBS AS THEY END
-# Fake jobs whose status, timing and table files are written by the test. The
-# first stops on its step and is repeated, the second ends cleanly, and the
-# repeat is started before the second job has ended.
+# Fake jobs whose status, timing and table files are written by the test.
 proc fake_job {folder name status log} {
     set job [dict create deck [file join $folder $name.cir] log [file join $folder $name.log] \
                  status [file join $folder $name.status] timing [file join $folder $name.time]]
@@ -182,7 +166,7 @@ proc fake_job {folder name status log} {
     return $job
 }
 
-test collect-repeat-first {a stopped run is repeated before a later job ends} -setup {
+test collect-both {two runs that end give their tables and statistics in order} -setup {
     set folder [file join [temporaryDirectory] collect_jobs]
     file delete -force $folder
     file mkdir $folder
@@ -190,42 +174,91 @@ test collect-repeat-first {a stopped run is repeated before a later job ends} -s
     set saved_statistics $loopdeck::statistics
     set loopdeck::dir $folder
     set loopdeck::statistics {}
-    set order {}
-    rename loopdeck::launch saved_launch
-    proc loopdeck::launch {runs} {
-        lassign $runs name options
-        lappend ::order repeat_$name [file exists [file join $loopdeck::dir slow.status]]
-        set job [fake_job $loopdeck::dir $name 0 "Transient timepoints = 7"]
-        spice::write_file [file join $loopdeck::dir slow.status] 0
-        return [list [dict create name $name options $options job $job]]
-    }
 } -body {
-    set first [fake_job $folder fast 1 "Timestep too small; time = 1e-9"]
-    set second [fake_job $folder slow "" "Transient timepoints = 9"]
+    set first [fake_job $folder fast 0 "Transient timepoints = 7"]
+    set second [fake_job $folder slow 0 "Transient timepoints = 9"]
     set tables [loopdeck::collect [list [dict create name fast options {} job $first] \
                                        [dict create name slow options {} job $second]]]
-    list $order [llength $tables] [lmap {name points cpu} $loopdeck::statistics {list $name $points $cpu}] \
-        [file exists [file join $folder fast_stopped1.log]]
+    list [llength $tables] [lmap {name points cpu} $loopdeck::statistics {list $name $points $cpu}]
 } -cleanup {
-    rename loopdeck::launch {}
-    rename saved_launch loopdeck::launch
     set loopdeck::dir $saved_dir
     set loopdeck::statistics $saved_statistics
     file delete -force $folder
-} -result {{repeat_fast 0} 2 {{fast_stopped1 0 2.5} {fast 7 2.5} {slow 9 2.5}} 1}
+} -result {2 {{fast 7 2.5} {slow 9 2.5}}}
 
-test collect-no-third-run {a second repeat that stops again fails} -setup {
+test collect-stop-fails {a run that stops on its step fails and is not repeated} -setup {
     set folder [file join [temporaryDirectory] collect_jobs]
     file delete -force $folder
     file mkdir $folder
     set saved_dir $loopdeck::dir
     set loopdeck::dir $folder
+    rename loopdeck::launch saved_launch
+    proc loopdeck::launch {runs} {
+        error "a stopped run was launched again"
+    }
 } -body {
     set job [fake_job $folder fast 1 "Timestep too small; time = 1e-9"]
-    loopdeck::collect [list [dict create name fast options {retry 2} job $job]]
+    loopdeck::collect [list [dict create name fast options {} job $job]]
 } -cleanup {
+    rename loopdeck::launch {}
+    rename saved_launch loopdeck::launch
     set loopdeck::dir $saved_dir
     file delete -force $folder
 } -returnCodes error -match glob -result {ngspice failed on *fast.cir*}
+
+
+# START STATE
+# A wrdata table of every vector names the time twice; only its last row is
+# read, and only the core's nodes are kept.
+test last-point-known {the last row of the core's nodes} -body {
+    set path [makeFile [join [list \
+        " time v(vdd) time v(xpll.xcore.vb) v(xpll.xcore.xcmp.latch_plus) i(vdd)" \
+        " 0 0 0 0 0 0" \
+        " 2e-07 0.7 2e-07 0.41 0.69 -1e-05"] \n] last_point_case.txt]
+    loopdeck::last_point $path
+} -result {xpll.xcore.vb 0.41 xpll.xcore.xcmp.latch_plus 0.69}
+
+test last-point-short-row {a last row with a field missing fails} -body {
+    set path [makeFile [join [list " time v(xpll.xcore.vb) v(xpll.xcore.vc)" " 2e-07 0.41"] \n] last_point_short.txt]
+    loopdeck::last_point $path
+} -returnCodes error -match glob -result {*2 fields for 3 names}
+
+test last-point-nan {a node that ends at nan fails} -body {
+    set path [makeFile [join [list " time v(xpll.xcore.vb)" " 2e-07 nan"] \n] last_point_nan.txt]
+    loopdeck::last_point $path
+} -returnCodes error -match glob -result {*ends with*}
+
+test free-of-ring-known {the ring group, vf and C1 are left free} -body {
+    loopdeck::free_of_ring {xpll.xcore.vb 0.4 xpll.xcore.xvco.stage1 0.3 xpll.xcore.vf 0.2
+                            xpll.xcore.xfilter.zero 0.2 xpll.xcore.xfilter.mid 0.5 xpll.xcore.ring_p 0.7}
+} -result {xpll.xcore.vb 0.4 xpll.xcore.xfilter.mid 0.5}
+
+test clamp-lines-known {one 1 S clamp a node, scaled with the supply, until the clamps let go} -body {
+    set loopdeck::start_state {xpll.xcore.vb 0.41}
+    set lines [loopdeck::clamp_lines]
+    set loopdeck::start_state {}
+    set lines
+} -result [list [format "Bclamp0 0 xpll.xcore.vb I = (time < %.6e) ? 1.0 * (0.41 * V(vdd) / {vdd} - V(xpll.xcore.vb)) : 0" $loopdeck::clamp_until]]
+
+test clamp-lines-empty {no start state fails} -body {
+    loopdeck::clamp_lines
+} -returnCodes error -match glob -result {no start state*}
+
+# Edges after 10 ns scaled by 1.001 from there.
+test scaled-edges-known {edges before the start stay, later ones stretch} -body {
+    lmap edge [loopdeck::scaled_edges {5e-9 10e-9 14e-9 18e-9} 10e-9 1.001] {format %.4f [expr {$edge * 1e9}]}
+} -result {5.0000 10.0000 14.0040 18.0080}
+
+test scaled-edges-negative {a scale of zero fails} -body {
+    loopdeck::scaled_edges {1e-9} 0 0
+} -returnCodes error -result {an edge scale must be positive, not 0}
+
+test mean-before-known {the level before each edge, averaged} -body {
+    loopdeck::mean_before {0 1 2 3 4 5} {0 10 20 30 40 50} {2.5 4.5} 0.5
+} -result 30.0
+
+test mean-before-none {no edge fails} -body {
+    loopdeck::mean_before {0 1 2} {0 1 2} {} 0.5
+} -returnCodes error -result {no edge to read the level before}
 
 cleanupTests

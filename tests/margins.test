@@ -131,4 +131,41 @@ test times-garbled {a times output with no duration fails} -body {
     margins::children_cpu "0m0.010s 0m0.020s\n62 m 1m1.250s"
 } -returnCodes error -result {the times output holds '62', not a duration}
 
+# RUN NAMES
+# The script names each run by its clone-relative folder and commit, and a
+# folder outside any clone fails.
+proc margins_script {reference folder} {
+    set script [file join $::root scripts margins.tcl]
+    return [exec tclsh $script wires2x $reference $folder vco 2>@1]
+}
+
+test names-relative {runs are named by clone-relative folder and commit} -setup {
+    set copy [file join $root build margins-names]
+    file delete -force $copy
+    file mkdir [file dirname $copy]
+    file copy [case margins] $copy
+    set channel [open [file join $copy commit.txt] w]
+    puts $channel abc1234
+    close $channel
+} -body {
+    set text [margins_script [file join $copy spec] $copy]
+    list [string match "*sign-off run in build/margins-names/spec of a clone at commit abc1234.*" $text] \
+        [string match "*[file normalize $root]*" [lindex [split $text \n] 5]]
+} -cleanup {
+    file delete -force $copy
+} -result {1 0}
+
+set outside [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+testConstraint outsideClone [catch {exec git -C $outside rev-parse --show-toplevel 2>/dev/null}]
+
+test names-outside {a run folder in no clone fails} -setup {
+    set copy [file join $outside margins-outside-[pid]]
+    file delete -force $copy
+    file copy [case margins] $copy
+} -constraints outsideClone -body {
+    margins_script [file join $copy spec] $copy
+} -cleanup {
+    file delete -force $copy
+} -returnCodes error -match glob -result {*is in no git clone*}
+
 cleanupTests

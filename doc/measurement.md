@@ -52,6 +52,8 @@ A run's decision stands when its capacitors started within 0.2 mV of their settl
 
 ## Jitter
 
+The loop bench reads `dj_pp` only over ten transistor cycles started from the settling run's last state that pass `locked` over all their cycles, so no settling tail or walk enters it.
+
 `tie` takes the ideal period as an argument (the ref period over N) and fits neither the period nor a trend. A settling tail therefore counts in full in `dj_pp`, and so does the drift from a wrong period. The phase of the ideal clock is set by the mean. Each edge is given the cycle index round((t - t0) / period), so a missing edge does not shift the rest, and two edges in one ideal cycle fail.
 
 ## Tests and cost
