@@ -28,7 +28,7 @@ The analog blocks are xschem schematics (`cells/`) with hand-written SPICE above
 
 ## Results
 
-Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit aea3a66 (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. The sign-off ended SIGNOFF OPEN: 15 of 22 specification rows passed, the four planted faults were caught, and every row that failed is on the pending list (random jitter, lock at every corner, deterministic jitter, model agreement and the three flow rows).
+Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 78143f5 (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. In that run 17 of 22 specification rows passed. `lock_typical` gave no figure, and it was not on the pending list, so the run failed. The typical run in lock had stopped at its eighth reference edge (see below). Every other failing row is on the pending list (random jitter, lock at every corner, deterministic jitter and model agreement).
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
@@ -37,33 +37,33 @@ Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone 
 | `band_overlap` | at least 10 % | 33.84 | 33.26 | 36.43 | `vco`, schematic |
 | `band_overlap_seeds`, eight seeds (project row) | at least 10 % | 19.95 | | | `vco`, schematic |
 | `bands_in_order`, eight seeds (project row) | 1 | 1 | | | `vco`, schematic |
-| `bandwidth`, worst of N = 12, 14, 16 | 1.5 to 6 MHz | 3.832 | 2.211 | 3.588 | `model` |
-| `phase_margin`, worst mode | at least 45° | 59.12 | 61.25 | 48.67 | `model` |
-| `random_jitter`, 10 kHz to 100 MHz | at most 5 ps rms | 50.65, missed | 40.89, missed | 51.48, missed | `model` |
-| `relock`, worst restart phase and seed | at most 3 µs | 0.960 | 1.080 | 1.128 | `model` |
-| `lock_typical`, from a 40 ps step | locked | 1 | | | `loop`, schematic |
-| `lock_every_corner` | locked | 1 | the settling run stops on its step | no operating point | `loop`, schematic |
-| `deterministic_jitter` | at most 8 ps pp | 35.34, missed | no figure | no figure | `loop`, schematic |
-| `model_agreement` | at most 20 % | 359.2, missed | no figure | no figure | `loop` and `model` |
-| `static_phase_error`, eight seeds | ±15 ps | -5.051 | -7.144 | -4.366 | `pfdcp`, schematic |
+| `bandwidth`, worst of N = 12, 14, 16 | 1.5 to 6 MHz | 3.937 | 2.437 | 3.527 | `model` |
+| `phase_margin`, worst mode | at least 45° | 59.57 | 62.76 | 48.48 | `model` |
+| `random_jitter`, 10 kHz to 100 MHz | at most 5 ps rms | 49.99, missed | 41.93, missed | 52.02, missed | `model` |
+| `relock`, worst restart phase and seed | at most 3 µs | 0.944 | 1.092 | 1.136 | `model` |
+| `lock_typical`, from a 40 ps step | locked | no figure: the run in lock stopped | | | `loop`, schematic |
+| `lock_every_corner` | locked | no figure (settling run locked, -0.56 ps) | 0 (settling run locked, 2.37 ps; runs in lock walk) | 0 (settling run locked, -2.91 ps; runs in lock walk) | `loop`, schematic |
+| `deterministic_jitter` | at most 8 ps pp | no figure | no figure: window not locked (codes 224 to 231) | no figure: window not locked (codes 300 to 304) | `loop`, schematic |
+| `model_agreement` | at most 20 % | no figure | 48.75, missed (bench failed) | 23.50, missed (bench failed) | `loop` and `model` |
+| `static_phase_error`, eight seeds | ±15 ps | -5.028 | -7.114 | -4.349 | `pfdcp`, schematic |
 | `dac_dnl`, eight seeds | at most 2 LSB | 1.036 | 0.925 | 1.236 | `dac`, schematic |
-| `duty_after_trim`, eight seeds | 48 to 52 % | 49.028 | 48.944 | 49.234 | `dcc`, schematic |
+| `duty_after_trim`, eight seeds | 48 to 52 % | 49.028 | 48.945 | 49.234 | `dcc`, schematic |
 | `duty_before_trim` (stretch, reported) | | 2.837 | 4.147 | 2.426 | `dcc`, schematic |
-| `active_power` at 4.0 GHz | at most 14 mW | 1.418 | | | `power`, schematic (without the logic's own share, which comes with the flow) |
-| `standby_power` (stretch) | at most 1 mW | 0.189 | 0.179 | no operating point | `power`, schematic (without the logic's share) |
-| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.382 | 2.005, missed | 0.775 | `comparator`, schematic |
-| comparator noise, eight seeds (design review R14) | | 0.735 LSB | 0.843 LSB | 0.813 LSB | `comparator`, schematic |
+| `active_power` at 4.0 GHz | at most 14 mW | 1.423 | | | `power`, schematic (without the logic's own share, which comes with the flow) |
+| `standby_power` (stretch) | at most 1 mW | 0.198 | 0.178 | 0.172 | `power`, schematic (without the logic's share) |
+| `comparator_offset`, eight seeds (stretch) | at most 1 LSB | 0.384 | 1.945, missed | 1.054, missed | `comparator`, schematic |
+| comparator noise, eight seeds (design review R14) | | 0.734 LSB | 0.841 LSB | 0.813 LSB | `comparator`, schematic |
 | `logic_bench` | 0 failures | 0 | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL |
-| `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | | not built | | | |
+| `flow_routing`, `flow_setup_slack`, `flow_hold_slack` | 0 violations, slack at least 0 | 0 violations, 0.6286 ns setup at the slow corner, 0.0042 ns hold at the fast corner | | | `flow`, routed layout of the logic |
 
-At typical the settling run (the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, everything else on transistors) locked from its 40 ps step: the error was -0.83 ps on average and 2.50 ps peak to peak over the last 32 of 156 cycles, at code 735. The ten transistor cycles started in lock gave the deterministic jitter, a static phase error of 11.79 ps, a duty of 50.55 % and the right `fb` count, and the runs started 10 ps late and early moved the code the right way. Their start code sits one code below the settling run's lock point, so the window holds a code walk as well as the dither. The model settles the same step in 62 cycles, against about 91 on transistors, so `model_agreement` misses (note on the loop's slow settling). `model/traces/typical.txt` holds that run's settling trace, copied by `make loop-trace`, so `make model CORNER=typical` prints the phase-step agreement. At slow and fast no loop run leaves a trace, and `make model` says so in place of the fifth figure.
+Every loop run now starts from a supply ramp and the state of one power-up run, with no operating point (design review R17, note on the loop decks' start). The settling run (the ring, CML buffer, dividers, corrector and detector as one behavioural group fitted to the corner's transistor runs, everything else on transistors, at a 5 ps step) locked from its 40 ps step at every corner: -0.56, 2.37 and -2.91 ps on average and 2.18, 3.04 and 2.21 ps peak to peak over its last 32 cycles at typical, slow and fast. The ten transistor cycles then start from the settling run's last state (R19). At slow their code walked from 224 to 231 with a static phase error of -103.0 ps, so the window failed the lock measurement and gave no jitter, and both runs started 10 ps late and early moved the code up. At typical the run stopped at its eighth reference edge, the duty search's first trim step. Scratch runs at fast showed the cause of the walk: the transistor ring runs 0.43 % faster in the closed deck than in the open runs that the ring group is fitted to (note on the runs in lock). With the settling run's start on the comparator's threshold and the model on the DAC's measured bow (R18), the phase-step comparison gave 48.75 % at slow and 23.50 % at fast, against 359 % before. `model/traces/typical.txt` still holds the settling trace of the CI run of commit aea3a66, in that commit's one-column format, so `make model CORNER=typical` says it has no agreement figure from it. No run of this commit at typical wrote a trace, because the bench stopped first.
 
 The random jitter splits into the bias path into the ring's tails (49.6 ps rms at typical), the ring stages (9.9 ps), the comparator through the tracker (3.3 ps) and the pump (0.5 ps), `model` bench at typical. About 80 % of the bias path's noise power rides on the static bias line of the replica, not on the code path. Earlier runs printed about 23 ps, because the fit of the bias line's noise spanned 1 kHz to 1 GHz and its roll-off above 100 MHz pulled the white level down. The fit now covers the jitter band alone (note on the ring bias noise attempt). In standby the DAC's run of 5 µs with `hold` closed and `sleep` high moved `vf` by 0.30, 0.14 and 0.65 LSB at typical, slow and fast, with 195, 205 and 197 µA drawn (`dac` bench, schematic, design review R11). The model's settling from start errors of ±20 to ±100 ps and from a 6 LSB code error, with and without the gears, is printed by the `model` bench at each corner.
 
-In the CI run of commit 49fcc0c the `comparator` bench stopped at typical and fast, where its DAC deck and its decide-phase noise deck lost their operating points with the steered bias cell. The bench was fixed before this run (note on the comparator bench's operating points).
+The comparator now ties its stage gates, latch inputs and output to defined levels in sleep. Its ties cost 1 to 2 % of gain and moved the fast corner's worst offset from 0.775 to 1.054 LSB, which the bench's start of the first-stage gates explains (note on the comparator's sleep ties).
 
-Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the random jitter from the ring's bias path and the ring stages, the loop's deterministic jitter and model agreement at typical, the slow corner's settling run, which stops on its step, and the fast corner's whole-deck operating point.
+Every row that misses, and every part not built yet, stands in `signoff/pending` with its best figure, reason and attempts. The main open items are the random jitter from the ring's bias path and the ring stages, the closed-deck ring shift that keeps the runs in lock off lock, and the typical run in lock's stop at the duty search's first trim step.
 
 ## Margins at doubled wire load and at the crossings
 
@@ -102,19 +102,20 @@ The second run took two parts: `vco`, `pfdcp` and `dac` on commit 59f960c, which
 
 ## Run cost
 
-Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit aea3a66, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
+Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit 78143f5, with eight bench runs at a time on 8 cores and the block benches' ngspice jobs at a lower priority than the loop's:
 
 | Bench | Typical | Slow | Fast | Plan's budget |
 |---|---|---|---|---|
-| `loop` | 8,134 s and 46 minutes, over the CPU budget by 214 s, of which 2,123 s went to six ten-cycle runs that stopped before their repeats at half the step cap (7,762 s in the CI run of commit 49fcc0c) | stopped in its settling run | stopped in its operating point | 2.2 h of CPU and 80 minutes of wall time |
-| `model` | 394 | 364 | 413 | 900 |
-| `vco` (seeds at typical only) | 262 | 179 | 205 | 600 |
-| `dac` | 126 | 112 | 128 | 600 |
-| `dcc` | 162 | 175 | 147 | 600 |
-| `comparator` | 135 | 161 | 149 | 600 |
-| `pfdcp` | 196 | 209 | 180 | 600 |
-| `power` | 380 | 139 | stopped in its operating point | 600 |
-| `logic` (no corners) | 38 | | | 300 |
+| `loop` | 3,726 s up to the stop of its run in lock (settling run 1,473 s) | 4,676 s, over the 4,000 s that the loop may take (settling run 1,384 s, 5 ps step 618 s) | 4,429 s, over the 4,000 s (settling run 1,820 s, 5 ps step 603 s) | 4,000 s of CPU a corner, no stopped run |
+| `model` | 514 | 472 | 530 | 900 |
+| `vco` (seeds at typical only) | 312 | 226 | 257 | 600 |
+| `dac` | 130 | 120 | 128 | 600 |
+| `dcc` | 175 | 215 | 164 | 600 |
+| `comparator` | 152 | 182 | 168 | 600 |
+| `pfdcp` | 239 | 242 | 205 | 600 |
+| `power` | 587 | 195 | 196 | 600 |
+| `logic` (no corners) | 56 | | | 300 |
+| `flow` (no corners) | 959 | | | none in the plan |
 
 `.ci/run` on a clean clone of commit aea3a66 took 3,271 s (55 minutes) of wall time on 8 cores. The benches took 2,780 s, the loop at typical being the longest at 46 minutes, and the four faults, run side by side after them, 440 s. The loop at slow stopped after 40 minutes in its settling run and its two repeats. The CI run of commit 49fcc0c took 3,237 s.
 
