@@ -117,7 +117,7 @@ Every bench prints its own CPU seconds (`cpu_s`). In the CI run of commit 78143f
 | `logic` (no corners) | 56 | | | 300 |
 | `flow` (no corners) | 959 | | | none in the plan |
 
-`.ci/run` on a clean clone of commit aea3a66 took 3,271 s (55 minutes) of wall time on 8 cores. The benches took 2,780 s, the loop at typical being the longest at 46 minutes, and the four faults, run side by side after them, 440 s. The loop at slow stopped after 40 minutes in its settling run and its two repeats. The CI run of commit 49fcc0c took 3,237 s.
+`.ci/run` on a clean clone of commit 78143f5 took 4,378 s (73 minutes) of wall time on 8 cores and ended SIGNOFF FAIL, on `lock_typical`. The benches took 3,571 s, the loop at fast being the longest, and the five faults, run side by side after them, 736 s, every one caught. When a run stops, the other runs of the same call are not stopped with it, so the typical corner's 5 ps step kept running after its bench had failed.
 
 ## Faults
 
