@@ -28,7 +28,7 @@ The analog blocks are xschem schematics (`cells/`) with hand-written SPICE above
 
 ## Results
 
-Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 78143f5 (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. In that run 17 of 22 specification rows passed. `lock_typical` gave no figure, and it was not on the pending list, so the run failed. The typical run in lock had stopped at its eighth reference edge (see below). Every other failing row is on the pending list (random jitter, lock at every corner, deterministic jitter and model agreement).
+The SoC sources 10 µA into `iref`, and every transistor and model figure here is taken with it: each bench feeds 10 µA into `iref`, or, where it leaves out the bias block, into the block's own bias input in its place. Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 78143f5 (2026-12-22), through `signoff run`. Transistor figures are from the schematics (pre-layout, 0.15 fF on every local net, junction areas on our own devices but none on the kit's buffer cells); model figures come from the phase-domain model with the block measurements of the same corner. There is no layout yet. In that run 17 of 22 specification rows passed. `lock_typical` gave no figure, and it was not on the pending list, so the run failed. The typical run in lock had stopped at its eighth reference edge (see below). Every other failing row is on the pending list (random jitter, lock at every corner, deterministic jitter and model agreement).
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
